@@ -1,0 +1,66 @@
+# whittlestep build
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(addprefix build/netlists/,$(addsuffix .spice,$(CELLS)))
+
+.PHONY: all netlists clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# Netlist each leaf schematic as a subcircuit. xschem exits 1 with no netlist
+# where HOME has no .xschem folder, so the folder is made first.
+build/netlists/%.spice: cells/%.sch $(wildcard cells/*.sym)
+	@mkdir -p $(dir $@) "$(HOME)/.xschem"
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	    -o $(abspath $(dir $@)) -N $(notdir $@) $<
+	@test -s $@
+
+clean:
+	rm -rf build
+
+# Decoder co-simulation library for d_cosim
+# vlnggen names the library after the first source ending in .v, so the
+# wrapper is copied under that name. Verilator orders the ports of the model
+# by width, and the pin lists in benches/include/decoder_cosim.inc follow that
+# order, so the build stops if it changes. d_cosim resolves a relative library
+# path from the folder ngspice runs in, so the model card written here holds
+# the absolute path and is included by the fragment.
+COSIM_DIR := build/cosim
+COSIM_LIB := $(COSIM_DIR)/decoder_cosim.so
+COSIM_CARD := $(COSIM_DIR)/decoder_cosim.model
+COSIM_PORTS := in,8,0 row0,15,0 row1,15,0 row2,15,0 row3,15,0 row4,15,0 row5,15,0 row6,15,0 row7,14,0
+# Clock-to-output delay of the co-simulated registers
+COSIM_DELAY := 100p
+
+.PHONY: cosim
+
+cosim: $(COSIM_LIB) $(COSIM_CARD)
+
+$(COSIM_LIB): rtl/decoder.sv rtl/decoder_cosim.sv
+	rm -rf $(COSIM_DIR)
+	mkdir -p $(COSIM_DIR)
+	cp rtl/decoder_cosim.sv $(COSIM_DIR)/decoder_cosim.v
+	cd $(COSIM_DIR) && ngspice vlnggen $(abspath rtl/decoder.sv) decoder_cosim.v > vlnggen.log 2>&1 \
+	    || { cat vlnggen.log; exit 1; }
+	@test -s $@ || { cat $(COSIM_DIR)/vlnggen.log; echo "vlnggen made no library"; exit 1; }
+	@ports="$$(sed -n 's/^VL_DATA([0-9]*,\(.*\))$$/\1/p' $(COSIM_DIR)/decoder_cosim_obj_dir/inputs.h \
+	    $(COSIM_DIR)/decoder_cosim_obj_dir/outputs.h | tr '\n' ' ')"; \
+	    test "$$ports" = "$(COSIM_PORTS) " || { echo "unexpected port order: $$ports"; rm -f $@; exit 1; }
+
+$(COSIM_CARD): $(COSIM_LIB) Makefile
+	printf '%s\n' '* decoder d_cosim card' \
+	    '.model decoder_cosim d_cosim simulation="$(abspath $(COSIM_LIB))" delay=$(COSIM_DELAY)' > $@
+
+# Capacitance map of one fine unit over bias, swing and corner. It takes about
+# 5 minutes on 3 cores and stays outside CI.
+.PHONY: unit-map
+
+unit-map: build/netlists/fine_unit.spice
+	python3 -m whittlestep.unit_map

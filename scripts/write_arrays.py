@@ -1,0 +1,119 @@
+#!/usr/bin/env python3
+"""Array netlists
+
+Writes spice/fine_array.spice, spice/coarse_bank.spice and spice/dco.spice,
+whose instance and port lists are too regular to type by hand. The sizes of
+the array-level parts live here.
+"""
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+UNITS = 127
+BITS = 6
+
+FINE_HEAD = """\
+* fine_array
+* Written by scripts/write_arrays.py; edit the script, not this file.
+.subckt fine_array tankp tankn\n+ {ports}\n+ vdd vss
+
+* coupling to the tank, about 10 times the pair-node capacitance
+XCCP tankp pairp cap_cmim w=27u l=27u
+XCCN tankn pairn cap_cmim w=27u l=27u
+
+* pair-node bias near vdd, 5.2 kOhm for a time constant under 10 ns
+XRBP vdd pairp vss rppd w=0.5u l=10u b=0
+XRBN vdd pairn vss rppd w=0.5u l=10u b=0
+
+* estimate: junction of the compact B-device well on each pair node,
+* 12 x 12 um of n-well at 0.1 fF/um2 and 0.5 fF/um of edge, 1 kOhm of substrate
+CWELLP pairp wellp 38f
+RSUBP wellp vss 1k
+CWELLN pairn welln 38f
+RSUBN welln vss 1k
+
+* estimate: coupling-MIM bottom plate and pair-node wiring
+CWIREP pairp vss 15f
+CWIREN pairn vss 15f
+
+* thermometer units
+"""
+
+COARSE_HEAD = """\
+* coarse_bank
+* Written by scripts/write_arrays.py; edit the script, not this file.
+.subckt coarse_bank tankp tankn {ports} vdd vss
+"""
+
+
+def wrapped(names, per_line=16):
+    rows = [" ".join(names[i:i + per_line]) for i in range(0, len(names), per_line)]
+    return "\n+ ".join(rows)
+
+DCO = """\
+* dco
+* Written by scripts/write_arrays.py; edit the script, not this file.
+.subckt dco vdd vss iref en {coarse}
++ {th}
++ tankp tankn outp outn
+
+* tail bias and core
+XBIAS iref en nbias vdd vss bias
+XCORE tankp tankn nbias vdd vss core
+
+* tuning
+XCOARSE tankp tankn {coarse} vdd vss coarse_bank
+XFINE tankp tankn
++ {th}
++ vdd vss fine_array
+
+* buffers onto the divider
+XBUFP tankp outp en vdd vss buffer
+XBUFN tankn outn en vdd vss buffer
+
+* estimate: tank wiring between core, banks and inductor pads
+CWIRETP tankp vss 12f
+CWIRETN tankn vss 12f
+.ends dco
+"""
+
+
+def fine_array():
+    ports = wrapped([f"th{k}" for k in range(UNITS)])
+    lines = [FINE_HEAD.format(ports=ports)]
+    for k in range(UNITS):
+        lines.append(f"XU{k} pairp pairn th{k} vdd vss fine_unit\n")
+    lines.append(".ends fine_array\n")
+    return "".join(lines)
+
+
+def coarse_bank():
+    ports = " ".join(f"coarse{b}" for b in range(BITS))
+    lines = [COARSE_HEAD.format(ports=ports)]
+    for b in range(BITS):
+        cells = 2 ** b
+        # driver: sel is active low, one inverter per bit sized to its cells
+        width = 0.3 * max(1, cells // 4)
+        lines.append(f"\n* bit {b}: {cells} cell{'s' if cells > 1 else ''}\n")
+        lines.append(f"XDN{b} sel{b} coarse{b} vss vss sg13_lv_nmos w={width:.2f}u l=0.13u ng=1\n")
+        lines.append(f"XDP{b} sel{b} coarse{b} vdd vdd sg13_lv_pmos w={2 * width:.2f}u l=0.13u ng=1\n")
+        for k in range(cells):
+            lines.append(f"XB{b}C{k} tankp tankn sel{b} vdd vss coarse_cell\n")
+    lines.append(".ends coarse_bank\n")
+    return "".join(lines)
+
+
+def dco():
+    th = wrapped([f"th{k}" for k in range(UNITS)])
+    coarse = " ".join(f"coarse{b}" for b in range(BITS))
+    return DCO.format(th=th, coarse=coarse)
+
+
+def main():
+    for name, text in (("fine_array", fine_array()), ("coarse_bank", coarse_bank()), ("dco", dco())):
+        path = ROOT / "spice" / f"{name}.spice"
+        path.write_text(text)
+        print(f"wrote {path.relative_to(ROOT)}")
+
+
+if __name__ == "__main__":
+    main()

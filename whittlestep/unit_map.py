@@ -1,0 +1,455 @@
+# Fine unit capacitance map
+
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time as clock
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from whittlestep.measure import large_signal_capacitance
+from whittlestep.waves import read_wrdata
+
+FREQUENCY = 5.8e9
+TANK_CAPACITANCE = 443e-15
+COUPLING_RATIO = 10.0
+STEP_BUDGET_KHZ = (215.0, 450.0)
+SWINGS = (0.3, 0.4, 0.5)
+
+ROOT = Path(__file__).resolve().parent.parent
+NETLIST = ROOT / "build" / "netlists" / "fine_unit.spice"
+RUN_DIR = ROOT / "runs" / "unitmap"
+IMAGE = ROOT / "doc" / "img" / "unit_map.png"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+PDK = "ihp-sg13g2"
+MODELS = PDK_ROOT / PDK / "libs.tech" / "ngspice" / "models"
+SPICEINIT = PDK_ROOT / PDK / "libs.tech" / "ngspice" / ".spiceinit"
+
+# One fixed time step of a whole fraction of the period, so that every window
+# starts on a sample and both code states see the same grid.
+PERIOD = 1.0 / FREQUENCY
+STEPS_PER_PERIOD = 345
+TIME_STEP = PERIOD / STEPS_PER_PERIOD
+
+# Window of each code state, in periods. th switches between them with a 50 ps
+# edge, and the drivers settle within two periods after it.
+LOW_WINDOW = (4, 16)
+SWITCH_AT = 16.5
+HIGH_WINDOW = (20, 32)
+
+CHOSEN_SIZE = (0.3, 0.13)
+SIZES = ((0.15, 0.13), (0.3, 0.13), (0.15, 0.26))
+MISMATCH_SEEDS = tuple(range(1, 25))
+BIAS_FRACTIONS = tuple(round(0.65 + 0.025 * index, 3) for index in range(19))
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    mos: str
+    res: str
+    cap: str
+    supply: float
+    temperature: float
+
+
+CORNERS = (
+    Corner("tt", "mos_tt", "res_typ", "cap_typ", 1.2, 27.0),
+    Corner("slow_cold", "mos_ss", "res_wcs", "cap_wcs", 1.08, -20.0),
+    Corner("fast_hot", "mos_ff", "res_bcs", "cap_bcs", 1.32, 85.0),
+)
+CORNER = {corner.name: corner for corner in CORNERS}
+
+
+@dataclass(frozen=True)
+class Point:
+    corner: str
+    bias: float
+    swing: float
+    size: tuple = CHOSEN_SIZE
+    seed: int = 0
+    repeat: int = 0
+
+    @property
+    def name(self):
+        width, length = self.size
+        name = f"{self.corner}_b{self.bias:.3f}_s{self.swing:.2f}_w{width:g}_l{length:g}"
+        if self.seed:
+            name += f"_seed{self.seed}"
+        if self.repeat:
+            name += f"_again{self.repeat}"
+        return name
+
+
+@dataclass
+class Result:
+    point: Point
+    unit_low: float
+    unit_high: float
+    unit_low_n: float
+    unit_high_n: float
+    plain_low: float
+    plain_high: float
+    cpu_seconds: float
+
+    @property
+    def unit_step(self):
+        return self.unit_high - self.unit_low
+
+    @property
+    def plain_step(self):
+        return self.plain_high - self.plain_low
+
+
+def coupling_factor(coupling_ratio=COUPLING_RATIO):
+    """Return k = Cc / (Cc + Cnode) for a coupling MIM of coupling_ratio times the node capacitance."""
+    ratio = float(coupling_ratio)
+    if not math.isfinite(ratio) or ratio <= 0:
+        raise ValueError(f"coupling ratio must be positive, got {coupling_ratio!r}")
+    return ratio / (ratio + 1.0)
+
+
+def tank_step(node_step, coupling_ratio=COUPLING_RATIO):
+    """Return the differential tank step for a step of node_step on each pair node."""
+    step = float(node_step)
+    if not math.isfinite(step):
+        raise ValueError(f"node step is not finite: {node_step!r}")
+    return step * coupling_factor(coupling_ratio) ** 2 / 2.0
+
+
+def frequency_step(differential_step, frequency=FREQUENCY, tank_capacitance=TANK_CAPACITANCE):
+    """Return the frequency step in Hz for a differential tank capacitance step in F."""
+    step = float(differential_step)
+    frequency = float(frequency)
+    tank_capacitance = float(tank_capacitance)
+    if not math.isfinite(step):
+        raise ValueError(f"capacitance step is not finite: {differential_step!r}")
+    if not (math.isfinite(frequency) and frequency > 0):
+        raise ValueError(f"frequency must be positive, got {frequency!r}")
+    if not (math.isfinite(tank_capacitance) and tank_capacitance > 0):
+        raise ValueError(f"tank capacitance must be positive, got {tank_capacitance!r}")
+    return frequency * step / (2.0 * tank_capacitance)
+
+
+def node_step_khz(node_step, coupling_ratio=COUPLING_RATIO):
+    """Return the frequency step in kHz for a single-node unit step in F."""
+    return frequency_step(tank_step(node_step, coupling_ratio)) / 1e3
+
+
+def unit_subcircuit(size):
+    """Return the fine_unit subcircuit from the schematic netlist with the pair devices resized."""
+    if not NETLIST.is_file():
+        raise FileNotFoundError(f"{NETLIST} is missing, run 'make netlists' first")
+    text = NETLIST.read_text()
+    if not re.search(r"^\.subckt fine_unit pairp pairn th vdd vss\s*$", text, re.M):
+        raise ValueError(f"{NETLIST} does not hold .subckt fine_unit pairp pairn th vdd vss")
+    width, length = size
+    lines = []
+    resized = 0
+    for line in text.splitlines():
+        if re.match(r"^XMA[PN] |^XMB[PN] ", line):
+            line = re.sub(r"\bw=\S+", f"w={width:g}u", line)
+            line = re.sub(r"\bl=\S+", f"l={length:g}u", line)
+            resized += 1
+        lines.append(line)
+    if resized != 4:
+        raise ValueError(f"{NETLIST}: found {resized} pair devices, expected 4")
+    return "\n".join(lines)
+
+
+def write_deck(point, directory):
+    """Write the testbench deck for one point and return its path."""
+    corner = CORNER[point.corner]
+    width, length = point.size
+    mos_section = corner.mos + ("_mismatch" if point.seed else "")
+    switch = SWITCH_AT * PERIOD
+    stop = (HIGH_WINDOW[1] + 0.5) * PERIOD
+    supply = corner.supply
+    seed_option = f".option seed={point.seed}\n" if point.seed else ""
+    deck = f"""* fine_unit large-signal capacitance at {point.corner}, bias {point.bias:.3f} V, swing {point.swing:.2f} V
+.lib {MODELS}/cornerMOSlv.lib {mos_section}
+.lib {MODELS}/cornerRES.lib {corner.res}
+.lib {MODELS}/cornerCAP.lib {corner.cap}
+{seed_option}
+{unit_subcircuit(point.size)}
+
+* plain varactor of the same device, its control line following thb
+.subckt plain_varactor node control
+XM1 control node control control sg13_lv_pmos w={width:g}u l={length:g}u ng=1
+.ends plain_varactor
+
+.temp {corner.temperature:g}
+.option reltol=1e-6 chgtol=1e-18
+
+vvdd vdd 0 {supply:g}
+vvss vss 0 0
+vth th 0 pwl(0 0 {switch:.6e} 0 {switch + 50e-12:.6e} {supply:g})
+vcontrol control 0 pwl(0 {supply:g} {switch:.6e} {supply:g} {switch + 50e-12:.6e} 0)
+
+* pair nodes driven in opposite phase
+vpairp pairp 0 sin({point.bias:g} {point.swing:g} {FREQUENCY:g} 0 0 0)
+vpairn pairn 0 sin({point.bias:g} {point.swing:g} {FREQUENCY:g} 0 0 180)
+xunit pairp pairn th vdd vss fine_unit
+
+vplainp plainp 0 sin({point.bias:g} {point.swing:g} {FREQUENCY:g} 0 0 0)
+xplain plainp control plain_varactor
+
+.tran {TIME_STEP:.6e} {stop:.6e} 0 {TIME_STEP:.6e}
+
+.control
+set num_threads=1
+save v(pairp) i(vpairp) v(pairn) i(vpairn) v(plainp) i(vplainp)
+run
+set wr_vecnames
+set numdgt=12
+wrdata {point.name}.txt v(pairp) i(vpairp) v(pairn) i(vpairn) v(plainp) i(vplainp)
+quit
+.endc
+.end
+"""
+    path = directory / f"{point.name}.cir"
+    path.write_text(deck)
+    return path
+
+
+def simulate(point, directory):
+    """Run one deck in ngspice and return its capacitances."""
+    deck = write_deck(point, directory)
+    log = deck.with_suffix(".log")
+    data = deck.with_suffix(".txt")
+    data.unlink(missing_ok=True)
+    environment = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK=PDK, OMP_NUM_THREADS="1")
+    with open(log, "w") as output:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=directory, stdout=output,
+                                   stderr=subprocess.STDOUT, env=environment)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    if process.returncode != 0 or not data.is_file():
+        raise RuntimeError(f"ngspice failed on {deck} (exit {process.returncode}), see {log}")
+    if "timestep too small" in log.read_text(errors="replace").lower():
+        raise RuntimeError(f"ngspice stopped early on {deck}, see {log}")
+
+    names = ["v(pairp)", "i(vpairp)", "v(pairn)", "i(vpairn)", "v(plainp)", "i(vplainp)"]
+    waves = read_wrdata(data, names)
+    time = waves["time"]
+
+    # Turn the source currents round, since ngspice reports them flowing into the + terminal
+    def capacitance(node, source, window):
+        start, stop = (edge * PERIOD for edge in window)
+        return large_signal_capacitance(time, waves[f"v({node})"], -waves[f"i({source})"],
+                                        FREQUENCY, start, stop)
+
+    result = Result(
+        point,
+        capacitance("pairp", "vpairp", LOW_WINDOW),
+        capacitance("pairp", "vpairp", HIGH_WINDOW),
+        capacitance("pairn", "vpairn", LOW_WINDOW),
+        capacitance("pairn", "vpairn", HIGH_WINDOW),
+        capacitance("plainp", "vplainp", LOW_WINDOW),
+        capacitance("plainp", "vplainp", HIGH_WINDOW),
+        usage.ru_utime + usage.ru_stime,
+    )
+    data.unlink()
+    return result
+
+
+def run_all(points, directory, jobs):
+    """Simulate every point with at most jobs ngspice processes at once."""
+    directory.mkdir(parents=True, exist_ok=True)
+    shutil.copy(SPICEINIT, directory / ".spiceinit")
+    results = []
+    started = clock.monotonic()
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        for count, result in enumerate(pool.map(lambda point: simulate(point, directory), points), 1):
+            results.append(result)
+            print(f"  [{count}/{len(points)}] {result.point.name}: unit {result.unit_low * 1e18:.1f} -> "
+                  f"{result.unit_high * 1e18:.1f} aF, step {result.unit_step * 1e18:+.2f} aF, "
+                  f"plain step {result.plain_step * 1e18:+.1f} aF, {result.cpu_seconds:.1f} s CPU",
+                  flush=True)
+    print(f"  {len(points)} runs in {clock.monotonic() - started:.0f} s", flush=True)
+    return results
+
+
+def bias_points(corner):
+    """Return the pair-node biases of the map, as fractions of the supply."""
+    supply = CORNER[corner].supply
+    return [round(fraction * supply, 4) for fraction in BIAS_FRACTIONS]
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Map the fine unit's capacitance step")
+    parser.add_argument("--jobs", type=int, default=3, help="ngspice processes at once (at most 4)")
+    parser.add_argument("--fraction", type=float, default=None,
+                        help="pair-node bias as a fraction of the supply (default: chosen from the map)")
+    options = parser.parse_args(arguments)
+    jobs = max(1, min(options.jobs, 4))
+    RUN_DIR.mkdir(parents=True, exist_ok=True)
+
+    # Sweep bias, swing and corner
+    print("map: bias, swing and corner", flush=True)
+    points = [Point(corner.name, bias, swing)
+              for corner in CORNERS for swing in SWINGS for bias in bias_points(corner.name)]
+    mapped = run_all(points, RUN_DIR / "map", jobs)
+
+    # Compare device sizes at tt
+    print("sizes at tt", flush=True)
+    points = [Point("tt", bias, swing, size)
+              for size in SIZES if size != CHOSEN_SIZE for swing in SWINGS for bias in bias_points("tt")]
+    sized = run_all(points, RUN_DIR / "sizes", jobs) + [r for r in mapped if r.point.corner == "tt"]
+
+    fraction = choose_fraction(mapped) if options.fraction is None else options.fraction
+    report(mapped, sized, fraction)
+
+    # Run the mismatch seeds at the chosen point
+    bias = at_fraction(mapped, "tt", fraction, SWINGS[0]).point.bias
+    print(f"mismatch at tt, bias {bias:.3f} V", flush=True)
+    points = [Point("tt", bias, swing, CHOSEN_SIZE, seed) for swing in SWINGS for seed in MISMATCH_SEEDS]
+    points += [Point("tt", bias, SWINGS[1], CHOSEN_SIZE, MISMATCH_SEEDS[0], repeat=1)]
+    mismatch = run_all(points, RUN_DIR / "mismatch", jobs)
+    report_mismatch(mismatch, mapped, fraction)
+
+    plot(mapped, sized, fraction)
+    return 0
+
+
+def at_fraction(results, corner, fraction, swing, size=CHOSEN_SIZE):
+    """Return the result at the bias fraction of the supply."""
+    bias = round(fraction * CORNER[corner].supply, 4)
+    for result in results:
+        point = result.point
+        if (point.corner, point.swing, point.size) == (corner, swing, size) and abs(point.bias - bias) < 1e-6:
+            return result
+    raise ValueError(f"no {corner} point at {fraction:g} of the supply, swing {swing} V, size {size}")
+
+
+def choose_fraction(results):
+    """Return the lowest bias fraction whose tank step stays inside the budget at every corner and swing.
+
+    The step's mismatch falls as the bias drops, so the lowest fraction that keeps
+    every step inside the budget is taken.
+    """
+    low, high = STEP_BUDGET_KHZ
+    for fraction in BIAS_FRACTIONS:
+        steps = [node_step_khz(at_fraction(results, corner.name, fraction, swing).unit_step)
+                 for corner in CORNERS for swing in SWINGS]
+        if low <= min(steps) and max(steps) <= high:
+            return fraction
+    raise RuntimeError("no bias keeps the step inside the budget at every corner and swing")
+
+
+def report(mapped, sized, fraction):
+    """Print the tables of the chosen point."""
+    print(f"\nchosen bias: {fraction:g} of the supply, pair devices "
+          f"{CHOSEN_SIZE[0]:g}/{CHOSEN_SIZE[1]:g} um", flush=True)
+    print("corner     swing  bias   C th=0  C th=1  node step  tank step  freq step  plain step  ratio")
+    print("             V      V      aF      aF       aF         aF        kHz        aF")
+    for corner in CORNERS:
+        for swing in SWINGS:
+            r = at_fraction(mapped, corner.name, fraction, swing)
+            print(f"{corner.name:10} {swing:5.2f}  {r.point.bias:5.3f}  {r.unit_low * 1e18:6.1f}  "
+                  f"{r.unit_high * 1e18:6.1f}  {r.unit_step * 1e18:9.2f}  "
+                  f"{tank_step(r.unit_step) * 1e18:9.2f}  {node_step_khz(r.unit_step):9.1f}  "
+                  f"{r.plain_step * 1e18:10.1f}  {r.plain_step / r.unit_step:6.2f}")
+
+    # Check that pairn mirrors pairp
+    worst = max(abs(r.unit_low_n - r.unit_low) + abs(r.unit_high_n - r.unit_high) for r in mapped)
+    print(f"largest pairp to pairn difference: {worst * 1e18:.3f} aF")
+
+    print("\nsizes at tt: W/L (um), swing (V), C th=0 (aF), step (aF), step (kHz), plain step (aF)")
+    for size in SIZES:
+        for swing in SWINGS:
+            r = at_fraction(sized, "tt", fraction, swing, size)
+            print(f"  {size[0]:g}/{size[1]:g}  {swing:.2f}  {r.unit_low * 1e18:7.1f}  {r.unit_step * 1e18:7.2f}  "
+                  f"{node_step_khz(r.unit_step):6.1f}  {r.plain_step * 1e18:6.1f}")
+
+    print("\nlargest step of the plain varactor over bias at tt (aF)")
+    for size in SIZES:
+        for swing in SWINGS:
+            steps = [r.plain_step for r in sized
+                     if r.point.size == size and r.point.swing == swing]
+            print(f"  {size[0]:g}/{size[1]:g}  {swing:.2f}  {max(steps) * 1e18:6.1f}")
+
+    cpu = [r.cpu_seconds for r in mapped]
+    print(f"\nCPU time per run: {np.median(cpu):.2f} s median, {max(cpu):.2f} s largest "
+          f"({HIGH_WINDOW[1] * PERIOD * 1e9:.1f} ns simulated)", flush=True)
+
+
+def report_mismatch(mismatch, mapped, fraction):
+    """Print the mismatch spread of the step and check that the seeds take effect."""
+    first = [r for r in mismatch if r.point.seed == MISMATCH_SEEDS[0] and r.point.swing == SWINGS[1]]
+    if len(first) != 2 or first[0].unit_step != first[1].unit_step:
+        raise RuntimeError(f"the same seed gave different steps: {[r.unit_step for r in first]}")
+    print(f"seed {MISMATCH_SEEDS[0]} twice: {first[0].unit_step * 1e18:.4f} aF both times")
+    for swing in SWINGS:
+        steps = np.array([r.unit_step for r in mismatch if r.point.swing == swing and not r.point.repeat])
+        if np.unique(steps).size < steps.size:
+            raise RuntimeError(f"two seeds gave the same step at swing {swing} V")
+        nominal = at_fraction(mapped, "tt", fraction, swing).unit_step
+        sigma = steps.std(ddof=1)
+        print(f"swing {swing:.2f} V: {steps.size} seeds, mean {steps.mean() * 1e18:.2f} aF "
+              f"(nominal {nominal * 1e18:.2f}), sigma {sigma * 1e18:.2f} aF, "
+              f"sigma/mean {100 * sigma / steps.mean():.1f} %, "
+              f"range {steps.min() * 1e18:.1f} to {steps.max() * 1e18:.1f} aF", flush=True)
+
+
+def plot(mapped, sized, fraction):
+    """Draw the step against bias per swing and corner, with the plain varactor."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(1, 3, figsize=(11, 3.6), dpi=80)
+    styles = {"tt": "-", "slow_cold": "--", "fast_hot": ":"}
+    colours = {0.3: "tab:blue", 0.4: "tab:green", 0.5: "tab:red"}
+
+    # Draw the chosen size over corners
+    for corner in CORNERS:
+        for swing in SWINGS:
+            rows = sorted((r for r in mapped if r.point.corner == corner.name and r.point.swing == swing),
+                          key=lambda r: r.point.bias)
+            bias = [r.point.bias for r in rows]
+            axes[0].plot(bias, [node_step_khz(r.unit_step) for r in rows], styles[corner.name],
+                         color=colours[swing], label=f"{corner.name} {swing:.1f} V")
+            axes[2].plot(bias, [r.plain_step * 1e18 for r in rows], styles[corner.name], color=colours[swing])
+    low, high = STEP_BUDGET_KHZ
+    axes[0].axhspan(low, high, color="0.9", zorder=0)
+    axes[0].axhline(0, color="k", linewidth=0.5)
+    axes[0].axvline(fraction * CORNER["tt"].supply, color="0.4", linewidth=0.8)
+    axes[0].set_title(f"Pair {CHOSEN_SIZE[0]:g}/{CHOSEN_SIZE[1]:g} um, corners", fontsize=9)
+    axes[0].set_ylabel("fine step at the tank (kHz)")
+    axes[0].legend(fontsize=6, ncol=1, loc="upper right")
+
+    # Draw the sizes at tt
+    for size, marker in zip(SIZES, ("o", "s", "^")):
+        for swing in SWINGS:
+            rows = sorted((r for r in sized if r.point.size == size and r.point.swing == swing),
+                          key=lambda r: r.point.bias)
+            axes[1].plot([r.point.bias for r in rows], [node_step_khz(r.unit_step) for r in rows],
+                         marker=marker, markersize=3, color=colours[swing],
+                         label=f"{size[0]:g}/{size[1]:g} {swing:.1f} V")
+    axes[1].axhspan(low, high, color="0.9", zorder=0)
+    axes[1].axhline(0, color="k", linewidth=0.5)
+    axes[1].set_title("Pair sizes at tt", fontsize=9)
+    axes[1].legend(fontsize=6, ncol=1, loc="upper right")
+
+    axes[2].axhline(0, color="k", linewidth=0.5)
+    axes[2].set_title(f"Plain varactor {CHOSEN_SIZE[0]:g}/{CHOSEN_SIZE[1]:g} um", fontsize=9)
+    axes[2].set_ylabel("single-node step (aF)")
+    for axis in axes:
+        axis.set_xlabel("pair-node bias (V)")
+        axis.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    IMAGE.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(IMAGE, dpi=80)
+    print(f"wrote {IMAGE.relative_to(ROOT)} ({IMAGE.stat().st_size // 1024} kB)", flush=True)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
