@@ -45,6 +45,7 @@ SWITCH_AT = 16.5
 HIGH_WINDOW = (20, 32)
 
 CHOSEN_SIZE = (0.3, 0.13)
+PLAIN_SIZE = (0.15, 0.13)
 SIZES = ((0.15, 0.13), (0.3, 0.13), (0.15, 0.26))
 MISMATCH_SEEDS = tuple(range(1, 25))
 BIAS_FRACTIONS = tuple(round(0.65 + 0.025 * index, 3) for index in range(19))
@@ -167,7 +168,7 @@ def unit_subcircuit(size):
 def write_deck(point, directory):
     """Write the testbench deck for one point and return its path."""
     corner = CORNER[point.corner]
-    width, length = point.size
+    width, length = PLAIN_SIZE
     mos_section = corner.mos + ("_mismatch" if point.seed else "")
     switch = SWITCH_AT * PERIOD
     stop = (HIGH_WINDOW[1] + 0.5) * PERIOD
@@ -180,7 +181,7 @@ def write_deck(point, directory):
 {seed_option}
 {unit_subcircuit(point.size)}
 
-* plain varactor of the same device, its control line following thb
+* minimum plain varactor, its control line following thb
 .subckt plain_varactor node control
 XM1 control node control control sg13_lv_pmos w={width:g}u l={length:g}u ng=1
 .ends plain_varactor
@@ -312,8 +313,10 @@ def main(arguments=None):
     print(f"mismatch at tt, bias {bias:.3f} V", flush=True)
     points = [Point("tt", bias, swing, CHOSEN_SIZE, seed) for swing in SWINGS for seed in MISMATCH_SEEDS]
     points += [Point("tt", bias, SWINGS[1], CHOSEN_SIZE, MISMATCH_SEEDS[0], repeat=1)]
+    points += [Point("tt", bias, SWINGS[1], size, seed)
+               for size in SIZES if size != CHOSEN_SIZE for seed in MISMATCH_SEEDS]
     mismatch = run_all(points, RUN_DIR / "mismatch", jobs)
-    report_mismatch(mismatch, mapped, fraction)
+    report_mismatch(mismatch, sized, fraction)
 
     plot(mapped, sized, fraction)
     return 0
@@ -330,73 +333,84 @@ def at_fraction(results, corner, fraction, swing, size=CHOSEN_SIZE):
 
 
 def choose_fraction(results):
-    """Return the lowest bias fraction whose tank step stays inside the budget at every corner and swing.
+    """Return the bias fraction whose tank steps over corners and swings sit best inside the budget.
 
-    The step's mismatch falls as the bias drops, so the lowest fraction that keeps
-    every step inside the budget is taken.
+    The figure of merit is the largest log ratio of any step to the geometric centre
+    of the budget window, so that both ends keep the same margin.
     """
     low, high = STEP_BUDGET_KHZ
+    centre = math.sqrt(low * high)
+    best = None
     for fraction in BIAS_FRACTIONS:
         steps = [node_step_khz(at_fraction(results, corner.name, fraction, swing).unit_step)
                  for corner in CORNERS for swing in SWINGS]
-        if low <= min(steps) and max(steps) <= high:
-            return fraction
-    raise RuntimeError("no bias keeps the step inside the budget at every corner and swing")
+        if min(steps) < low or max(steps) > high:
+            continue
+        deviation = max(abs(math.log(step / centre)) for step in steps)
+        if best is None or deviation < best[0]:
+            best = (deviation, fraction)
+    if best is None:
+        raise RuntimeError("no bias keeps the step inside the budget at every corner and swing")
+    return best[1]
 
 
 def report(mapped, sized, fraction):
     """Print the tables of the chosen point."""
     print(f"\nchosen bias: {fraction:g} of the supply, pair devices "
           f"{CHOSEN_SIZE[0]:g}/{CHOSEN_SIZE[1]:g} um", flush=True)
-    print("corner     swing  bias   C th=0  C th=1  node step  tank step  freq step  plain step  ratio")
-    print("             V      V      aF      aF       aF         aF        kHz        aF")
+    print("corner     swing  bias   C th=0  C th=1  node step  tank step  freq step  plain step  plain best  ratio")
+    print("             V      V      aF      aF       aF         aF        kHz        aF          aF")
     for corner in CORNERS:
         for swing in SWINGS:
             r = at_fraction(mapped, corner.name, fraction, swing)
+            best = max(m.plain_step for m in mapped if m.point.corner == corner.name and m.point.swing == swing)
             print(f"{corner.name:10} {swing:5.2f}  {r.point.bias:5.3f}  {r.unit_low * 1e18:6.1f}  "
                   f"{r.unit_high * 1e18:6.1f}  {r.unit_step * 1e18:9.2f}  "
                   f"{tank_step(r.unit_step) * 1e18:9.2f}  {node_step_khz(r.unit_step):9.1f}  "
-                  f"{r.plain_step * 1e18:10.1f}  {r.plain_step / r.unit_step:6.2f}")
+                  f"{r.plain_step * 1e18:10.1f}  {best * 1e18:10.1f}  {r.unit_step / best:8.2f}")
 
     # Check that pairn mirrors pairp
     worst = max(abs(r.unit_low_n - r.unit_low) + abs(r.unit_high_n - r.unit_high) for r in mapped)
     print(f"largest pairp to pairn difference: {worst * 1e18:.3f} aF")
 
-    print("\nsizes at tt: W/L (um), swing (V), C th=0 (aF), step (aF), step (kHz), plain step (aF)")
+    print("\nsizes at tt: W/L (um), swing (V), C th=0 (aF), C th=1 (aF), step (aF), step (kHz), "
+          "slope (aF per 100 mV)")
+    step = BIAS_FRACTIONS[1] - BIAS_FRACTIONS[0]
     for size in SIZES:
         for swing in SWINGS:
             r = at_fraction(sized, "tt", fraction, swing, size)
-            print(f"  {size[0]:g}/{size[1]:g}  {swing:.2f}  {r.unit_low * 1e18:7.1f}  {r.unit_step * 1e18:7.2f}  "
-                  f"{node_step_khz(r.unit_step):6.1f}  {r.plain_step * 1e18:6.1f}")
-
-    print("\nlargest step of the plain varactor over bias at tt (aF)")
-    for size in SIZES:
-        for swing in SWINGS:
-            steps = [r.plain_step for r in sized
-                     if r.point.size == size and r.point.swing == swing]
-            print(f"  {size[0]:g}/{size[1]:g}  {swing:.2f}  {max(steps) * 1e18:6.1f}")
+            below = at_fraction(sized, "tt", round(fraction - step, 3), swing, size).unit_step
+            above = at_fraction(sized, "tt", round(fraction + step, 3), swing, size).unit_step
+            slope = (above - below) / (2 * step * CORNER["tt"].supply) * 0.1
+            print(f"  {size[0]:g}/{size[1]:g}  {swing:.2f}  {r.unit_low * 1e18:7.1f}  {r.unit_high * 1e18:7.1f}  "
+                  f"{r.unit_step * 1e18:7.2f}  {node_step_khz(r.unit_step):6.1f}  {slope * 1e18:6.1f}")
 
     cpu = [r.cpu_seconds for r in mapped]
     print(f"\nCPU time per run: {np.median(cpu):.2f} s median, {max(cpu):.2f} s largest "
           f"({HIGH_WINDOW[1] * PERIOD * 1e9:.1f} ns simulated)", flush=True)
 
 
-def report_mismatch(mismatch, mapped, fraction):
+def report_mismatch(mismatch, sized, fraction):
     """Print the mismatch spread of the step and check that the seeds take effect."""
-    first = [r for r in mismatch if r.point.seed == MISMATCH_SEEDS[0] and r.point.swing == SWINGS[1]]
+    first = [r for r in mismatch if r.point.seed == MISMATCH_SEEDS[0] and r.point.swing == SWINGS[1]
+             and r.point.size == CHOSEN_SIZE]
     if len(first) != 2 or first[0].unit_step != first[1].unit_step:
         raise RuntimeError(f"the same seed gave different steps: {[r.unit_step for r in first]}")
     print(f"seed {MISMATCH_SEEDS[0]} twice: {first[0].unit_step * 1e18:.4f} aF both times")
-    for swing in SWINGS:
-        steps = np.array([r.unit_step for r in mismatch if r.point.swing == swing and not r.point.repeat])
-        if np.unique(steps).size < steps.size:
-            raise RuntimeError(f"two seeds gave the same step at swing {swing} V")
-        nominal = at_fraction(mapped, "tt", fraction, swing).unit_step
-        sigma = steps.std(ddof=1)
-        print(f"swing {swing:.2f} V: {steps.size} seeds, mean {steps.mean() * 1e18:.2f} aF "
-              f"(nominal {nominal * 1e18:.2f}), sigma {sigma * 1e18:.2f} aF, "
-              f"sigma/mean {100 * sigma / steps.mean():.1f} %, "
-              f"range {steps.min() * 1e18:.1f} to {steps.max() * 1e18:.1f} aF", flush=True)
+    for size in SIZES:
+        for swing in SWINGS:
+            steps = np.array([r.unit_step for r in mismatch
+                              if r.point.swing == swing and r.point.size == size and not r.point.repeat])
+            if steps.size == 0:
+                continue
+            if np.unique(steps).size < steps.size:
+                raise RuntimeError(f"two seeds gave the same step at swing {swing} V")
+            nominal = at_fraction(sized, "tt", fraction, swing, size).unit_step
+            sigma = steps.std(ddof=1)
+            print(f"{size[0]:g}/{size[1]:g} um, swing {swing:.2f} V: {steps.size} seeds, "
+                  f"mean {steps.mean() * 1e18:.2f} aF (nominal {nominal * 1e18:.2f}), "
+                  f"sigma {sigma * 1e18:.2f} aF, sigma/mean {100 * sigma / steps.mean():.1f} %, "
+                  f"range {steps.min() * 1e18:.1f} to {steps.max() * 1e18:.1f} aF", flush=True)
 
 
 def plot(mapped, sized, fraction):
@@ -418,6 +432,8 @@ def plot(mapped, sized, fraction):
             axes[0].plot(bias, [node_step_khz(r.unit_step) for r in rows], styles[corner.name],
                          color=colours[swing], label=f"{corner.name} {swing:.1f} V")
             axes[2].plot(bias, [r.plain_step * 1e18 for r in rows], styles[corner.name], color=colours[swing])
+            axes[2].plot(bias, [r.unit_step * 1e18 for r in rows], styles[corner.name], color=colours[swing],
+                         alpha=0.35, linewidth=0.8)
     low, high = STEP_BUDGET_KHZ
     axes[0].axhspan(low, high, color="0.9", zorder=0)
     axes[0].axhline(0, color="k", linewidth=0.5)
@@ -440,7 +456,7 @@ def plot(mapped, sized, fraction):
     axes[1].legend(fontsize=6, ncol=1, loc="upper right")
 
     axes[2].axhline(0, color="k", linewidth=0.5)
-    axes[2].set_title(f"Plain varactor {CHOSEN_SIZE[0]:g}/{CHOSEN_SIZE[1]:g} um", fontsize=9)
+    axes[2].set_title(f"Plain varactor {PLAIN_SIZE[0]:g}/{PLAIN_SIZE[1]:g} um (pair faint)", fontsize=9)
     axes[2].set_ylabel("single-node step (aF)")
     for axis in axes:
         axis.set_xlabel("pair-node bias (V)")

@@ -1,0 +1,51 @@
+Whittlestep start-up after enable
+
+.include include/oscillator.inc
+
+* Enable at 5 ns, 50 ps edges through 50 Ohm
+ven en_source 0 pwl(0 0 5n 0 5.05n {vdd})
+ren en_source en 50
+
+* Reference clock, 100 MHz
+vref_clk ref_clk_source 0 pulse(0 {vdd} 2.5n 50p 50p 4.95n 10n)
+rref_clk ref_clk_source ref_clk 50
+
+* Codes: coarse 32, fine 64
+vcoarse0 coarse0 0 0
+vcoarse1 coarse1 0 0
+vcoarse2 coarse2 0 0
+vcoarse3 coarse3 0 0
+vcoarse4 coarse4 0 0
+vcoarse5 coarse5_source 0 {vdd}
+rcoarse5 coarse5_source coarse5 50
+vfine0 fine0 0 0
+vfine1 fine1 0 0
+vfine2 fine2 0 0
+vfine3 fine3 0 0
+vfine4 fine4 0 0
+vfine5 fine5 0 0
+vfine6 fine6_source 0 {vdd}
+rfine6 fine6_source fine6 50
+
+* Tank noise from enable onward
+* A seeded gaussian current at the thermal density of the loaded tank, about
+* 5.5 pA/rtHz for 550 Ohm: sigma = density / sqrt(2 * 2 ps).
+inoise tankp tankn dc 0 trrandom(2 2p 5n 2.75u 0)
+
+.option method=gear reltol=1e-4
+.tran 3p 130n 0 3p
+
+.control
+set num_threads=1
+save v(tankp) v(tankn) v(outp) v(outn) i(vdd) v(en) v(th0)
+run
+let vtank = v(tankp) - v(tankn)
+let vout = v(outp) - v(outn)
+let idd = -i(vdd)
+let ven = v(en)
+let vth0 = v(th0)
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt vtank vout idd ven vth0
+.endc
+.end

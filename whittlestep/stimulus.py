@@ -1,0 +1,61 @@
+# Bench sources for the whole oscillator
+
+EDGE = 50e-12
+SOURCE_OHMS = 50
+
+
+def _pwl(levels, vdd):
+    """Return a PWL list from (time, bit) changes with 50 ps edges."""
+    points = []
+    level = levels[0][1]
+    points.append(f"0 {level * vdd:g}")
+    for time, bit in levels[1:]:
+        if bit == level:
+            continue
+        points.append(f"{time:.4e} {level * vdd:g}")
+        points.append(f"{time + EDGE:.4e} {bit * vdd:g}")
+        level = bit
+    return "pwl(" + " ".join(points) + ")"
+
+
+def driven(name, node, levels, vdd):
+    """Return a source and its 50 Ohm resistor driving node through the given bit changes."""
+    return (f"v{name} {name}_source 0 {_pwl(levels, vdd)}\n"
+            f"r{name} {name}_source {node} {SOURCE_OHMS}\n")
+
+
+def code_sources(codes, vdd, coarse_delay=0.0):
+    """Return sources for coarse0..5 and fine0..6 from a list of (time, coarse, fine).
+
+    The fine bits change at each time and reach the lines at the next
+    reference clock edge through the decoder. The coarse bits change
+    coarse_delay later, which lets both words land on the same edge.
+    """
+    text = ""
+    for bit in range(6):
+        levels = [(time + coarse_delay if index else time, (coarse >> bit) & 1)
+                  for index, (time, coarse, _) in enumerate(codes)]
+        text += driven(f"coarse{bit}", f"coarse{bit}", levels, vdd)
+    for bit in range(7):
+        levels = [(time, (fine >> bit) & 1) for time, _, fine in codes]
+        text += driven(f"fine{bit}", f"fine{bit}", levels, vdd)
+    return text
+
+
+def clock(period, first_edge, vdd):
+    """Return the reference clock source, rising first at first_edge."""
+    high = period / 2 - EDGE
+    return (f"vref_clk ref_clk_source 0 pulse(0 {vdd:g} {first_edge:.4e} {EDGE:g} {EDGE:g} {high:.4e} {period:.4e})\n"
+            f"rref_clk ref_clk_source ref_clk {SOURCE_OHMS}\n")
+
+
+def enable(time, vdd):
+    """Return the enable source, rising at time (0 for enabled from the start)."""
+    if time <= 0:
+        return f"ven en_source 0 {vdd:g}\nren en_source en {SOURCE_OHMS}\n"
+    return driven("en", "en", [(0.0, 0), (time, 1)], vdd)
+
+
+def tank_noise(start):
+    """Return the seeded tank noise current, about 5.5 pA/rtHz, from start onward."""
+    return f"inoise tankp tankn dc 0 trrandom(2 2p {start:.4e} 2.75u 0)\n"
