@@ -8,9 +8,25 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlists/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists clean
+.PHONY: all setup netlists arrays main test clean
 
-all: netlists
+all: netlists cosim
+
+# Python packages that the benches and tests import
+setup:
+	python3 -m pip install --quiet numpy scipy pytest
+
+arrays:
+	python3 scripts/write_arrays.py
+
+# Whole oscillator at the typical corner
+main: setup all
+	signoff sim signoff/whittlestep.toml startup --corner tt
+
+# Unit tests, then every check of the configuration
+test: setup all
+	python3 -m pytest -q tests
+	signoff run signoff/whittlestep.toml
 
 netlists: $(NETLISTS)
 
@@ -59,7 +75,7 @@ $(COSIM_CARD): $(COSIM_LIB) Makefile
 	    '.model decoder_cosim d_cosim simulation="$(abspath $(COSIM_LIB))" delay=$(COSIM_DELAY)' > $@
 
 # Capacitance map of one fine unit over bias, swing and corner. It takes about
-# 5 minutes on 3 cores and stays outside CI.
+# 4 minutes on 3 cores and stays outside CI.
 .PHONY: unit-map
 
 unit-map: build/netlists/fine_unit.spice

@@ -10,9 +10,9 @@ ren en_source en 50
 vref_clk ref_clk_source 0 pulse(0 {vdd} 2.5n 50p 50p 4.95n 10n)
 rref_clk ref_clk_source ref_clk 50
 
-* Codes: coarse 0 fine 0, then coarse 63 fine 127 from 26 ns
-* The fine word is taken by the decoder at the 32.5 ns clock edge.
-vcode code_source 0 pwl(0 0 26n 0 26.05n {vdd})
+* Codes: coarse 0 fine 0, then coarse 63 fine 127 from 16.5 ns
+* The fine word is taken by the decoder at the 22.5 ns clock edge.
+vcode code_source 0 pwl(0 0 16.5n 0 16.55n {vdd})
 rcoarse0 code_source coarse0 50
 rcoarse1 code_source coarse1 50
 rcoarse2 code_source coarse2 50
@@ -28,10 +28,10 @@ rfine5 code_source fine5 50
 rfine6 code_source fine6 50
 
 * Tank noise from the start, as in the startup bench
-inoise tankp tankn dc 0 trrandom(2 2p 0 2.75u 0)
+inoise tankp tankn dc 0 trrandom(2 10p 0 1.23u 0)
 
 .option method=gear reltol=1e-4
-.tran 2p 56n 0 2p
+.tran 2p 36n 0 2p
 
 .control
 set num_threads=1

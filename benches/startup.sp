@@ -29,11 +29,11 @@ rfine6 fine6_source fine6 50
 
 * Tank noise from enable onward
 * A seeded gaussian current at the thermal density of the loaded tank, about
-* 5.5 pA/rtHz for 550 Ohm: sigma = density / sqrt(2 * 2 ps).
-inoise tankp tankn dc 0 trrandom(2 2p 5n 2.75u 0)
+* 5.5 pA/rtHz for 550 Ohm: sigma = density / sqrt(2 * 10 ps).
+inoise tankp tankn dc 0 trrandom(2 10p 5n 1.23u 0)
 
 .option method=gear reltol=1e-4
-.tran 3p 130n 0 3p
+.tran 3p 80n 0 3p
 
 .control
 set num_threads=1

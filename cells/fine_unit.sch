@@ -79,7 +79,7 @@ N -340 60 -310 60 {lab=vss}
 C {devices/lab_pin.sym} -310 60 2 0 {name=l12 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=MAP
 l=0.13u
-w=0.15u
+w=0.3u
 ng=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -94,7 +94,7 @@ N 20 -60 60 -60 {lab=thd}
 C {devices/lab_pin.sym} 60 -60 2 0 {name=l14 sig_type=std_logic lab=thd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 80 0 0 {name=MBP
 l=0.13u
-w=0.15u
+w=0.3u
 ng=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -109,7 +109,7 @@ N 20 80 60 80 {lab=pairp}
 C {devices/lab_pin.sym} 60 80 2 0 {name=l16 sig_type=std_logic lab=pairp}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -60 0 0 {name=MAN
 l=0.13u
-w=0.15u
+w=0.3u
 ng=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -124,7 +124,7 @@ N 320 -60 360 -60 {lab=thd}
 C {devices/lab_pin.sym} 360 -60 2 0 {name=l18 sig_type=std_logic lab=thd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 80 0 0 {name=MBN
 l=0.13u
-w=0.15u
+w=0.3u
 ng=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -140,15 +140,17 @@ C {devices/lab_pin.sym} 360 80 2 0 {name=l20 sig_type=std_logic lab=pairn}
 T {fine_unit: opposed PMOS varactor pair on each pair node} -820 -300 0 0 0.45 0.45 {}
 T {Drivers th -> thb -> thd. Minimum inverters (PMOS 0.3u, NMOS 0.15u, L 0.13u)
 because they drive only the two small wells and two gates of the pairs.} -820 180 0 0 0.3 0.3 {}
-T {Polarity: A's well and B's gate are swapped from the textbook drive because
-the map shows C_inv above C_acc at 5.8 GHz and tank swing.
+T {Polarity: A's well is on thd and B's gate on thb, because the map
+shows C_inv above C_acc at 5.8 GHz and tank swing.
 th = 1: thd = vdd, thb = 0. A is in depletion and B in inversion.
 th = 0: A is in accumulation and B in depletion.
 The pair-node capacitance rises with th by C_inv - C_acc
-with the node biased at vdd (see doc/unit_map.rst).} -820 270 0 0 0.3 0.3 {}
-T {A and B identical, W 0.15u L 0.13u ng 1:
-minimum device, because the step's mismatch
-grows with sqrt(W L) where the swing crosses a transition.} -60 180 0 0 0.3 0.3 {}
+with the node biased at 0.775 vdd (see doc/unit_map.rst).} -820 270 0 0 0.3 0.3 {}
+T {A and B identical, W 0.3u L 0.13u ng 1 (twice the minimum width):
+the step grows faster than W (37 aF at 0.15u, 118 aF at 0.3u)
+while its mismatch grows with sqrt(W L), so sigma/mean falls
+from 10.8% to 6.1%. 0.15u/0.26u has the same area, 8.7% and
+twice the bias slope.} -60 180 0 0 0.3 0.3 {}
 T {Every MOS instance carries its own format without m=,
 because the kit symbol prints m=1 on a subcircuit call.} -820 450 0 0 0.3 0.3 {}
 T {pairp pair} -20 -160 0 0 0.35 0.35 {}

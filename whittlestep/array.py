@@ -29,7 +29,7 @@ def deck(title, header, netlist, frequency, amplitude, common, codes, vdd,
         levels = [(index * slot + 0.1 * period, int(unit < code)) for index, code in enumerate(codes)]
         levels[0] = (0.0, levels[0][1])
         lines.append(stimulus.driven(f"th{unit}", f"th{unit}", levels, vdd))
-    lines.append("xarray tankp tankn " + " ".join(f"th{unit}" for unit in range(UNITS)) + " vdd 0 fine_array\n")
+    lines.append("xarray vdd 0 tankp tankn " + " ".join(f"th{unit}" for unit in range(UNITS)) + " fine_array\n")
     lines.append(".option reltol=1e-6 chgtol=1e-18\n")
     lines.append(f".tran {STEP:g} {slot * len(codes):.6e} 0 {STEP:g}\n")
     lines.append(".control\nsave v(tankp) v(tankn) i(vtankp) i(vtankn)\nrun\n"

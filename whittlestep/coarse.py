@@ -7,8 +7,8 @@ from pathlib import Path
 from whittlestep import measure, waves
 
 # Windows in ns: coarse 0 fine 0 before the code step, coarse 63 fine 127 after
-TOP_WINDOW = (20.0, 26.0)
-BOTTOM_WINDOW = (48.0, 56.0)
+TOP_WINDOW = (11.0, 16.0)
+BOTTOM_WINDOW = (30.0, 36.0)
 
 
 def figures(record):

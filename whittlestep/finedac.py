@@ -5,9 +5,11 @@ import sys
 from whittlestep import array, measure, ngspice, stimulus, waves
 
 STEP = 2e-12
-SETTLE = 25e-9
-WINDOW = 5e-9
+SETTLE = 15e-9
+WINDOW = 4e-9
 CODES = list(range(128))
+SLOT_PERIODS = 2      # the lines switch early in the first period
+MEASURED_PERIODS = 1
 
 
 def oscillator_deck(header, netlist, vdd):
@@ -39,7 +41,7 @@ def tank_swing(record):
 
 def array_figures(record, period, slot):
     """Return the DNL figures of a 128-code array record."""
-    result = measure.dnl(array.capacitance(record, period, slot, len(CODES)))
+    result = measure.dnl(array.capacitance(record, period, slot, len(CODES), measured_periods=MEASURED_PERIODS))
     return {
         "dnl_lsb": result.max_abs_dnl,
         "worst_code": result.worst_code,
@@ -57,7 +59,8 @@ def main():
     print(f"finedac: tank {frequency / 1e9:.4f} GHz, {swing:.3f} Vpp, common mode {common:.3f} V", file=sys.stderr)
 
     # Every code on the array alone at that swing
-    deck, period, slot = array.deck("Fine DAC array", header, netlist, frequency, swing, common, CODES, vdd)
+    deck, period, slot = array.deck("Fine DAC array", header, netlist, frequency, swing, common, CODES, vdd,
+                                    slot_periods=SLOT_PERIODS)
     ngspice.run(deck, folder / "array", "array")
     figures = array_figures(waves.read_wrdata(folder / "array" / "array.txt", ("vd", "id")), period, slot)
     print(f"tank_vpp = {swing:.6g}")

@@ -1,5 +1,10 @@
 # Bench sources for the whole oscillator
 
+import re
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
 EDGE = 50e-12
 SOURCE_OHMS = 50
 
@@ -57,5 +62,18 @@ def enable(time, vdd):
 
 
 def tank_noise(start):
-    """Return the seeded tank noise current, about 5.5 pA/rtHz, from start onward."""
-    return f"inoise tankp tankn dc 0 trrandom(2 2p {start:.4e} 2.75u 0)\n"
+    """Return the seeded tank noise current, about 5.5 pA/rtHz, from start onward.
+
+    A new gaussian value every 10 ps with sigma = density / sqrt(2 * 10 ps)
+    gives the density up to 50 GHz; a shorter interval only adds time steps.
+    """
+    return f"inoise tankp tankn dc 0 trrandom(2 10p {start:.4e} 1.23u 0)\n"
+
+
+def tank_inductance():
+    """Return the tank inductance from the oscillator include, where it is set once."""
+    text = (ROOT / "benches" / "include" / "oscillator.inc").read_text()
+    match = re.search(r"^\.param\s+ltank\s*=\s*([\d.]+)n\s*$", text, re.M)
+    if not match:
+        raise ValueError("no '.param ltank=...n' line in benches/include/oscillator.inc")
+    return float(match[1]) * 1e-9

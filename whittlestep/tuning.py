@@ -1,6 +1,5 @@
 # Tuning bench: fine step, overlap and code steps of the whole oscillator
 
-import re
 import sys
 from pathlib import Path
 
@@ -11,20 +10,11 @@ from whittlestep import array, measure, ngspice, stimulus, waves
 TARGET_HZ = 5.8e9
 CLOCK = 5e-9          # codes are stepped on a 200 MHz reference clock
 FIRST_EDGE = 2.5e-9
-SETTLE = 20e-9        # start-up before the first window
+SETTLE = 15e-9        # start-up before the first window
 WINDOW = 3e-9         # last part of each 5 ns code slot
 SEARCH_CODES = (16, 48)
 STOPPED_VPP = 0.1     # a tank swing below this counts as stopped
 STEP = 2e-12
-
-
-def tank_inductance():
-    """Return the tank inductance from the oscillator include, where it is set once."""
-    text = (ngspice.ROOT / "benches" / "include" / "oscillator.inc").read_text()
-    match = re.search(r"^\.param\s+ltank\s*=\s*([\d.]+)n\s*$", text, re.M)
-    if not match:
-        raise ValueError("no '.param ltank=...n' line in benches/include/oscillator.inc")
-    return float(match[1]) * 1e-9
 
 
 def oscillator_deck(title, header, netlist, codes, stop, vdd):
@@ -121,7 +111,7 @@ def steps_to_check(visits):
 
 def main():
     header, netlist, folder, vdd = ngspice.environment()
-    inductance = tank_inductance()
+    inductance = stimulus.tank_inductance()
 
     # Find the coarse code nearest 5.8 GHz
     low, high = SEARCH_CODES

@@ -32,14 +32,14 @@ PDK = "ihp-sg13g2"
 MODELS = PDK_ROOT / PDK / "libs.tech" / "ngspice" / "models"
 SPICEINIT = PDK_ROOT / PDK / "libs.tech" / "ngspice" / ".spiceinit"
 
-# One fixed time step of a whole fraction of the period, so that every window
-# starts on a sample and both code states see the same grid.
+# Keep one fixed time step of a whole fraction of the period, so that every
+# window starts on a sample.
 PERIOD = 1.0 / FREQUENCY
 STEPS_PER_PERIOD = 345
 TIME_STEP = PERIOD / STEPS_PER_PERIOD
 
-# Window of each code state, in periods. th switches between them with a 50 ps
-# edge, and the drivers settle within two periods after it.
+# Measure each code state over whole periods. th switches between the windows
+# with a 50 ps edge, and the drivers settle within two periods after it.
 LOW_WINDOW = (4, 16)
 SWITCH_AT = 16.5
 HIGH_WINDOW = (20, 32)
@@ -151,6 +151,8 @@ def unit_subcircuit(size):
     text = NETLIST.read_text()
     if not re.search(r"^\.subckt fine_unit pairp pairn th vdd vss\s*$", text, re.M):
         raise ValueError(f"{NETLIST} does not hold .subckt fine_unit pairp pairn th vdd vss")
+    if not re.search(r"^\.ends\b", text, re.M):
+        raise ValueError(f"{NETLIST} has no .ends")
     width, length = size
     lines = []
     resized = 0
@@ -163,6 +165,21 @@ def unit_subcircuit(size):
     if resized != 4:
         raise ValueError(f"{NETLIST}: found {resized} pair devices, expected 4")
     return "\n".join(lines)
+
+
+def schematic_size():
+    """Return the drawn W and L of the pair devices in um."""
+    sizes = set()
+    for line in NETLIST.read_text().splitlines():
+        if re.match(r"^XMA[PN] |^XMB[PN] ", line):
+            width = re.search(r"\bw=([\d.]+)u", line)
+            length = re.search(r"\bl=([\d.]+)u", line)
+            if not (width and length):
+                raise ValueError(f"{NETLIST}: no size in {line!r}")
+            sizes.add((float(width.group(1)), float(length.group(1))))
+    if len(sizes) != 1:
+        raise ValueError(f"{NETLIST}: pair devices are not all one size: {sorted(sizes)}")
+    return sizes.pop()
 
 
 def write_deck(point, directory):
@@ -292,6 +309,11 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
     jobs = max(1, min(options.jobs, 4))
     RUN_DIR.mkdir(parents=True, exist_ok=True)
+
+    # Check that the map describes the drawn unit
+    unit_subcircuit(CHOSEN_SIZE)
+    if schematic_size() != CHOSEN_SIZE:
+        raise RuntimeError(f"the schematic draws {schematic_size()} um, the map expects {CHOSEN_SIZE} um")
 
     # Sweep bias, swing and corner
     print("map: bias, swing and corner", flush=True)
