@@ -31,7 +31,7 @@ rfine6 code_source fine6 50
 inoise tankp tankn dc 0 trrandom(2 10p 0 1.23u 0)
 
 .option method=gear reltol=1e-4
-.tran 2p 36n 0 2p
+.tran 3p 36n 0 3p
 
 .control
 set num_threads=1

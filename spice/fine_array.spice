@@ -18,22 +18,23 @@ XCCP tankp pairp cap_cmim w=31.6u l=31.6u
 XCCN tankn pairn cap_cmim w=31.6u l=31.6u
 
 * pair-node bias at 7/9 of vdd, where the unit step sits mid-budget at
-* every corner, from a string of nine equal rppd segments
-XRD1 vdd tap1 vss rppd w=0.5u l=5u b=0
-XRD2 tap1 vbias vss rppd w=0.5u l=5u b=0
-XRD3 vbias tap3 vss rppd w=0.5u l=5u b=0
-XRD4 tap3 tap4 vss rppd w=0.5u l=5u b=0
-XRD5 tap4 tap5 vss rppd w=0.5u l=5u b=0
-XRD6 tap5 tap6 vss rppd w=0.5u l=5u b=0
-XRD7 tap6 tap7 vss rppd w=0.5u l=5u b=0
-XRD8 tap7 tap8 vss rppd w=0.5u l=5u b=0
-XRD9 tap8 vss vss rppd w=0.5u l=5u b=0
-XCBIAS vbias vss cap_cmim w=26u l=26u
+* every corner, from a string of nine equal rppd segments of 0.65 kOhm. The
+* string is stiff and unbypassed, so the bias recovers from the common-mode
+* step at enable within 10 ns.
+XRD1 vdd tap1 vss rppd w=1u l=2.2u b=0
+XRD2 tap1 vbias vss rppd w=1u l=2.2u b=0
+XRD3 vbias tap3 vss rppd w=1u l=2.2u b=0
+XRD4 tap3 tap4 vss rppd w=1u l=2.2u b=0
+XRD5 tap4 tap5 vss rppd w=1u l=2.2u b=0
+XRD6 tap5 tap6 vss rppd w=1u l=2.2u b=0
+XRD7 tap6 tap7 vss rppd w=1u l=2.2u b=0
+XRD8 tap7 tap8 vss rppd w=1u l=2.2u b=0
+XRD9 tap8 vss vss rppd w=1u l=2.2u b=0
 
-* 4 kOhm to each pair node: 7 ns with the coupling MIM, and 10 kOhm of
-* differential loss across the tank
-XRBP vbias pairp vss rppd w=0.5u l=7.6u b=0
-XRBN vbias pairn vss rppd w=0.5u l=7.6u b=0
+* 3 kOhm to each pair node: 5 ns with the coupling MIM, and about 7 kOhm
+* of differential loss across the tank
+XRBP vbias pairp vss rppd w=0.5u l=5.6u b=0
+XRBN vbias pairn vss rppd w=0.5u l=5.6u b=0
 
 * estimate: one compact 13 x 13 um well holds the 127 B devices of a pair
 * node; its junction is the kit's n-well diode, its substrate path 1 kOhm

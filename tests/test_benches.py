@@ -6,7 +6,7 @@ import shutil
 import numpy as np
 import pytest
 
-from whittlestep import array, finedac, ngspice, startup, tuning, waves
+from whittlestep import array, finedac, measure, ngspice, startup, tuning, waves
 
 F0 = 5.8e9
 STEP = 2e-12
@@ -66,6 +66,23 @@ def test_startup_rejects_a_record_with_no_line_or_no_enable():
         startup.figures(record, VDD)
 
 
+def test_startup_refuses_an_envelope_still_growing():
+    # A 50 ns tank reaches 90% at 115 ns, after the record ends
+    with pytest.raises(ValueError):
+        startup.figures(startup_record(tank_tau=50e-9), VDD)
+
+
+def test_envelope_drift_has_a_sign():
+    time = np.arange(0, 20e-9, STEP)
+    rising = (1 + time / 20e-9) * np.sin(2 * np.pi * F0 * time)
+    falling = (2 - time / 20e-9) * np.sin(2 * np.pi * F0 * time)
+    print("drift", measure.envelope_drift(time, rising, 0, time[-1]), measure.envelope_drift(time, falling, 0, time[-1]))
+    assert measure.envelope_drift(time, rising, 0, time[-1]) == pytest.approx(0.4, abs=0.02)
+    assert measure.envelope_drift(time, falling, 0, time[-1]) == pytest.approx(-0.286, abs=0.02)
+    with pytest.raises(ValueError):
+        measure.envelope_drift(time, rising, 10e-9, 5e-9)
+
+
 def test_nearest_code_interpolates_capacitance():
     # f = 1 / sqrt(a + b * code) with 5.8 GHz exactly at code 37
     b = 1e-22
@@ -75,6 +92,24 @@ def test_nearest_code_interpolates_capacitance():
     assert tuning.nearest_code(frequencies) == 37
     with pytest.raises(ValueError):
         tuning.nearest_code(frequencies[::-1])
+
+    # A target beyond the coarse range fails rather than clamps
+    far = [1 / np.sqrt(1 / F0 ** 2 + (code - 80) * b) for code in tuning.SEARCH_CODES]
+    with pytest.raises(ValueError):
+        tuning.nearest_code(far)
+
+
+def test_slots_keep_every_window_inside_its_own_code():
+    codes, windows = tuning.slots((31, 0), [(31, 127), (32, 0), (30, 0)])
+    print(codes, windows)
+    changes = [time for time, _, _ in codes[1:]]
+    edges = [time + tuning.CLOCK / 2 for time in changes]
+    assert windows[0][1] <= changes[0]
+    for index, (start, stop) in enumerate(windows[1:]):
+        # Each window starts after its own code reached the lines and ends before the next change
+        assert start >= edges[index] + 1e-9
+        if index + 1 < len(changes):
+            assert stop <= changes[index + 1] + tuning.CLOCK / 2 + 1e-15
 
 
 def test_wrong_steps_counts_rises_and_stops():
@@ -124,6 +159,12 @@ def run_known_array(tmp_path, wide_code=None):
                                     array=fixture)
     ngspice.run(deck, tmp_path, "array")
     record = waves.read_wrdata(tmp_path / "array.txt", ("vd", "id"))
+
+    # The drive must be the tank swing, not twice or half of it
+    assert array.check_swing(record, 0.8) == pytest.approx(0.8, rel=0.01)
+    for wrong in (0.4, 1.6):
+        with pytest.raises(ValueError):
+            array.check_swing(record, wrong)
     return finedac.array_figures(record, period, slot)
 
 

@@ -107,3 +107,12 @@ def test_prints_without_required_names():
         waves.read_prints(None)
     with pytest.raises(ValueError):
         waves.read_prints("a = 1\n", required="a")
+
+
+def test_wrdata_keeps_the_last_of_repeated_times():
+    data = waves.read_wrdata(CASES / "wrdata_repeated.txt", NAMES)
+    print("repeated: rows", data["time"].size)
+    assert data["time"].size == 62
+    assert np.all(np.diff(data["time"]) > 0)
+    assert data["v(in)"][2] == pytest.approx(9e-4, rel=1e-9, abs=0)
+    assert data["v(out)"][2] == pytest.approx(5e-7, rel=1e-9, abs=0)

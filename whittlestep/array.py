@@ -8,40 +8,42 @@ STEP = 2e-12
 UNITS = 127
 
 
-def deck(title, header, netlist, frequency, amplitude, common, codes, vdd,
-         slot_periods=3, array=None):
+def deck(title, header, netlist, frequency, swing, common, codes, vdd,
+         slot_periods=3, array=None, step=STEP, reltol=1e-6):
     """Return a deck that drives the fine array alone through codes, and its timing.
 
-    The tank nodes carry the differential swing amplitude (peak to peak) about
-    the common mode. The drive period is a whole number of time steps and each
-    code holds slot_periods periods, so every window sits on the same grid. The
-    thermometer lines switch just after a slot starts, outside the windows.
-    A lead-in slot at the first code comes before the measured ones.
+    The tank nodes carry the differential peak-to-peak swing about the common
+    mode, a quarter of it as the peak on each node. The drive period is a
+    whole number of time steps and each code holds slot_periods periods, so
+    every window sits on the same grid. The thermometer lines switch just
+    after a slot starts, outside the windows, with edges that also fall on
+    the grid. A lead-in slot at the first code comes before the measured ones.
     """
     array = array or ngspice.ROOT / "spice" / "fine_array.spice"
 
     # Hold the first code for one more slot, which takes the start of the drive
     codes = [codes[0]] + list(codes)
-    period = STEP * round(1 / frequency / STEP)
+    period = step * round(1 / frequency / step)
     slot = slot_periods * period
     lines = [ngspice.deck_head(title, header, netlist),
              f".include {array}\n",
              "vdd vdd 0 {vdd}\n",
-             f"vtankp tankp 0 sin({common:.5g} {amplitude / 2:.5g} {1 / period:.10e})\n",
-             f"vtankn tankn 0 sin({common:.5g} {-amplitude / 2:.5g} {1 / period:.10e})\n"]
+             f"vtankp tankp 0 sin({common:.5g} {swing / 4:.5g} {1 / period:.10e})\n",
+             f"vtankn tankn 0 sin({common:.5g} {-swing / 4:.5g} {1 / period:.10e})\n"]
     # Keep the edges on the time grid, so that no breakpoint shifts it
-    edge = STEP * round(0.1 * period / STEP)
+    edge = step * round(0.1 * period / step)
+    rise = step * round(stimulus.EDGE / step)
     for unit in range(UNITS):
         levels = [(index * slot + edge, int(unit < code)) for index, code in enumerate(codes)]
         levels[0] = (0.0, levels[0][1])
-        lines.append(stimulus.driven(f"th{unit}", f"th{unit}", levels, vdd))
+        lines.append(stimulus.driven(f"th{unit}", f"th{unit}", levels, vdd, rise))
     # Put the same breakpoints in every slot, also where no line switches,
     # so that the integration error is alike in every window
-    lines.append(f"vtick tick 0 pulse(0 1 {edge:.6e} {stimulus.EDGE:g} {stimulus.EDGE:g} {STEP:g} {slot:.6e})\n")
+    lines.append(f"vtick tick 0 pulse(0 1 {edge:.6e} {rise:g} {rise:g} {step:g} {slot:.6e})\n")
     lines.append("rtick tick 0 1k\n")
     lines.append("xarray vdd 0 tankp tankn " + " ".join(f"th{unit}" for unit in range(UNITS)) + " fine_array\n")
-    lines.append(".option reltol=1e-6 chgtol=1e-18\n")
-    lines.append(f".tran {STEP:g} {slot * len(codes):.6e} 0 {STEP:g}\n")
+    lines.append(f".option reltol={reltol:g} chgtol=1e-18\n")
+    lines.append(f".tran {step:g} {slot * len(codes):.6e} 0 {step:g}\n")
     lines.append(".control\nsave v(tankp) v(tankn) i(vtankp) i(vtankn)\nrun\n"
                  "let vd = v(tankp) - v(tankn)\nlet id = -(i(vtankp) - i(vtankn)) / 2\n"
                  "set wr_singlescale\nset wr_vecnames\nwrdata array.txt vd id\n.endc\n.end\n")
@@ -61,3 +63,11 @@ def capacitance(record, period, slot, count, measured_periods=2):
         values.append(measure.large_signal_capacitance(
             record["time"], record["vd"], record["id"], 1 / period, start, stop))
     return np.array(values)
+
+
+def check_swing(record, swing, tolerance=0.02):
+    """Fail unless the array was driven at the requested differential peak-to-peak swing."""
+    driven = float(record["vd"].max() - record["vd"].min())
+    if abs(driven / swing - 1) > tolerance:
+        raise ValueError(f"array driven at {driven:.4f} Vpp, not the {swing:.4f} Vpp of the tank")
+    return driven

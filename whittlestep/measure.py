@@ -301,3 +301,12 @@ def tank_thermal_noise_density(resistance, temperature_kelvin):
     resistance = _positive(resistance, "resistance")
     temperature = _positive(temperature_kelvin, "temperature")
     return math.sqrt(4 * constants.k * temperature / resistance)
+
+
+def envelope_drift(time, value, start, stop):
+    """Return the relative change of the mean per-cycle swing from the first to the second half of a window."""
+    start, stop = _window(*_wave(time, value)[:1], start, stop)
+    middle = 0.5 * (start + stop)
+    first = swing_pp(time, value, start, middle)
+    second = swing_pp(time, value, middle, stop)
+    return (second - first) / first

@@ -36,7 +36,7 @@ def deck_head(title, header, netlist):
 
 def _spiceinit(folder):
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=12"]
     lines += [f"osdi {kit / name}" for name in KIT_OSDI]
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 

@@ -5,34 +5,12 @@ import sys
 
 import numpy as np
 
-from whittlestep import measure, ngspice, stimulus, waves
+from whittlestep import measure, ngspice, oscillator, stimulus, waves
 
 OFFSET = 1e6
-STEP = 2e-12
-SETTLE = 25e-9
-WINDOW = 5e-9
-
-
-def oscillator_lines(header, netlist, vdd):
-    """Return the whole oscillator at coarse 32 fine 64, enabled from the start."""
-    return (
-        ngspice.deck_head("Noise", header, netlist)
-        + f".include {ngspice.ROOT / 'benches' / 'include' / 'oscillator.inc'}\n"
-        + stimulus.enable(0, vdd)
-        + stimulus.clock(10e-9, 2.5e-9, vdd)
-        + stimulus.code_sources([(0.0, 32, 64)], vdd)
-    )
-
-
-def swing_deck(header, netlist, vdd):
-    return (
-        oscillator_lines(header, netlist, vdd)
-        + stimulus.tank_noise(0)
-        + ".option method=gear reltol=1e-4\n"
-        + f".tran {STEP:g} {SETTLE:.4e} 0 {STEP:g}\n"
-        + ".control\nsave v(tankp) v(tankn)\nrun\nlet vtank = v(tankp) - v(tankn)\n"
-        + "set wr_singlescale\nset wr_vecnames\nwrdata tank.txt vtank\n.endc\n.end\n"
-    )
+STEP = 3e-12
+SETTLE = 12e-9
+WINDOW = 4e-9
 
 
 def noise_deck(header, netlist, vdd, frequency):
@@ -44,13 +22,18 @@ def noise_deck(header, netlist, vdd, frequency):
     the tank's loss.
     """
     return (
-        oscillator_lines(header, netlist, vdd)
+        ngspice.deck_head("Noise", header, netlist)
+        + f".include {ngspice.ROOT / 'benches' / 'include' / 'oscillator.inc'}\n"
+        + stimulus.enable(0, vdd)
+        + stimulus.clock(10e-9, 5e-9, vdd)
+        + stimulus.code_sources([(0.0, 32, 64)], vdd)
         + "vsense tankp tankn 0\n"
+        + "* input for .noise, whose input-referred figure is not used\n"
+        + "vreference reference 0 dc 0 ac 1\nrreference reference 0 1k\n"
         + "hsense sense 0 vsense 1\n"
         + ".control\n"
-        + f"noise v(sense) vdd lin 1 {frequency:.6e} {frequency:.6e}\n"
-        + "setplot noise1\nlet density = onoise_spectrum\nprint density\n"
-        + "setplot noise2\nprint onoise_total\n.endc\n.end\n"
+        + f"noise v(sense) vreference lin 1 {frequency:.6e} {frequency:.6e}\n"
+        + "setplot noise1\nlet density = onoise_spectrum\nprint density\n.endc\n.end\n"
     )
 
 
@@ -58,11 +41,11 @@ def main():
     header, netlist, folder, vdd = ngspice.environment()
 
     # Amplitude and frequency of the running oscillator
-    ngspice.run(swing_deck(header, netlist, vdd), folder / "swing", "swing")
-    record = waves.read_wrdata(folder / "swing" / "tank.txt", ("vtank",))
-    stop = record["time"][-1]
-    frequency = measure.frequency(record["time"], record["vtank"], stop - WINDOW, stop)
-    amplitude = measure.swing_pp(record["time"], record["vtank"], stop - WINDOW, stop) / 2
+    deck = oscillator.deck("Noise swing", header, netlist, vdd, [(0.0, 32, 64)], SETTLE, STEP)
+    ngspice.run(deck, folder / "swing", "swing")
+    record = waves.read_wrdata(folder / "swing" / "tank.txt", ("vtank", "vcm"))
+    frequency, swing, _ = oscillator.state(record, SETTLE - WINDOW, SETTLE)
+    amplitude = swing / 2
 
     # Short-circuit noise current of core and tank at the operating point
     log = ngspice.run(noise_deck(header, netlist, vdd, frequency), folder / "noise", "noise")

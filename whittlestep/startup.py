@@ -11,6 +11,7 @@ from whittlestep import measure, waves
 VECTORS = ("vtank", "vout", "idd", "ven", "vth0")
 FINAL_NS = 20.0
 EARLY_NS = 10.0
+DRIFT = 0.01         # largest envelope change across the final window
 
 
 def figures(record, vdd):
@@ -21,6 +22,12 @@ def figures(record, vdd):
         raise ValueError(f"expected one enable edge, found {enable.size}")
     enable = float(enable[0])
     final_start = time[-1] - FINAL_NS * 1e-9
+
+    # Refuse a record whose envelope still moves, since its final value is unknown
+    for name in ("vtank", "vout"):
+        drift = measure.envelope_drift(time, record[name], final_start, time[-1])
+        if abs(drift) > DRIFT:
+            raise ValueError(f"{name} envelope changes by {drift:+.2%} across the final window")
 
     # Settling of the tank and of the divider input, the later one counts
     settle_tank = measure.settle_time(time, record["vtank"], enable, 0.9, final_start)

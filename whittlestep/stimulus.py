@@ -9,23 +9,23 @@ EDGE = 50e-12
 SOURCE_OHMS = 50
 
 
-def _pwl(levels, vdd):
-    """Return a PWL list from (time, bit) changes with 50 ps edges."""
+def _pwl(levels, vdd, edge=EDGE):
+    """Return a PWL list from (time, bit) changes."""
     points = []
     level = levels[0][1]
     points.append(f"0 {level * vdd:g}")
     for time, bit in levels[1:]:
         if bit == level:
             continue
-        points.append(f"{time:.4e} {level * vdd:g}")
-        points.append(f"{time + EDGE:.4e} {bit * vdd:g}")
+        points.append(f"{time:.6e} {level * vdd:g}")
+        points.append(f"{time + edge:.6e} {bit * vdd:g}")
         level = bit
     return "pwl(" + " ".join(points) + ")"
 
 
-def driven(name, node, levels, vdd):
+def driven(name, node, levels, vdd, edge=EDGE):
     """Return a source and its 50 Ohm resistor driving node through the given bit changes."""
-    return (f"v{name} {name}_source 0 {_pwl(levels, vdd)}\n"
+    return (f"v{name} {name}_source 0 {_pwl(levels, vdd, edge)}\n"
             f"r{name} {name}_source {node} {SOURCE_OHMS}\n")
 
 

@@ -1,37 +1,21 @@
 # Tuning bench: fine step, overlap and code steps of the whole oscillator
 
+import math
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from whittlestep import array, measure, ngspice, stimulus, waves
+from whittlestep import array, measure, ngspice, oscillator, stimulus, waves
 
 TARGET_HZ = 5.8e9
 CLOCK = 5e-9          # codes are stepped on a 200 MHz reference clock
-FIRST_EDGE = 2.5e-9
+FIRST_EDGE = CLOCK / 2
 SETTLE = 15e-9        # start-up before the first window
 WINDOW = 3e-9         # last part of each 5 ns code slot
 SEARCH_CODES = (16, 48)
 STOPPED_VPP = 0.1     # a tank swing below this counts as stopped
-STEP = 2e-12
-
-
-def oscillator_deck(title, header, netlist, codes, stop, vdd):
-    """Return a whole-oscillator deck stepping through codes, enabled from the start."""
-    return (
-        ngspice.deck_head(title, header, netlist)
-        + f".include {ngspice.ROOT / 'benches' / 'include' / 'oscillator.inc'}\n"
-        + stimulus.enable(0, vdd)
-        + stimulus.clock(CLOCK, FIRST_EDGE, vdd)
-        + stimulus.code_sources(codes, vdd, CLOCK / 2)
-        + stimulus.tank_noise(0)
-        + ".option method=gear reltol=1e-4\n"
-        + f".tran {STEP:g} {stop:.4e} 0 {STEP:g}\n"
-        + ".control\nsave v(tankp) v(tankn)\nrun\n"
-        + "let vtank = v(tankp) - v(tankn)\nlet vcm = (v(tankp) + v(tankn)) / 2\n"
-        + "set wr_singlescale\nset wr_vecnames\nwrdata tank.txt vtank vcm\n.endc\n.end\n"
-    )
+STEP = 3e-12         # frequency differences of one grid cancel its error
 
 
 def slots(first_code, visits):
@@ -42,8 +26,9 @@ def slots(first_code, visits):
     """
     codes = [(0.0, *first_code)]
     windows = [(SETTLE - WINDOW, SETTLE)]
+    first = math.ceil((SETTLE - FIRST_EDGE) / CLOCK)
     for index, code in enumerate(visits):
-        edge = FIRST_EDGE + CLOCK * (round((SETTLE - FIRST_EDGE) / CLOCK) + index)
+        edge = FIRST_EDGE + CLOCK * (first + index)
         # Change the word half a clock early, so the decoder takes it at the edge
         codes.append((edge - CLOCK / 2, *code))
         windows.append((edge + CLOCK - WINDOW, edge + CLOCK))
@@ -51,17 +36,13 @@ def slots(first_code, visits):
 
 
 def window_figures(record, windows):
-    """Return frequency, tank swing and common mode of each window."""
-    time = record["time"]
+    """Return frequency, tank swing and common mode of each window; a stopped tank reads nan and 0."""
     results = []
     for start, stop in windows:
         try:
-            swing = measure.swing_pp(time, record["vtank"], start, stop)
-            frequency = measure.frequency(time, record["vtank"], start, stop)
+            results.append(oscillator.state(record, start, stop))
         except ValueError:
-            swing, frequency = 0.0, float("nan")
-        inside = (time >= start) & (time <= stop)
-        results.append((frequency, swing, float(np.mean(record["vcm"][inside]))))
+            results.append((float("nan"), 0.0, float("nan")))
     return results
 
 
@@ -75,8 +56,10 @@ def nearest_code(frequencies):
     inverse = [1 / f ** 2 for f in frequencies]
     if not inverse[1] > inverse[0]:
         raise ValueError(f"frequency did not fall from coarse {low} to {high}: {frequencies}")
-    code = low + (high - low) * (1 / TARGET_HZ ** 2 - inverse[0]) / (inverse[1] - inverse[0])
-    return int(min(62, max(1, round(code))))
+    code = round(low + (high - low) * (1 / TARGET_HZ ** 2 - inverse[0]) / (inverse[1] - inverse[0]))
+    if not 1 <= code <= 62:
+        raise ValueError(f"the code nearest {TARGET_HZ / 1e9} GHz would be {code}, outside 1 to 62")
+    return code
 
 
 def wrong_steps(visits, results):
@@ -116,7 +99,7 @@ def main():
     # Find the coarse code nearest 5.8 GHz
     low, high = SEARCH_CODES
     codes, windows = slots((low, 64), [(high, 64)])
-    deck = oscillator_deck("Tuning search", header, netlist, codes, windows[-1][1], vdd)
+    deck = oscillator.deck("Tuning search", header, netlist, vdd, codes, windows[-1][1], STEP, CLOCK, CLOCK / 2)
     ngspice.run(deck, folder / "search", "search")
     search = window_figures(waves.read_wrdata(folder / "search" / "tank.txt", ("vtank", "vcm")), windows)
     code = nearest_code([search[0][0], search[1][0]])
@@ -128,7 +111,7 @@ def main():
               (code, 63), (code, 64), (code, 127), (code + 1, 0)]
     codes, windows = slots((31, 0), visits)
     visits = [(31, 0)] + visits
-    deck = oscillator_deck("Tuning visits", header, netlist, codes, windows[-1][1], vdd)
+    deck = oscillator.deck("Tuning visits", header, netlist, vdd, codes, windows[-1][1], STEP, CLOCK, CLOCK / 2)
     ngspice.run(deck, folder / "visits", "visits")
     results = window_figures(waves.read_wrdata(folder / "visits" / "tank.txt", ("vtank", "vcm")), windows)
     frequency = {}
@@ -144,11 +127,11 @@ def main():
 
     # Drive the array alone at the tank swing of the middle visit
     f_mid, swing_mid, common_mid = results[visits.index((code, 64))]
-    amplitude = swing_mid / 2
-    deck, period, slot = array.deck("Tuning array", header, netlist, f_mid, 2 * amplitude, common_mid,
+    deck, period, slot = array.deck("Tuning array", header, netlist, f_mid, swing_mid, common_mid,
                                     [0, 127], vdd, slot_periods=6)
     ngspice.run(deck, folder / "array", "array")
     record = waves.read_wrdata(folder / "array" / "array.txt", ("vd", "id"))
+    array.check_swing(record, swing_mid)
     capacitance = array.capacitance(record, period, slot, 2, measured_periods=4)
     tank_capacitance = 1 / ((2 * np.pi * f_mid) ** 2 * inductance)
     unit_step = (capacitance[1] - capacitance[0]) / 127

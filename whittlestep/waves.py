@@ -89,12 +89,18 @@ def read_wrdata(path, names):
     for column in time_columns[1:]:
         if not np.array_equal(table[:, column], time):
             raise ValueError(f"{path}: vectors do not share one time scale")
-    if np.any(np.diff(time) <= 0):
-        raise ValueError(f"{path}: time is not strictly increasing")
+    if np.any(np.diff(time) < 0):
+        raise ValueError(f"{path}: time falls")
 
-    waves = {"time": time}
+    # Keep the last of rows that print the same time. ngspice takes steps of
+    # about 1e-17 s at breakpoints, finer than wrdata prints.
+    keep = np.append(np.diff(time) > 0, True)
+    if np.count_nonzero(keep) < 2:
+        raise ValueError(f"{path}: fewer than 2 distinct time points")
+
+    waves = {"time": time[keep]}
     for column, name in zip(value_columns, names):
-        waves[name] = table[:, column]
+        waves[name] = table[keep, column]
     return waves
 
 
