@@ -155,7 +155,7 @@ def run_known_array(tmp_path, wide_code=None):
     fixture = tmp_path / "known_array.spice"
     known_array(fixture, 50e-18, wide_code)
     deck, period, slot = array.deck("Known array", header, netlist, F0, 0.8, 0.6,
-                                    finedac.CODES, VDD, slot_periods=finedac.SLOT_PERIODS,
+                                    finedac.CODES, VDD, slot_periods=finedac.SLOT_PERIODS, step=finedac.ARRAY_STEP,
                                     array=fixture)
     ngspice.run(deck, tmp_path, "array")
     record = waves.read_wrdata(tmp_path / "array.txt", ("vd", "id"))

@@ -10,6 +10,7 @@ WINDOW = 4e-9
 CODES = list(range(128))
 SLOT_PERIODS = 2      # the lines switch early in the first period
 MEASURED_PERIODS = 1
+ARRAY_STEP = 4e-12    # reads the same DNL as 2 ps on one grid, in half the time
 
 
 def array_figures(record, period, slot):
@@ -35,7 +36,7 @@ def main():
 
     # Every code on the array alone at that swing
     deck, period, slot = array.deck("Fine DAC array", header, netlist, frequency, swing, common, CODES, vdd,
-                                    slot_periods=SLOT_PERIODS)
+                                    slot_periods=SLOT_PERIODS, step=ARRAY_STEP)
     ngspice.run(deck, folder / "array", "array")
     record = waves.read_wrdata(folder / "array" / "array.txt", ("vd", "id"))
     array.check_swing(record, swing)
