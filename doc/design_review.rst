@@ -128,3 +128,67 @@ These cases were found by reading the plan and the specification.
      - Open: the well floorplan is not drawn yet. The schematic carries a
        compact-well estimate
      - ``signoff/pending``: ``well_floorplan``
+
+Review of the changed plan
+--------------------------
+
+The plan as built (:doc:`design`) was reviewed again against the specification,
+with short simulations of one block at one corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The first tuning visit started at the 12.5 ns edge, inside the 12 to
+       15 ns start-up window, because the slot index was rounded half to even.
+       The search read 5.6617 GHz at coarse 16 and picked code 1 instead of
+       about 19, and the MSB visit was measured mostly at fine 127
+     - fatal
+     - The first slot is the first clock edge after the start-up window. A
+       search that lands outside codes 1 to 62 fails instead of clamping
+     - ``tests/test_benches.py``: no window overlaps another code's slot, and a
+       target beyond the range fails
+   * - C2
+     - The array benches drove each tank node with half the differential
+       peak-to-peak swing as its peak, twice the oscillator's swing (3.43 Vpp
+       against 1.716 Vpp at tt). The unit step read 9% low and its mismatch 27%
+       low
+     - serious
+     - Each node is driven with a quarter of the swing as its peak, and the bench
+       fails unless the array saw the tank's swing within 2%
+     - ``tests/test_benches.py``: the known array passes at its own swing and
+       fails at half and at twice it
+   * - C3
+     - ngspice prints breakpoint steps of about 1e-17 s with the same time
+       stamp, and the reader refused such a record, so one mismatch sample failed
+     - serious
+     - The reader keeps the last of rows with the same time and still refuses a
+       time that falls
+     - ``tests/test_waves.py``: a record with a repeated time stamp
+   * - C4
+     - The start-up record ends 75 ns after enable, so an envelope with a 50 ns
+       time constant (90% at 115 ns) read 52.9 ns and passed
+     - serious
+     - The bench fails unless the envelope of the tank and of the divider input
+       changes by less than 1% across the final 20 ns
+     - ``tests/test_benches.py``: a 50 ns envelope must fail
+   * - C5
+     - The bypassed divider made the pair-node bias recover with a 23 ns time
+       constant, so the frequency stayed 15 LSB off 30 ns after enable
+     - serious
+     - No bypass capacitor, a stiffer divider of nine 0.65 kOhm segments and
+       3 kOhm to each pair node
+     - Bench ``pairbias`` and its goal of 10 ns or less (8.2 ns at tt)
+   * - C6
+     - The benches needed about 494 CPU minutes against 60 minutes on 8 cores
+     - serious
+     - Array at 4 ps, oscillator benches at 3 ps and shorter, measured rates in
+       :doc:`cpu`. The mismatch samples still repeat the oscillator run, because
+       benches share no results
+     - :doc:`cpu`; the time of each bench in one full ``signoff run``

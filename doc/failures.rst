@@ -86,3 +86,75 @@ Parameter substituted into a node name
 A behavioural fixture that read ``v(vdd)`` inside a subcircuit failed with a
 singular matrix at node ``{vdd}``, since ngspice replaced the node name by the
 parameter. The fixture now divides by the supply value.
+
+Divider swing at slow_cold
+--------------------------
+
+At slow_cold the tank swings only 0.73 Vpp differential at coarse 32 (finedac
+swing run of the first full ``signoff run``), and the buffer passes 0.24 to
+0.30 Vpp to the divider against the 0.4 Vpp of the specification. At
+ss, 1.08 V and -20 C its inverters at L = 0.3 um sit near weak inversion, so
+their gain at 5.9 GHz is below one. The buffer alone, driven with the
+slow_cold tank swing (``runs/buf``, development runs), gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - First stage (Wn/Wp, L)
+     - Second stage (Wn/Wp, L)
+     - Coupling MIM
+     - Divider swing at slow_cold
+   * - 2/4 um, 0.3 um
+     - 4/8 um, 0.3 um
+     - 6 x 6 um
+     - 0.150 Vpp (as built)
+   * - 4/8 um, 0.2 um
+     - 4/8 um, 0.2 um
+     - 8 x 8 um
+     - 0.366 Vpp
+   * - 8/16 um, 0.25 um
+     - 8/16 um, 0.25 um
+     - 10 x 10 um
+     - 0.559 Vpp
+   * - 12/24 um, 0.2 um
+     - 12/24 um, 0.2 um
+     - 12 x 12 um
+     - 0.829 Vpp
+
+The wider buffers load each tank node with about 50 to 70 fF more, which
+takes the fast_hot top frequency (6.106 GHz) under 5.974 GHz unless the
+inductance falls too, and L = 0.2 um leaves 0.065 V of overdrive at slow_cold
+against the 0.1 V budget. The change is not made yet, and the rows
+``swing_mid`` and ``swing_extremes`` stay open.
+
+Coarse visits measured before the plates settle
+-----------------------------------------------
+
+In the first full ``signoff run`` the tuning bench measured each coarse code
+2 to 5 ns after the code changed. A cell that turns on discharges its plates
+from ``vdd`` through the 120 kOhm pull-ups, and its switch conducts only once
+they are low, so the capacitance lags the code by several nanoseconds. At tt
+the step from coarse 29 to 30 read 27 MHz, twice the 14 MHz of the next step,
+and the MSB step from 31 to 32 read 4 MHz. At slow_cold coarse 32 read 71 MHz
+above coarse 31 with the tank dipped to 0.74 Vpp. The rows ``overlap_mid``,
+``overlap_msb`` and ``main_corners`` at slow_cold miss on these readings, and
+the tt readings of ``overlap_mid`` (1.58) and ``overlap_msb`` (76.5) are not
+the settled overlap either. The fix is to hold each coarse visit for several
+plate time constants before its window, and to bound the settling of a coarse
+step in its own row; it is not made yet.
+
+Fine DAC swing run too short at slow_cold
+-----------------------------------------
+
+The finedac bench takes the tank swing 12 ns after a start with the bias
+settled. At slow_cold the tank had reached only 0.73 Vpp by then, against
+1.45 Vpp 15 ns into the tuning run, so the array was driven at half the
+oscillator's swing there. The bench must run longer at slow_cold and refuse a
+swing whose envelope still grows, as the start-up bench does.
+
+Last fine code
+--------------
+
+With mismatch off, the array reads its largest DNL at code 127 at every corner
+run so far (0.049 LSB at tt, 0.264 LSB at slow_cold), while the ideal array of
+the known-answer test reads under 1e-4 LSB there. The cause is not found yet.

@@ -1,6 +1,5 @@
 # Bench figure tests on signals and arrays with known answers
 
-import os
 import shutil
 
 import numpy as np
@@ -154,9 +153,20 @@ def run_known_array(tmp_path, wide_code=None):
     netlist.write_text("* no cells\n")
     fixture = tmp_path / "known_array.spice"
     known_array(fixture, 50e-18, wide_code)
-    deck, period, slot = array.deck("Known array", header, netlist, F0, 0.8, 0.6,
-                                    finedac.CODES, VDD, slot_periods=finedac.SLOT_PERIODS, step=finedac.ARRAY_STEP,
-                                    array=fixture)
+    capacitance = finedac.code_capacitance(header, netlist, tmp_path, F0, 0.8, 0.6, VDD, fixture)
+    assert capacitance.size == 128
+    return finedac.array_figures(capacitance)
+
+
+def test_array_drive_is_the_tank_swing(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(f".param vdd={VDD}\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    fixture = tmp_path / "known_array.spice"
+    known_array(fixture, 50e-18)
+    deck, period, slot = array.deck("Known array", header, netlist, F0, 0.8, 0.6, [0, 1, 2], VDD,
+                                    slot_periods=finedac.SLOT_PERIODS, step=finedac.ARRAY_STEP, array=fixture)
     ngspice.run(deck, tmp_path, "array")
     record = waves.read_wrdata(tmp_path / "array.txt", ("vd", "id"))
 
@@ -165,7 +175,6 @@ def run_known_array(tmp_path, wide_code=None):
     for wrong in (0.4, 1.6):
         with pytest.raises(ValueError):
             array.check_swing(record, wrong)
-    return finedac.array_figures(record, period, slot)
 
 
 def test_array_bench_reads_an_ideal_array_flat(tmp_path):
@@ -177,11 +186,13 @@ def test_array_bench_reads_an_ideal_array_flat(tmp_path):
     assert figures["step_af"] == pytest.approx(50.0, rel=0.01)
 
 
-def test_array_bench_finds_one_wide_unit_at_its_code(tmp_path):
-    print("array: unit of code 40 at 1.5 steps")
-    figures = run_known_array(tmp_path, wide_code=40)
+@pytest.mark.parametrize("code", [40, 64])
+def test_array_bench_finds_one_wide_unit_at_its_code(tmp_path, code):
+    # Code 64 is the first of the second half, whose step spans both runs
+    print(f"array: unit of code {code} at 1.5 steps")
+    figures = run_known_array(tmp_path, wide_code=code)
     print(figures)
 
     # The mean step grows by 0.5/127, so the wide code reads 1.5 * 127 / 127.5 - 1
-    assert figures["worst_code"] == 40
+    assert figures["worst_code"] == code
     assert figures["dnl_lsb"] == pytest.approx(0.4941, abs=0.01)

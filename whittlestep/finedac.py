@@ -1,6 +1,9 @@
 # Fine DAC bench: DNL of the array at the tank swing of its own corner
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
 
 from whittlestep import array, measure, ngspice, oscillator, waves
 
@@ -8,20 +11,44 @@ STEP = 3e-12          # swing and frequency only; the array runs on its own grid
 SETTLE = 12e-9
 WINDOW = 4e-9
 CODES = list(range(128))
+HALF = 64
 SLOT_PERIODS = 2      # the lines switch early in the first period
 MEASURED_PERIODS = 1
 ARRAY_STEP = 4e-12    # reads the same DNL as 2 ps on one grid, in half the time
 
 
-def array_figures(record, period, slot):
-    """Return the DNL figures of a 128-code array record."""
-    result = measure.dnl(array.capacitance(record, period, slot, len(CODES), measured_periods=MEASURED_PERIODS))
+def array_figures(capacitance):
+    """Return the DNL figures of the per-code capacitance of 128 codes."""
+    result = measure.dnl(capacitance)
     return {
         "dnl_lsb": result.max_abs_dnl,
         "worst_code": result.worst_code,
         "reversals": result.reversals,
         "step_af": result.lsb * 1e18,
     }
+
+
+def code_capacitance(header, netlist, folder, frequency, swing, common, vdd, fixture=None):
+    """Return the capacitance of every code, run as two halves side by side.
+
+    Each half is one ngspice process with one thread and its own lead-in slot,
+    on the same grid, so the step across the halves is measured as any other.
+    """
+    halves = [CODES[:HALF], CODES[HALF:]]
+
+    def run(index):
+        name = f"array{index}"
+        deck, period, slot = array.deck(f"Fine DAC array, codes {halves[index][0]} to {halves[index][-1]}",
+                                        header, netlist, frequency, swing, common, halves[index], vdd,
+                                        slot_periods=SLOT_PERIODS, array=fixture, step=ARRAY_STEP)
+        ngspice.run(deck, folder / name, "array")
+        record = waves.read_wrdata(folder / name / "array.txt", ("vd", "id"))
+        array.check_swing(record, swing)
+        return array.capacitance(record, period, slot, len(halves[index]), measured_periods=MEASURED_PERIODS)
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        parts = list(pool.map(run, range(2)))
+    return np.concatenate(parts)
 
 
 def main():
@@ -35,12 +62,7 @@ def main():
     print(f"finedac: tank {frequency / 1e9:.4f} GHz, {swing:.3f} Vpp, common mode {common:.3f} V", file=sys.stderr)
 
     # Every code on the array alone at that swing
-    deck, period, slot = array.deck("Fine DAC array", header, netlist, frequency, swing, common, CODES, vdd,
-                                    slot_periods=SLOT_PERIODS, step=ARRAY_STEP)
-    ngspice.run(deck, folder / "array", "array")
-    record = waves.read_wrdata(folder / "array" / "array.txt", ("vd", "id"))
-    array.check_swing(record, swing)
-    figures = array_figures(record, period, slot)
+    figures = array_figures(code_capacitance(header, netlist, folder, frequency, swing, common, vdd))
     print(f"tank_vpp = {swing:.6g}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
