@@ -52,13 +52,64 @@ tests run at the bench's own settings.
      - 22.5 ns search, 67.5 ns of visits at 3 ps, 2.5 ns of array at 2 ps
    * - finedac
      - 13, and 3 more for the planted fault
-     - 12 ns of oscillator at 3 ps, 45.7 ns of array at 4 ps
+     - 12 ns of oscillator at 3 ps, then two array runs of 65 code slots
+       (23 ns) at 4 ps side by side
    * - noise
      - 3
      - 12 ns at 3 ps and one .noise point
-   * - pairbias
-     - 3
-     - 30 ns of the array alone at 10 ps
    * - decoder
      - 1, and 1 more for the planted fault
      - Verilator and Icarus only
+
+Bench times in one full run
+---------------------------
+
+The first full ``signoff run`` (commit d0c0766, on a fresh clone with eight
+runs at a time on 8 cores) took 4,622 s for the spec check and 1,763 s for the
+two planted faults, 106 minutes in all. Each run took the wall time below,
+rounded.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - slow_cold
+     - fast_hot
+     - ``minutes``
+   * - startup
+     - 23 min
+     - 21 min
+     - 22 min
+     - 45
+   * - coarse
+     - 11 min
+     - 10 min
+     - 11 min
+     - 30
+   * - tuning
+     - 33 min
+     - 28 min
+     - 32 min
+     - 45
+   * - finedac
+     - 27 min (26 to 28 min for each mismatch sample)
+     - 21 min
+     - 29 min
+     - 45
+   * - noise
+     - 4 min
+     - 3 min
+     - 4 min
+     - 15
+   * - decoder
+     - 9 s
+     -
+     -
+     - 5
+
+The finedac runs have since split the array sweep into two halves run side by
+side, which shortens each run but not its CPU time. This is over the 30
+minutes that the plan aims at for CI. The mismatch samples dominate, because
+each repeats the whole-oscillator swing run, and the tuning bench sits close to
+its limit of 45 minutes.

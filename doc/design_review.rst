@@ -184,7 +184,7 @@ with short simulations of one block at one corner.
      - serious
      - No bypass capacitor, a stiffer divider of nine 0.65 kOhm segments and
        3 kOhm to each pair node
-     - Bench ``pairbias`` and its goal of 10 ns or less (8.2 ns at tt)
+     - ``tests/test_pairbias.py``: 10 ns or less at tt (8.2 ns)
    * - C6
      - The benches needed about 494 CPU minutes against 60 minutes on 8 cores
      - serious

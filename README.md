@@ -25,7 +25,43 @@ word on the reference clock.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic (leaf cells netlisted from xschem, the
+levels above as SPICE, estimated well and wiring loads) in one full
+`signoff run signoff/whittlestep.toml` on commit d0c0766. The finedac figures
+come from that commit's single array run; later commits split the sweep into
+two halves run side by side, which the known-answer tests cover.
+
+| Row | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Settling after enable (`settle_time`) | at most 100 ns | 25.1 ns | 29.5 ns | 24.7 ns |
+| Divider swing, coarse 32 fine 64 (`swing_mid`) | at least 0.4 Vpp | 0.85 Vpp | **0.30 Vpp** | 1.07 Vpp |
+| Divider swing, lowest and highest codes (`swing_extremes`) | at least 0.4 Vpp | 0.80 Vpp | **0.24 Vpp** | 0.98 Vpp |
+| Supply current (`supply_current`) | at most 10 mA | 1.83 mA | | |
+| Coarse 0, fine 0 (`coarse_top`) | at least 5.974 GHz | 6.270 GHz | 6.508 GHz | 6.106 GHz |
+| Coarse 63, fine 127 (`coarse_bottom`) | at most 5.626 GHz | 5.367 GHz | 5.444 GHz | 5.328 GHz |
+| Code nearest 5.8 GHz | | 30 | 41 | 22 |
+| Mean fine step of the oscillator (`main_typical`) | 100 to 500 kHz | 339 kHz | 305 kHz | 385 kHz |
+| Mean fine step from the array (`fine_step`) | 100 to 500 kHz | 344 kHz | 287 kHz | 395 kHz |
+| Wrong code steps (`main_corners`) | 0 | 0 | **1** | 0 |
+| Fine range over coarse step (`overlap_mid`) | at least 1.5 | 1.58 | **0.92** | 3.20 |
+| Fine range over the MSB step (`overlap_msb`) | at least 1.5 | 76.5 | **0.50** | 4.93 |
+| Fine DNL, mismatch off (`fine_dnl`) | at most 0.5 LSB | 0.049 LSB | 0.264 LSB | 0.175 LSB |
+| Fine reversals (`fine_monotonic`) | 0 | 0 | 0 | 0 |
+| Fine DNL, 10 mismatch samples (`fine_dnl_mismatch`) | at most 0.5 LSB | 0.122 to 0.152 LSB | | |
+| Fine reversals, 10 samples (`fine_monotonic_mismatch`) | 0 | 0 | | |
+| Unit step at the tank (array) | | 49.8 aF | 42.0 aF | 57.2 aF |
+| Phase noise at 1 MHz, Leeson from .noise (`phase_noise`, stretch) | at most -100 dBc/Hz | -112.0 | -106.1 | -111.3 |
+| Fine step, stretch (`step_stretch`) | at most 150 kHz | 344 kHz | 287 kHz | 395 kHz |
+| Decoder self-check (`decoder_bench`) | 0 | 0 | | |
+| Decoder unknown outputs after reset (`decoder_reset`) | 0 | 0 | | |
+
+Bold figures miss their limit and stand in `signoff/pending` with their cause.
+The slow_cold divider swing is the buffer's gain there (see
+`doc/failures.rst`). The overlap and wrong-step readings at slow_cold, and the
+tt readings of `overlap_mid` and `overlap_msb`, were taken before the coarse
+plates settled after a coarse change, so they do not show the settled overlap.
+The slow_cold phase noise uses a tank swing taken before the tank settled
+(0.73 against 1.45 Vpp), so it reads high.
 
 Figures that the model, the drawn array or the flow would give are not there
 yet; `signoff/pending` lists them with their reasons.
@@ -52,8 +88,8 @@ make test
 
 Both targets install the Python packages that the benches import (numpy,
 scipy, pytest), netlist the schematics with xschem and build the decoder's
-co-simulation library with Verilator. `make test` takes about an hour on 8
-cores (:doc `doc/cpu.rst`). CI runs `.ci/run`, which calls `make test` and then
+co-simulation library with Verilator. `make test` took about 110 minutes on 8
+cores in its first full run (`doc/cpu.rst`). CI runs `.ci/run`, which calls `make test` and then
 prints `signoff/pending`.
 
 Further targets: `make unit-map` maps one fine unit over bias, swing and corner
