@@ -2,7 +2,7 @@ Design
 ======
 
 whittlestep is the tuning core of a 5.8 GHz digitally controlled LC oscillator.
-A complementary cross-coupled pair drives a lumped 1.9 nH inductor outside the
+A complementary cross-coupled pair drives a lumped 1.8 nH inductor outside the
 IP. A 6-bit binary bank of MIM capacitors sets the coarse frequency, and 127
 thermometer-coded opposed PMOS varactor pairs set the fine frequency. Both words
 lower the frequency as they rise. This page gives the circuit as built and the
@@ -27,8 +27,9 @@ Blocks
    * - ``fine_array``
      - ``spice/fine_array.spice``
      - 127 units on ``pairp`` and ``pairn``, a 1.5 pF coupling MIM per side, a
-       nine-segment rppd divider that holds both pair nodes at 7/9 of ``vdd``
-       through 4 kOhm each, and estimated well junctions and wiring
+       nine-segment rppd divider (5.9 kOhm, no bypass) that holds both pair
+       nodes at 7/9 of ``vdd`` through 3 kOhm each, and estimated well
+       junctions and wiring
    * - ``coarse_cell``
      - ``cells/coarse_cell.sch``
      - A 2 x 2 um MIM on each tank node, an NMOS switch of 2/0.13 um between the
@@ -89,8 +90,11 @@ The tank capacitance was measured with a large-signal drive of each block at
 0.8 V differential peak and tt (development runs in ``runs/``). The core adds
 215 fF differential, the coarse bank 62 fF at code 0 and about 1.6 fF per LSB
 with the first 1.8 um plates, the buffers 7 fF. The plates were then grown to
-2 um for a wider coarse range. The inductance of 1.9 nH puts the middle codes
-near 5.8 GHz with this fixed capacitance.
+2 um for a wider coarse range, which gives 2.07 fF per code at tt, and the fine
+array at its biased pair node adds about 55 fF. The inductance of 1.8 nH puts
+coarse 30 at 5.8 GHz at tt (41 at slow_cold, 22 at fast_hot), with the coarse
+range running from 6.27 to 5.37 GHz at tt (first full ``signoff run``,
+schematic).
 
 Departures from the plan
 ------------------------
@@ -114,6 +118,9 @@ Departures from the plan
    * - Coarse plates pulled to ``vdd`` through 100 kOhm or more
      - Plates pulled to ``sel`` (active low) through about 120 kOhm
      - The pull-up then carries no current while the bit is on
+   * - Pair-node bias time constant of 10 ns from a bypassed divider
+     - Unbypassed stiff divider, 8.2 ns at tt (``tests/test_pairbias.py``)
+     - The bypassed divider recovered with 23 ns after enable
    * - Tank noise as a seeded current at 2 ps intervals
      - 10 ps intervals at the same density
      - Each new value is a breakpoint, and 2 ps intervals doubled the run time

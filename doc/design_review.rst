@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was read against the specification before any design work, by
-reviewers who had no part in it, and again after the circuit had changed it.
-Each row gives the failing case, its severity, the fix or the reason for none,
-and the test or run that covers it. "Open" marks a case that is not yet closed,
+The plan was read against the specification before any design work, and again
+after the circuit had changed it, each time by a reading that had no part in
+the design. Each row gives the failing case, its severity, the fix or the
+reason for none, and the test or run that covers it. "Open" marks a case that is not yet closed,
 and each open case stands in ``signoff/pending``.
 
 First review of the plan

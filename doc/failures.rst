@@ -39,7 +39,7 @@ equal units. The thermometer edges started 17.2 ps into each slot, off the
 2 ps grid, so each breakpoint shifted the grid of the following window by a
 different amount. A first slot with no edge also read 0.05 LSB apart from the
 rest. The edges now sit on the grid, a tick source puts the same breakpoints
-in every slot, and a lead-in slot takes the start of the drive. The ideal array
+in every slot, and a run-in slot takes the start of the drive. The ideal array
 now reads 6e-5 LSB.
 
 Start-up bench past the run limit

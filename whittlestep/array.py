@@ -17,7 +17,7 @@ def deck(title, header, netlist, frequency, swing, common, codes, vdd,
     whole number of time steps and each code holds slot_periods periods, so
     every window sits on the same grid. The thermometer lines switch just
     after a slot starts, outside the windows, with edges that also fall on
-    the grid. A lead-in slot at the first code comes before the measured ones.
+    the grid. A run-in slot at the first code comes before the measured ones.
     """
     array = array or ngspice.ROOT / "spice" / "fine_array.spice"
 
@@ -51,7 +51,7 @@ def deck(title, header, netlist, frequency, swing, common, codes, vdd,
 
 
 def capacitance(record, period, slot, count, measured_periods=2):
-    """Return the differential large-signal capacitance of each code slot after the lead-in.
+    """Return the differential large-signal capacitance of each code slot after the run-in.
 
     The differential current is the mean of the current into tankp and out of
     tankn, so the capacitance is the one that the tank sees across its nodes.

@@ -31,7 +31,7 @@ def array_figures(capacitance):
 def code_capacitance(header, netlist, folder, frequency, swing, common, vdd, fixture=None):
     """Return the capacitance of every code, run as two halves side by side.
 
-    Each half is one ngspice process with one thread and its own lead-in slot,
+    Each half is one ngspice process with one thread and its own run-in slot,
     on the same grid, so the step across the halves is measured as any other.
     """
     halves = [CODES[:HALF], CODES[HALF:]]

@@ -29,7 +29,7 @@ All figures below come from the schematic (leaf cells netlisted from xschem, the
 levels above as SPICE, estimated well and wiring loads) in one full
 `signoff run signoff/whittlestep.toml` on commit d0c0766. The finedac figures
 come from that commit's single array run; later commits split the sweep into
-two halves run side by side, which the known-answer tests cover.
+two halves run side by side, which the known-answer tests cover; at tt the split sweep reads 0.057 LSB and 49.69 aF (`signoff sim ... finedac --corner tt --samples 0`).
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
