@@ -69,8 +69,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ValueError, ngspice.SimulationError) as error:
-        print(f"finedac: {error}", file=sys.stderr)
-        sys.exit(1)
+    ngspice.command("finedac", main)

@@ -66,3 +66,12 @@ def run(deck, folder, name):
     if bad:
         raise SimulationError(f"{path}: {bad[0].strip()}")
     return log
+
+
+def command(name, main):
+    """Run a command bench's main, and exit 1 with one line on a failed simulation or figure."""
+    try:
+        main()
+    except (ValueError, SimulationError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -3,8 +3,6 @@
 import math
 import sys
 
-import numpy as np
-
 from whittlestep import measure, ngspice, oscillator, stimulus, waves
 
 OFFSET = 1e6
@@ -63,8 +61,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ValueError, ngspice.SimulationError) as error:
-        print(f"noise: {error}", file=sys.stderr)
-        sys.exit(1)
+    ngspice.command("noise", main)

@@ -2,7 +2,6 @@
 
 import math
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -150,8 +149,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ValueError, ngspice.SimulationError) as error:
-        print(f"tuning: {error}", file=sys.stderr)
-        sys.exit(1)
+    ngspice.command("tuning", main)
