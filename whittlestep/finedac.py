@@ -55,10 +55,8 @@ def main():
     header, netlist, folder, vdd = ngspice.environment()
 
     # Tank swing of the whole oscillator at this corner
-    deck = oscillator.deck("Fine DAC swing", header, netlist, vdd, [(0.0, 32, 64)], SETTLE, STEP)
-    ngspice.run(deck, folder / "swing", "swing")
-    record = waves.read_wrdata(folder / "swing" / "tank.txt", ("vtank", "vcm"))
-    frequency, swing, common = oscillator.state(record, SETTLE - WINDOW, SETTLE)
+    frequency, swing, common = oscillator.settled_state("Fine DAC swing", header, netlist, folder / "swing",
+                                                        vdd, SETTLE, WINDOW, STEP)
     print(f"finedac: tank {frequency / 1e9:.4f} GHz, {swing:.3f} Vpp, common mode {common:.3f} V", file=sys.stderr)
 
     # Every code on the array alone at that swing

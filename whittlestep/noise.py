@@ -39,10 +39,8 @@ def main():
     header, netlist, folder, vdd = ngspice.environment()
 
     # Amplitude and frequency of the running oscillator
-    deck = oscillator.deck("Noise swing", header, netlist, vdd, [(0.0, 32, 64)], SETTLE, STEP)
-    ngspice.run(deck, folder / "swing", "swing")
-    record = waves.read_wrdata(folder / "swing" / "tank.txt", ("vtank", "vcm"))
-    frequency, swing, _ = oscillator.state(record, SETTLE - WINDOW, SETTLE)
+    frequency, swing, _ = oscillator.settled_state("Noise swing", header, netlist, folder / "swing",
+                                                   vdd, SETTLE, WINDOW, STEP)
     amplitude = swing / 2
 
     # Short-circuit noise current of core and tank at the operating point

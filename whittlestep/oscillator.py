@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from whittlestep import measure, ngspice, stimulus
+from whittlestep import measure, ngspice, stimulus, waves
 
 
 def deck(title, header, netlist, vdd, codes, stop, step, clock=10e-9, coarse_delay=0.0):
@@ -33,3 +33,10 @@ def state(record, start, stop):
     return (measure.frequency(time, record["vtank"], start, stop),
             measure.swing_pp(time, record["vtank"], start, stop),
             float(np.mean(record["vcm"][inside])))
+
+
+def settled_state(title, header, netlist, folder, vdd, settle, window, step, code=(32, 64)):
+    """Run the oscillator at one code from the start and return its state over the last window."""
+    ngspice.run(deck(title, header, netlist, vdd, [(0.0, *code)], settle, step), folder, "swing")
+    record = waves.read_wrdata(folder / "tank.txt", ("vtank", "vcm"))
+    return state(record, settle - window, settle)
