@@ -80,3 +80,25 @@ $(COSIM_CARD): $(COSIM_LIB) Makefile
 
 unit-map: build/netlists/fine_unit.spice
 	python3 -m whittlestep.unit_map
+
+# Fine array core: layout drawn by Magic with the kit's device generators,
+# and its LVS schematic (the unit subcircuit followed by the core)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+.PHONY: layout layout-image
+
+layout: build/gds/fine_core.gds build/netlists/fine_core.spice
+
+build/gds/fine_core.gds: layout/fine_core.tcl
+	@mkdir -p build/gds build/magic
+	cd build/magic && FINE_CORE_GDS=$(abspath $@) magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > fine_core.log 2>&1 \
+	    || { tail -20 fine_core.log; exit 1; }
+	@grep "^fine_core:" build/magic/fine_core.log
+	@test -s $@
+
+build/netlists/fine_core.spice: build/netlists/fine_unit.spice spice/fine_core.spice
+	cat $^ > $@
+
+layout-image: build/gds/fine_core.gds
+	$(KLAYOUT_PYTHON) scripts/layout_image.py $< doc/img/fine_core.png

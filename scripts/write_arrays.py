@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Array netlists
 
-Writes spice/fine_array.spice, spice/coarse_bank.spice and spice/dco.spice,
+Writes spice/fine_array.spice, spice/fine_core.spice, spice/coarse_bank.spice
+and spice/dco.spice,
 whose instance and port lists are too regular to type by hand. The sizes of
 the array-level parts live here.
 """
@@ -53,7 +54,7 @@ RSUBN subn vss 1k
 CWIREP pairp vss 15f
 CWIREN pairn vss 15f
 
-* thermometer units
+* thermometer units, drawn as one block
 """
 
 COARSE_HEAD = """\
@@ -95,12 +96,29 @@ CWIRETN tankn vss 12f
 """
 
 
+FINE_CORE_HEAD = """\
+* fine_core
+* Written by scripts/write_arrays.py; edit the script, not this file.
+* The drawn array core (layout/fine_core.tcl). Its dummies have every
+* terminal on one net and are left out here.
+.subckt fine_core vdd vss pairp pairn\n+ {ports}
+"""
+
+
 def fine_array():
     ports = wrapped([f"th{k}" for k in range(UNITS)])
     lines = [FINE_HEAD.format(ports=ports)]
+    lines.append(f"XCORE vdd vss pairp pairn\n+ {ports}\n+ fine_core\n")
+    lines.append(".ends fine_array\n")
+    return "".join(lines)
+
+
+def fine_core():
+    ports = wrapped([f"th{k}" for k in range(UNITS)])
+    lines = [FINE_CORE_HEAD.format(ports=ports)]
     for k in range(UNITS):
         lines.append(f"XU{k} pairp pairn th{k} vdd vss fine_unit\n")
-    lines.append(".ends fine_array\n")
+    lines.append(".ends fine_core\n")
     return "".join(lines)
 
 
@@ -127,7 +145,7 @@ def dco():
 
 
 def main():
-    for name, text in (("fine_array", fine_array()), ("coarse_bank", coarse_bank()), ("dco", dco())):
+    for name, text in (("fine_array", fine_array()), ("fine_core", fine_core()), ("coarse_bank", coarse_bank()), ("dco", dco())):
         path = ROOT / "spice" / f"{name}.spice"
         path.write_text(text)
         print(f"wrote {path.relative_to(ROOT)}")

@@ -1,0 +1,380 @@
+# Fine array core layout
+
+# Lengths are in um. Unit cells sit on a grid of 8 rows of 16 with a ring of
+# dummy units (grid rows and columns -1 and 8 or 16). The B devices of each
+# pair node sit in one well of their own, above the array for pairp and below
+# it for pairn, on the same column pitch. Each unit's thb is one straight
+# Metal3 track from its B device in the pairn block to its B device in the
+# pairp block, so every unit carries the same length of thb wire.
+
+set rows 8
+set columns 16
+set units 127
+set output [expr {[info exists env(FINE_CORE_GDS)] ? $env(FINE_CORE_GDS) : "build/gds/fine_core.gds"}]
+
+# unit cell pitch and the eight thb tracks of a column
+set pitch_x 4.2
+set pitch_y 8.45
+set track_pitch 0.42
+proc track_x {r} { return [expr {0.3 + $::track_pitch * $r}] }
+
+# rows inside a unit cell
+set y_nmos 0.9
+set y_pmos 2.5
+set y_vdd 3.25
+set y_jog 4.8
+set y_an 5.95
+set y_ap 7.45
+set x_inv1 1.4
+set x_inv2 2.9
+set x_a 2.6
+set x_thd 3.66
+set x_free 4.07
+
+# B block row pitch
+set b_pitch 0.8
+
+# Common-centroid order. Grid positions are sorted by their distance from
+# the array centre, and each position is followed by its point mirror, so
+# that codes 0 to 2m-1 always have their centroid at the centre. Code k
+# takes position order(k); the last position (code 127) is the dummy.
+proc centroid_order {} {
+    global rows columns pitch_x pitch_y
+    set positions {}
+    for {set r 0} {$r < $rows / 2} {incr r} {
+        for {set c 0} {$c < $columns} {incr c} {
+            set dx [expr {($c - ($columns - 1) / 2.0) * $pitch_x}]
+            set dy [expr {($r - ($rows - 1) / 2.0) * $pitch_y}]
+            set angle [expr {atan2($dy, $dx)}]
+            lappend positions [list [expr {round(hypot($dx, $dy) * 1000)}] $angle $r $c]
+        }
+    }
+    set order {}
+    foreach p [lsort -command compare_position $positions] {
+        set r [lindex $p 2]
+        set c [lindex $p 3]
+        lappend order [list $r $c] [list [expr {$rows - 1 - $r}] [expr {$columns - 1 - $c}]]
+    }
+    return $order
+}
+proc compare_position {a b} {
+    set d [expr {[lindex $a 0] - [lindex $b 0]}]
+    if {$d != 0} { return $d }
+    return [expr {[lindex $a 1] < [lindex $b 1] ? -1 : ([lindex $a 1] > [lindex $b 1] ? 1 : 0)}]
+}
+
+# paint helpers
+proc rect {layer x1 y1 x2 y2} {
+    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    paint $layer
+}
+proc cut {layer x y} {
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+proc contact {layer x y} {
+    rect $layer [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
+}
+proc port_label {name layer x y index} {
+    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    label $name FreeSans 0.1um 0 0 0 c $layer
+    port make $index
+}
+proc place {def x y} {
+    box 0 0 0 0
+    getcell $def child 0 [format %.3fum $::centre($def)] parent [format %.3fum $x] [format %.3fum $y]
+}
+
+# tap strip of diffusion with contacts along x
+proc tap_strip {diffusion contact x1 x2 y} {
+    rect $diffusion $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+    for {set x [expr {$x1 + 0.15}]} {$x + 0.15 <= $x2 + 1e-6} {set x [expr {$x + 0.5}]} {
+        contact $contact [expr {$x + 0.08}] $y
+    }
+}
+
+# Generate the devices
+# A device with one gate contact is not centred on its channel, so each
+# generated cell is written out and its channel centre read back, and
+# devices are placed by that centre.
+proc generate {args} {
+    set before [cellname list allcells]
+    eval magic::gencell $args
+    foreach cell [cellname list allcells] {
+        if {[lsearch -exact $before $cell] < 0} {
+            writeall force $cell
+            set file [open $cell.mag]
+            set text [read $file]
+            close $file
+            if {![regexp {<< [np]mos >>\nrect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $text -> x1 y1 x2 y2]} {
+                error "no channel in $cell"
+            }
+            set ::centre($cell) [expr {($y1 + $y2) * 0.0025}]
+            return $cell
+        }
+    }
+    error "no cell generated for $args"
+}
+set common {l 0.13 nf 1 guard 0 viasrc 0 viadrn 0}
+set nmos [eval generate sg13g2::sg13_lv_nmos n0 w 0.15 $common viagate 0 topc 1 botc 0]
+set pmos [eval generate sg13g2::sg13_lv_pmos p0 w 0.3 $common viagate 0 topc 0 botc 1]
+set pmos_up [eval generate sg13g2::sg13_lv_pmos p1 w 0.3 $common viagate 100 topc 1 botc 0]
+set pmos_down [eval generate sg13g2::sg13_lv_pmos p2 w 0.3 $common viagate 100 topc 0 botc 1]
+set pmos_up_plain [eval generate sg13g2::sg13_lv_pmos p3 w 0.3 $common viagate 0 topc 1 botc 0]
+set pmos_down_plain $pmos
+
+load fine_core
+select top cell
+delete
+
+set order [centroid_order]
+for {set k 0} {$k < 128} {incr k} {
+    set code_at([join [lindex $order $k] ,]) $k
+}
+
+# grid origin of unit cells and the pair-node straps outside them
+set left 4.0
+set bottom 10.0
+proc unit_x {c} { return [expr {$::left + ($c + 1) * $::pitch_x}] }
+proc unit_y {r} { return [expr {$::bottom + ($r + 1) * $::pitch_y}] }
+set array_left [unit_x -1]
+set array_right [expr {[unit_x $columns] + $pitch_x}]
+set array_top [unit_y $rows]
+set array_top [expr {$array_top + $pitch_y}]
+set array_bottom [unit_y -1]
+set vss_left [expr {$array_left - 2.8}]
+set vdd_left [expr {$array_left - 1.8}]
+set pairp_x [expr {$array_left - 0.8}]
+set pairn_x [expr {$array_right + 0.8}]
+set vdd_right [expr {$array_right + 1.8}]
+set vss_right [expr {$array_right + 2.8}]
+
+# B blocks: row -1 of the pairp block and row 8 of the pairn block face the array
+set top_block [expr {$array_top + 2.0}]
+set bottom_block [expr {$array_bottom - 0.9 - ($rows + 1) * $b_pitch}]
+proc b_row_y {block r} { return [expr {$block + ($r + 1) * $::b_pitch}] }
+
+# Draw one unit cell's devices and local wiring
+proc unit_devices {x y {a_down pmos_down} {a_up pmos_up}} {
+    global nmos pmos $a_up $a_down y_nmos y_pmos y_vdd y_jog y_an y_ap x_inv1 x_inv2 x_a
+    place $nmos [expr {$x + $x_inv1}] [expr {$y + $y_nmos}]
+    place $nmos [expr {$x + $x_inv2}] [expr {$y + $y_nmos}]
+    place $pmos [expr {$x + $x_inv1}] [expr {$y + $y_pmos}]
+    place $pmos [expr {$x + $x_inv2}] [expr {$y + $y_pmos}]
+    place [set $a_down] [expr {$x + $x_a}] [expr {$y + $y_an}]
+    place [set $a_up] [expr {$x + $x_a}] [expr {$y + $y_ap}]
+
+    # well of the A devices and its tap
+    rect nwell [expr {$x + $x_a - 0.75}] [expr {$y + $y_an - 0.5}] [expr {$x + $x_a + 0.75}] [expr {$y + $y_ap + 0.5}]
+    rect nsd [expr {$x + $x_a - 0.405}] [expr {$y + $y_an + 0.6}] [expr {$x + $x_a + 0.405}] [expr {$y + $y_an + 0.9}]
+    contact nsc [expr {$x + $x_a - 0.2}] [expr {$y + $y_an + 0.75}]
+    contact nsc [expr {$x + $x_a + 0.2}] [expr {$y + $y_an + 0.75}]
+    rect metal1 [expr {$x + $x_a - 0.405}] [expr {$y + $y_an + 0.6}] [expr {$x + $x_a + 0.405}] [expr {$y + $y_an + 0.9}]
+
+    # A sources and drains with the well tap, and the jog to the Metal2 riser
+    foreach side {-1 1} {
+        set x1 [expr {$x + $x_a + $side * 0.105}]
+        set x2 [expr {$x + $x_a + $side * 0.405}]
+        rect metal1 [expr {min($x1, $x2)}] [expr {$y + $y_an - 0.08}] [expr {max($x1, $x2)}] [expr {$y + $y_ap + 0.08}]
+    }
+    rect metal1 [expr {$x + $x_a + 0.105}] [expr {$y + $y_an - 0.08}] [expr {$x + $x_a + 0.65}] [expr {$y + $y_an + 0.08}]
+    rect metal1 [expr {$x + $x_a + 0.45}] [expr {$y + $y_jog - 0.15}] [expr {$x + $x_a + 0.65}] [expr {$y + $y_an + 0.08}]
+    rect metal1 [expr {$x + $x_a + 0.45}] [expr {$y + $y_jog - 0.15}] [expr {$x + $::x_thd + 0.15}] [expr {$y + $y_jog + 0.15}]
+    cut via1 [expr {$x + $::x_thd}] [expr {$y + $y_jog}]
+}
+
+# Active unit: th -> thb -> thd, thb tapped onto track r
+proc unit_active {x y r} {
+    global y_nmos y_pmos y_vdd y_jog y_an y_ap x_inv1 x_inv2 x_a x_thd x_free
+    unit_devices $x $y
+
+    # join the gates of each inverter in poly
+    foreach xg [list $x_inv1 $x_inv2] {
+        rect poly [expr {$x + $xg - 0.065}] [expr {$y + $y_nmos + 0.5}] \
+            [expr {$x + $xg + 0.065}] [expr {$y + $y_pmos - 0.5}]
+    }
+
+    # sources to the rails
+    rect metal1 [expr {$x + $x_inv1 - 0.435}] [expr {$y + 0.3}] [expr {$x + $x_inv1 - 0.135}] [expr {$y + $y_nmos}]
+    rect metal1 [expr {$x + $x_inv2 - 0.435}] [expr {$y + 0.3}] [expr {$x + $x_inv2 - 0.135}] [expr {$y + $y_nmos}]
+    rect metal1 [expr {$x + $x_inv1 - 0.405}] [expr {$y + $y_pmos}] [expr {$x + $x_inv1 - 0.105}] [expr {$y + $y_vdd - 0.15}]
+    rect metal1 [expr {$x + $x_inv2 - 0.405}] [expr {$y + $y_pmos}] [expr {$x + $x_inv2 - 0.105}] [expr {$y + $y_vdd - 0.15}]
+
+    # input pad under the th label
+    rect metal1 [expr {$x + $x_inv1 - 0.25}] [expr {$y + $y_nmos + 0.265}] [expr {$x + $x_inv1 + 0.25}] [expr {$y + $y_nmos + 0.475}]
+    rect metal1 [expr {$x + $x_inv1 - 0.25}] [expr {$y + $y_pmos - 0.475}] [expr {$x + $x_inv1 + 0.25}] [expr {$y + $y_pmos - 0.265}]
+
+    # thb band, first drains and second gates
+    rect metal1 [expr {$x + 0.15}] [expr {$y + 1.59}] [expr {$x + 3.45}] [expr {$y + 1.81}]
+    rect metal1 [expr {$x + $x_inv1 + 0.135}] [expr {$y + $y_nmos - 0.08}] [expr {$x + $x_inv1 + 0.65}] [expr {$y + $y_nmos + 0.08}]
+    rect metal1 [expr {$x + $x_inv1 + 0.105}] [expr {$y + $y_pmos - 0.08}] [expr {$x + $x_inv1 + 0.65}] [expr {$y + $y_pmos + 0.08}]
+    rect metal1 [expr {$x + $x_inv1 + 0.45}] [expr {$y + $y_nmos - 0.08}] [expr {$x + $x_inv1 + 0.65}] [expr {$y + $y_pmos + 0.08}]
+    rect metal1 [expr {$x + $x_inv2 - 0.215}] [expr {$y + $y_nmos + 0.265}] [expr {$x + $x_inv2 + 0.215}] [expr {$y + $y_pmos - 0.265}]
+
+    # thb onto its track
+    set xt [expr {$x + [track_x $r]}]
+    cut via1 $xt [expr {$y + 1.7}]
+    rect metal2 [expr {$xt - 0.1}] [expr {$y + 1.33}] [expr {$xt + 0.1}] [expr {$y + 2.07}]
+    cut via2 $xt [expr {$y + 1.7}]
+
+    # thd: second drains up the Metal2 riser to the A well
+    foreach yd [list $y_nmos $y_pmos] {
+        set x1 [expr {$x + $x_inv2 + ($yd == $y_nmos ? 0.135 : 0.105)}]
+        rect metal1 $x1 [expr {$y + $yd - 0.08}] [expr {$x + $x_thd + 0.15}] [expr {$y + $yd + 0.08}]
+        rect metal1 [expr {$x + $x_thd - 0.15}] [expr {$y + $yd - 0.15}] [expr {$x + $x_thd + 0.15}] [expr {$y + $yd + 0.15}]
+        cut via1 [expr {$x + $x_thd}] [expr {$y + $yd}]
+    }
+    rect metal2 [expr {$x + $x_thd - 0.1}] [expr {$y + $y_nmos - 0.15}] [expr {$x + $x_thd + 0.1}] [expr {$y + $y_jog + 0.15}]
+
+    # A gates to the pair-node lines through the free column
+    foreach yg [list [expr {$y_an - 0.37}] [expr {$y_ap + 0.37}]] {
+        rect metal2 [expr {$x + $x_a - 0.15}] [expr {$y + $yg - 0.1}] [expr {$x + $x_free + 0.15}] [expr {$y + $yg + 0.1}]
+        cut via2 [expr {$x + $x_free}] [expr {$y + $yg}]
+        rect metal3 [expr {$x + $x_free - 0.1}] [expr {$y + $yg - 0.37}] [expr {$x + $x_free + 0.1}] [expr {$y + $yg + 0.37}]
+        cut via3 [expr {$x + $x_free}] [expr {$y + $yg}]
+    }
+}
+
+# Dummy unit: every device shorted to a supply
+proc unit_dummy {x y} {
+    global y_nmos y_pmos y_vdd y_jog y_an y_ap x_inv1 x_inv2 x_a x_thd
+    unit_devices $x $y pmos_down_plain pmos_up_plain
+    foreach xg [list $x_inv1 $x_inv2] {
+        rect metal1 [expr {$x + $xg - 0.435}] [expr {$y + 0.3}] [expr {$x + $xg + 0.435}] [expr {$y + $y_nmos + 0.475}]
+        rect metal1 [expr {$x + $xg - 0.405}] [expr {$y + $y_pmos - 0.475}] [expr {$x + $xg + 0.405}] [expr {$y + $y_vdd - 0.15}]
+    }
+    rect metal1 [expr {$x + $x_a - 0.405}] [expr {$y + $y_an - 0.475}] [expr {$x + $x_a + 0.65}] [expr {$y + $y_an + 0.105}]
+    rect metal1 [expr {$x + $x_a - 0.405}] [expr {$y + $y_ap - 0.105}] [expr {$x + $x_a + 0.405}] [expr {$y + $y_ap + 0.475}]
+
+    # tie the A well to vdd through the riser
+    cut via1 [expr {$x + $x_thd}] [expr {$y + $y_vdd}]
+    rect metal2 [expr {$x + $x_thd - 0.1}] [expr {$y + $y_vdd - 0.15}] [expr {$x + $x_thd + 0.1}] [expr {$y + $y_jog + 0.15}]
+}
+
+# Place the units
+for {set r -1} {$r <= $rows} {incr r} {
+    set y [unit_y $r]
+    for {set c -1} {$c <= $columns} {incr c} {
+        set x [unit_x $c]
+        if {[info exists code_at($r,$c)] && $code_at($r,$c) < $units} {
+            unit_active $x $y $r
+            set input($code_at($r,$c)) [list [expr {$x + $x_inv1}] [expr {$y + $y_nmos + 0.37}]]
+        } else {
+            unit_dummy $x $y
+        }
+    }
+
+    # rails, taps and the driver well along the row
+    rect metal1 [expr {$vss_left - 0.25}] $y [expr {$vss_right + 0.25}] [expr {$y + 0.3}]
+    rect metal1 [expr {$vdd_left - 0.25}] [expr {$y + $y_vdd - 0.15}] [expr {$vdd_right + 0.25}] [expr {$y + $y_vdd + 0.15}]
+    tap_strip psd psc [expr {$array_left + 0.1}] [expr {$array_right - 0.1}] [expr {$y + 0.15}]
+    tap_strip nsd nsc [expr {$array_left + 0.1}] [expr {$array_right - 0.1}] [expr {$y + $y_vdd}]
+    rect nwell [expr {$array_left - 0.3}] [expr {$y + 1.7}] [expr {$array_right + 0.3}] [expr {$y + $y_vdd + 0.4}]
+    foreach xs [list $vss_left $vss_right] {
+        cut via1 $xs [expr {$y + 0.15}]
+    }
+    foreach xs [list $vdd_left $vdd_right] {
+        cut via1 $xs [expr {$y + $y_vdd}]
+    }
+
+    # pair-node lines of the active rows
+    if {$r >= 0 && $r < $rows} {
+        set yn [expr {$y + $y_an - 0.37}]
+        set yp [expr {$y + $y_ap + 0.37}]
+        rect metal4 [expr {$pairp_x - 0.2}] [expr {$yp - 0.15}] [expr {[unit_x $columns] + 0.3}] [expr {$yp + 0.15}]
+        rect metal4 [expr {[unit_x 0] - 0.3}] [expr {$yn - 0.15}] [expr {$pairn_x + 0.2}] [expr {$yn + 0.15}]
+        cut via3 $pairp_x $yp
+        cut via3 $pairn_x $yn
+    }
+}
+
+# supply straps
+foreach xs [list $vss_left $vdd_left $vdd_right $vss_right] {
+    rect metal2 [expr {$xs - 0.2}] [expr {$array_bottom - 0.1}] [expr {$xs + 0.2}] [expr {$array_top - $pitch_y + $y_vdd + 0.3}]
+}
+
+# B blocks: a device per grid position, thb devices under their own track
+proc b_block {block strap_x} {
+    global rows columns pmos_up pmos_up_plain b_pitch code_at units
+    set x_first [expr {[unit_x 0] + [track_x 0] - 1.2}]
+    set x_last [expr {[unit_x [expr {$columns - 1}]] + [track_x 7] + 1.2}]
+    for {set r -1} {$r <= $rows} {incr r} {
+        set y [b_row_y $block $r]
+        # dummy rows sit off the tracks of their neighbours, whose gate
+        # poly would otherwise reach their gate heads
+        set offset [expr {$r < 0 ? 4 : ($r >= $rows ? 3 : $r)}]
+        set devices {}
+        for {set c 0} {$c < $columns} {incr c} {
+            set x [expr {[unit_x $c] + [track_x $offset]}]
+            set active [expr {[info exists code_at($r,$c)] && $code_at($r,$c) < $units}]
+            lappend devices [list $x $active]
+            set tap_x [expr {[unit_x $c] + [track_x [expr {($offset + 4) % 8}]]}]
+            rect nsd [expr {$tap_x - 0.21}] [expr {$y - 0.15}] [expr {$tap_x + 0.21}] [expr {$y + 0.15}]
+            contact nsc $tap_x $y
+        }
+        lappend devices [list $x_first 0] [list $x_last 0]
+        foreach device $devices {
+            lassign $device x active
+            if {$active} {
+                place $pmos_up $x $y
+                rect metal2 [expr {$x - 0.1}] [expr {$y - 0.2}] [expr {$x + 0.1}] [expr {$y + 0.52}]
+            } else {
+                place $pmos_up_plain $x $y
+                rect metal1 [expr {$x - 0.405}] [expr {$y - 0.14}] [expr {$x + 0.405}] [expr {$y + 0.475}]
+            }
+        }
+
+        # sources, drains and well taps on the pair node
+        set x1 [expr {min($strap_x, $x_first) - 0.2}]
+        set x2 [expr {max($strap_x, $x_last) + 0.2}]
+        rect metal1 $x1 [expr {$y - 0.14}] $x2 [expr {$y + 0.08}]
+    }
+    set y_low [b_row_y $block -1]
+    set y_high [b_row_y $block $rows]
+    rect nwell [expr {$x_first - 0.75}] [expr {$y_low - 0.46}] [expr {$x_last + 0.75}] [expr {$y_high + 0.46}]
+
+    # end bar and its stack onto the strap
+    rect metal1 [expr {$strap_x - 0.2}] [expr {$y_low - 0.105}] [expr {$strap_x + 0.2}] [expr {$y_high + 0.105}]
+    for {set r 0} {$r < $rows} {incr r 2} {
+        set y [expr {[b_row_y $block $r] + $b_pitch / 2}]
+        cut via1 $strap_x $y
+        rect metal2 [expr {$strap_x - 0.2}] [expr {$y - 0.2}] [expr {$strap_x + 0.2}] [expr {$y + 0.2}]
+        cut via2 $strap_x $y
+    }
+}
+b_block $top_block $pairp_x
+b_block $bottom_block $pairn_x
+
+# pair-node straps from each block across the array
+rect metal3 [expr {$pairp_x - 0.2}] [expr {[unit_y 0] + $y_ap}] [expr {$pairp_x + 0.2}] [expr {[b_row_y $top_block $rows] + 0.2}]
+rect metal3 [expr {$pairn_x - 0.2}] [expr {[b_row_y $bottom_block -1] - 0.2}] [expr {$pairn_x + 0.2}] [expr {[unit_y [expr {$rows - 1}]] + $y_an}]
+
+# thb tracks: pairn block row r to pairp block row r
+for {set r 0} {$r < $rows} {incr r} {
+    for {set c 0} {$c < $columns} {incr c} {
+        if {!([info exists code_at($r,$c)] && $code_at($r,$c) < $units)} { continue }
+        set x [expr {[unit_x $c] + [track_x $r]}]
+        set y1 [expr {[b_row_y $bottom_block $r] + 0.37}]
+        set y2 [expr {[b_row_y $top_block $r] + 0.37}]
+        cut via2 $x $y1
+        cut via2 $x $y2
+        rect metal3 [expr {$x - 0.1}] [expr {$y1 - 0.15}] [expr {$x + 0.1}] [expr {$y2 + 0.15}]
+    }
+}
+
+# Label the ports, supplies first
+port_label vdd metal2 $vdd_left [expr {[unit_y 3] + $y_vdd}] 1
+port_label vss metal2 $vss_left [expr {[unit_y 3] + 0.15}] 2
+port_label pairp metal3 $pairp_x [expr {[unit_y 3] + $y_ap + 0.37}] 3
+port_label pairn metal3 $pairn_x [expr {[unit_y 3] + $y_an - 0.37}] 4
+for {set k 0} {$k < $units} {incr k} {
+    port_label th$k metal1 {*}$input($k) [expr {$k + 5}]
+}
+
+select top cell
+puts "fine_core: [feedback count] feedback entries"
+if {[feedback count] > 0} { puts "first: [lindex [feedback find 1] end]" }
+puts "fine_core: [box values] um"
+file mkdir [file dirname $output]
+gds write $output
+puts "fine_core: wrote $output"
+quit -noprompt
