@@ -28,7 +28,7 @@ test: setup all
 	python3 -m pytest -q tests
 	signoff run signoff/whittlestep.toml
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/netlists/fine_core.spice
 
 # Netlist each leaf schematic as a subcircuit. xschem exits 1 with no netlist
 # where HOME has no .xschem folder, so the folder is made first.

@@ -15,7 +15,7 @@ TYPICAL = [("cornerMOSlv.lib", "mos_tt"), ("cornerRES.lib", "res_typ"),
 
 
 def test_pair_nodes_recover_within_10_ns(tmp_path):
-    netlist = ROOT / "build" / "netlists" / "fine_unit.spice"
+    netlist = ROOT / "build" / "netlists" / "fine_core.spice"
     if not netlist.is_file():
         pytest.fail(f"{netlist} is missing; run make netlists")
     header = tmp_path / "header.spice"
