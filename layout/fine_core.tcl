@@ -131,6 +131,16 @@ for {set k 0} {$k < 128} {incr k} {
     set code_at([join [lindex $order $k] ,]) $k
 }
 
+# Print the code map, top row first
+for {set r [expr {$rows - 1}]} {$r >= 0} {incr r -1} {
+    set line {}
+    for {set c 0} {$c < $columns} {incr c} {
+        set k $code_at($r,$c)
+        lappend line [expr {$k < $units ? [format %3d $k] : "  d"}]
+    }
+    puts "fine_core: row $r: [join $line]"
+}
+
 # grid origin of unit cells and the pair-node straps outside them
 set left 4.0
 set bottom 10.0
@@ -331,6 +341,10 @@ proc b_block {block strap_x} {
     set y_low [b_row_y $block -1]
     set y_high [b_row_y $block $rows]
     rect nwell [expr {$x_first - 0.75}] [expr {$y_low - 0.46}] [expr {$x_last + 0.75}] [expr {$y_high + 0.46}]
+    set width [expr {$x_last - $x_first + 1.5}]
+    set height [expr {$y_high - $y_low + 0.92}]
+    puts [format "fine_core: B well at y %.2f, %.2f x %.2f um, %.1f um2, perimeter %.1f um" \
+        $y_low $width $height [expr {$width * $height}] [expr {2 * ($width + $height)}]]
 
     # end bar and its stack onto the strap
     rect metal1 [expr {$strap_x - 0.2}] [expr {$y_low - 0.105}] [expr {$strap_x + 0.2}] [expr {$y_high + 0.105}]

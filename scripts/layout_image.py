@@ -20,7 +20,7 @@ LAYERS = {
 }
 
 
-def render(gds, png, width=1200):
+def render(gds, png, width=800):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
