@@ -5,7 +5,9 @@
 # pair node sit in one well of their own, above the array for pairp and below
 # it for pairn, on the same column pitch. Each unit's thb is one straight
 # Metal3 track from its B device in the pairn block to its B device in the
-# pairp block, so every unit carries the same length of thb wire.
+# pairp block, so every unit carries the same length of thb wire. The
+# pair-node lines cross the tracks on Metal5, which keeps their coupling to
+# thb low.
 
 set rows 8
 set columns 16
@@ -27,9 +29,12 @@ set y_an 5.95
 set y_ap 7.45
 set x_inv1 1.4
 set x_inv2 2.9
-set x_a 2.6
 set x_thd 3.66
-set x_free 4.07
+set x_free 3.87
+
+# The A devices sit under the free column between track bundles, so their
+# gates rise straight to the pair-node lines, clear of the thb tracks.
+set x_a $x_free
 
 # B block row pitch
 set b_pitch 0.8
@@ -186,9 +191,9 @@ proc unit_devices {x y {a_down pmos_down} {a_up pmos_up}} {
         set x2 [expr {$x + $x_a + $side * 0.405}]
         rect metal1 [expr {min($x1, $x2)}] [expr {$y + $y_an - 0.08}] [expr {max($x1, $x2)}] [expr {$y + $y_ap + 0.08}]
     }
-    rect metal1 [expr {$x + $x_a + 0.105}] [expr {$y + $y_an - 0.08}] [expr {$x + $x_a + 0.65}] [expr {$y + $y_an + 0.08}]
-    rect metal1 [expr {$x + $x_a + 0.45}] [expr {$y + $y_jog - 0.15}] [expr {$x + $x_a + 0.65}] [expr {$y + $y_an + 0.08}]
-    rect metal1 [expr {$x + $x_a + 0.45}] [expr {$y + $y_jog - 0.15}] [expr {$x + $::x_thd + 0.15}] [expr {$y + $y_jog + 0.15}]
+    rect metal1 [expr {$x + $x_a - 0.65}] [expr {$y + $y_an - 0.08}] [expr {$x + $x_a - 0.105}] [expr {$y + $y_an + 0.08}]
+    rect metal1 [expr {$x + $x_a - 0.65}] [expr {$y + $y_jog - 0.15}] [expr {$x + $x_a - 0.45}] [expr {$y + $y_an + 0.08}]
+    rect metal1 [expr {$x + $x_a - 0.65}] [expr {$y + $y_jog - 0.15}] [expr {$x + $::x_thd + 0.15}] [expr {$y + $y_jog + 0.15}]
     cut via1 [expr {$x + $::x_thd}] [expr {$y + $y_jog}]
 }
 
@@ -235,12 +240,14 @@ proc unit_active {x y r} {
     }
     rect metal2 [expr {$x + $x_thd - 0.1}] [expr {$y + $y_nmos - 0.15}] [expr {$x + $x_thd + 0.1}] [expr {$y + $y_jog + 0.15}]
 
-    # A gates to the pair-node lines through the free column
+    # A gates straight up to the pair-node lines
     foreach yg [list [expr {$y_an - 0.37}] [expr {$y_ap + 0.37}]] {
-        rect metal2 [expr {$x + $x_a - 0.15}] [expr {$y + $yg - 0.1}] [expr {$x + $x_free + 0.15}] [expr {$y + $yg + 0.1}]
+        rect metal2 [expr {$x + $x_free - 0.19}] [expr {$y + $yg - 0.19}] [expr {$x + $x_free + 0.19}] [expr {$y + $yg + 0.19}]
         cut via2 [expr {$x + $x_free}] [expr {$y + $yg}]
         rect metal3 [expr {$x + $x_free - 0.1}] [expr {$y + $yg - 0.37}] [expr {$x + $x_free + 0.1}] [expr {$y + $yg + 0.37}]
         cut via3 [expr {$x + $x_free}] [expr {$y + $yg}]
+        rect metal4 [expr {$x + $x_free - 0.1}] [expr {$y + $yg - 0.37}] [expr {$x + $x_free + 0.1}] [expr {$y + $yg + 0.37}]
+        cut via4 [expr {$x + $x_free}] [expr {$y + $yg}]
     }
 }
 
@@ -252,7 +259,7 @@ proc unit_dummy {x y} {
         rect metal1 [expr {$x + $xg - 0.435}] [expr {$y + 0.3}] [expr {$x + $xg + 0.435}] [expr {$y + $y_nmos + 0.475}]
         rect metal1 [expr {$x + $xg - 0.405}] [expr {$y + $y_pmos - 0.475}] [expr {$x + $xg + 0.405}] [expr {$y + $y_vdd - 0.15}]
     }
-    rect metal1 [expr {$x + $x_a - 0.405}] [expr {$y + $y_an - 0.475}] [expr {$x + $x_a + 0.65}] [expr {$y + $y_an + 0.105}]
+    rect metal1 [expr {$x + $x_a - 0.65}] [expr {$y + $y_an - 0.475}] [expr {$x + $x_a + 0.405}] [expr {$y + $y_an + 0.105}]
     rect metal1 [expr {$x + $x_a - 0.405}] [expr {$y + $y_ap - 0.105}] [expr {$x + $x_a + 0.405}] [expr {$y + $y_ap + 0.475}]
 
     # tie the A well to vdd through the riser
@@ -290,10 +297,13 @@ for {set r -1} {$r <= $rows} {incr r} {
     if {$r >= 0 && $r < $rows} {
         set yn [expr {$y + $y_an - 0.37}]
         set yp [expr {$y + $y_ap + 0.37}]
-        rect metal4 [expr {$pairp_x - 0.2}] [expr {$yp - 0.15}] [expr {[unit_x $columns] + 0.3}] [expr {$yp + 0.15}]
-        rect metal4 [expr {[unit_x 0] - 0.3}] [expr {$yn - 0.15}] [expr {$pairn_x + 0.2}] [expr {$yn + 0.15}]
-        cut via3 $pairp_x $yp
-        cut via3 $pairn_x $yn
+        rect metal5 [expr {$pairp_x - 0.2}] [expr {$yp - 0.1}] [expr {[unit_x $columns] + 0.3}] [expr {$yp + 0.1}]
+        rect metal5 [expr {[unit_x 0] - 0.3}] [expr {$yn - 0.1}] [expr {$pairn_x + 0.2}] [expr {$yn + 0.1}]
+        foreach {xs ys} [list $pairp_x $yp $pairn_x $yn] {
+            cut via3 $xs $ys
+            rect metal4 [expr {$xs - 0.2}] [expr {$ys - 0.2}] [expr {$xs + 0.2}] [expr {$ys + 0.2}]
+            cut via4 $xs $ys
+        }
     }
 }
 
@@ -303,10 +313,21 @@ foreach xs [list $vss_left $vdd_left $vdd_right $vss_right] {
 }
 
 # B blocks: a device per grid position, thb devices under their own track
-proc b_block {block strap_x} {
-    global rows columns pmos_up pmos_up_plain b_pitch code_at units
-    set x_first [expr {[unit_x 0] + [track_x 0] - 1.2}]
-    set x_last [expr {[unit_x [expr {$columns - 1}]] + [track_x 7] + 1.2}]
+proc b_block {block strap_x y_outer} {
+    global rows columns pmos_up pmos_up_plain b_pitch code_at units x_free
+    set x_first [expr {[unit_x 0] + [track_x 0] - 1.36}]
+    set x_last [expr {[unit_x [expr {$columns - 1}]] + [track_x 7] + 1.36}]
+    set y_low [b_row_y $block -1]
+    set y_high [b_row_y $block $rows]
+
+    # The pair node runs down the gap between track bundles, and each device
+    # reaches the nearer gap. A strip along each row would pass under every
+    # track and add about 50 fF of thb coupling to the pair node.
+    set gaps {}
+    for {set c -1} {$c < $columns} {incr c} {
+        lappend gaps [expr {[unit_x $c] + $x_free}]
+    }
+
     for {set r -1} {$r <= $rows} {incr r} {
         set y [b_row_y $block $r]
         # dummy rows sit off the tracks of their neighbours, whose gate
@@ -316,51 +337,55 @@ proc b_block {block strap_x} {
         for {set c 0} {$c < $columns} {incr c} {
             set x [expr {[unit_x $c] + [track_x $offset]}]
             set active [expr {[info exists code_at($r,$c)] && $code_at($r,$c) < $units}]
-            lappend devices [list $x $active]
-            set tap_x [expr {[unit_x $c] + [track_x [expr {($offset + 4) % 8}]]}]
-            rect nsd [expr {$tap_x - 0.21}] [expr {$y - 0.15}] [expr {$tap_x + 0.21}] [expr {$y + 0.15}]
-            contact nsc $tap_x $y
+            set gap [lindex $gaps [expr {$offset < 4 ? $c : $c + 1}]]
+            lappend devices [list $x $active $gap]
         }
-        lappend devices [list $x_first 0] [list $x_last 0]
+        lappend devices [list $x_first 0 [lindex $gaps 0]] [list $x_last 0 [lindex $gaps end]]
         foreach device $devices {
-            lassign $device x active
+            lassign $device x active gap
             if {$active} {
                 place $pmos_up $x $y
-                rect metal2 [expr {$x - 0.1}] [expr {$y - 0.2}] [expr {$x + 0.1}] [expr {$y + 0.52}]
+                rect metal2 [expr {$x - 0.19}] [expr {$y + 0.18}] [expr {$x + 0.19}] [expr {$y + 0.56}]
             } else {
                 place $pmos_up_plain $x $y
-                rect metal1 [expr {$x - 0.405}] [expr {$y - 0.14}] [expr {$x + 0.405}] [expr {$y + 0.475}]
+                rect metal1 [expr {$x - 0.385}] [expr {$y - 0.14}] [expr {$x + 0.215}] [expr {$y + 0.475}]
             }
+            rect metal1 [expr {min($x - 0.385, $gap - 0.1)}] [expr {$y - 0.14}] [expr {max($x + 0.385, $gap + 0.1)}] [expr {$y + 0.08}]
         }
 
-        # sources, drains and well taps on the pair node
-        set x1 [expr {min($strap_x, $x_first) - 0.2}]
-        set x2 [expr {max($strap_x, $x_last) + 0.2}]
-        rect metal1 $x1 [expr {$y - 0.14}] $x2 [expr {$y + 0.08}]
+        # well taps in the gaps, on rows whose devices keep clear of them
+        if {$offset >= 1 && $offset <= 5} {
+            foreach gap [lrange $gaps 1 end-1] {
+                rect nsd [expr {$gap - 0.15}] [expr {$y - 0.21}] [expr {$gap + 0.15}] [expr {$y + 0.21}]
+                contact nsc $gap $y
+            }
+        }
     }
-    set y_low [b_row_y $block -1]
-    set y_high [b_row_y $block $rows]
     rect nwell [expr {$x_first - 0.75}] [expr {$y_low - 0.46}] [expr {$x_last + 0.75}] [expr {$y_high + 0.46}]
     set width [expr {$x_last - $x_first + 1.5}]
     set height [expr {$y_high - $y_low + 0.92}]
     puts [format "fine_core: B well at y %.2f, %.2f x %.2f um, %.1f um2, perimeter %.1f um" \
         $y_low $width $height [expr {$width * $height}] [expr {2 * ($width + $height)}]]
 
-    # end bar and its stack onto the strap
-    rect metal1 [expr {$strap_x - 0.2}] [expr {$y_low - 0.105}] [expr {$strap_x + 0.2}] [expr {$y_high + 0.105}]
-    for {set r 0} {$r < $rows} {incr r 2} {
-        set y [expr {[b_row_y $block $r] + $b_pitch / 2}]
-        cut via1 $strap_x $y
-        rect metal2 [expr {$strap_x - 0.2}] [expr {$y - 0.2}] [expr {$strap_x + 0.2}] [expr {$y + 0.2}]
-        cut via2 $strap_x $y
+    # gap runs, the outer bar that joins them, and its stack onto the strap
+    foreach gap $gaps {
+        rect metal1 [expr {$gap - 0.1}] [expr {min($y_outer, $y_low - 0.3)}] \
+            [expr {$gap + 0.1}] [expr {max($y_outer, $y_high + 0.3)}]
     }
+    rect metal1 [expr {min($strap_x, [lindex $gaps 0]) - 0.2}] [expr {$y_outer - 0.15}] \
+        [expr {max($strap_x, [lindex $gaps end]) + 0.2}] [expr {$y_outer + 0.15}]
+    cut via1 $strap_x $y_outer
+    rect metal2 [expr {$strap_x - 0.2}] [expr {$y_outer - 0.2}] [expr {$strap_x + 0.2}] [expr {$y_outer + 0.2}]
+    cut via2 $strap_x $y_outer
 }
-b_block $top_block $pairp_x
-b_block $bottom_block $pairn_x
+set top_outer [expr {[b_row_y $top_block $rows] + 0.81}]
+set bottom_outer [expr {[b_row_y $bottom_block -1] - 0.5}]
+b_block $top_block $pairp_x $top_outer
+b_block $bottom_block $pairn_x $bottom_outer
 
 # pair-node straps from each block across the array
-rect metal3 [expr {$pairp_x - 0.2}] [expr {[unit_y 0] + $y_ap}] [expr {$pairp_x + 0.2}] [expr {[b_row_y $top_block $rows] + 0.2}]
-rect metal3 [expr {$pairn_x - 0.2}] [expr {[b_row_y $bottom_block -1] - 0.2}] [expr {$pairn_x + 0.2}] [expr {[unit_y [expr {$rows - 1}]] + $y_an}]
+rect metal3 [expr {$pairp_x - 0.2}] [expr {[unit_y 0] + $y_ap}] [expr {$pairp_x + 0.2}] [expr {$top_outer + 0.2}]
+rect metal3 [expr {$pairn_x - 0.2}] [expr {$bottom_outer - 0.2}] [expr {$pairn_x + 0.2}] [expr {[unit_y [expr {$rows - 1}]] + $y_an}]
 
 # thb tracks: pairn block row r to pairp block row r
 for {set r 0} {$r < $rows} {incr r} {
