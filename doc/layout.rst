@@ -116,6 +116,47 @@ at codes 0 and 127, and takes the unit step at the tank. The bounds of 32.8 and
 68.7 aF are the 215 and 450 kHz of the unit step budget with 443 fF of tank at
 5.8 GHz.
 
+The full run (``signoff run -j 2 signoff/fine_array.toml``) passes DRC with no
+error and LVS, and catches the planted fault. It takes 5 min 40 s on two
+cores and 525 s of CPU. The row fails at every corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 0 (fF)
+     - Code 127 (fF)
+     - Unit step, extracted (aF)
+     - Unit step, schematic (aF)
+   * - tt
+     - 114.57
+     - 117.85
+     - 25.83
+     - 49.38
+   * - slow_cold
+     - 115.46
+     - 118.20
+     - 21.52
+     - 41.43
+   * - fast_hot
+     - 113.31
+     - 117.13
+     - 30.07
+     - 57.11
+
+Capacitances are differential at the tank. The schematic column comes from
+``signoff sim signoff/fine_array.toml array_step --schematic`` (slow_cold with
+24-period slots, which reads 49.29 aF at tt against 49.38 aF with the usual 6).
+On the extracted array at tt, 24-period slots read 25.83 aF after 6 periods
+and 25.55 aF after 24, so the loss is no settling error of the bench.
+
+The extraction puts 158 fF of wiring on ``pairp`` and 161 fF on ``pairn``:
+80 fF to the ``thb`` lines, most of it at the gate contacts of the B devices,
+30 fF to ``vss``, 20 to 28 fF to the ``thd`` lines and 22 fF between the two
+pair nodes. The schematic carries 15 fF. With that load the pair node swings
+0.68 Vpp for 0.8 Vpp at its tank node, and switching all 127 units moves the
+pair nodes from 0.93 V to 0.89 and 0.90 V (extracted run at tt).
+
 The planted fault ``tests/faults/layout_unit_on_neighbour_line.patch`` labels
 the input of the unit of code 40 as line 41. LVS fails on it. A swap of
 ``pairp`` and ``pairn`` inside one unit is symmetric and would pass, so it is
