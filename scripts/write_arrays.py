@@ -1,8 +1,7 @@
 #!/usr/bin/env python3
 """Array netlists
 
-Writes spice/fine_array.spice, spice/fine_core.spice, spice/coarse_bank.spice
-and spice/dco.spice,
+Writes spice/fine_array.spice, spice/coarse_bank.spice and spice/dco.spice,
 whose instance and port lists are too regular to type by hand. The sizes of
 the array-level parts live here.
 """
@@ -54,7 +53,7 @@ RSUBN subn vss 1k
 CWIREP pairp vss 15f
 CWIREN pairn vss 15f
 
-* thermometer units, drawn as one block
+* thermometer units
 """
 
 COARSE_HEAD = """\

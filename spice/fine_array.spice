@@ -47,7 +47,7 @@ RSUBN subn vss 1k
 CWIREP pairp vss 15f
 CWIREN pairn vss 15f
 
-* thermometer units, drawn as one block
+* thermometer units
 XCORE vdd vss pairp pairn
 + th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15
 + th16 th17 th18 th19 th20 th21 th22 th23 th24 th25 th26 th27 th28 th29 th30 th31
