@@ -155,7 +155,12 @@ The extraction puts 158 fF of wiring on ``pairp`` and 161 fF on ``pairn``:
 30 fF to ``vss``, 20 to 28 fF to the ``thd`` lines and 22 fF between the two
 pair nodes. The schematic carries 15 fF. With that load the pair node swings
 0.68 Vpp for 0.8 Vpp at its tank node, and switching all 127 units moves the
-pair nodes from 0.93 V to 0.89 and 0.90 V (extracted run at tt).
+pair nodes from 0.93 V to 0.89 and 0.90 V (extracted run at tt). On the
+schematic the pair node swings 0.74 Vpp and stays within 2 mV of 0.93 V. In
+the schematic the charge that ``thb`` and ``thd`` couple into the pair node
+through the B and A gates nearly cancels. In the layout, ``thb`` couples about
+four times as much wiring capacitance as ``thd``, so a code change pulls the
+pair node down by about 1.2 V x 59 fF / 1.8 pF, or 40 mV.
 
 The planted fault ``tests/faults/layout_unit_on_neighbour_line.patch`` labels
 the input of the unit of code 40 as line 41. LVS fails on it. A swap of
