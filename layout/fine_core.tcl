@@ -321,8 +321,7 @@ proc b_block {block strap_x y_outer} {
     set y_high [b_row_y $block $rows]
 
     # The pair node runs down the gap between track bundles, and each device
-    # reaches the nearer gap. A strip along each row would pass under every
-    # track and add about 50 fF of thb coupling to the pair node.
+    # reaches the nearer gap, so few pair-node wires pass under a track.
     set gaps {}
     for {set c -1} {$c < $columns} {incr c} {
         lappend gaps [expr {[unit_x $c] + $x_free}]
