@@ -4,12 +4,26 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} -640 -120 0 0 {name=p1 lab=in}
-C {devices/opin.sym} -640 -80 0 0 {name=p2 lab=out}
-C {devices/ipin.sym} -640 -40 0 0 {name=p3 lab=en}
-C {devices/iopin.sym} -640 0 0 0 {name=p4 lab=vdd}
-C {devices/iopin.sym} -640 40 0 0 {name=p5 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} -500 0 0 0 {name=C1
+C {devices/ipin.sym} -900 -200 0 0 {name=p1 lab=in}
+C {devices/opin.sym} -900 -160 0 0 {name=p2 lab=out}
+C {devices/ipin.sym} -900 -120 0 0 {name=p3 lab=en}
+C {devices/ipin.sym} -900 -80 0 0 {name=p4 lab=nbias}
+C {devices/iopin.sym} -900 -40 0 0 {name=p5 lab=vdd}
+C {devices/iopin.sym} -900 0 0 0 {name=p6 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -600 0 0 0 {name=CN
+model=cap_cmim
+w=6u
+l=6u
+m=1
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l"
+lvs_format="C@name @pinlist @model w=@w l=@l"
+}
+N -600 -30 -600 -60 {}
+C {devices/lab_pin.sym} -600 -60 1 0 {name=l1 sig_type=std_logic lab=in}
+N -600 30 -600 60 {}
+C {devices/lab_pin.sym} -600 60 3 0 {name=l2 sig_type=std_logic lab=gn}
+C {sg13g2_pr/cap_cmim.sym} -500 0 0 0 {name=CP
 model=cap_cmim
 w=6u
 l=6u
@@ -19,10 +33,10 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l"
 lvs_format="C@name @pinlist @model w=@w l=@l"
 }
 N -500 -30 -500 -60 {}
-C {devices/lab_pin.sym} -500 -60 1 0 {name=l1 sig_type=std_logic lab=in}
+C {devices/lab_pin.sym} -500 -60 1 0 {name=l3 sig_type=std_logic lab=in}
 N -500 30 -500 60 {}
-C {devices/lab_pin.sym} -500 60 3 0 {name=l2 sig_type=std_logic lab=g}
-C {sg13g2_pr/rppd.sym} -400 0 0 0 {name=R1
+C {devices/lab_pin.sym} -500 60 3 0 {name=l4 sig_type=std_logic lab=gp}
+C {sg13g2_pr/rppd.sym} -400 0 0 0 {name=RN
 w=0.5u
 l=38u
 model=rppd
@@ -34,78 +48,93 @@ format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"
 lvs_format="R@name @pinlist @value \\$SUB=@body \\$[@model\\\\] w=@w l=@l b=@b"
 }
 N -400 -30 -400 -60 {}
-C {devices/lab_pin.sym} -400 -60 1 0 {name=l3 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} -400 -60 1 0 {name=l5 sig_type=std_logic lab=out}
 N -400 30 -400 60 {}
-C {devices/lab_pin.sym} -400 60 3 0 {name=l4 sig_type=std_logic lab=g}
-C {sg13g2_pr/sg13_lv_pmos.sym} -140 -60 0 0 {name=MP1
-l=0.3u
-w=4u
-ng=4
-model=sg13_lv_pmos
+C {devices/lab_pin.sym} -400 60 3 0 {name=l6 sig_type=std_logic lab=gn}
+C {sg13g2_pr/rppd.sym} -300 0 0 0 {name=RP
+w=0.5u
+l=38u
+model=rppd
+body=vss
 spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
-lvs_format="M@name @pinlist @model w=@w l=@l ng=@ng"
+b=0
+m=1
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"
+lvs_format="R@name @pinlist @value \\$SUB=@body \\$[@model\\\\] w=@w l=@l b=@b"
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} -140 60 0 0 {name=MN1
-l=0.3u
-w=2u
+N -300 -30 -300 -60 {}
+C {devices/lab_pin.sym} -300 -60 1 0 {name=l7 sig_type=std_logic lab=pbias}
+N -300 30 -300 60 {}
+C {devices/lab_pin.sym} -300 60 3 0 {name=l8 sig_type=std_logic lab=gp}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=MP
+l=0.13u
+w=4u
 ng=2
-model=sg13_lv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
-lvs_format="M@name @pinlist @model w=@w l=@l ng=@ng"
-}
-N -160 -60 -160 0 {}
-N -160 0 -160 60 {}
-N -160 0 -200 0 {}
-C {devices/lab_pin.sym} -200 0 0 0 {name=l5 sig_type=std_logic lab=g}
-N -120 -30 -120 0 {}
-N -120 0 -120 30 {}
-N -120 -90 -120 -120 {}
-C {devices/lab_pin.sym} -120 -120 1 0 {name=l6 sig_type=std_logic lab=vdd}
-N -120 -60 -50 -60 {}
-C {devices/lab_pin.sym} -50 -60 2 0 {name=l7 sig_type=std_logic lab=vdd}
-N -120 90 -120 120 {}
-C {devices/lab_pin.sym} -120 120 3 0 {name=l8 sig_type=std_logic lab=vss}
-N -120 60 -50 60 {}
-C {devices/lab_pin.sym} -50 60 2 0 {name=l9 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 60 -60 0 0 {name=MP2
-l=0.3u
-w=8u
-ng=8
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
 lvs_format="M@name @pinlist @model w=@w l=@l ng=@ng"
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 60 60 0 0 {name=MN2
-l=0.3u
-w=4u
-ng=4
+N 20 -130 20 -160 {}
+C {devices/lab_pin.sym} 20 -160 1 0 {name=l9 sig_type=std_logic lab=vdd}
+N 20 -70 20 -40 {}
+C {devices/lab_pin.sym} 20 -40 3 0 {name=l10 sig_type=std_logic lab=out}
+N -20 -100 -50 -100 {}
+C {devices/lab_pin.sym} -50 -100 0 0 {name=l11 sig_type=std_logic lab=gp}
+N 20 -100 60 -100 {}
+C {devices/lab_pin.sym} 60 -100 2 0 {name=l12 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MN
+l=0.13u
+w=2u
+ng=1
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
 lvs_format="M@name @pinlist @model w=@w l=@l ng=@ng"
 }
-N -120 0 -60 0 {}
-N -60 0 40 0 {}
-N 40 -60 40 0 {}
-N 40 0 40 60 {}
-N -60 0 -60 -20 {}
-C {devices/lab_pin.sym} -60 -20 1 0 {name=l10 sig_type=std_logic lab=x}
-N 80 -30 80 0 {}
-N 80 0 80 30 {}
-N 80 0 140 0 {}
-C {devices/lab_pin.sym} 140 0 2 0 {name=l11 sig_type=std_logic lab=out}
-N 80 -90 80 -120 {}
-C {devices/lab_pin.sym} 80 -120 1 0 {name=l12 sig_type=std_logic lab=vdd}
-N 80 -60 150 -60 {}
-C {devices/lab_pin.sym} 150 -60 2 0 {name=l13 sig_type=std_logic lab=vdd}
-N 80 90 80 120 {}
-C {devices/lab_pin.sym} 80 120 3 0 {name=l14 sig_type=std_logic lab=vss}
-N 80 60 150 60 {}
-C {devices/lab_pin.sym} 150 60 2 0 {name=l15 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 200 0 0 {name=MOFF
+N 20 70 20 40 {}
+C {devices/lab_pin.sym} 20 40 1 0 {name=l13 sig_type=std_logic lab=out}
+N 20 130 20 160 {}
+C {devices/lab_pin.sym} 20 160 3 0 {name=l14 sig_type=std_logic lab=vss}
+N -20 100 -50 100 {}
+C {devices/lab_pin.sym} -50 100 0 0 {name=l15 sig_type=std_logic lab=gn}
+N 20 100 60 100 {}
+C {devices/lab_pin.sym} 60 100 2 0 {name=l16 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 250 -100 0 0 {name=MD
+l=0.13u
+w=1u
+ng=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
+lvs_format="M@name @pinlist @model w=@w l=@l ng=@ng"
+}
+N 270 -130 270 -160 {}
+C {devices/lab_pin.sym} 270 -160 1 0 {name=l17 sig_type=std_logic lab=vdd}
+N 270 -70 270 -40 {}
+C {devices/lab_pin.sym} 270 -40 3 0 {name=l18 sig_type=std_logic lab=pbias}
+N 230 -100 200 -100 {}
+C {devices/lab_pin.sym} 200 -100 0 0 {name=l19 sig_type=std_logic lab=pbias}
+N 270 -100 310 -100 {}
+C {devices/lab_pin.sym} 310 -100 2 0 {name=l20 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 100 0 0 {name=ML
+l=0.5u
+w=1u
+ng=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
+lvs_format="M@name @pinlist @model w=@w l=@l ng=@ng"
+}
+N 270 70 270 40 {}
+C {devices/lab_pin.sym} 270 40 1 0 {name=l21 sig_type=std_logic lab=pbias}
+N 270 130 270 160 {}
+C {devices/lab_pin.sym} 270 160 3 0 {name=l22 sig_type=std_logic lab=vss}
+N 230 100 200 100 {}
+C {devices/lab_pin.sym} 200 100 0 0 {name=l23 sig_type=std_logic lab=nbias}
+N 270 100 310 100 {}
+C {devices/lab_pin.sym} 310 100 2 0 {name=l24 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 100 0 0 {name=MOFF
 l=0.13u
 w=0.3u
 ng=1
@@ -114,15 +143,15 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
 lvs_format="M@name @pinlist @model w=@w l=@l ng=@ng"
 }
-N -280 170 -280 140 {}
-C {devices/lab_pin.sym} -280 140 1 0 {name=l16 sig_type=std_logic lab=g}
-N -320 200 -350 200 {}
-C {devices/lab_pin.sym} -350 200 0 0 {name=l17 sig_type=std_logic lab=enb}
-N -280 230 -280 260 {}
-C {devices/lab_pin.sym} -280 260 3 0 {name=l18 sig_type=std_logic lab=vss}
-N -280 200 -210 200 {}
-C {devices/lab_pin.sym} -210 200 2 0 {name=l19 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -60 0 0 {name=MEP
+N 520 70 520 40 {}
+C {devices/lab_pin.sym} 520 40 1 0 {name=l25 sig_type=std_logic lab=gn}
+N 520 130 520 160 {}
+C {devices/lab_pin.sym} 520 160 3 0 {name=l26 sig_type=std_logic lab=vss}
+N 480 100 450 100 {}
+C {devices/lab_pin.sym} 450 100 0 0 {name=l27 sig_type=std_logic lab=enb}
+N 520 100 560 100 {}
+C {devices/lab_pin.sym} 560 100 2 0 {name=l28 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 750 -100 0 0 {name=MEP
 l=0.13u
 w=0.6u
 ng=1
@@ -131,7 +160,15 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
 lvs_format="M@name @pinlist @model w=@w l=@l ng=@ng"
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 60 0 0 {name=MEN
+N 770 -130 770 -160 {}
+C {devices/lab_pin.sym} 770 -160 1 0 {name=l29 sig_type=std_logic lab=vdd}
+N 770 -70 770 -40 {}
+C {devices/lab_pin.sym} 770 -40 3 0 {name=l30 sig_type=std_logic lab=enb}
+N 730 -100 700 -100 {}
+C {devices/lab_pin.sym} 700 -100 0 0 {name=l31 sig_type=std_logic lab=en}
+N 770 -100 810 -100 {}
+C {devices/lab_pin.sym} 810 -100 2 0 {name=l32 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 750 100 0 0 {name=MEN
 l=0.13u
 w=0.3u
 ng=1
@@ -140,26 +177,22 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
 lvs_format="M@name @pinlist @model w=@w l=@l ng=@ng"
 }
-N 320 -30 320 0 {}
-N 320 0 320 30 {}
-N 320 0 360 0 {}
-C {devices/lab_pin.sym} 360 0 2 0 {name=l20 sig_type=std_logic lab=enb}
-N 280 -60 280 0 {}
-N 280 0 280 60 {}
-N 280 0 240 0 {}
-C {devices/lab_pin.sym} 240 0 0 0 {name=l21 sig_type=std_logic lab=en}
-N 320 -90 320 -120 {}
-C {devices/lab_pin.sym} 320 -120 1 0 {name=l22 sig_type=std_logic lab=vdd}
-N 320 -60 390 -60 {}
-C {devices/lab_pin.sym} 390 -60 2 0 {name=l23 sig_type=std_logic lab=vdd}
-N 320 90 320 120 {}
-C {devices/lab_pin.sym} 320 120 3 0 {name=l24 sig_type=std_logic lab=vss}
-N 320 60 390 60 {}
-C {devices/lab_pin.sym} 390 60 2 0 {name=l25 sig_type=std_logic lab=vss}
-T {buffer: self-biased inverter pair after AC coupling} -640 -300 0 0 0.45 0.45 {}
-T {rppd 20 kOhm self-bias} -460 -130 0 0 0.3 0.3 {}
-T {L = 0.3u: 0.1 V overdrive at slow_cold trip point} -160 160 0 0 0.3 0.3 {}
-T {MOFF holds g at 0 V while en is low} -200 240 0 0 0.3 0.3 {}
+N 770 70 770 40 {}
+C {devices/lab_pin.sym} 770 40 1 0 {name=l33 sig_type=std_logic lab=enb}
+N 770 130 770 160 {}
+C {devices/lab_pin.sym} 770 160 3 0 {name=l34 sig_type=std_logic lab=vss}
+N 730 100 700 100 {}
+C {devices/lab_pin.sym} 700 100 0 0 {name=l35 sig_type=std_logic lab=en}
+N 770 100 810 100 {}
+C {devices/lab_pin.sym} 810 100 2 0 {name=l36 sig_type=std_logic lab=vss}
+T {buffer: inverter with its PMOS current mirrored from iref} -900 -400 0 0 0.45 0.45 {}
+T {Separate couplings bias the gates apart: gn by RN from out,
+gp from the mirror diode MD, so the stage current
+is iref-set and not the threshold sum} -900 300 0 0 0.3 0.3 {}
+T {ML 1u / 0.5u against bias MD 4u / 0.5u: 25 uA;
+MP is 4 times MD: 100 uA} 150 220 0 0 0.3 0.3 {}
+T {rppd 20 kOhm with 54 fF: 1 ns bias time constant} -500 -150 0 0 0.3 0.3 {}
+T {MOFF holds gn at 0 V while en is low} 450 220 0 0 0.3 0.3 {}
 T {Every device carries its own format without m=,
 because the kit symbol prints m=1 on a subcircuit call.
-R and C keep an m=1 attribute for the kit's value expressions.} -640 320 0 0 0.3 0.3 {}
+R and C keep an m=1 attribute for the kit's value expressions.} -900 420 0 0 0.3 0.3 {}

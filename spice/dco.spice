@@ -29,8 +29,8 @@ XFINE vdd vss tankp tankn
 + fine_array
 
 * buffers onto the divider
-XBUFP tankp outp en vdd vss buffer
-XBUFN tankn outn en vdd vss buffer
+XBUFP tankp outp en nbias vdd vss buffer
+XBUFN tankn outn en nbias vdd vss buffer
 
 * estimate: tank wiring between core, banks and inductor pads
 CWIRETP tankp vss 12f
