@@ -4,13 +4,13 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -640 -160 0 0 {name=p1 lab=tankp}
-C {devices/iopin.sym} -640 -120 0 0 {name=p2 lab=tankn}
-C {devices/ipin.sym} -640 -80 0 0 {name=p3 lab=sel}
-C {devices/iopin.sym} -640 -40 0 0 {name=p4 lab=vdd}
-C {devices/iopin.sym} -640 0 0 0 {name=p5 lab=vss}
-T {sel is active low} -580 -92 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} -240 -140 0 0 {name=CP
+C {devices/iopin.sym} -900 -200 0 0 {name=p1 lab=tankp}
+C {devices/iopin.sym} -900 -160 0 0 {name=p2 lab=tankn}
+C {devices/ipin.sym} -900 -120 0 0 {name=p3 lab=sel}
+C {devices/iopin.sym} -900 -80 0 0 {name=p4 lab=vdd}
+C {devices/iopin.sym} -900 -40 0 0 {name=p5 lab=vss}
+T {sel is active low} -840 -92 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} -600 -100 0 0 {name=CP
 model=cap_cmim
 w=2.0u
 l=2.0u
@@ -19,7 +19,11 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"
 lvs_format="C@name @pinlist @model w=@w l=@l"
 }
-C {sg13g2_pr/cap_cmim.sym} 240 -140 0 0 {name=CN
+N -600 -130 -600 -160 {}
+C {devices/lab_pin.sym} -600 -160 1 0 {name=l1 sig_type=std_logic lab=tankp}
+N -600 -70 -600 -40 {}
+C {devices/lab_pin.sym} -600 -40 3 0 {name=l2 sig_type=std_logic lab=platep}
+C {sg13g2_pr/cap_cmim.sym} -500 -100 0 0 {name=CN
 model=cap_cmim
 w=2.0u
 l=2.0u
@@ -28,11 +32,11 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"
 lvs_format="C@name @pinlist @model w=@w l=@l"
 }
-N -240 -170 -240 -200 {}
-C {devices/lab_pin.sym} -240 -200 1 0 {name=l1 sig_type=std_logic lab=tankp}
-N 240 -170 240 -200 {}
-C {devices/lab_pin.sym} 240 -200 1 0 {name=l2 sig_type=std_logic lab=tankn}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 0 0 0 {name=MSW
+N -500 -130 -500 -160 {}
+C {devices/lab_pin.sym} -500 -160 1 0 {name=l3 sig_type=std_logic lab=tankn}
+N -500 -70 -500 -40 {}
+C {devices/lab_pin.sym} -500 -40 3 0 {name=l4 sig_type=std_logic lab=platen}
+C {sg13g2_pr/sg13_lv_nmos.sym} -250 0 0 0 {name=MSW
 l=0.13u
 w=2u
 ng=2
@@ -41,62 +45,15 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
 lvs_format="M@name @pinlist @model w=@w l=@l ng=@ng"
 }
-N -240 -110 -240 -60 {}
-N -240 -60 -120 -60 {}
-N -120 -60 0 -60 {}
-N 0 -60 0 -30 {}
-N 240 -110 240 60 {}
-N 240 60 120 60 {}
-N 120 60 0 60 {}
-N 0 60 0 30 {}
-N -40 0 -100 0 {}
-C {devices/lab_pin.sym} -100 0 0 0 {name=l3 sig_type=std_logic lab=gate}
-N 0 0 70 0 {}
-C {devices/lab_pin.sym} 70 0 2 0 {name=l4 sig_type=std_logic lab=vss}
-N -120 -60 -120 -80 {}
-C {devices/lab_pin.sym} -120 -80 1 0 {name=l5 sig_type=std_logic lab=platep}
-N 120 60 120 80 {}
-C {devices/lab_pin.sym} 120 80 3 0 {name=l6 sig_type=std_logic lab=platen}
-C {sg13g2_pr/rhigh.sym} -360 60 0 0 {name=RP
-w=0.5u
-l=40u
-model=rhigh
-body=vss
-spiceprefix=X
-b=0
-m=1
-format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"
-lvs_format="R@name @pinlist @value \\$SUB=@body \\$[@model\\\\] w=@w l=@l b=@b"
-}
-C {sg13g2_pr/rhigh.sym} 360 100 0 0 {name=RN
-w=0.5u
-l=40u
-model=rhigh
-body=vss
-spiceprefix=X
-b=0
-m=1
-format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"
-lvs_format="R@name @pinlist @value \\$SUB=@body \\$[@model\\\\] w=@w l=@l b=@b"
-}
-N -240 -60 -360 -60 {}
-N -360 -60 -360 30 {}
-N 240 60 360 60 {}
-N 360 60 360 70 {}
-N -360 90 -360 120 {}
-C {devices/lab_pin.sym} -360 120 3 0 {name=l7 sig_type=std_logic lab=sel}
-N 360 130 360 160 {}
-C {devices/lab_pin.sym} 360 160 3 0 {name=l8 sig_type=std_logic lab=sel}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -60 0 0 {name=MIP
-l=0.13u
-w=0.3u
-ng=1
-model=sg13_lv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
-lvs_format="M@name @pinlist @model w=@w l=@l ng=@ng"
-}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 60 0 0 {name=MIN
+N -230 -30 -230 -60 {}
+C {devices/lab_pin.sym} -230 -60 1 0 {name=l5 sig_type=std_logic lab=platep}
+N -230 30 -230 60 {}
+C {devices/lab_pin.sym} -230 60 3 0 {name=l6 sig_type=std_logic lab=platen}
+N -270 0 -300 0 {}
+C {devices/lab_pin.sym} -300 0 0 0 {name=l7 sig_type=std_logic lab=gate}
+N -230 0 -190 0 {}
+C {devices/lab_pin.sym} -190 0 2 0 {name=l8 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MDP
 l=0.13u
 w=0.15u
 ng=1
@@ -105,25 +62,101 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
 lvs_format="M@name @pinlist @model w=@w l=@l ng=@ng"
 }
-N 620 -30 620 0 {}
-N 620 0 620 30 {}
-N 620 0 660 0 {}
-C {devices/lab_pin.sym} 660 0 2 0 {name=l9 sig_type=std_logic lab=gate}
-N 580 -60 580 0 {}
-N 580 0 580 60 {}
-N 580 0 540 0 {}
-C {devices/lab_pin.sym} 540 0 0 0 {name=l10 sig_type=std_logic lab=sel}
-N 620 -90 620 -120 {}
-C {devices/lab_pin.sym} 620 -120 1 0 {name=l11 sig_type=std_logic lab=vdd}
-N 620 -60 690 -60 {}
-C {devices/lab_pin.sym} 690 -60 2 0 {name=l12 sig_type=std_logic lab=vdd}
-N 620 90 620 120 {}
-C {devices/lab_pin.sym} 620 120 3 0 {name=l13 sig_type=std_logic lab=vss}
-N 620 60 690 60 {}
-C {devices/lab_pin.sym} 690 60 2 0 {name=l14 sig_type=std_logic lab=vss}
-T {coarse_cell: switched MIM pair across the tank} -640 -340 0 0 0.45 0.45 {}
+N 20 70 20 40 {}
+C {devices/lab_pin.sym} 20 40 1 0 {name=l9 sig_type=std_logic lab=platep}
+N 20 130 20 160 {}
+C {devices/lab_pin.sym} 20 160 3 0 {name=l10 sig_type=std_logic lab=vss}
+N -20 100 -50 100 {}
+C {devices/lab_pin.sym} -50 100 0 0 {name=l11 sig_type=std_logic lab=gate}
+N 20 100 60 100 {}
+C {devices/lab_pin.sym} 60 100 2 0 {name=l12 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=MDN
+l=0.13u
+w=0.15u
+ng=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
+lvs_format="M@name @pinlist @model w=@w l=@l ng=@ng"
+}
+N 220 70 220 40 {}
+C {devices/lab_pin.sym} 220 40 1 0 {name=l13 sig_type=std_logic lab=platen}
+N 220 130 220 160 {}
+C {devices/lab_pin.sym} 220 160 3 0 {name=l14 sig_type=std_logic lab=vss}
+N 180 100 150 100 {}
+C {devices/lab_pin.sym} 150 100 0 0 {name=l15 sig_type=std_logic lab=gate}
+N 220 100 260 100 {}
+C {devices/lab_pin.sym} 260 100 2 0 {name=l16 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rhigh.sym} -600 150 0 0 {name=RP
+w=0.5u
+l=40u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"
+lvs_format="R@name @pinlist @value \\$SUB=@body \\$[@model\\\\] w=@w l=@l b=@b"
+}
+N -600 120 -600 90 {}
+C {devices/lab_pin.sym} -600 90 1 0 {name=l17 sig_type=std_logic lab=platep}
+N -600 180 -600 210 {}
+C {devices/lab_pin.sym} -600 210 3 0 {name=l18 sig_type=std_logic lab=sel}
+C {sg13g2_pr/rhigh.sym} -500 150 0 0 {name=RN
+w=0.5u
+l=40u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"
+lvs_format="R@name @pinlist @value \\$SUB=@body \\$[@model\\\\] w=@w l=@l b=@b"
+}
+N -500 120 -500 90 {}
+C {devices/lab_pin.sym} -500 90 1 0 {name=l19 sig_type=std_logic lab=platen}
+N -500 180 -500 210 {}
+C {devices/lab_pin.sym} -500 210 3 0 {name=l20 sig_type=std_logic lab=sel}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -100 0 0 {name=MIP
+l=0.13u
+w=0.3u
+ng=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
+lvs_format="M@name @pinlist @model w=@w l=@l ng=@ng"
+}
+N 520 -130 520 -160 {}
+C {devices/lab_pin.sym} 520 -160 1 0 {name=l21 sig_type=std_logic lab=vdd}
+N 520 -70 520 -40 {}
+C {devices/lab_pin.sym} 520 -40 3 0 {name=l22 sig_type=std_logic lab=gate}
+N 480 -100 450 -100 {}
+C {devices/lab_pin.sym} 450 -100 0 0 {name=l23 sig_type=std_logic lab=sel}
+N 520 -100 560 -100 {}
+C {devices/lab_pin.sym} 560 -100 2 0 {name=l24 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 100 0 0 {name=MIN
+l=0.13u
+w=0.15u
+ng=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
+lvs_format="M@name @pinlist @model w=@w l=@l ng=@ng"
+}
+N 520 70 520 40 {}
+C {devices/lab_pin.sym} 520 40 1 0 {name=l25 sig_type=std_logic lab=gate}
+N 520 130 520 160 {}
+C {devices/lab_pin.sym} 520 160 3 0 {name=l26 sig_type=std_logic lab=vss}
+N 480 100 450 100 {}
+C {devices/lab_pin.sym} 450 100 0 0 {name=l27 sig_type=std_logic lab=sel}
+N 520 100 560 100 {}
+C {devices/lab_pin.sym} 560 100 2 0 {name=l28 sig_type=std_logic lab=vss}
+T {coarse_cell: switched MIM pair across the tank} -840 -400 0 0 0.45 0.45 {}
 T {rhigh about 120 kOhm pull-ups to sel: off plates at vdd,
-no static current when on} -300 180 0 0 0.3 0.3 {}
+no static current when on} -700 260 0 0 0.3 0.3 {}
+T {MDP and MDN pull the plates low with the switch gate,
+so the switch is fully on within one tank period.
+Minimum width keeps their junction off the off plates.} -100 220 0 0 0.3 0.3 {}
 T {Every device carries its own format without m=,
 because the kit symbol prints m=1 on a subcircuit call.
-R and C keep an m=1 attribute for the kit's value expressions.} -640 260 0 0 0.3 0.3 {}
+R and C keep an m=1 attribute for the kit's value expressions.} -840 380 0 0 0.3 0.3 {}
