@@ -80,3 +80,10 @@ $(COSIM_CARD): $(COSIM_LIB) Makefile
 
 unit-map: build/netlists/fine_unit.spice
 	python3 -m whittlestep.unit_map
+
+# Shortest bench of each block at the crossings of the supply, temperature
+# and passive ranges. It takes about 15 minutes on 3 cores and stays outside CI.
+.PHONY: crossings
+
+crossings: netlists
+	python3 scripts/crossings.py

@@ -34,7 +34,7 @@ xdco vdd 0 iref en coarse0 coarse1 coarse2 coarse3 coarse4 coarse5
 + tankp tankn outp outn dco
 * The tank inductance puts the middle codes at 5.8 GHz with the fixed
 * capacitance measured on the schematic.
-.param ltank=1.8n
+.param ltank=1.77n
 xinductor tankp tankn inductor l={ltank}
 xloadp outp vddload 0 divider_load
 xloadn outn vddload 0 divider_load
