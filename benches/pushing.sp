@@ -89,32 +89,39 @@ ikickc 0 tankcp pulse(0 100u 0.1n 10p 10p 100p 1)
 .param ltank=1.77n
 
 .option method=gear reltol=1e-4
-.tran 3p 15n 0 3p
+.tran 3p 30n 0 3p
 
 .control
 set num_threads=1
 save v(tankap) v(tankan) v(tankbp) v(tankbn) v(tankcp) v(tankcn)
 run
 
-* frequency of each from 20 rising crossings after 11 ns
+* frequency of each from 20 rising crossings after 26 ns
 let va = v(tankap) - v(tankan)
 let vb = v(tankbp) - v(tankbn)
 let vc = v(tankcp) - v(tankcn)
-meas tran a_first when va=0 rise=1 from=11n
-meas tran a_last when va=0 rise=21 from=11n
-meas tran b_first when vb=0 rise=1 from=11n
-meas tran b_last when vb=0 rise=21 from=11n
-meas tran c_first when vc=0 rise=1 from=11n
-meas tran c_last when vc=0 rise=21 from=11n
+meas tran a_first when va=0 rise=1 from=26n
+meas tran a_last when va=0 rise=21 from=26n
+meas tran b_first when vb=0 rise=1 from=26n
+meas tran b_last when vb=0 rise=21 from=26n
+meas tran c_first when vc=0 rise=1 from=26n
+meas tran c_last when vc=0 rise=21 from=26n
 let fa = 20 / (a_last - a_first)
 let fb = 20 / (b_last - b_first)
 let fc = 20 / (c_last - c_first)
+
+* swing drift of the low-supply oscillator into the window, which must be
+* small for the reading to stand
+meas tran a_early max va from=22n to=25n
+meas tran a_late max va from=26n to=29n
+let push_swing_drift = (a_late - a_early) / a_late
 
 let pushing_mhz_per_v = (fb - fa) / 0.02 / 1e6
 let fine_lsb_khz = (fb - fc) / 127 / 1e3
 let pushing_lsb_per_mv = pushing_mhz_per_v / fine_lsb_khz
 let push_f_ghz = fb / 1e9
 echo "push_f_ghz = $&push_f_ghz"
+echo "push_swing_drift = $&push_swing_drift"
 echo "fine_lsb_khz = $&fine_lsb_khz"
 echo "pushing_mhz_per_v = $&pushing_mhz_per_v"
 echo "pushing_lsb_per_mv = $&pushing_lsb_per_mv"

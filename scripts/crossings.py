@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 CELLS = ("fine_unit", "coarse_cell", "core", "bias", "buffer")
 BENCHES = ("buffer", "coarse_cell", "oppoint")
-PROCESSES = 3
+PROCESSES = int(os.environ.get("CROSSINGS_PROCESSES", "3"))
 
 # name: MOS corner, supply, temperature, passives
 CROSSINGS = {
