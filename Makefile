@@ -102,3 +102,10 @@ build/netlists/fine_core.spice: build/netlists/fine_unit.spice spice/fine_core.s
 
 layout-image: build/gds/fine_core.gds
 	$(KLAYOUT_PYTHON) scripts/layout_image.py $< doc/img/fine_core.png
+
+# Shortest bench of each block at the crossings of the supply, temperature
+# and passive ranges. It takes about 15 minutes on 3 cores and stays outside CI.
+.PHONY: crossings
+
+crossings: netlists
+	python3 scripts/crossings.py
