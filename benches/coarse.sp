@@ -1,46 +1,55 @@
 Whittlestep coarse range extremes
 
 .include include/oscillator.inc
+.include include/decoder_cosim.inc
 
-* Enabled from the start, so the operating point holds a settled bias
+* Enabled from the operating point, so the bias is settled from the start
 ven en_source 0 {vdd}
 ren en_source en 50
 
-* Reference clock, 100 MHz
-vref_clk ref_clk_source 0 pulse(0 {vdd} 2.5n 50p 50p 4.95n 10n)
+* Reference clock, 250 MHz, first edge at 0.5 ns
+vref_clk ref_clk_source 0 pulse(0 {vdd} 0.5n 50p 50p 1.95n 4n)
 rref_clk ref_clk_source ref_clk 50
 
-* Codes: coarse 0 fine 0, then coarse 63 fine 127 from 16.5 ns
-* The fine word is taken by the decoder at the 22.5 ns clock edge.
-vcode code_source 0 pwl(0 0 16.5n 0 16.55n {vdd})
-rcoarse0 code_source coarse0 50
-rcoarse1 code_source coarse1 50
-rcoarse2 code_source coarse2 50
-rcoarse3 code_source coarse3 50
-rcoarse4 code_source coarse4 50
-rcoarse5 code_source coarse5 50
-rfine0 code_source fine0 50
-rfine1 code_source fine1 50
-rfine2 code_source fine2 50
-rfine3 code_source fine3 50
-rfine4 code_source fine4 50
-rfine5 code_source fine5 50
-rfine6 code_source fine6 50
+* Codes: coarse 0 fine 0, then coarse 63 fine 127 on the 8.5 ns clock edge
+* The decoder releases en on the edges at 0.5 and 4.5 ns, so 8.5 ns is its
+* first load. The fine bits change half a clock ahead of it.
+vfine fine_source 0 pwl(0 0 6.5n 0 6.55n {vdd})
+rfine0 fine_source fine0 50
+rfine1 fine_source fine1 50
+rfine2 fine_source fine2 50
+rfine3 fine_source fine3 50
+rfine4 fine_source fine4 50
+rfine5 fine_source fine5 50
+rfine6 fine_source fine6 50
+vcoarse coarse_source 0 pwl(0 0 8.5n 0 8.55n {vdd})
+rcoarse0 coarse_source coarse0 50
+rcoarse1 coarse_source coarse1 50
+rcoarse2 coarse_source coarse2 50
+rcoarse3 coarse_source coarse3 50
+rcoarse4 coarse_source coarse4 50
+rcoarse5 coarse_source coarse5 50
 
-* Tank noise from the start, as in the startup bench
-inoise tankp tankn dc 0 trrandom(2 10p 0 1.23u 0)
+* Kick the tank, 100 uA for 100 ps
+ikick tankp tankn pwl(0 0 10p 100u 110p 100u 120p 0)
 
 .option method=gear reltol=1e-4
-.tran 3p 36n 0 3p
+.tran 3p 16n 0 3p
 
 .control
 set num_threads=1
-save v(tankp) v(tankn) v(outp) v(outn)
+save v(tankp) v(tankn) v(outp) v(outn) v(th0) v(th15) v(th16) v(th63) v(th64) v(th126)
 run
 let vtank = v(tankp) - v(tankn)
 let vout = v(outp) - v(outn)
+let th0 = v(th0)
+let th15 = v(th15)
+let th16 = v(th16)
+let th63 = v(th63)
+let th64 = v(th64)
+let th126 = v(th126)
 set wr_singlescale
 set wr_vecnames
-wrdata coarse.txt vtank vout
+wrdata coarse.txt vtank vout th0 th15 th16 th63 th64 th126
 .endc
 .end

@@ -1,6 +1,7 @@
 Whittlestep start-up after enable
 
 .include include/oscillator.inc
+.include include/decoder_cosim.inc
 
 * Enable at 5 ns, 50 ps edges through 50 Ohm
 ven en_source 0 pwl(0 0 5n 0 5.05n {vdd})
@@ -37,15 +38,20 @@ inoise tankp tankn dc 0 trrandom(2 10p 5n 1.23u 0)
 
 .control
 set num_threads=1
-save v(tankp) v(tankn) v(outp) v(outn) i(vdd) v(en) v(th0)
+save v(tankp) v(tankn) v(outp) v(outn) i(vdd) v(en) v(th0) v(th15) v(th16) v(th63) v(th64) v(th126)
 run
 let vtank = v(tankp) - v(tankn)
 let vout = v(outp) - v(outn)
 let idd = -i(vdd)
 let ven = v(en)
 let vth0 = v(th0)
+let th15 = v(th15)
+let th16 = v(th16)
+let th63 = v(th63)
+let th64 = v(th64)
+let th126 = v(th126)
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt vtank vout idd ven vth0
+wrdata startup.txt vtank vout idd ven vth0 th15 th16 th63 th64 th126
 .endc
 .end

@@ -5,7 +5,7 @@ import shutil
 import numpy as np
 import pytest
 
-from whittlestep import array, finedac, measure, ngspice, startup, tuning, waves
+from whittlestep import array, coarse, finedac, measure, ngspice, noise, oscillator, startup, tuning, waves
 
 F0 = 5.8e9
 STEP = 2e-12
@@ -21,14 +21,18 @@ def startup_record(tank_tau=10e-9, out_tau=3e-9, enable=5e-9, stop=130e-9, line_
     after = np.clip(time - enable, 0, None)
     tank = 0.8 * (1 - np.exp(-after / tank_tau)) * np.sin(2 * np.pi * F0 * time)
     out = 1.2 * np.tanh(gain * (1 - np.exp(-after / out_tau)) * np.sin(2 * np.pi * F0 * time)) / np.tanh(gain)
-    return {
+    line = np.clip((time - enable - line_delay) / 50e-12, 0, 1) * VDD
+    record = {
         "time": time,
         "vtank": tank,
         "vout": out,
         "idd": np.where(time > enable, 1.5e-3, 1e-6),
         "ven": np.clip((time - enable) / 50e-12, 0, 1) * VDD,
-        "vth0": np.clip((time - enable - line_delay) / 50e-12, 0, 1) * VDD,
+        "vth0": line,
     }
+    for index in startup.LINES[1:]:
+        record[f"th{index}"] = line if index < startup.FINE else np.zeros_like(time)
+    return record
 
 
 def test_startup_takes_the_slower_of_tank_and_divider():
@@ -65,6 +69,31 @@ def test_startup_rejects_a_record_with_no_line_or_no_enable():
         startup.figures(record, VDD)
 
 
+def test_startup_refuses_lines_of_another_code():
+    record = startup_record()
+    record["th64"] = record["th63"]
+    with pytest.raises(ValueError):
+        startup.figures(record, VDD)
+
+
+def test_startup_current_is_a_time_weighted_mean():
+    # 1 mA in the first half of the final window on a grid ten times denser, 3 mA after: 2 mA
+    record = startup_record()
+    time = record["time"]
+    final_start = time[-1] - startup.FINAL_NS * 1e-9
+    middle = final_start + 0.5 * (time[-1] - final_start)
+    dense = time[(time >= final_start) & (time < middle)]
+    extra = (dense[:, None] + np.arange(1, 10) * STEP / 10).ravel()
+    grid = np.sort(np.concatenate((time, extra)))
+    record = {name: np.interp(grid, time, value) for name, value in record.items() if name != "time"}
+    record["time"] = grid
+    record["idd"] = np.where(grid < middle, 1e-3, 3e-3)
+    figures = startup.figures(record, VDD)
+    print(f"supply current {figures['idd_ma']:.4f} mA, sample mean over the window "
+          f"{record['idd'][grid >= final_start].mean() * 1e3:.4f} mA")
+    assert figures["idd_ma"] == pytest.approx(2.0, rel=0.01)
+
+
 def test_startup_refuses_an_envelope_still_growing():
     # A 50 ns tank reaches 90% at 115 ns, after the record ends
     with pytest.raises(ValueError):
@@ -98,17 +127,74 @@ def test_nearest_code_interpolates_capacitance():
         tuning.nearest_code(far)
 
 
-def test_slots_keep_every_window_inside_its_own_code():
-    codes, windows = tuning.slots((31, 0), [(31, 127), (32, 0), (30, 0)])
-    print(codes, windows)
-    changes = [time for time, _, _ in codes[1:]]
-    edges = [time + tuning.CLOCK / 2 for time in changes]
-    assert windows[0][1] <= changes[0]
-    for index, (start, stop) in enumerate(windows[1:]):
-        # Each window starts after its own code reached the lines and ends before the next change
-        assert start >= edges[index] + 1e-9
-        if index + 1 < len(changes):
-            assert stop <= changes[index + 1] + tuning.CLOCK / 2 + 1e-15
+def test_schedule_reads_every_visit_after_its_change():
+    visits = tuning.visits_around(33)
+    coarse_changes, fine_changes, windows = tuning.schedule(visits)
+    print(visits, coarse_changes, fine_changes, windows, sep="\n")
+    assert len(windows) == len(visits)
+    loads = [time + oscillator.CLOCK / 2 for time, _ in fine_changes[1:]]
+    changes = sorted([time for time, _ in coarse_changes[1:]] + loads)
+
+    # Every fine load is on a clock edge, the first on the decoder's first load
+    for load in loads:
+        edges = (load - oscillator.FIRST_EDGE) / oscillator.CLOCK
+        assert edges == pytest.approx(round(edges), abs=1e-6)
+    assert min(loads) >= oscillator.load_time() - 1e-15
+
+    # No change falls inside a window, and each window follows its hold
+    for start, stop in windows:
+        assert stop - start == pytest.approx(tuning.WINDOW)
+        assert not any(start + 1e-15 < change < stop - 1e-15 for change in changes)
+    assert windows[0][0] >= tuning.START
+    for index in range(1, len(visits)):
+        coarse_moved = visits[index][0] != visits[index - 1][0]
+        hold = tuning.HOLD_COARSE if coarse_moved else tuning.HOLD_FINE
+        latest = max(change for change in changes if change < windows[index][0])
+        assert windows[index][0] - latest == pytest.approx(hold)
+
+
+def test_search_waits_for_the_first_load():
+    _, fine_changes, windows = tuning.schedule([(16, 64), (48, 64)])
+    assert fine_changes == [(0.0, 64)]
+    assert windows[0][0] >= oscillator.load_time() + tuning.HOLD_FINE
+
+
+def design_frequencies(code=40, coarse_steps=(-13e6, -12e6)):
+    below, above = coarse_steps
+    return {
+        (31, 0): 5.845e9, (31, 127): 5.805e9, (32, 0): 5.833e9,
+        (code - 1, 0): 5.820e9 - below, (code, 0): 5.820e9, (code + 1, 0): 5.820e9 + above,
+        (code, 15): 5.8152e9, (code, 16): 5.8149e9, (code, 63): 5.8003e9, (code, 64): 5.8e9,
+        (code, 127): 5.780e9,
+    }
+
+
+@pytest.mark.parametrize("coarse_steps", [(-13e6, -12e6), (-12e6, -13e6)])
+def test_tuning_figures_of_a_hand_worked_case(coarse_steps):
+    # 50 aF units, 443 fF of tank at 5.8 GHz: 327.3 kHz; 40 MHz of fine range over 13 MHz and 12 MHz
+    inductance = 1 / ((2 * np.pi * 5.8e9) ** 2 * 443e-15)
+    capacitance = (1.0e-12, 1.0e-12 + 127 * 50e-18)
+    figures = tuning.figures(40, design_frequencies(40, coarse_steps), capacitance, inductance)
+    print(figures)
+    assert figures["step_khz"] == pytest.approx(327.31, rel=1e-4)
+    assert figures["step_af"] == pytest.approx(50.0, rel=1e-9)
+    assert figures["tank_ff"] == pytest.approx(443.0, rel=1e-9)
+    assert figures["osc_step_khz"] == pytest.approx(40e3 / 127, rel=1e-9)
+    assert figures["overlap_mid"] == pytest.approx(40 / 13, rel=1e-9)
+    assert figures["overlap_msb"] == pytest.approx(40 / 12, rel=1e-9)
+    assert tuning.figures(40, design_frequencies(), capacitance, inductance)["overlap_mid"] == figures["overlap_mid"]
+    assert figures["freq_ghz"] == pytest.approx(5.8, rel=1e-12)
+
+
+def test_tuning_figures_read_a_reversed_coarse_step_as_no_overlap():
+    inductance = 1 / ((2 * np.pi * 5.8e9) ** 2 * 443e-15)
+    frequencies = design_frequencies(40, (-13e6, 4e6))
+    figures = tuning.figures(40, frequencies, (1.0e-12, 1.0e-12 + 127 * 50e-18), inductance)
+    assert figures["overlap_mid"] == 0
+    frequencies = design_frequencies()
+    frequencies[(32, 0)] = 5.850e9
+    figures = tuning.figures(40, frequencies, (1.0e-12, 1.0e-12 + 127 * 50e-18), inductance)
+    assert figures["overlap_msb"] == 0
 
 
 def test_wrong_steps_counts_rises_and_stops():
@@ -186,9 +272,9 @@ def test_array_bench_reads_an_ideal_array_flat(tmp_path):
     assert figures["step_af"] == pytest.approx(50.0, rel=0.01)
 
 
-@pytest.mark.parametrize("code", [40, 64])
+@pytest.mark.parametrize("code", [40, 127])
 def test_array_bench_finds_one_wide_unit_at_its_code(tmp_path, code):
-    # Code 64 is the first of the second half, whose step spans both runs
+    # Code 127 is read in the last window of the run
     print(f"array: unit of code {code} at 1.5 steps")
     figures = run_known_array(tmp_path, wide_code=code)
     print(figures)
@@ -196,3 +282,60 @@ def test_array_bench_finds_one_wide_unit_at_its_code(tmp_path, code):
     # The mean step grows by 0.5/127, so the wide code reads 1.5 * 127 / 127.5 - 1
     assert figures["worst_code"] == code
     assert figures["dnl_lsb"] == pytest.approx(0.4941, abs=0.01)
+
+
+def coarse_record(top=(6.1e9, 1.8, 1.0), bottom=(5.4e9, 1.5, 0.8), change=8.5e-9, stop=16e-9, tau=0.2e-9):
+    """Coarse 0 fine 0 until change, then coarse 63 fine 127, each at its frequency, tank and divider swing.
+
+    After the change the frequency settles from 20 MHz above its final value with time constant tau.
+    """
+    time = np.arange(0, stop, STEP)
+    after = time >= change
+    frequency = np.where(after, bottom[0] + 20e6 * np.exp(-np.clip(time - change, 0, None) / tau), top[0])
+    phase = 2 * np.pi * np.cumsum(frequency) * STEP
+    record = {"time": time,
+              "vtank": np.where(after, bottom[1], top[1]) / 2 * np.sin(phase),
+              "vout": np.where(after, bottom[2], top[2]) / 2 * np.sin(phase)}
+    line = np.clip((time - change - 100e-12) / 50e-12, 0, 1) * VDD
+    for index in coarse.LINES:
+        record[f"th{index}"] = line
+    return record
+
+
+def test_coarse_figures_take_each_end_from_its_own_window():
+    figures = coarse.figures(coarse_record(), VDD)
+    print(figures)
+    assert figures["fmax_ghz"] == pytest.approx(6.1, rel=1e-5)
+    assert figures["fmin_ghz"] == pytest.approx(5.4, rel=1e-5)
+
+    # The swing is the divider's, not the tank's
+    assert figures["swing_top_vpp"] == pytest.approx(1.0, rel=2e-3)
+    assert figures["swing_bottom_vpp"] == pytest.approx(0.8, rel=2e-3)
+
+
+def test_coarse_refuses_a_top_below_the_bottom_or_lines_that_never_load():
+    with pytest.raises(ValueError):
+        coarse.figures(coarse_record(top=(5.4e9, 1.8, 1.0), bottom=(6.1e9, 1.5, 0.8)), VDD)
+    record = coarse_record()
+    record["th126"] = np.zeros_like(record["time"])
+    with pytest.raises(ValueError):
+        coarse.figures(record, VDD)
+
+
+def test_coarse_refuses_a_bottom_window_still_settling():
+    # A 2 ns settling leaves 2 MHz to go at the start of the bottom window
+    with pytest.raises(ValueError, match="frequency"):
+        coarse.figures(coarse_record(tau=2e-9), VDD)
+
+
+def test_noise_figures_of_a_hand_worked_case():
+    # 10 pA/rtHz, 0.5 pF, 1.6 Vpp so 0.8 V of amplitude, 1 MHz:
+    # 1e-22 / (4 * 0.25e-24 * (2 pi 1e6)^2 * 0.64) = 3.958e-12, -114.03 dBc/Hz
+    inductance = 1 / ((2 * np.pi * 5.8e9) ** 2 * 0.5e-12)
+    figures = noise.figures(5.8e9, 1.6, 10e-12, inductance)
+    print(figures)
+    assert figures["tank_ff"] == pytest.approx(500.0, rel=1e-9)
+    assert figures["amplitude_v"] == pytest.approx(0.8, rel=1e-12)
+    assert figures["pn_dbc_hz"] == pytest.approx(-114.03, abs=0.01)
+    with pytest.raises(ValueError):
+        noise.figures(5.8e9, 1.6, 0.0, inductance)

@@ -214,7 +214,7 @@ def ramp(bad_code=None, bad_step=1.5, codes=128, unit=2e-15, start=300e-15):
 
 
 def test_dnl_of_ideal_array():
-    result = measure.dnl(ramp())
+    result = measure.dnl(ramp(), measure.RISING)
     print(f"ideal array max |DNL| {result.max_abs_dnl:.2e} LSB")
     assert result.max_abs_dnl < 0.02
     assert result.lsb == pytest.approx(2e-15, rel=1e-9, abs=0)
@@ -224,8 +224,8 @@ def test_dnl_of_ideal_array():
 @pytest.mark.parametrize("code", [1, 40, 127])
 def test_dnl_of_wide_unit_rising_and_falling(code):
     expected = 1.5 * 127 / 127.5 - 1
-    rising = measure.dnl(ramp(code))
-    falling = measure.dnl(6.2e9 - 1e3 * ramp(code) / 1e-15)
+    rising = measure.dnl(ramp(code), measure.RISING)
+    falling = measure.dnl(6.2e9 - 1e3 * ramp(code) / 1e-15, measure.FALLING)
     print(f"code {code}: rising {rising.worst_dnl:+.4f}, falling {falling.worst_dnl:+.4f} LSB")
     for result in (rising, falling):
         assert result.worst_code == code
@@ -235,10 +235,28 @@ def test_dnl_of_wide_unit_rising_and_falling(code):
     assert falling.lsb < 0 < rising.lsb
 
 
+def test_dnl_of_an_array_in_the_wrong_direction():
+    # A capacitance that falls with every code reads every step reversed
+    falling = measure.dnl(ramp()[::-1], measure.RISING)
+    print(f"falling array: {falling.reversals} reversals, worst {falling.worst_dnl:+.3f} LSB")
+    assert falling.reversals == 127
+    assert falling.worst_dnl == pytest.approx(-2.0, abs=1e-9)
+
+    # A frequency that rises with every code, likewise
+    rising = measure.dnl(5.8e9 + 1e3 * np.arange(128.0), measure.FALLING)
+    assert rising.reversals == 127
+
+
+def test_dnl_needs_a_direction():
+    for direction in (None, 0, 2, "rising"):
+        with pytest.raises(ValueError):
+            measure.dnl(ramp(), direction)
+
+
 def test_dnl_picks_largest_magnitude_in_both_orders():
     values = np.array([0.0, 1.5, 2.5, 2.7, 3.7, 4.7, 5.7, 6.7, 7.7])
-    forward = measure.dnl(values)
-    backward = measure.dnl(values[::-1])
+    forward = measure.dnl(values, measure.RISING)
+    backward = measure.dnl(values[::-1], measure.FALLING)
     print(f"worst {forward.worst_dnl:+.3f} at {forward.worst_code}, "
           f"reversed {backward.worst_dnl:+.3f} at {backward.worst_code}")
     assert forward.worst_code == 3 and forward.worst_dnl < 0
@@ -248,39 +266,177 @@ def test_dnl_picks_largest_magnitude_in_both_orders():
 
 def test_dnl_counts_reversals():
     values = np.array([0.0, 1.0, 0.9, 2.0, 2.0, 4.0])
-    assert measure.dnl(values).reversals == 2
-    assert measure.dnl(-values).reversals == 2
+    assert measure.dnl(values, measure.RISING).reversals == 2
+    assert measure.dnl(-values, measure.FALLING).reversals == 2
+    assert measure.dnl(-values, measure.RISING).reversals == 4
 
 
 def test_dnl_rejects_bad_input():
     with pytest.raises(ValueError):
-        measure.dnl([1.0, 2.0])
+        measure.dnl([1.0, 2.0], measure.RISING)
     with pytest.raises(ValueError):
-        measure.dnl([1.0, 2.0, 1.0])
+        measure.dnl([1.0, 2.0, 1.0], measure.RISING)
     with pytest.raises(ValueError):
-        measure.dnl([1.0, math.inf, 3.0])
+        measure.dnl([1.0, math.inf, 3.0], measure.RISING)
     with pytest.raises(ValueError):
-        measure.dnl([])
+        measure.dnl([], measure.RISING)
 
 
 # overlap
 
 
 def test_overlap_uses_largest_step():
-    assert measure.overlap(30e6, [9e6, 10e6, 8e6]) == pytest.approx(3.0, rel=1e-9, abs=0)
-    assert measure.overlap(-30e6, [-8e6, -10e6, -9e6]) == pytest.approx(3.0, rel=1e-9, abs=0)
-    assert measure.overlap(30e6, [10e6, 9e6]) == pytest.approx(3.0, rel=1e-9, abs=0)
+    assert measure.overlap(30e6, [9e6, 10e6, 8e6], measure.RISING) == pytest.approx(3.0, rel=1e-9, abs=0)
+    assert measure.overlap(-30e6, [-8e6, -10e6, -9e6], measure.FALLING) == pytest.approx(3.0, rel=1e-9, abs=0)
+    assert measure.overlap(-30e6, [-10e6, -9e6], measure.FALLING) == pytest.approx(3.0, rel=1e-9, abs=0)
 
 
-def test_overlap_rejects_bad_steps():
+def test_overlap_reads_no_overlap_for_a_reversal():
+    # The two cases of the first circuit: a reversed coarse step and a fine range of the wrong sign
+    assert measure.overlap(-35e6, [71e6], measure.FALLING) == 0
+    assert measure.overlap(35e6, [-11.4e6], measure.FALLING) == 0
+    assert measure.overlap(-35e6, [-11.4e6, 2e6], measure.FALLING) == 0
+    assert measure.overlap(-35e6, [2e6, -11.4e6], measure.FALLING) == 0
+    assert measure.overlap(-35e6, [-11.4e6, 0.0], measure.FALLING) == 0
+    assert measure.overlap(0.0, [-11.4e6], measure.FALLING) == 0
+
+
+def test_overlap_rejects_bad_input():
     with pytest.raises(ValueError):
-        measure.overlap(30e6, [9e6, 0.0])
+        measure.overlap(-30e6, [], measure.FALLING)
     with pytest.raises(ValueError):
-        measure.overlap(30e6, [9e6, -9e6])
+        measure.overlap(-30e6, [math.nan], measure.FALLING)
     with pytest.raises(ValueError):
-        measure.overlap(30e6, [])
+        measure.overlap(math.inf, [-9e6], measure.FALLING)
     with pytest.raises(ValueError):
-        measure.overlap(0.0, [9e6])
+        measure.overlap(-30e6, [-9e6], 0)
+
+
+# settled windows
+
+
+def moving(stop=4e-9, envelope_slope=0.0, chirp=0.0, amplitude=0.8, frequency=F0, step=STEP):
+    """A tank whose envelope grows by envelope_slope per second and frequency by chirp in Hz/s."""
+    time = np.arange(0, stop + step / 2, step)
+    phase = 2 * np.pi * (frequency * time + 0.5 * chirp * time ** 2)
+    return time, amplitude * (1 + envelope_slope * time) * np.sin(phase + 0.3)
+
+
+def test_settled_window_reads_a_steady_tank():
+    time, value = moving()
+    frequency, swing = measure.settled_window(time, value, 0, 4e-9)
+    print(f"steady: {frequency / 1e9:.6f} GHz, {swing:.4f} Vpp")
+    assert frequency == pytest.approx(F0, rel=1e-6, abs=0)
+    assert swing == pytest.approx(1.6, rel=1e-3, abs=0)
+    assert abs(measure.frequency_drift(time, value, 0, 4e-9)) < 1e3
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settled_window_refuses_a_moving_envelope(sign):
+    # Halves 2 ns apart: a slope of 0.4% per ns passes, 0.6% per ns is refused
+    time, value = moving(envelope_slope=sign * 0.4e-2 / 1e-9)
+    measure.settled_window(time, value, 0, 4e-9)
+    time, value = moving(envelope_slope=sign * 0.6e-2 / 1e-9)
+    print("envelope drift", measure.envelope_drift(time, value, 0, 4e-9))
+    with pytest.raises(ValueError, match="envelope"):
+        measure.settled_window(time, value, 0, 4e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settled_window_refuses_a_moving_frequency(sign):
+    # The halves' frequencies differ by chirp * 2 ns: 20 kHz passes, 40 kHz is refused
+    time, value = moving(chirp=sign * 20e3 / 2e-9)
+    drift = measure.frequency_drift(time, value, 0, 4e-9)
+    print(f"frequency drift {drift / 1e3:+.2f} kHz")
+    assert drift == pytest.approx(sign * 20e3, rel=0.1)
+    measure.settled_window(time, value, 0, 4e-9)
+    time, value = moving(chirp=sign * 40e3 / 2e-9)
+    with pytest.raises(ValueError, match="frequency"):
+        measure.settled_window(time, value, 0, 4e-9)
+
+
+def test_settled_window_bounds():
+    # 1% of envelope, and a tenth of the 313 kHz design step
+    assert measure.ENVELOPE_DRIFT == 0.01
+    assert measure.FREQUENCY_DRIFT_HZ == pytest.approx(0.1 * 313e3, rel=0.01)
+
+
+def test_settled_window_needs_whole_cycles():
+    time, value = moving()
+    with pytest.raises(ValueError):
+        measure.settled_window(time, value, 0, 0.3e-9)
+    with pytest.raises(ValueError):
+        measure.settled_window(time, np.zeros_like(value), 0, 4e-9)
+
+
+# thermometer lines
+
+
+def lines(code, glitch=None, vdd=1.2, indices=(0, 15, 16, 63, 64, 126)):
+    time = np.linspace(0, 4e-9, 401)
+    record = {index: np.full_like(time, vdd if index < code else 0.0) for index in indices}
+    if glitch is not None:
+        record[glitch] = record[glitch].copy()
+        record[glitch][200] = 0.5 * vdd
+    return time, record
+
+
+@pytest.mark.parametrize("code, high", [(0, 0), (1, 1), (16, 2), (17, 3), (64, 4), (65, 5), (127, 6)])
+def test_check_lines_counts_the_lines_of_a_code(code, high):
+    time, record = lines(code)
+    assert measure.check_lines(time, record, code, 1.2, 0, 4e-9) == high
+
+
+@pytest.mark.parametrize("asked, held", [(64, 0), (0, 64), (64, 63), (63, 64), (16, 15), (127, 126)])
+def test_check_lines_refuses_another_code(asked, held):
+    time, record = lines(held)
+    with pytest.raises(ValueError):
+        measure.check_lines(time, record, asked, 1.2, 0, 4e-9)
+
+
+def test_check_lines_refuses_a_line_between_levels():
+    time, record = lines(64, glitch=63)
+    with pytest.raises(ValueError):
+        measure.check_lines(time, record, 64, 1.2, 0, 4e-9)
+    time, record = lines(64, glitch=64)
+    with pytest.raises(ValueError):
+        measure.check_lines(time, record, 64, 1.2, 0, 4e-9)
+    with pytest.raises(ValueError):
+        measure.check_lines(time, {}, 64, 1.2, 0, 4e-9)
+
+
+# figures
+
+
+def test_fine_step_of_the_design():
+    # 50 aF at 5.8 GHz with 443 fF: 5.8e9 * 50e-18 / (2 * 443e-15) = 327.3 kHz
+    step = measure.step_hz(5.8e9, 50e-18, 443e-15)
+    print(f"fine step {step / 1e3:.2f} kHz")
+    assert step == pytest.approx(327.31e3, rel=1e-4)
+
+
+def test_tank_capacitance_of_the_design():
+    # 1.8 nH at 5.8 GHz: 1 / ((2 pi 5.8e9)^2 1.8e-9) = 418.3 fF
+    assert measure.tank_capacitance(5.8e9, 1.8e-9) == pytest.approx(418.34e-15, rel=1e-4)
+    with pytest.raises(ValueError):
+        measure.tank_capacitance(0.0, 1.8e-9)
+
+
+def test_time_mean_weights_by_time():
+    # 1 mA for 1 ns on 1,001 samples, then 3 mA for 3 ns on 4 samples: 2.5 mA
+    time = np.concatenate((np.linspace(0, 1e-9, 1001), [1.001e-9, 2e-9, 3e-9, 4e-9]))
+    current = np.where(time <= 1e-9, 1e-3, 3e-3)
+    mean = measure.time_mean(time, current, 0, 4e-9)
+    print(f"time-weighted mean {mean * 1e3:.4f} mA, sample mean {current.mean() * 1e3:.4f} mA")
+    assert mean == pytest.approx(2.5e-3, rel=1e-3)
+
+
+def test_swing_is_the_smallest_cycle():
+    # Cycles alternate 1.6 and 1.2 Vpp, so the swing is 1.2 Vpp, not the 1.4 Vpp mean
+    time = np.arange(0, 4e-9, STEP)
+    cycle = np.floor(time * F0).astype(int)
+    value = np.where(cycle % 2, 0.6, 0.8) * np.sin(2 * np.pi * F0 * time)
+    assert measure.swing_pp(time, value, 0.05e-9, 3.9e-9) == pytest.approx(1.2, rel=2e-3)
 
 
 # noise

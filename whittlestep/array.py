@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from whittlestep import measure, ngspice, stimulus
+from whittlestep import measure, ngspice, stimulus, waves
 
 STEP = 2e-12
 UNITS = 127
@@ -48,6 +48,11 @@ def deck(title, header, netlist, frequency, swing, common, codes, vdd,
                  "let vd = v(tankp) - v(tankn)\nlet id = -(i(vtankp) - i(vtankn)) / 2\n"
                  "set wr_singlescale\nset wr_vecnames\nwrdata array.txt vd id\n.endc\n.end\n")
     return "".join(lines), period, slot
+
+
+def read(folder):
+    """Return the record that a deck of this module wrote in folder."""
+    return waves.read_wrdata(folder / "array.txt", ("vd", "id"))
 
 
 def capacitance(record, period, slot, count, measured_periods=2):

@@ -1,25 +1,21 @@
 # Fine DAC bench: DNL of the array at the tank swing of its own corner
 
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
-import numpy as np
-
-from whittlestep import array, measure, ngspice, oscillator, waves
+from whittlestep import array, measure, ngspice, oscillator
 
 STEP = 3e-12          # swing and frequency only; the array runs on its own grid
-SETTLE = 12e-9
-WINDOW = 4e-9
+HOLD = 1.0e-9         # after the decoder loads fine 64
+WINDOW = 3.0e-9
 CODES = list(range(128))
-HALF = 64
 SLOT_PERIODS = 2      # the lines switch early in the first period
 MEASURED_PERIODS = 1
 ARRAY_STEP = 4e-12    # reads the same DNL as 2 ps on one grid, in half the time
 
 
 def array_figures(capacitance):
-    """Return the DNL figures of the per-code capacitance of 128 codes."""
-    result = measure.dnl(capacitance)
+    """Return the DNL figures of the per-code capacitance of 128 codes, which must rise."""
+    result = measure.dnl(capacitance, measure.RISING)
     return {
         "dnl_lsb": result.max_abs_dnl,
         "worst_code": result.worst_code,
@@ -29,34 +25,21 @@ def array_figures(capacitance):
 
 
 def code_capacitance(header, netlist, folder, frequency, swing, common, vdd, fixture=None):
-    """Return the capacitance of every code, run as two halves side by side.
-
-    Each half is one ngspice process with one thread and its own run-in slot,
-    on the same grid, so the step across the halves is measured as any other.
-    """
-    halves = [CODES[:HALF], CODES[HALF:]]
-
-    def run(index):
-        name = f"array{index}"
-        deck, period, slot = array.deck(f"Fine DAC array, codes {halves[index][0]} to {halves[index][-1]}",
-                                        header, netlist, frequency, swing, common, halves[index], vdd,
-                                        slot_periods=SLOT_PERIODS, array=fixture, step=ARRAY_STEP)
-        ngspice.run(deck, folder / name, "array")
-        record = waves.read_wrdata(folder / name / "array.txt", ("vd", "id"))
-        array.check_swing(record, swing)
-        return array.capacitance(record, period, slot, len(halves[index]), measured_periods=MEASURED_PERIODS)
-
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        parts = list(pool.map(run, range(2)))
-    return np.concatenate(parts)
+    """Return the capacitance of every code from one array run."""
+    deck, period, slot = array.deck("Fine DAC array", header, netlist, frequency, swing, common, CODES, vdd,
+                                    slot_periods=SLOT_PERIODS, array=fixture, step=ARRAY_STEP)
+    ngspice.run(deck, folder / "array", "array")
+    record = array.read(folder / "array")
+    array.check_swing(record, swing)
+    return array.capacitance(record, period, slot, len(CODES), measured_periods=MEASURED_PERIODS)
 
 
 def main():
     header, netlist, folder, vdd = ngspice.environment()
 
-    # Tank swing of the whole oscillator at this corner
+    # Tank swing of the whole oscillator at coarse 32 fine 64
     frequency, swing, common = oscillator.settled_state("Fine DAC swing", header, netlist, folder / "swing",
-                                                        vdd, SETTLE, WINDOW, STEP)
+                                                        vdd, HOLD, WINDOW, STEP)
     print(f"finedac: tank {frequency / 1e9:.4f} GHz, {swing:.3f} Vpp, common mode {common:.3f} V", file=sys.stderr)
 
     # Every code on the array alone at that swing

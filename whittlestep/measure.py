@@ -8,6 +8,20 @@ from scipy import constants
 
 EDGES = ("rise", "fall")
 
+# Bounds of a settled oscillator window, halves compared
+# The envelope bound keeps the swing rows and the tank swing that drives the
+# array within 1%. The frequency bound is a tenth of the 313 kHz design step,
+# so a window still moving cannot turn a one-code step around.
+ENVELOPE_DRIFT = 0.01
+FREQUENCY_DRIFT_HZ = 31e3
+
+# Thermometer line levels, as fractions of vdd
+LINE_HIGH = 0.9
+LINE_LOW = 0.1
+
+RISING = 1
+FALLING = -1
+
 
 def _finite(value, name):
     try:
@@ -125,9 +139,16 @@ def cycle_peak_to_peak(time, value, start=None, stop=None):
 
 
 def swing_pp(time, value, start, stop):
-    """Return the mean per-cycle peak-to-peak value inside [start, stop]."""
+    """Return the peak-to-peak value of the smallest whole cycle inside [start, stop]."""
     swings, _ = cycle_peak_to_peak(time, value, start, stop)
-    return float(swings.mean())
+    return float(swings.min())
+
+
+def time_mean(time, value, start, stop):
+    """Return the time-weighted mean of value over [start, stop], by the trapezoid rule."""
+    time, value = _wave(time, value)
+    start, stop = _window(time, start, stop)
+    return float(_mean(time, value, start, stop))
 
 
 def settle_time(time, value, enable_time, fraction=0.9, final_start=None, final_stop=None):
@@ -233,10 +254,21 @@ class DnlResult:
     reversals: int
 
 
-def dnl(capacitance):
-    """Return the per-code steps and their DNL, taking the direction from the mean step."""
+def _direction(direction):
+    if direction not in (RISING, FALLING):
+        raise ValueError(f"direction must be RISING (+1) or FALLING (-1), got {direction!r}")
+    return direction
+
+
+def dnl(values, direction):
+    """Return the per-code steps and their DNL for values that must move in direction.
+
+    The LSB is the mean step taken as a magnitude, so every step of the wrong
+    sign is a reversal and reads a DNL below -1.
+    """
+    direction = _direction(direction)
     try:
-        values = np.asarray(capacitance, dtype=float)
+        values = np.asarray(values, dtype=float)
     except (TypeError, ValueError):
         raise ValueError("codes must be numeric") from None
     if values.ndim != 1 or values.size < 3:
@@ -246,9 +278,9 @@ def dnl(capacitance):
 
     steps = np.diff(values)
     lsb = (values[-1] - values[0]) / (values.size - 1)
-    if lsb == 0 or not np.isfinite(lsb):
+    if lsb == 0:
         raise ValueError("first and last codes are equal, so no LSB")
-    errors = steps / lsb - 1
+    errors = direction * steps / abs(lsb) - 1
 
     # Report the step into the worst code
     worst = int(np.argmax(np.abs(errors)))
@@ -259,15 +291,19 @@ def dnl(capacitance):
         worst_dnl=float(errors[worst]),
         worst_code=worst + 1,
         max_abs_dnl=float(abs(errors[worst])),
-        reversals=int(np.count_nonzero(steps * np.sign(lsb) <= 0)),
+        reversals=int(np.count_nonzero(steps * direction <= 0)),
     )
 
 
-def overlap(fine_range, coarse_steps):
-    """Return the fine range over the largest adjacent coarse step."""
-    fine_range = abs(_finite(fine_range, "fine range"))
-    if fine_range == 0:
-        raise ValueError("fine range is zero")
+def overlap(fine_range, coarse_steps, direction):
+    """Return the fine range over the largest adjacent coarse step, both signed changes.
+
+    fine_range is the change from the lowest to the highest fine code and each
+    coarse step the change from one coarse code to the next. A change against
+    direction, or of zero, reads 0, so a reversal never counts as overlap.
+    """
+    direction = _direction(direction)
+    fine_range = _finite(fine_range, "fine range")
     try:
         steps = np.atleast_1d(np.asarray(coarse_steps, dtype=float))
     except (TypeError, ValueError):
@@ -276,12 +312,9 @@ def overlap(fine_range, coarse_steps):
         raise ValueError("no coarse step given")
     if not np.all(np.isfinite(steps)):
         raise ValueError("non-finite coarse step")
-
-    # Reject zero or reversed steps in the tuning direction
-    direction = np.sign(steps[0])
-    if direction == 0 or np.any(steps * direction <= 0):
-        raise ValueError(f"coarse steps must be non-zero with one sign: {steps.tolist()}")
-    return fine_range / float(np.max(np.abs(steps)))
+    if fine_range * direction <= 0 or np.any(steps * direction <= 0):
+        return 0.0
+    return fine_range * direction / float(np.max(steps * direction))
 
 
 def leeson_dbc_hz(noise_current_density, tank_capacitance, amplitude, offset):
@@ -305,8 +338,82 @@ def tank_thermal_noise_density(resistance, temperature_kelvin):
 
 def envelope_drift(time, value, start, stop):
     """Return the relative change of the mean per-cycle swing from the first to the second half of a window."""
-    start, stop = _window(*_wave(time, value)[:1], start, stop)
+    time, value = _wave(time, value)
+    start, stop = _window(time, start, stop)
     middle = 0.5 * (start + stop)
-    first = swing_pp(time, value, start, middle)
-    second = swing_pp(time, value, middle, stop)
-    return (second - first) / first
+    first = cycle_peak_to_peak(time, value, start, middle)[0].mean()
+    second = cycle_peak_to_peak(time, value, middle, stop)[0].mean()
+    return float((second - first) / first)
+
+
+def frequency_drift(time, value, start, stop):
+    """Return the change of frequency in Hz from the first to the second half of a window."""
+    time, value = _wave(time, value)
+    start, stop = _window(time, start, stop)
+    middle = 0.5 * (start + stop)
+    return frequency(time, value, middle, stop) - frequency(time, value, start, middle)
+
+
+def settled_window(time, value, start, stop, name="tank"):
+    """Return frequency and smallest whole-cycle swing of a window, refusing one that still moves.
+
+    The window's halves are compared: the mean per-cycle swing may change by
+    ENVELOPE_DRIFT of its value and the frequency by FREQUENCY_DRIFT_HZ.
+    """
+    envelope = envelope_drift(time, value, start, stop)
+    if not abs(envelope) <= ENVELOPE_DRIFT:
+        raise ValueError(f"{name} envelope changes by {envelope:+.2%} across [{start:.4g}, {stop:.4g}], "
+                         f"more than {ENVELOPE_DRIFT:.0%}")
+    drift = frequency_drift(time, value, start, stop)
+    if not abs(drift) <= FREQUENCY_DRIFT_HZ:
+        raise ValueError(f"{name} frequency changes by {drift / 1e3:+.1f} kHz across [{start:.4g}, {stop:.4g}], "
+                         f"more than {FREQUENCY_DRIFT_HZ / 1e3:g} kHz")
+    return frequency(time, value, start, stop), swing_pp(time, value, start, stop)
+
+
+def check_lines(time, lines, code, vdd, start, stop):
+    """Fail unless every saved thermometer line holds the level of the fine code in [start, stop].
+
+    lines maps a line index k to its voltage. Line k is high exactly when
+    k < code. Returns the number of saved lines that are high.
+    """
+    if not lines:
+        raise ValueError("no thermometer line saved")
+    code = int(code)
+    if not 0 <= code <= 127:
+        raise ValueError(f"fine code {code} is outside 0 to 127")
+    vdd = _positive(vdd, "vdd")
+    high = 0
+    for index, voltage in sorted(lines.items()):
+        line_time, voltage = _wave(time, voltage, f"th{index}")
+        start, stop = _window(line_time, start, stop)
+        inside = voltage[(line_time >= start) & (line_time <= stop)]
+        if inside.size == 0:
+            raise ValueError(f"no sample of th{index} in [{start}, {stop}]")
+        if index < code:
+            if inside.min() < LINE_HIGH * vdd:
+                raise ValueError(f"th{index} falls to {inside.min():.3f} V in [{start:.4g}, {stop:.4g}], "
+                                 f"but fine {code} holds it high")
+            high += 1
+        elif inside.max() > LINE_LOW * vdd:
+            raise ValueError(f"th{index} rises to {inside.max():.3f} V in [{start:.4g}, {stop:.4g}], "
+                             f"but fine {code} holds it low")
+    expected = sum(1 for index in lines if index < code)
+    if high != expected:
+        raise ValueError(f"{high} saved lines high, fine {code} asks for {expected}")
+    return high
+
+
+def tank_capacitance(frequency, inductance):
+    """Return the differential tank capacitance that resonates with inductance at frequency."""
+    frequency = _positive(frequency, "frequency")
+    inductance = _positive(inductance, "inductance")
+    return 1 / ((2 * math.pi * frequency) ** 2 * inductance)
+
+
+def step_hz(frequency, capacitance_step, tank_capacitance):
+    """Return the frequency step of a small capacitance step: f * dC / (2 C), positive for a fall."""
+    frequency = _positive(frequency, "frequency")
+    capacitance_step = _finite(capacitance_step, "capacitance step")
+    tank_capacitance = _positive(tank_capacitance, "tank capacitance")
+    return frequency * capacitance_step / (2 * tank_capacitance)

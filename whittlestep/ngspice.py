@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -54,14 +55,24 @@ def run(deck, folder, name):
     path.write_text(deck)
     print(f"ngspice: {path}", file=sys.stderr, flush=True)
     environment_variables = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2")
-    result = subprocess.run(
+    started = time.monotonic()
+    process = subprocess.Popen(
         ["ngspice", "-b", path.name], cwd=folder, env=environment_variables,
         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
     )
-    log = result.stdout
+    log = process.stdout.read()
+    process.stdout.close()
+
+    # Reap the process here to get the CPU time of this ngspice alone
+    _, status, usage = os.wait4(process.pid, 0)
+    returncode = os.waitstatus_to_exitcode(status)
+    process.returncode = returncode
+    cpu = usage.ru_utime + usage.ru_stime
+    print(f"ngspice: {path.name} took {time.monotonic() - started:.0f} s wall, {cpu:.0f} s CPU",
+          file=sys.stderr, flush=True)
     (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice exited {result.returncode} on {path}; see {name}.log")
+    if returncode != 0:
+        raise SimulationError(f"ngspice exited {returncode} on {path}; see {name}.log")
     bad = [line for line in log.splitlines() if re.search(r"\berror\b|failed!|timestep too small|singular matrix", line, re.I)]
     if bad:
         raise SimulationError(f"{path}: {bad[0].strip()}")

@@ -1,42 +1,73 @@
 # Whole oscillator runs for command benches
 
-import numpy as np
-
 from whittlestep import measure, ngspice, stimulus, waves
 
+# Thermometer lines saved in every run, at the row boundaries and both ends
+LINES = (0, 15, 16, 63, 64, 126)
+VECTORS = ("vtank", "vcm") + tuple(f"th{index}" for index in LINES)
 
-def deck(title, header, netlist, vdd, codes, stop, step, clock=10e-9, coarse_delay=0.0):
-    """Return a whole-oscillator deck, enabled from the start, stepping through codes.
+# Reference clock of the command benches, 250 MHz, at which the decoder is timed
+CLOCK = 4e-9
+FIRST_EDGE = 0.5e-9
 
-    codes is a list of (time, coarse, fine). The deck writes the differential
-    tank voltage and the tank common mode to tank.txt.
+# The decoder releases en on two clock edges and loads the fine word on the third
+LOAD_EDGES = 3
+
+
+def deck(title, header, netlist, vdd, coarse, fine, stop, step, clock=CLOCK, first_edge=FIRST_EDGE):
+    """Return a whole-oscillator deck, enabled from the operating point, stepping through the words.
+
+    coarse and fine are lists of (time, word). The tank is kicked at the start
+    and carries no noise source. The deck writes the differential tank
+    voltage, the tank common mode and the saved lines to tank.txt.
     """
+    saved = " ".join(f"v(th{index})" for index in LINES)
+    lines = " ".join(f"th{index}" for index in LINES)
     return (
         ngspice.deck_head(title, header, netlist)
         + f".include {ngspice.ROOT / 'benches' / 'include' / 'oscillator.inc'}\n"
+        + f".include {ngspice.ROOT / 'benches' / 'include' / 'decoder_cosim.inc'}\n"
         + stimulus.enable(0, vdd)
-        + stimulus.clock(clock, clock / 2, vdd)
-        + stimulus.code_sources(codes, vdd, coarse_delay)
-        + stimulus.tank_noise(0)
+        + stimulus.clock(clock, first_edge, vdd)
+        + stimulus.word_sources(coarse, fine, vdd)
+        + stimulus.tank_kick()
         + ".option method=gear reltol=1e-4\n"
         + f".tran {step:g} {stop:.4e} 0 {step:g}\n"
-        + ".control\nsave v(tankp) v(tankn)\nrun\n"
+        + f".control\nsave v(tankp) v(tankn) {saved}\nrun\n"
         + "let vtank = v(tankp) - v(tankn)\nlet vcm = (v(tankp) + v(tankn)) / 2\n"
-        + "set wr_singlescale\nset wr_vecnames\nwrdata tank.txt vtank vcm\n.endc\n.end\n"
+        + "".join(f"let th{index} = v(th{index})\n" for index in LINES)
+        + f"set wr_singlescale\nset wr_vecnames\nwrdata tank.txt vtank vcm {lines}\n.endc\n.end\n"
     )
 
 
-def state(record, start, stop):
-    """Return frequency, differential peak-to-peak swing and common mode of the tank in a window."""
+def read(folder):
+    """Return the record that a deck of this module wrote in folder."""
+    return waves.read_wrdata(folder / "tank.txt", VECTORS)
+
+
+def state(record, start, stop, fine, vdd):
+    """Return frequency, smallest whole-cycle swing and mean common mode of the tank in a settled window.
+
+    The window is refused if the saved lines do not hold the fine code or if
+    the envelope or frequency still moves.
+    """
     time = record["time"]
-    inside = (time >= start) & (time <= stop)
-    return (measure.frequency(time, record["vtank"], start, stop),
-            measure.swing_pp(time, record["vtank"], start, stop),
-            float(np.mean(record["vcm"][inside])))
+    measure.check_lines(time, {index: record[f"th{index}"] for index in LINES}, fine, vdd, start, stop)
+    frequency, swing = measure.settled_window(time, record["vtank"], start, stop)
+    return frequency, swing, measure.time_mean(time, record["vcm"], start, stop)
 
 
-def settled_state(title, header, netlist, folder, vdd, settle, window, step, code=(32, 64)):
-    """Run the oscillator at one code from the start and return its state over the last window."""
-    ngspice.run(deck(title, header, netlist, vdd, [(0.0, *code)], settle, step), folder, "swing")
-    record = waves.read_wrdata(folder / "tank.txt", ("vtank", "vcm"))
-    return state(record, settle - window, settle)
+def load_time(clock=CLOCK, first_edge=FIRST_EDGE):
+    """Return the clock edge at which the decoder first loads the fine word."""
+    return first_edge + (LOAD_EDGES - 1) * clock
+
+
+def settled_state(title, header, netlist, folder, vdd, hold, window, step, code=(32, 64)):
+    """Run the oscillator at one code and return its state over a window after the fine word loaded.
+
+    The window starts hold after the loading edge.
+    """
+    start = load_time() + hold
+    stop = start + window
+    ngspice.run(deck(title, header, netlist, vdd, [(0.0, code[0])], [(0.0, code[1])], stop, step), folder, "swing")
+    return state(read(folder), start, stop, code[1], vdd)

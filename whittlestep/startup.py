@@ -8,10 +8,11 @@ import numpy as np
 
 from whittlestep import measure, waves
 
-VECTORS = ("vtank", "vout", "idd", "ven", "vth0")
+LINES = (0, 15, 16, 63, 64, 126)
+VECTORS = ("vtank", "vout", "idd", "ven", "vth0") + tuple(f"th{index}" for index in LINES[1:])
+FINE = 64
 FINAL_NS = 20.0
 EARLY_NS = 10.0
-DRIFT = 0.01         # largest envelope change across the final window
 
 
 def figures(record, vdd):
@@ -23,11 +24,11 @@ def figures(record, vdd):
     enable = float(enable[0])
     final_start = time[-1] - FINAL_NS * 1e-9
 
-    # Refuse a record whose envelope still moves, since its final value is unknown
-    for name in ("vtank", "vout"):
-        drift = measure.envelope_drift(time, record[name], final_start, time[-1])
-        if abs(drift) > DRIFT:
-            raise ValueError(f"{name} envelope changes by {drift:+.2%} across the final window")
+    # Refuse a final window that still moves or does not hold fine 64
+    lines = {index: record["vth0" if index == 0 else f"th{index}"] for index in LINES}
+    measure.check_lines(time, lines, FINE, vdd, final_start, time[-1])
+    frequency, tank_swing = measure.settled_window(time, record["vtank"], final_start, time[-1], "tank")
+    _, swing = measure.settled_window(time, record["vout"], final_start, time[-1], "divider")
 
     # Settling of the tank and of the divider input, the later one counts
     settle_tank = measure.settle_time(time, record["vtank"], enable, 0.9, final_start)
@@ -44,16 +45,16 @@ def figures(record, vdd):
     if first_line.size == 0:
         raise ValueError("no thermometer line rose after enable")
 
-    idd = np.mean(record["idd"][time >= final_start])
+    idd = measure.time_mean(time, record["idd"], final_start, time[-1])
     return {
         "settle_ns": settle * 1e9,
         "settle_tank_ns": settle_tank * 1e9,
         "settle_out_ns": settle_out * 1e9,
-        "swing_vpp": measure.swing_pp(time, record["vout"], final_start, time[-1]),
-        "tank_vpp": measure.swing_pp(time, record["vtank"], final_start, time[-1]),
+        "swing_vpp": swing,
+        "tank_vpp": tank_swing,
         "tank_vpp_10ns": float(early),
-        "idd_ma": float(idd) * 1e3,
-        "freq_ghz": measure.frequency(time, record["vtank"], final_start, time[-1]) * 1e-9,
+        "idd_ma": idd * 1e3,
+        "freq_ghz": frequency * 1e-9,
         "first_line_ns": float(first_line[0] - enable) * 1e9,
     }
 

@@ -36,14 +36,26 @@ def code_sources(codes, vdd, coarse_delay=0.0):
     reference clock edge through the decoder. The coarse bits change
     coarse_delay later, which lets both words land on the same edge.
     """
+    coarse = [(time + coarse_delay if index else time, value) for index, (time, value, _) in enumerate(codes)]
+    fine = [(time, value) for time, _, value in codes]
+    return word_sources(coarse, fine, vdd)
+
+
+def word_sources(coarse, fine, vdd):
+    """Return sources for coarse0..5 and fine0..6 from separate lists of (time, word)."""
     text = ""
     for bit in range(6):
-        levels = [(time + coarse_delay if index else time, (coarse >> bit) & 1)
-                  for index, (time, coarse, _) in enumerate(codes)]
-        text += driven(f"coarse{bit}", f"coarse{bit}", levels, vdd)
+        text += driven(f"coarse{bit}", f"coarse{bit}", [(time, (word >> bit) & 1) for time, word in coarse], vdd)
     for bit in range(7):
-        levels = [(time, (fine >> bit) & 1) for time, _, fine in codes]
-        text += driven(f"fine{bit}", f"fine{bit}", levels, vdd)
+        text += driven(f"fine{bit}", f"fine{bit}", [(time, (word >> bit) & 1) for time, word in fine], vdd)
+    return text
+
+
+def static_lines(fine, vdd):
+    """Return sources that hold the thermometer lines of a fine code, each through the driver resistance."""
+    text = ".include " + str(ROOT / "benches" / "include" / "line_drive.inc") + "\n"
+    for index in range(127):
+        text += f"vline{index} line{index} 0 {vdd if index < fine else 0:g}\nrline{index} line{index} th{index} {{rdrive}}\n"
     return text
 
 
@@ -68,6 +80,15 @@ def tank_noise(start):
     gives the density up to 50 GHz; a shorter interval only adds time steps.
     """
     return f"inoise tankp tankn dc 0 trrandom(2 10p {start:.4e} 1.23u 0)\n"
+
+
+def tank_kick():
+    """Return a 100 uA, 100 ps current pulse across the tank at the start of the run.
+
+    It replaces the tank noise in benches that start with the bias settled,
+    because the noise source puts a breakpoint every 10 ps.
+    """
+    return "ikick tankp tankn pwl(0 0 10p 100u 110p 100u 120p 0)\n"
 
 
 def tank_inductance():

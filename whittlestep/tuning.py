@@ -3,45 +3,67 @@
 import math
 import sys
 
-import numpy as np
-
-from whittlestep import array, measure, ngspice, oscillator, stimulus, waves
+from whittlestep import array, measure, ngspice, oscillator, stimulus
 
 TARGET_HZ = 5.8e9
-CLOCK = 5e-9          # codes are stepped on a 200 MHz reference clock
-FIRST_EDGE = CLOCK / 2
-SETTLE = 15e-9        # start-up before the first window
-WINDOW = 3e-9         # last part of each 5 ns code slot
 SEARCH_CODES = (16, 48)
+STEP = 3e-12          # frequency differences of one grid cancel its error
 STOPPED_VPP = 0.1     # a tank swing below this counts as stopped
-STEP = 3e-12         # frequency differences of one grid cancel its error
+
+# Settling before each window, sized so that the windows pass their drift check
+START = 5.5e-9        # first window after the kick at the start
+HOLD_FINE = 1.0e-9    # after the fine word loads
+HOLD_COARSE = 5.0e-9  # after the coarse word changes
+WINDOW = 3.0e-9
 
 
-def slots(first_code, visits):
-    """Return the code list and the measurement windows of a run.
+def schedule(visits):
+    """Return the coarse and fine word changes and the window of each visit.
 
-    The first code holds through start-up; each visit then takes one 5 ns slot
-    that starts at a reference clock edge.
+    The first visit holds from the start. A fine change is set half a clock
+    ahead of the clock edge that loads it, never before the decoder's first
+    load; a coarse change alone takes effect at once, and one made with a
+    fine change lands on the same edge.
     """
-    codes = [(0.0, *first_code)]
-    windows = [(SETTLE - WINDOW, SETTLE)]
-    first = math.ceil((SETTLE - FIRST_EDGE) / CLOCK)
-    for index, code in enumerate(visits):
-        edge = FIRST_EDGE + CLOCK * (first + index)
-        # Change the word half a clock early, so the decoder takes it at the edge
-        codes.append((edge - CLOCK / 2, *code))
-        windows.append((edge + CLOCK - WINDOW, edge + CLOCK))
-    return codes, windows
+    first = visits[0]
+    coarse = [(0.0, first[0])]
+    fine = [(0.0, first[1])]
+    if first[1] == 0:
+        windows = [(START, START + WINDOW)]
+    else:
+        start = max(START, oscillator.load_time() + HOLD_FINE)
+        windows = [(start, start + WINDOW)]
+
+    for previous, visit in zip(visits, visits[1:]):
+        free = windows[-1][1]
+        if visit[1] != previous[1]:
+            edges = math.ceil((max(free, oscillator.load_time()) - oscillator.FIRST_EDGE) / oscillator.CLOCK - 1e-9)
+            change = oscillator.FIRST_EDGE + edges * oscillator.CLOCK
+            fine.append((change - oscillator.CLOCK / 2, visit[1]))
+        else:
+            change = free
+        hold = HOLD_FINE
+        if visit[0] != previous[0]:
+            coarse.append((change, visit[0]))
+            hold = HOLD_COARSE
+        windows.append((change + hold, change + hold + WINDOW))
+    return coarse, fine, windows
 
 
-def window_figures(record, windows):
-    """Return frequency, tank swing and common mode of each window; a stopped tank reads nan and 0."""
+def run(title, header, netlist, folder, vdd, visits):
+    """Run the oscillator through visits and return the state of each settled window."""
+    coarse, fine, windows = schedule(visits)
+    deck = oscillator.deck(title, header, netlist, vdd, coarse, fine, windows[-1][1], STEP)
+    ngspice.run(deck, folder, "tank")
+    record = oscillator.read(folder)
     results = []
-    for start, stop in windows:
+    for (start, stop), (coarse_code, fine_code) in zip(windows, visits):
         try:
-            results.append(oscillator.state(record, start, stop))
-        except ValueError:
-            results.append((float("nan"), 0.0, float("nan")))
+            results.append(oscillator.state(record, start, stop, fine_code, vdd))
+        except ValueError as error:
+            raise ValueError(f"coarse {coarse_code} fine {fine_code}: {error}") from None
+        print(f"tuning: coarse {coarse_code:2d} fine {fine_code:3d} in {start * 1e9:.1f} to {stop * 1e9:.1f} ns: "
+              f"{results[-1][0] / 1e9:.5f} GHz, tank {results[-1][1]:.3f} Vpp", file=sys.stderr)
     return results
 
 
@@ -59,6 +81,16 @@ def nearest_code(frequencies):
     if not 1 <= code <= 62:
         raise ValueError(f"the code nearest {TARGET_HZ / 1e9} GHz would be {code}, outside 1 to 62")
     return code
+
+
+def visits_around(code):
+    """Return the visits: the MSB step first, then the coarse neighbours, then the fine codes."""
+    visits = [(31, 0), (31, 127), (32, 0)]
+    for coarse in (code - 1, code + 1, code):
+        if visits[-1] != (coarse, 0):
+            visits.append((coarse, 0))
+    visits += [(code, fine) for fine in (15, 16, 63, 64, 127)]
+    return visits
 
 
 def wrong_steps(visits, results):
@@ -91,60 +123,59 @@ def steps_to_check(visits):
     return pairs
 
 
+def figures(code, frequency, capacitance, inductance):
+    """Return the tuning figures from the visited frequencies and the array at fine 0 and 127.
+
+    frequency maps (coarse, fine) to Hz. The step is taken at the frequency
+    of (code, 64), with the tank capacitance that resonates there.
+    """
+    middle = frequency[(code, 64)]
+    fine_range = frequency[(code, 127)] - frequency[(code, 0)]
+    coarse_steps = [frequency[(code, 0)] - frequency[(code - 1, 0)], frequency[(code + 1, 0)] - frequency[(code, 0)]]
+    msb_range = frequency[(31, 127)] - frequency[(31, 0)]
+    msb_step = frequency[(32, 0)] - frequency[(31, 0)]
+    unit_step = (capacitance[1] - capacitance[0]) / 127
+    tank = measure.tank_capacitance(middle, inductance)
+    return {
+        "freq_ghz": middle * 1e-9,
+        "osc_step_khz": -fine_range / 127 * 1e-3,
+        "step_khz": measure.step_hz(middle, unit_step, tank) * 1e-3,
+        "step_af": unit_step * 1e18,
+        "tank_ff": tank * 1e15,
+        "overlap_mid": measure.overlap(fine_range, coarse_steps, measure.FALLING),
+        "overlap_msb": measure.overlap(msb_range, [msb_step], measure.FALLING),
+    }
+
+
 def main():
     header, netlist, folder, vdd = ngspice.environment()
     inductance = stimulus.tank_inductance()
 
     # Find the coarse code nearest 5.8 GHz
     low, high = SEARCH_CODES
-    codes, windows = slots((low, 64), [(high, 64)])
-    deck = oscillator.deck("Tuning search", header, netlist, vdd, codes, windows[-1][1], STEP, CLOCK, CLOCK / 2)
-    ngspice.run(deck, folder / "search", "search")
-    search = window_figures(waves.read_wrdata(folder / "search" / "tank.txt", ("vtank", "vcm")), windows)
+    search = run("Tuning search", header, netlist, folder / "search", vdd, [(low, 64), (high, 64)])
     code = nearest_code([search[0][0], search[1][0]])
-    print(f"tuning: coarse {low} {search[0][0] / 1e9:.4f} GHz, coarse {high} {search[1][0] / 1e9:.4f} GHz, "
-          f"nearest code {code}", file=sys.stderr)
+    print(f"tuning: nearest code {code}", file=sys.stderr)
 
-    # Visit the fine extremes, row boundaries, coarse neighbours and the MSB step
-    visits = [(31, 127), (32, 0), (code - 1, 0), (code, 0), (code, 15), (code, 16),
-              (code, 63), (code, 64), (code, 127), (code + 1, 0)]
-    codes, windows = slots((31, 0), visits)
-    visits = [(31, 0)] + visits
-    deck = oscillator.deck("Tuning visits", header, netlist, vdd, codes, windows[-1][1], STEP, CLOCK, CLOCK / 2)
-    ngspice.run(deck, folder / "visits", "visits")
-    results = window_figures(waves.read_wrdata(folder / "visits" / "tank.txt", ("vtank", "vcm")), windows)
-    frequency = {}
-    for visit, (f, swing, common) in zip(visits, results):
-        frequency[visit] = f
-        print(f"tuning: coarse {visit[0]:2d} fine {visit[1]:3d}: {f / 1e9:.5f} GHz, "
-              f"tank {swing:.3f} Vpp, common mode {common:.3f} V", file=sys.stderr)
-
-    fine_range = frequency[(code, 0)] - frequency[(code, 127)]
-    coarse_steps = [frequency[(code - 1, 0)] - frequency[(code, 0)], frequency[(code, 0)] - frequency[(code + 1, 0)]]
-    msb_range = frequency[(31, 0)] - frequency[(31, 127)]
-    msb_step = frequency[(31, 0)] - frequency[(32, 0)]
+    # Visit the MSB step, the coarse neighbours, the row boundaries and the fine extremes
+    visits = visits_around(code)
+    results = run("Tuning visits", header, netlist, folder / "visits", vdd, visits)
+    frequency = {visit: f for visit, (f, _, _) in zip(visits, results)}
 
     # Drive the array alone at the tank swing of the middle visit
     f_mid, swing_mid, common_mid = results[visits.index((code, 64))]
     deck, period, slot = array.deck("Tuning array", header, netlist, f_mid, swing_mid, common_mid,
                                     [0, 127], vdd, slot_periods=6)
     ngspice.run(deck, folder / "array", "array")
-    record = waves.read_wrdata(folder / "array" / "array.txt", ("vd", "id"))
+    record = array.read(folder / "array")
     array.check_swing(record, swing_mid)
     capacitance = array.capacitance(record, period, slot, 2, measured_periods=4)
-    tank_capacitance = 1 / ((2 * np.pi * f_mid) ** 2 * inductance)
-    unit_step = (capacitance[1] - capacitance[0]) / 127
-    step_hz = f_mid * unit_step / (2 * tank_capacitance)
-    print(f"tuning: array {capacitance[0] * 1e15:.4f} fF at fine 0, {capacitance[1] * 1e15:.4f} fF at fine 127, "
-          f"tank {tank_capacitance * 1e15:.1f} fF", file=sys.stderr)
+    print(f"tuning: array {capacitance[0] * 1e15:.4f} fF at fine 0, {capacitance[1] * 1e15:.4f} fF at fine 127",
+          file=sys.stderr)
 
     print(f"code = {code}")
-    print(f"freq_ghz = {frequency[(code, 64)] / 1e9:.6g}")
-    print(f"osc_step_khz = {fine_range / 127 / 1e3:.6g}")
-    print(f"step_khz = {step_hz / 1e3:.6g}")
-    print(f"step_af = {unit_step * 1e18:.6g}")
-    print(f"overlap_mid = {measure.overlap(fine_range, coarse_steps):.6g}")
-    print(f"overlap_msb = {measure.overlap(msb_range, [msb_step]):.6g}")
+    for name, value in figures(code, frequency, capacitance, inductance).items():
+        print(f"{name} = {value:.6g}")
     print(f"wrong_steps = {wrong_steps(visits, results)}")
 
 

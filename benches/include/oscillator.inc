@@ -18,9 +18,6 @@ iref 0 iref 100u
 rref iref 0 1meg
 cref iref 0 1p
 
-* Co-simulated fine decoder on ref_clk, en and fine0 to fine6
-.include decoder_cosim.inc
-
 * Oscillator, tank inductor and divider loads
 xdco vdd 0 iref en coarse0 coarse1 coarse2 coarse3 coarse4 coarse5
 + th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15
