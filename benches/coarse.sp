@@ -7,14 +7,18 @@ Whittlestep coarse range extremes
 ven en_source 0 {vdd}
 ren en_source en 50
 
-* Reference clock, 250 MHz, first edge at 0.5 ns
-vref_clk ref_clk_source 0 pulse(0 {vdd} 0.5n 50p 50p 1.95n 4n)
+* Reference clock pulses on a 250 MHz grid
+* The decoder releases en on the edges at 0.5 and 4.5 ns and loads on 8.5 ns
+* and 36.5 ns. Every clock edge is a breakpoint that shifts the simulated
+* tank phase, so the clock runs only where the decoder must load.
+vref_clk ref_clk_source 0 pwl(0 0 0.5n 0 0.55n {vdd} 1n {vdd} 1.05n 0 4.5n 0 4.55n {vdd} 5n {vdd} 5.05n 0
++ 8.5n 0 8.55n {vdd} 9n {vdd} 9.05n 0 36.5n 0 36.55n {vdd} 37n {vdd} 37.05n 0)
 rref_clk ref_clk_source ref_clk 50
 
-* Codes: coarse 0 fine 0, then coarse 63 fine 127 on the 8.5 ns clock edge
-* The decoder releases en on the edges at 0.5 and 4.5 ns, so 8.5 ns is its
-* first load. The fine bits change half a clock ahead of it.
-vfine fine_source 0 pwl(0 0 6.5n 0 6.55n {vdd})
+* Codes: coarse 0 fine 0, then coarse 63 fine 127 on the 36.5 ns clock edge
+* The top window waits for the pair-node bias to recover from the start, and
+* the fine bits change half a clock ahead of the edge.
+vfine fine_source 0 pwl(0 0 34.5n 0 34.55n {vdd})
 rfine0 fine_source fine0 50
 rfine1 fine_source fine1 50
 rfine2 fine_source fine2 50
@@ -22,7 +26,7 @@ rfine3 fine_source fine3 50
 rfine4 fine_source fine4 50
 rfine5 fine_source fine5 50
 rfine6 fine_source fine6 50
-vcoarse coarse_source 0 pwl(0 0 8.5n 0 8.55n {vdd})
+vcoarse coarse_source 0 pwl(0 0 36.5n 0 36.55n {vdd})
 rcoarse0 coarse_source coarse0 50
 rcoarse1 coarse_source coarse1 50
 rcoarse2 coarse_source coarse2 50
@@ -34,7 +38,7 @@ rcoarse5 coarse_source coarse5 50
 ikick tankp tankn pwl(0 0 10p 100u 110p 100u 120p 0)
 
 .option method=gear reltol=1e-4
-.tran 3p 16n 0 3p
+.tran 3p 47.5n 0 3p
 
 .control
 set num_threads=1

@@ -1,5 +1,8 @@
 Output resistance of the sg13g2_buf_1 cell that drives a thermometer line
 
+* Run outside CI with the kit's PSP model loaded (osdi psp103.osdi in .spiceinit).
+* It printed rhigh = 1739 Ohm and rlow = 987 Ohm.
+
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .temp 27

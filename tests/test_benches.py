@@ -129,13 +129,15 @@ def test_nearest_code_interpolates_capacitance():
 
 def test_schedule_reads_every_visit_after_its_change():
     visits = tuning.visits_around(33)
-    coarse_changes, fine_changes, windows = tuning.schedule(visits)
+    coarse_changes, fine_changes, edges, windows = tuning.schedule(visits)
     print(visits, coarse_changes, fine_changes, windows, sep="\n")
     assert len(windows) == len(visits)
     loads = [time + oscillator.CLOCK / 2 for time, _ in fine_changes[1:]]
     changes = sorted([time for time, _ in coarse_changes[1:]] + loads)
 
     # Every fine load is on a clock edge, the first on the decoder's first load
+    assert set(loads) <= set(edges)
+    assert not any(start < edge + 0.6e-9 and edge < stop - 1e-15 for edge in edges for start, stop in windows)
     for load in loads:
         edges = (load - oscillator.FIRST_EDGE) / oscillator.CLOCK
         assert edges == pytest.approx(round(edges), abs=1e-6)
@@ -145,7 +147,7 @@ def test_schedule_reads_every_visit_after_its_change():
     for start, stop in windows:
         assert stop - start == pytest.approx(tuning.WINDOW)
         assert not any(start + 1e-15 < change < stop - 1e-15 for change in changes)
-    assert windows[0][0] >= tuning.START
+    assert windows[0][0] >= oscillator.START
     for index in range(1, len(visits)):
         coarse_moved = visits[index][0] != visits[index - 1][0]
         hold = tuning.HOLD_COARSE if coarse_moved else tuning.HOLD_FINE
@@ -154,7 +156,7 @@ def test_schedule_reads_every_visit_after_its_change():
 
 
 def test_search_waits_for_the_first_load():
-    _, fine_changes, windows = tuning.schedule([(16, 64), (48, 64)])
+    _, fine_changes, edges, windows = tuning.schedule([(16, 64), (48, 64)], start=0.0)
     assert fine_changes == [(0.0, 64)]
     assert windows[0][0] >= oscillator.load_time() + tuning.HOLD_FINE
 
@@ -252,7 +254,7 @@ def test_array_drive_is_the_tank_swing(tmp_path):
     fixture = tmp_path / "known_array.spice"
     known_array(fixture, 50e-18)
     deck, period, slot = array.deck("Known array", header, netlist, F0, 0.8, 0.6, [0, 1, 2], VDD,
-                                    slot_periods=finedac.SLOT_PERIODS, step=finedac.ARRAY_STEP, array=fixture)
+                                    slot_periods=finedac.SLOT_PERIODS, array=fixture)
     ngspice.run(deck, tmp_path, "array")
     record = waves.read_wrdata(tmp_path / "array.txt", ("vd", "id"))
 
@@ -284,7 +286,7 @@ def test_array_bench_finds_one_wide_unit_at_its_code(tmp_path, code):
     assert figures["dnl_lsb"] == pytest.approx(0.4941, abs=0.01)
 
 
-def coarse_record(top=(6.1e9, 1.8, 1.0), bottom=(5.4e9, 1.5, 0.8), change=8.5e-9, stop=16e-9, tau=0.2e-9):
+def coarse_record(top=(6.1e9, 1.8, 1.0), bottom=(5.4e9, 1.5, 0.8), change=36.5e-9, stop=48e-9, tau=0.2e-9):
     """Coarse 0 fine 0 until change, then coarse 63 fine 127, each at its frequency, tank and divider swing.
 
     After the change the frequency settles from 20 MHz above its final value with time constant tau.
@@ -323,7 +325,7 @@ def test_coarse_refuses_a_top_below_the_bottom_or_lines_that_never_load():
 
 
 def test_coarse_refuses_a_bottom_window_still_settling():
-    # A 2 ns settling leaves 2 MHz to go at the start of the bottom window
+    # A 2 ns settling leaves about 350 kHz to go at the start of the bottom window
     with pytest.raises(ValueError, match="frequency"):
         coarse.figures(coarse_record(tau=2e-9), VDD)
 

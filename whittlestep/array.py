@@ -4,7 +4,7 @@ import numpy as np
 
 from whittlestep import measure, ngspice, stimulus, waves
 
-STEP = 2e-12
+STEP = 4e-12           # reads the same DNL as 2 ps on one grid, in half the time
 UNITS = 127
 
 

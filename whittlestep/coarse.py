@@ -10,8 +10,8 @@ LINES = (0, 15, 16, 63, 64, 126)
 VECTORS = ("vtank", "vout") + tuple(f"th{index}" for index in LINES)
 
 # Windows in ns: coarse 0 fine 0 before the code step, coarse 63 fine 127 after
-TOP_WINDOW = (5.5, 8.5)
-BOTTOM_WINDOW = (13.0, 16.0)
+TOP_WINDOW = (32.0, 35.0)
+BOTTOM_WINDOW = (44.5, 47.5)
 
 
 def window(record, start, stop, fine, vdd):

@@ -5,12 +5,11 @@ import sys
 from whittlestep import array, measure, ngspice, oscillator
 
 STEP = 3e-12          # swing and frequency only; the array runs on its own grid
-HOLD = 1.0e-9         # after the decoder loads fine 64
 WINDOW = 3.0e-9
 CODES = list(range(128))
 SLOT_PERIODS = 2      # the lines switch early in the first period
 MEASURED_PERIODS = 1
-ARRAY_STEP = 4e-12    # reads the same DNL as 2 ps on one grid, in half the time
+
 
 
 def array_figures(capacitance):
@@ -27,7 +26,7 @@ def array_figures(capacitance):
 def code_capacitance(header, netlist, folder, frequency, swing, common, vdd, fixture=None):
     """Return the capacitance of every code from one array run."""
     deck, period, slot = array.deck("Fine DAC array", header, netlist, frequency, swing, common, CODES, vdd,
-                                    slot_periods=SLOT_PERIODS, array=fixture, step=ARRAY_STEP)
+                                    slot_periods=SLOT_PERIODS, array=fixture)
     ngspice.run(deck, folder / "array", "array")
     record = array.read(folder / "array")
     array.check_swing(record, swing)
@@ -39,7 +38,7 @@ def main():
 
     # Tank swing of the whole oscillator at coarse 32 fine 64
     frequency, swing, common = oscillator.settled_state("Fine DAC swing", header, netlist, folder / "swing",
-                                                        vdd, HOLD, WINDOW, STEP)
+                                                        vdd, WINDOW, STEP)
     print(f"finedac: tank {frequency / 1e9:.4f} GHz, {swing:.3f} Vpp, common mode {common:.3f} V", file=sys.stderr)
 
     # Every code on the array alone at that swing

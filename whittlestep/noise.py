@@ -6,7 +6,6 @@ from whittlestep import measure, ngspice, oscillator, stimulus, waves
 
 OFFSET = 1e6
 STEP = 3e-12
-HOLD = 1.0e-9         # after the decoder loads fine 64
 WINDOW = 3.0e-9
 CODE = (32, 64)
 
@@ -59,7 +58,7 @@ def main():
 
     # Frequency and swing of the running oscillator
     frequency, swing, _ = oscillator.settled_state("Noise swing", header, netlist, folder / "swing",
-                                                   vdd, HOLD, WINDOW, STEP, CODE)
+                                                   vdd, WINDOW, STEP, CODE)
 
     # Short-circuit noise current of core and tank at the operating point
     log = ngspice.run(noise_deck(header, netlist, vdd, frequency), folder / "noise", "noise")

@@ -6,18 +6,30 @@ from whittlestep import measure, ngspice, stimulus, waves
 LINES = (0, 15, 16, 63, 64, 126)
 VECTORS = ("vtank", "vcm") + tuple(f"th{index}" for index in LINES)
 
-# Reference clock of the command benches, 250 MHz, at which the decoder is timed
+# Reference clock edges on a 250 MHz grid, at which the decoder is timed
 CLOCK = 4e-9
 FIRST_EDGE = 0.5e-9
 
 # The decoder releases en on two clock edges and loads the fine word on the third
 LOAD_EDGES = 3
 
+# First window after the kick. The tank common mode rises by about 50 mV as
+# the oscillation builds and lifts the AC-coupled pair nodes, whose bias then
+# recovers with about 9 ns. The frequency follows at about 0.25 MHz per mV, so
+# the frequency bound is met only from 28 ns at tt and 33 ns at slow_cold.
+START = 32e-9
 
-def deck(title, header, netlist, vdd, coarse, fine, stop, step, clock=CLOCK, first_edge=FIRST_EDGE):
+
+def start_edges():
+    """Return the clock edges that release the decoder and make its first load."""
+    return [FIRST_EDGE + index * CLOCK for index in range(LOAD_EDGES)]
+
+
+def deck(title, header, netlist, vdd, coarse, fine, stop, step, edges=None):
     """Return a whole-oscillator deck, enabled from the operating point, stepping through the words.
 
-    coarse and fine are lists of (time, word). The tank is kicked at the start
+    coarse and fine are lists of (time, word), and edges the clock edges,
+    by default those of start_edges. The tank is kicked at the start
     and carries no noise source. The deck writes the differential tank
     voltage, the tank common mode and the saved lines to tank.txt.
     """
@@ -28,7 +40,7 @@ def deck(title, header, netlist, vdd, coarse, fine, stop, step, clock=CLOCK, fir
         + f".include {ngspice.ROOT / 'benches' / 'include' / 'oscillator.inc'}\n"
         + f".include {ngspice.ROOT / 'benches' / 'include' / 'decoder_cosim.inc'}\n"
         + stimulus.enable(0, vdd)
-        + stimulus.clock(clock, first_edge, vdd)
+        + stimulus.clock_pulses(start_edges() if edges is None else edges, vdd)
         + stimulus.word_sources(coarse, fine, vdd)
         + stimulus.tank_kick()
         + ".option method=gear reltol=1e-4\n"
@@ -45,7 +57,7 @@ def read(folder):
     return waves.read_wrdata(folder / "tank.txt", VECTORS)
 
 
-def state(record, start, stop, fine, vdd):
+def state(record, start, stop, fine, vdd, frequency_bound=measure.FREQUENCY_DRIFT_HZ):
     """Return frequency, smallest whole-cycle swing and mean common mode of the tank in a settled window.
 
     The window is refused if the saved lines do not hold the fine code or if
@@ -53,21 +65,18 @@ def state(record, start, stop, fine, vdd):
     """
     time = record["time"]
     measure.check_lines(time, {index: record[f"th{index}"] for index in LINES}, fine, vdd, start, stop)
-    frequency, swing = measure.settled_window(time, record["vtank"], start, stop)
+    frequency, swing = measure.settled_window(time, record["vtank"], start, stop, frequency_bound=frequency_bound)
     return frequency, swing, measure.time_mean(time, record["vcm"], start, stop)
 
 
-def load_time(clock=CLOCK, first_edge=FIRST_EDGE):
+def load_time():
     """Return the clock edge at which the decoder first loads the fine word."""
-    return first_edge + (LOAD_EDGES - 1) * clock
+    return start_edges()[-1]
 
 
-def settled_state(title, header, netlist, folder, vdd, hold, window, step, code=(32, 64)):
-    """Run the oscillator at one code and return its state over a window after the fine word loaded.
-
-    The window starts hold after the loading edge.
-    """
-    start = load_time() + hold
+def settled_state(title, header, netlist, folder, vdd, window, step, code=(32, 64)):
+    """Run the oscillator at one code and return its state over the window from START."""
+    start = START
     stop = start + window
     ngspice.run(deck(title, header, netlist, vdd, [(0.0, code[0])], [(0.0, code[1])], stop, step), folder, "swing")
     return state(read(folder), start, stop, code[1], vdd)

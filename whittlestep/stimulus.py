@@ -66,6 +66,20 @@ def clock(period, first_edge, vdd):
             f"rref_clk ref_clk_source ref_clk {SOURCE_OHMS}\n")
 
 
+def clock_pulses(edges, vdd, high=0.5e-9):
+    """Return a reference clock that rises only at the given edges and stays high for high.
+
+    Every clock edge is a breakpoint that shifts the simulated tank phase by
+    about 10 fs, so the benches clock the decoder only where it must load and
+    keep every edge out of the measurement windows.
+    """
+    points = ["0 0"]
+    for edge in sorted(edges):
+        points.append(f"{edge:.6e} 0 {edge + EDGE:.6e} {vdd:g} {edge + high:.6e} {vdd:g} {edge + high + EDGE:.6e} 0")
+    return (f"vref_clk ref_clk_source 0 pwl({' '.join(points)})\n"
+            f"rref_clk ref_clk_source ref_clk {SOURCE_OHMS}\n")
+
+
 def enable(time, vdd):
     """Return the enable source, rising at time (0 for enabled from the start)."""
     if time <= 0:

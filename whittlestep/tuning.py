@@ -11,35 +11,38 @@ STEP = 3e-12          # frequency differences of one grid cancel its error
 STOPPED_VPP = 0.1     # a tank swing below this counts as stopped
 
 # Settling before each window, sized so that the windows pass their drift check
-START = 5.5e-9        # first window after the kick at the start
 HOLD_FINE = 1.0e-9    # after the fine word loads
 HOLD_COARSE = 5.0e-9  # after the coarse word changes
 WINDOW = 3.0e-9
 
+# The search only picks a coarse code, about 10 MHz wide, so its windows may
+# still move by a tenth of that and are read from the first load on.
+SEARCH_DRIFT_HZ = 1e6
 
-def schedule(visits):
-    """Return the coarse and fine word changes and the window of each visit.
 
-    The first visit holds from the start. A fine change is set half a clock
-    ahead of the clock edge that loads it, never before the decoder's first
-    load; a coarse change alone takes effect at once, and one made with a
-    fine change lands on the same edge.
+def schedule(visits, start=oscillator.START):
+    """Return the coarse and fine word changes, the clock edges and the window of each visit.
+
+    The first visit holds from the start and is read from start on. A fine
+    change is set half a clock ahead of the clock edge that loads it, never
+    before the decoder's first load; a coarse change alone takes effect at
+    once, and one made with a fine change lands on the same edge.
     """
     first = visits[0]
     coarse = [(0.0, first[0])]
     fine = [(0.0, first[1])]
-    if first[1] == 0:
-        windows = [(START, START + WINDOW)]
-    else:
-        start = max(START, oscillator.load_time() + HOLD_FINE)
-        windows = [(start, start + WINDOW)]
+    edges = oscillator.start_edges()
+    if first[1] != 0:
+        start = max(start, oscillator.load_time() + HOLD_FINE)
+    windows = [(start, start + WINDOW)]
 
     for previous, visit in zip(visits, visits[1:]):
         free = windows[-1][1]
         if visit[1] != previous[1]:
-            edges = math.ceil((max(free, oscillator.load_time()) - oscillator.FIRST_EDGE) / oscillator.CLOCK - 1e-9)
-            change = oscillator.FIRST_EDGE + edges * oscillator.CLOCK
+            count = math.ceil((max(free, oscillator.load_time()) - oscillator.FIRST_EDGE) / oscillator.CLOCK - 1e-9)
+            change = oscillator.FIRST_EDGE + count * oscillator.CLOCK
             fine.append((change - oscillator.CLOCK / 2, visit[1]))
+            edges.append(change)
         else:
             change = free
         hold = HOLD_FINE
@@ -47,23 +50,30 @@ def schedule(visits):
             coarse.append((change, visit[0]))
             hold = HOLD_COARSE
         windows.append((change + hold, change + hold + WINDOW))
-    return coarse, fine, windows
+    return coarse, fine, sorted(set(edges)), windows
 
 
-def run(title, header, netlist, folder, vdd, visits):
+def run(title, header, netlist, folder, vdd, visits, start=oscillator.START,
+        frequency_bound=measure.FREQUENCY_DRIFT_HZ):
     """Run the oscillator through visits and return the state of each settled window."""
-    coarse, fine, windows = schedule(visits)
-    deck = oscillator.deck(title, header, netlist, vdd, coarse, fine, windows[-1][1], STEP)
+    coarse, fine, edges, windows = schedule(visits, start)
+    deck = oscillator.deck(title, header, netlist, vdd, coarse, fine, windows[-1][1], STEP, edges)
     ngspice.run(deck, folder, "tank")
     record = oscillator.read(folder)
-    results = []
+
+    # Report every window before failing on the first refused one
+    results, refused = [], []
     for (start, stop), (coarse_code, fine_code) in zip(windows, visits):
+        label = f"coarse {coarse_code:2d} fine {fine_code:3d} in {start * 1e9:.1f} to {stop * 1e9:.1f} ns"
         try:
-            results.append(oscillator.state(record, start, stop, fine_code, vdd))
+            results.append(oscillator.state(record, start, stop, fine_code, vdd, frequency_bound))
         except ValueError as error:
-            raise ValueError(f"coarse {coarse_code} fine {fine_code}: {error}") from None
-        print(f"tuning: coarse {coarse_code:2d} fine {fine_code:3d} in {start * 1e9:.1f} to {stop * 1e9:.1f} ns: "
-              f"{results[-1][0] / 1e9:.5f} GHz, tank {results[-1][1]:.3f} Vpp", file=sys.stderr)
+            refused.append(f"{label}: {error}")
+            print(f"tuning: {refused[-1]}", file=sys.stderr)
+            continue
+        print(f"tuning: {label}: {results[-1][0] / 1e9:.5f} GHz, tank {results[-1][1]:.3f} Vpp", file=sys.stderr)
+    if refused:
+        raise ValueError(f"{len(refused)} of {len(windows)} windows refused, first {refused[0]}")
     return results
 
 
@@ -153,7 +163,8 @@ def main():
 
     # Find the coarse code nearest 5.8 GHz
     low, high = SEARCH_CODES
-    search = run("Tuning search", header, netlist, folder / "search", vdd, [(low, 64), (high, 64)])
+    search = run("Tuning search", header, netlist, folder / "search", vdd, [(low, 64), (high, 64)],
+                 start=0.0, frequency_bound=SEARCH_DRIFT_HZ)
     code = nearest_code([search[0][0], search[1][0]])
     print(f"tuning: nearest code {code}", file=sys.stderr)
 
