@@ -19,7 +19,7 @@ def window(record, start, stop, fine, vdd):
     time = record["time"]
     measure.check_lines(time, {index: record[f"th{index}"] for index in LINES}, fine, vdd, start, stop)
     frequency, _ = measure.settled_window(time, record["vtank"], start, stop, "tank")
-    _, swing = measure.settled_window(time, record["vout"], start, stop, "divider")
+    swing = measure.settled_swing(time, record["vout"], start, stop)
     return frequency, swing
 
 

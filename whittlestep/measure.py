@@ -354,6 +354,15 @@ def frequency_drift(time, value, start, stop):
     return frequency(time, value, middle, stop) - frequency(time, value, start, middle)
 
 
+def settled_swing(time, value, start, stop, name="divider"):
+    """Return the smallest whole-cycle swing of a window, refusing one whose envelope still moves."""
+    envelope = envelope_drift(time, value, start, stop)
+    if not abs(envelope) <= ENVELOPE_DRIFT:
+        raise ValueError(f"{name} envelope changes by {envelope:+.2%} across [{start:.4g}, {stop:.4g}], "
+                         f"more than {ENVELOPE_DRIFT:.0%}")
+    return swing_pp(time, value, start, stop)
+
+
 def settled_window(time, value, start, stop, name="tank", frequency_bound=FREQUENCY_DRIFT_HZ):
     """Return frequency and smallest whole-cycle swing of a window, refusing one that still moves.
 
@@ -361,15 +370,12 @@ def settled_window(time, value, start, stop, name="tank", frequency_bound=FREQUE
     ENVELOPE_DRIFT of its value and the frequency by frequency_bound.
     """
     bound = _positive(frequency_bound, "frequency bound")
-    envelope = envelope_drift(time, value, start, stop)
-    if not abs(envelope) <= ENVELOPE_DRIFT:
-        raise ValueError(f"{name} envelope changes by {envelope:+.2%} across [{start:.4g}, {stop:.4g}], "
-                         f"more than {ENVELOPE_DRIFT:.0%}")
+    swing = settled_swing(time, value, start, stop, name)
     drift = frequency_drift(time, value, start, stop)
     if not abs(drift) <= bound:
         raise ValueError(f"{name} frequency changes by {drift / 1e3:+.1f} kHz across [{start:.4g}, {stop:.4g}], "
                          f"more than {bound / 1e3:g} kHz")
-    return frequency(time, value, start, stop), swing_pp(time, value, start, stop)
+    return frequency(time, value, start, stop), swing
 
 
 def check_lines(time, lines, code, vdd, start, stop):

@@ -12,6 +12,7 @@ LINES = (0, 15, 16, 63, 64, 126)
 VECTORS = ("vtank", "vout", "idd", "ven", "vth0") + tuple(f"th{index}" for index in LINES[1:])
 FINE = 64
 FINAL_NS = 20.0
+FREQUENCY_NS = 6.0     # halves 3 ns apart, as in the other benches
 EARLY_NS = 10.0
 
 
@@ -27,8 +28,9 @@ def figures(record, vdd):
     # Refuse a final window that still moves or does not hold fine 64
     lines = {index: record["vth0" if index == 0 else f"th{index}"] for index in LINES}
     measure.check_lines(time, lines, FINE, vdd, final_start, time[-1])
-    frequency, tank_swing = measure.settled_window(time, record["vtank"], final_start, time[-1], "tank")
-    _, swing = measure.settled_window(time, record["vout"], final_start, time[-1], "divider")
+    tank_swing = measure.settled_swing(time, record["vtank"], final_start, time[-1], "tank")
+    swing = measure.settled_swing(time, record["vout"], final_start, time[-1])
+    frequency, _ = measure.settled_window(time, record["vtank"], time[-1] - FREQUENCY_NS * 1e-9, time[-1])
 
     # Settling of the tank and of the divider input, the later one counts
     settle_tank = measure.settle_time(time, record["vtank"], enable, 0.9, final_start)
