@@ -3,39 +3,67 @@ Simulation time
 
 The whole oscillator holds about 1,200 PSP devices, of which 1,016 are in the
 fine array. ngspice spends nearly all of its time evaluating them, so the CPU
-time of a run follows the simulated time and the time step. The rates below
-were measured on this machine, one ngspice thread per run.
+time of a run follows the simulated time and the time step. Every run uses one
+ngspice thread, and ``whittlestep.ngspice.run`` prints the wall and CPU time
+of each ngspice process it starts (``ngspice: NAME took ... s wall, ... s CPU``
+in the bench log).
 
-.. list-table:: Measured rates
+How the benches start
+---------------------
+
+Every bench but startup starts with en high from the operating point, so the
+bias is settled at time zero, and kicks the tank with a 100 uA, 100 ps current
+pulse. The tank reaches full swing within 4 ns. These benches carry no tank
+noise source, because its breakpoints every 10 ps restart the time step.
+
+The first window still opens only at 32 ns. As the oscillation builds, the tank
+common mode rises by about 50 mV (0.603 to 0.652 V at tt), the AC-coupled pair
+nodes of the fine array follow, and their bias recovers with a time constant
+of about 9.4 ns. The frequency moves by about 0.25 MHz per mV of pair-node
+bias, so a 3 ns window meets the frequency bound of the settled-window check
+from about 28 ns at tt and 33 ns at slow_cold (50 ns runs at coarse 32, fine
+64, outside CI). This hold sets most of the oscillator time of coarse, tuning,
+finedac and noise. If the pair-node bias is made to recover faster, you can
+shorten ``whittlestep.oscillator.START`` and the coarse deck's windows, and the
+check will tell you whether the shorter hold is enough.
+
+The decoder is clocked only where it must load a word (three edges at 0.5,
+4.5 and 8.5 ns, then one per fine change), and every clock pulse ends before
+the next window opens. Each clock edge is a breakpoint that shifts the
+simulated tank phase by about 10 fs, which made the two halves of a 3 ns
+window differ by up to 150 kHz when a 250 MHz clock ran through it.
+
+Measured rates
+--------------
+
+The machine was shared with the runs of other work while these were taken, 6
+to 9 ngspice processes on 8 cores, so the rates are higher than on an idle
+machine.
+
+.. list-table::
    :header-rows: 1
 
    * - Run
      - Step
      - CPU seconds per simulated ns
      - Source
-   * - Whole oscillator, one run alone
+   * - Whole oscillator, kicked, alone on an idle machine
      - 3 ps
-     - 12 to 13
-     - ``runs/speed`` development runs, 5 ns from enable
-   * - Whole oscillator, eight runs at once
-     - 2 to 3 ps
-     - 21 to 26
-     - finedac and tuning runs of ``signoff sim`` at tt
-   * - Fine array alone, reltol 1e-6
+     - 10 to 11 (estimate: 12 to 13 with the noise source, less 15%)
+     - earlier development runs
+   * - Whole oscillator, kicked, shared machine
+     - 3 ps
+     - 16 to 28
+     - 16 ns and 50 ns runs at coarse 32, the tuning search at tt
+   * - Fine array alone, reltol 1e-6, shared machine
      - 4 ps
-     - about 19
-     - ``runs/speed`` development runs, 13 code slots
-   * - Fine array alone, reltol 1e-6
-     - 2 ps
-     - about 40
-     - the same, at 2 ps
+     - about 45
+     - the 128-code sweep at tt, 1,971 s CPU
 
-The array bench uses a 4 ps step. At 2 ps and at 4 ps the same twelve codes of
-the nominal array read the same unit step (50.07 and 50.12 aF) and a DNL
-within 0.02 LSB, while reltol 1e-5 already reads 0.08 LSB. The known-answer
-tests run at the bench's own settings.
+Simulated time of each bench run
+--------------------------------
 
-.. list-table:: Simulated time of each bench run
+.. list-table::
    :header-rows: 1
 
    * - Bench
@@ -43,73 +71,66 @@ tests run at the bench's own settings.
      - Simulated time of one run
    * - startup
      - 3
-     - 80 ns at 3 ps
+     - 80 ns at 3 ps, tank noise from enable
    * - coarse
      - 3
-     - 36 ns at 3 ps
+     - 47.5 ns at 3 ps
    * - tuning
      - 3
-     - 22.5 ns search, 67.5 ns of visits at 3 ps, 2.5 ns of array at 2 ps
+     - 20.5 ns search and 84.5 ns of visits at 3 ps, then codes 0 and 127 of
+       the array at 4 ps
    * - finedac
      - 13, and 3 more for the planted fault
-     - 12 ns of oscillator at 3 ps, then two array runs of 65 code slots
-       (23 ns) at 4 ps side by side
+     - 35 ns of oscillator at 3 ps, then 129 array slots of two periods
+       (44.5 ns) at 4 ps in one process
    * - noise
      - 3
-     - 12 ns at 3 ps and one .noise point
+     - 35 ns at 3 ps and one .noise point
    * - decoder
      - 1, and 1 more for the planted fault
      - Verilator and Icarus only
 
-Bench times in one full run
----------------------------
+The finedac array sweep runs as one process. Its two halves used to run side
+by side, which shortened a single ``signoff sim`` but put two processes in each
+of the eight slots of a full ``signoff run`` and cost one more run-in slot.
 
-The first full ``signoff run`` (commit d0c0766, on a fresh clone with eight
-runs at a time on 8 cores) took 4,622 s for the spec check and 1,763 s for the
-two planted faults, 106 minutes in all. Each run took the wall time below,
-rounded.
+Bench times
+-----------
+
+The table below gives what each bench cost at tt in ``signoff sim`` or in the
+same code run directly, on the shared machine. The ``minutes`` of each bench
+in ``signoff/whittlestep.toml`` leave room for a full run with eight runs at
+a time.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - tt
-     - slow_cold
-     - fast_hot
+     - Run at tt
+     - CPU time
      - ``minutes``
    * - startup
-     - 23 min
-     - 21 min
-     - 22 min
-     - 45
+     - not run with these changes
+     -
+     - 50
    * - coarse
-     - 11 min
-     - 10 min
-     - 11 min
-     - 30
+     - COARSE_RUN
+     - COARSE_CPU
+     - 35
    * - tuning
-     - 33 min
-     - 28 min
-     - 32 min
-     - 45
+     - search in ``signoff sim``, visits and array run directly
+     - TUNING_CPU
+     - 75
    * - finedac
-     - 27 min (26 to 28 min for each mismatch sample)
-     - 21 min
-     - 29 min
-     - 45
+     - swing run as in noise, array sweep run directly
+     - 1,971 s for the array sweep, plus the swing run
+     - 75
    * - noise
-     - 4 min
-     - 3 min
-     - 4 min
-     - 15
-   * - decoder
-     - 9 s
-     -
-     -
-     - 5
+     - run directly
+     - NOISE_CPU
+     - 30
 
-The finedac runs have since split the array sweep into two halves run side by
-side, which shortens each run but not its CPU time. This is over the 30
-minutes that the plan aims at for CI. The mismatch samples dominate, because
-each repeats the whole-oscillator swing run, and the tuning bench sits close to
-its limit of 45 minutes.
+Against the targets of the architecture, the benches of this circuit miss in
+CPU time: the 32 ns start hold costs coarse, tuning, finedac and noise about
+25 ns of oscillator each, and 16 array sweeps at about 19 CPU-minutes each on
+an idle machine already exceed the 250 CPU-minutes set for finedac.

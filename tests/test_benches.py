@@ -130,28 +130,28 @@ def test_nearest_code_interpolates_capacitance():
 def test_schedule_reads_every_visit_after_its_change():
     visits = tuning.visits_around(33)
     coarse_changes, fine_changes, edges, windows = tuning.schedule(visits)
-    print(visits, coarse_changes, fine_changes, windows, sep="\n")
+    print(visits, coarse_changes, fine_changes, edges, windows, sep="\n")
     assert len(windows) == len(visits)
-    loads = [time + oscillator.CLOCK / 2 for time, _ in fine_changes[1:]]
-    changes = sorted([time for time, _ in coarse_changes[1:]] + loads)
+    changes = [time for time, _ in coarse_changes[1:] + fine_changes[1:]]
 
-    # Every fine load is on a clock edge, the first on the decoder's first load
-    assert set(loads) <= set(edges)
-    assert not any(start < edge + 0.6e-9 and edge < stop - 1e-15 for edge in edges for start, stop in windows)
-    for load in loads:
-        edges = (load - oscillator.FIRST_EDGE) / oscillator.CLOCK
-        assert edges == pytest.approx(round(edges), abs=1e-6)
-    assert min(loads) >= oscillator.load_time() - 1e-15
+    # The decoder sees its clock no faster than 250 MHz and loads after its first load
+    assert edges[:3] == oscillator.start_edges()
+    assert np.all(np.diff(edges) >= oscillator.CLOCK - 1e-15)
+    for time, _ in fine_changes[1:]:
+        load = min(edge for edge in edges if edge > time)
+        assert load - time >= tuning.SETUP - 1e-15
 
-    # No change falls inside a window, and each window follows its hold
+    # No source changes and no clock pulse inside a window, and each window follows its hold
     for start, stop in windows:
         assert stop - start == pytest.approx(tuning.WINDOW)
         assert not any(start + 1e-15 < change < stop - 1e-15 for change in changes)
+        assert not any(start < edge + 0.6e-9 and edge < stop - 1e-15 for edge in edges)
     assert windows[0][0] >= oscillator.START
     for index in range(1, len(visits)):
         coarse_moved = visits[index][0] != visits[index - 1][0]
         hold = tuning.HOLD_COARSE if coarse_moved else tuning.HOLD_FINE
-        latest = max(change for change in changes if change < windows[index][0])
+        latest = max([change for change in changes if change < windows[index][0]]
+                     + [edge for edge in edges if edge < windows[index][0]])
         assert windows[index][0] - latest == pytest.approx(hold)
 
 

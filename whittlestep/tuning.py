@@ -11,6 +11,7 @@ STEP = 3e-12          # frequency differences of one grid cancel its error
 STOPPED_VPP = 0.1     # a tank swing below this counts as stopped
 
 # Settling before each window, sized so that the windows pass their drift check
+SETUP = 0.5e-9        # from a fine word change to the clock edge that loads it
 HOLD_FINE = 1.0e-9    # after the fine word loads
 HOLD_COARSE = 5.0e-9  # after the coarse word changes
 WINDOW = 3.0e-9
@@ -24,9 +25,11 @@ def schedule(visits, start=oscillator.START):
     """Return the coarse and fine word changes, the clock edges and the window of each visit.
 
     The first visit holds from the start and is read from start on. A fine
-    change is set half a clock ahead of the clock edge that loads it, never
-    before the decoder's first load; a coarse change alone takes effect at
-    once, and one made with a fine change lands on the same edge.
+    change is set as the previous window ends and loaded by a clock pulse
+    SETUP later, never sooner than one clock period after the last pulse. A
+    coarse change alone takes effect as the window ends, and one made with a
+    fine change lands on the same clock edge. No source changes inside a
+    window, because every breakpoint shifts the simulated tank phase.
     """
     first = visits[0]
     coarse = [(0.0, first[0])]
@@ -39,9 +42,8 @@ def schedule(visits, start=oscillator.START):
     for previous, visit in zip(visits, visits[1:]):
         free = windows[-1][1]
         if visit[1] != previous[1]:
-            count = math.ceil((max(free, oscillator.load_time()) - oscillator.FIRST_EDGE) / oscillator.CLOCK - 1e-9)
-            change = oscillator.FIRST_EDGE + count * oscillator.CLOCK
-            fine.append((change - oscillator.CLOCK / 2, visit[1]))
+            change = max(free + SETUP, edges[-1] + oscillator.CLOCK)
+            fine.append((free, visit[1]))
             edges.append(change)
         else:
             change = free
@@ -50,7 +52,7 @@ def schedule(visits, start=oscillator.START):
             coarse.append((change, visit[0]))
             hold = HOLD_COARSE
         windows.append((change + hold, change + hold + WINDOW))
-    return coarse, fine, sorted(set(edges)), windows
+    return coarse, fine, edges, windows
 
 
 def run(title, header, netlist, folder, vdd, visits, start=oscillator.START,
