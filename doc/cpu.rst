@@ -54,7 +54,9 @@ machine.
    * - Whole oscillator, kicked, shared machine
      - 3 ps
      - 16 to 28
-     - 16 ns and 50 ns runs at coarse 32, the tuning search at tt
+     - 16 ns and 50 ns runs at coarse 32, the coarse deck (1,003 s for
+       47.5 ns), the noise swing run (694 s for 35 ns) and the tuning search
+       (583 s for 20.5 ns), all at tt
    * - Fine array alone, reltol 1e-6, shared machine
      - 4 ps
      - about 45
@@ -114,8 +116,8 @@ a time.
      -
      - 50
    * - coarse
-     - COARSE_RUN
-     - COARSE_CPU
+     - ``signoff sim``, 16.8 minutes wall
+     - 1,003 s
      - 35
    * - tuning
      - search in ``signoff sim``, visits and array run directly
@@ -126,8 +128,8 @@ a time.
      - 1,971 s for the array sweep, plus the swing run
      - 75
    * - noise
-     - run directly
-     - NOISE_CPU
+     - run directly, 11.7 minutes wall
+     - 694 s for the swing run, 2 s for .noise
      - 30
 
 Against the targets of the architecture, the benches of this circuit miss in
