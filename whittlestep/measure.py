@@ -12,8 +12,9 @@ EDGES = ("rise", "fall")
 # The envelope bound keeps the swing rows and the tank swing that drives the
 # array within 1%. The frequency bound is a tenth of the 313 kHz design step.
 # A drift at that rate moves a one-code step, read 4.5 ns later, by 0.3 LSB,
-# and the mean step over fine 0 to 127, read about 20 ns apart, by about 1%. The halves of a settled tank agree within a few kHz as long as
-# no breakpoint falls inside the window.
+# and the mean step over fine 0 to 127, read about 20 ns apart, by about 1%.
+# The halves of a settled tank agree within a few kHz as long as no
+# breakpoint falls inside the window.
 ENVELOPE_DRIFT = 0.01
 FREQUENCY_DRIFT_HZ = 31e3
 
