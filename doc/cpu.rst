@@ -120,19 +120,25 @@ a time.
      - 1,003 s
      - 35
    * - tuning
-     - search in ``signoff sim``, visits and array run directly
-     - TUNING_CPU
+     - search in ``signoff sim`` (9.8 minutes wall), visits run directly
+       (32.9 minutes wall), array not reached
+     - 583 s for the search, 1,968 s for the visits
      - 75
    * - finedac
-     - swing run as in noise, array sweep run directly
-     - 1,971 s for the array sweep, plus the swing run
+     - array sweep run directly with the tank state of the noise run (32.9
+       minutes wall); its swing run is the one of noise
+     - 1,971 s for the array sweep, about 700 s for the swing run
      - 75
    * - noise
      - run directly, 11.7 minutes wall
      - 694 s for the swing run, 2 s for .noise
      - 30
 
-Against the targets of the architecture, the benches of this circuit miss in
-CPU time: the 32 ns start hold costs coarse, tuning, finedac and noise about
-25 ns of oscillator each, and 16 array sweeps at about 19 CPU-minutes each on
-an idle machine already exceed the 250 CPU-minutes set for finedac.
+Scaled to an idle machine (about 11 CPU seconds per ns of kicked oscillator
+and 19 CPU-minutes per array sweep), one full run would spend about 52
+CPU-minutes on startup, 26 on coarse, 60 on tuning, 410 on finedac and 19 on
+noise. That misses the targets of coarse (15), tuning (45), finedac (250) and
+noise (6). The 32 ns start hold costs coarse, tuning, finedac and noise about
+25 ns of oscillator each, and 16 array sweeps at 19 CPU-minutes each already
+exceed the 250 CPU-minutes set for finedac. These figures are estimates from
+the runs above, not a full ``signoff run``.
