@@ -112,8 +112,8 @@ a time.
      - CPU time
      - ``minutes``
    * - startup
-     - not run with these changes
-     -
+     - ``signoff sim``, 30.4 minutes wall
+     - 1,824 s
      - 50
    * - coarse
      - ``signoff sim``, 16.8 minutes wall
