@@ -36,14 +36,26 @@ def code_sources(codes, vdd, coarse_delay=0.0):
     reference clock edge through the decoder. The coarse bits change
     coarse_delay later, which lets both words land on the same edge.
     """
+    coarse = [(time + coarse_delay if index else time, value) for index, (time, value, _) in enumerate(codes)]
+    fine = [(time, value) for time, _, value in codes]
+    return word_sources(coarse, fine, vdd)
+
+
+def word_sources(coarse, fine, vdd):
+    """Return sources for coarse0..5 and fine0..6 from separate lists of (time, word)."""
     text = ""
     for bit in range(6):
-        levels = [(time + coarse_delay if index else time, (coarse >> bit) & 1)
-                  for index, (time, coarse, _) in enumerate(codes)]
-        text += driven(f"coarse{bit}", f"coarse{bit}", levels, vdd)
+        text += driven(f"coarse{bit}", f"coarse{bit}", [(time, (word >> bit) & 1) for time, word in coarse], vdd)
     for bit in range(7):
-        levels = [(time, (fine >> bit) & 1) for time, _, fine in codes]
-        text += driven(f"fine{bit}", f"fine{bit}", levels, vdd)
+        text += driven(f"fine{bit}", f"fine{bit}", [(time, (word >> bit) & 1) for time, word in fine], vdd)
+    return text
+
+
+def static_lines(fine, vdd):
+    """Return sources that hold the thermometer lines of a fine code, each through the driver resistance."""
+    text = ".include " + str(ROOT / "benches" / "include" / "line_drive.inc") + "\n"
+    for index in range(127):
+        text += f"vline{index} line{index} 0 {vdd if index < fine else 0:g}\nrline{index} line{index} th{index} {{rdrive}}\n"
     return text
 
 
@@ -51,6 +63,20 @@ def clock(period, first_edge, vdd):
     """Return the reference clock source, rising first at first_edge."""
     high = period / 2 - EDGE
     return (f"vref_clk ref_clk_source 0 pulse(0 {vdd:g} {first_edge:.4e} {EDGE:g} {EDGE:g} {high:.4e} {period:.4e})\n"
+            f"rref_clk ref_clk_source ref_clk {SOURCE_OHMS}\n")
+
+
+def clock_pulses(edges, vdd, high=0.5e-9):
+    """Return a reference clock that rises only at the given edges and stays high for high.
+
+    Every clock edge is a breakpoint that shifts the simulated tank phase by
+    about 10 fs, so the benches clock the decoder only where it must load and
+    keep every edge out of the measurement windows.
+    """
+    points = ["0 0"]
+    for edge in sorted(edges):
+        points.append(f"{edge:.6e} 0 {edge + EDGE:.6e} {vdd:g} {edge + high:.6e} {vdd:g} {edge + high + EDGE:.6e} 0")
+    return (f"vref_clk ref_clk_source 0 pwl({' '.join(points)})\n"
             f"rref_clk ref_clk_source ref_clk {SOURCE_OHMS}\n")
 
 
@@ -68,6 +94,15 @@ def tank_noise(start):
     gives the density up to 50 GHz; a shorter interval only adds time steps.
     """
     return f"inoise tankp tankn dc 0 trrandom(2 10p {start:.4e} 1.23u 0)\n"
+
+
+def tank_kick():
+    """Return a 100 uA, 100 ps current pulse across the tank at the start of the run.
+
+    It replaces the tank noise in benches that start with the bias settled,
+    because the noise source puts a breakpoint every 10 ps.
+    """
+    return "ikick tankp tankn pwl(0 0 10p 100u 110p 100u 120p 0)\n"
 
 
 def tank_inductance():
