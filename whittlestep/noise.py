@@ -57,7 +57,7 @@ def main():
     header, netlist, folder, vdd = ngspice.environment()
 
     # Frequency and swing of the running oscillator
-    frequency, swing, _ = oscillator.settled_state("Noise swing", header, netlist, folder / "swing",
+    frequency, swing, _ = oscillator.swing_state("Noise swing", header, netlist, folder / "swing",
                                                    vdd, WINDOW, STEP, CODE)
 
     # Short-circuit noise current of core and tank at the operating point

@@ -74,9 +74,23 @@ def load_time():
     return start_edges()[-1]
 
 
-def settled_state(title, header, netlist, folder, vdd, window, step, code=(32, 64)):
-    """Run the oscillator at one code and return its state over the window from START."""
-    start = START
+# First window of a run that needs only the swing and a drive frequency.
+# The envelope settles within about 4 ns of the kick and the word loads at
+# 8.5 ns, while the pair-node bias still pulls the frequency for 30 ns. A
+# frequency 1 MHz off moves the array's large-signal capacitance and the
+# Leeson estimate by far less than their resolution.
+SWING_START = 14e-9
+DRIVE_DRIFT_HZ = 1e6
+
+
+def settled_state(title, header, netlist, folder, vdd, window, step, code=(32, 64),
+                  start=START, frequency_bound=measure.FREQUENCY_DRIFT_HZ):
+    """Run the oscillator at one code and return its state over the window from start."""
     stop = start + window
     ngspice.run(deck(title, header, netlist, vdd, [(0.0, code[0])], [(0.0, code[1])], stop, step), folder, "swing")
-    return state(read(folder), start, stop, code[1], vdd)
+    return state(read(folder), start, stop, code[1], vdd, frequency_bound)
+
+
+def swing_state(title, header, netlist, folder, vdd, window, step, code=(32, 64)):
+    """Return the state of a short run that only sets the array drive or the Leeson amplitude."""
+    return settled_state(title, header, netlist, folder, vdd, window, step, code, SWING_START, DRIVE_DRIFT_HZ)

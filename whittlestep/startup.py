@@ -12,7 +12,7 @@ LINES = (0, 15, 16, 63, 64, 126)
 VECTORS = ("vtank", "vout", "idd", "ven", "vth0") + tuple(f"th{index}" for index in LINES[1:])
 FINE = 64
 FINAL_NS = 20.0
-FREQUENCY_NS = 6.0     # halves 3 ns apart, as in the other benches
+FREQUENCY_NS = 6.0
 EARLY_NS = 10.0
 
 
@@ -30,7 +30,10 @@ def figures(record, vdd):
     measure.check_lines(time, lines, FINE, vdd, final_start, time[-1])
     tank_swing = measure.settled_swing(time, record["vtank"], final_start, time[-1], "tank")
     swing = measure.settled_swing(time, record["vout"], final_start, time[-1])
-    frequency, _ = measure.settled_window(time, record["vtank"], time[-1] - FREQUENCY_NS * 1e-9, time[-1])
+
+    # Read the frequency without the drift bound, because the tank noise moves
+    # the frequency of a 3 ns half by tens of kHz. It judges no row.
+    frequency = measure.frequency(time, record["vtank"], time[-1] - FREQUENCY_NS * 1e-9, time[-1])
 
     # Settling of the tank and of the divider input, the later one counts
     settle_tank = measure.settle_time(time, record["vtank"], enable, 0.9, final_start)
