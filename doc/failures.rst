@@ -90,71 +90,127 @@ parameter. The fixture now divides by the supply value.
 Divider swing at slow_cold
 --------------------------
 
-At slow_cold the tank swings only 0.73 Vpp differential at coarse 32 (finedac
-swing run of the first full ``signoff run``), and the buffer passes 0.24 to
-0.30 Vpp to the divider against the 0.4 Vpp of the specification. At
-ss, 1.08 V and -20 C its inverters at L = 0.3 um sit near weak inversion, so
-their gain at 5.9 GHz is below one. The buffer alone, driven with the
-slow_cold tank swing (``runs/buf``, development runs), gives:
-
-.. list-table::
-   :header-rows: 1
-
-   * - First stage (Wn/Wp, L)
-     - Second stage (Wn/Wp, L)
-     - Coupling MIM
-     - Divider swing at slow_cold
-   * - 2/4 um, 0.3 um
-     - 4/8 um, 0.3 um
-     - 6 x 6 um
-     - 0.150 Vpp (as built)
-   * - 4/8 um, 0.2 um
-     - 4/8 um, 0.2 um
-     - 8 x 8 um
-     - 0.366 Vpp
-   * - 8/16 um, 0.25 um
-     - 8/16 um, 0.25 um
-     - 10 x 10 um
-     - 0.559 Vpp
-   * - 12/24 um, 0.2 um
-     - 12/24 um, 0.2 um
-     - 12 x 12 um
-     - 0.829 Vpp
-
-The wider buffers load each tank node with about 50 to 70 fF more, which
-takes the fast_hot top frequency (6.106 GHz) under 5.974 GHz unless the
-inductance falls too, and L = 0.2 um leaves 0.065 V of overdrive at slow_cold
-against the 0.1 V budget. The change is not made yet, and the rows
-``swing_mid`` and ``swing_extremes`` stay open.
+At slow_cold the first buffer passed 0.24 to 0.30 Vpp to the divider against
+the 0.4 Vpp of the specification. Its first stage was an inverter self-biased
+through rppd, whose current hung on the threshold sum: Vtn + |Vtp| is 0.86 V
+of the 1.08 V supply there, so it drew 12 uA and had a gain of 0.32 at
+5.9 GHz. The buffer is now one inverter whose NMOS and PMOS gates are coupled
+to the tank through their own MIMs and biased apart. The PMOS gate comes from
+a mirror leg on ``nbias``, so the stage draws 100 uA set by ``iref`` at every
+corner, and the NMOS gate self-biases from the output through 20 kOhm. The
+buffer alone at a 1.4 Vpp tank now gives 1.16, 1.20 and 1.28 Vpp at tt,
+slow_cold and fast_hot (``signoff sim ... buffer``, schematic).
 
 Coarse visits measured before the plates settle
 -----------------------------------------------
 
 In the first full ``signoff run`` the tuning bench measured each coarse code
-2 to 5 ns after the code changed. A cell that turns on discharges its plates
-from ``vdd`` through the 120 kOhm pull-ups, and its switch conducts only once
-they are low, so the capacitance lags the code by several nanoseconds. At tt
-the step from coarse 29 to 30 read 27 MHz, twice the 14 MHz of the next step,
-and the MSB step from 31 to 32 read 4 MHz. At slow_cold coarse 32 read 71 MHz
-above coarse 31 with the tank dipped to 0.74 Vpp. The rows ``overlap_mid``,
-``overlap_msb`` and ``main_corners`` at slow_cold miss on these readings, and
-the tt readings of ``overlap_mid`` (1.58) and ``overlap_msb`` (76.5) are not
-the settled overlap either. The fix is to hold each coarse visit for several
-plate time constants before its window, and to bound the settling of a coarse
-step in its own row; it is not made yet.
+2 to 5 ns after the code changed. A cell that turned on discharged its plates
+from ``vdd`` through the 120 kOhm pull-ups, and its switch conducted only once
+they were low, so the capacitance lagged the code by several nanoseconds and
+the half-on switch loaded the tank. At slow_cold coarse 32 read 71 MHz above
+coarse 31. Each plate now has a minimum NMOS pull-down gated with the switch,
+so an on plate is driven low at once. A cell reaches its on capacitance
+within two tank periods at every corner and crossing (``coarse_on_ns`` 0.34 ns,
+``signoff sim ... coarse_cell``, schematic), and the rows
+``coarse_on_settling`` and ``coarse_off_settling`` hold it.
 
 Fine DAC swing run too short at slow_cold
 -----------------------------------------
 
-The finedac bench takes the tank swing 12 ns after a start with the bias
-settled. At slow_cold the tank had reached only 0.73 Vpp by then, against
-1.45 Vpp 15 ns into the tuning run, so the array was driven at half the
-oscillator's swing there. The bench must run longer at slow_cold and refuse a
-swing whose envelope still grows, as the start-up bench does.
+The finedac bench took the tank swing 12 ns after a cold start, when the tank
+at slow_cold had reached only 0.73 of its 1.45 Vpp, and at fine 0 because the
+decoder had not loaded the word yet. The swing run now starts with en high
+from the operating point and a kicked tank, loads fine 64 on the third clock
+edge (8.5 ns), and is refused unless the line levels hold fine 64 and the
+envelope moves by less than 1% across the window from 14 to 17 ns.
 
 Last fine code
 --------------
 
-With mismatch off, the array reads its largest DNL at code 127 at every corner
-run so far (0.049 LSB at tt, 0.264 LSB at slow_cold), while the ideal array of
-the known-answer test reads under 1e-4 LSB there. The cause is not found yet.
+With mismatch off, the array reads its largest DNL at code 127 at every
+corner run so far (0.049 LSB at tt, 0.264 LSB at slow_cold), while the ideal
+array of the known-answer test reads under 1e-4 LSB there. Short array runs
+at tt ruled out the end of the transient: a run-out slot after code 127
+changed nothing, and codes 127 down to 122 still read the step into the
+all-on state 3.4% high. A 128th unit held on beside the array gives the same
+excess, and one held off does not, so the extra capacitance belongs to the
+state in which every unit is on. The device-level cause is not found, and
+the row ``fine_dnl`` keeps the figure.
+
+Oscillator readings refused while the pair-node bias recovers
+-------------------------------------------------------------
+
+Once every reading refused a window whose frequency moved by more than a
+tenth of a fine step between its halves (31 kHz), the benches at tt were
+refused up to about 28 ns after a kicked start, and to 33 ns at slow_cold.
+As the oscillation builds, the tank common mode rises by about 50 mV, the
+AC-coupled pair nodes follow it, and their bias recovers through 3 kOhm with
+about 9.4 ns on the schematic. The frequency moves by about 0.25 MHz per mV of
+pair-node bias. The oscillator benches that judge frequency open their first
+window at 32 ns. The finedac and noise benches need only the swing and a
+drive frequency, so they open theirs at 14 ns with a 1 MHz bound. A pair bias
+that recovers faster, or a smaller common-mode step at start, is the design
+fix and is not made yet.
+
+Breakpoints inside a measurement window
+---------------------------------------
+
+Every source corner is a breakpoint, and each one shifts the simulated tank
+phase by about 10 fs. With a 250 MHz reference clock running through a 3 ns
+window, its halves differed by up to 150 kHz and the settled-window check
+failed at random. The benches now clock the decoder only where it loads a
+word, and no source changes inside a window.
+
+Start-up frequency under tank noise
+-----------------------------------
+
+The start-up bench carries a seeded tank noise current, which moves the
+frequency of a 3 ns half-window by tens of kHz, so its settled window was
+refused on frequency 75 ns after enable. Its frequency is now read without
+the drift bound, since it judges no row, and the envelope bound stands.
+
+Drawn array step half of the schematic's
+----------------------------------------
+
+The first drawn array read a unit step of 25.8 aF at the tank against 49.4 aF
+on the schematic at tt (``signoff run signoff/fine_array.toml``, extracted).
+Extraction put about 158 fF of wiring on each pair node against the 15 fF
+estimated, 80 fF of it to the ``thb`` tracks, so the coupling MIM's divider
+and the pair-node swing fell, and switching all units moved the pair nodes
+by 40 mV through the unequal ``thb`` and ``thd`` coupling.
+
+Drawn array shorts and rules
+----------------------------
+
+The first drawings shorted ``vdd`` to ``vss`` through the poly join of the
+dummy units, placed the right-hand straps inside the last dummy column, and
+joined ``pairp`` to ``pairn`` where a dummy B row shared the track offset of
+its neighbour, so its gate head met the neighbour's poly. Generated devices
+with one gate contact are not centred on their channel, so the script now
+places them by their channel centre. Taps and small pads were moved and
+grown for the pSD, contact and minimum-area rules.
+
+Coarse range at a crossing
+--------------------------
+
+At ss, 1.08 V and -20 C with bcs passives, coarse 63 fine 127 runs at
+5.712 GHz, above the 5.626 GHz that the range must reach
+(``make crossings``, schematic). The bcs MIM lowers the tank capacitance
+while the slow transistors do not make up for it. The range across every
+crossing is 6.097 to 5.712 GHz against the ratio of 1.062 needed, so the
+coarse range itself must grow. It is recorded in :doc:`crossings` and not
+mended yet.
+
+Core tail in triode at slow_cold
+--------------------------------
+
+The operating-point bench reads the tail's Vds below its Vdsat at tt and
+slow_cold (-0.077 and -0.128 V at coarse 0) and a start-up margin of 1.57 at
+coarse 0 and 1.13 at coarse 63 at slow_cold. Sweeps of the core alone at
+slow_cold with pairs two to three times wider, channels from 0.13 to 0.5 um,
+a tail up to six times wider and the PMOS well 0.2 to 0.4 V below ``vdd``
+gave at most 0.35 to 0.6 mA with the tail in saturation and a margin of 1.3
+to 1.5. Closing it needs another core topology or a tank with less loss, and
+the rows ``tail_headroom_c0``, ``tail_headroom_c63``, ``startup_margin_c0``
+and ``startup_margin_c63`` stay open.
