@@ -4,10 +4,12 @@ Fine array layout
 The fine array core ``fine_core`` is drawn by ``layout/fine_core.tcl``, a Magic
 script that places the kit's ``sg13_lv_nmos`` and ``sg13_lv_pmos`` generators
 and draws straight wires between them. It holds the 127 fine units, their B
-devices and the dummies. The coupling MIMs, the rppd pair-node bias and the
-estimated well junctions stay in ``spice/fine_array.spice``, which instantiates
-one ``fine_core``. You build the GDS and the LVS schematic with ``make layout``
-and the image below with ``make layout-image``.
+devices and the dummies. The A and B devices are 0.35/0.13 um (``w_pair`` in
+the script, which must match ``cells/fine_unit.sch``). The coupling MIMs, the
+rppd pair-node bias, the junctions of the drawn B wells and an estimate of the
+MIM bottom plates stay in ``spice/fine_array.spice``, which instantiates one
+``fine_core``. You build the GDS and the LVS schematic with ``make layout`` and
+the image below with ``make layout-image``.
 
 .. image:: img/fine_core.png
    :width: 60%
@@ -34,9 +36,9 @@ with a ring of dummy devices.
    * - Unit cell n-wells: drivers (one per row, on ``vdd``), A devices (one per unit, on ``thd``)
      - 76.2 x 1.95 um, 1.5 x 2.5 um
    * - B block well (each of ``pairp`` and ``pairn``)
-     - 70.16 x 8.12 um, 569.7 um2, perimeter 156.6 um
+     - 70.16 x 8.62 um, 604.8 um2, perimeter 157.6 um
    * - Whole cell
-     - 81.7 x 103.5 um
+     - 81.7 x 104.5 um
 
 Inside a unit cell the two inverters sit at the bottom, with the ``vss`` rail
 below them and the ``vdd`` rail and driver well above. The A devices and the
