@@ -119,8 +119,8 @@ at codes 0 and 127, and takes the unit step at the tank. The bounds of 32.8 and
 5.8 GHz.
 
 The full run (``signoff run -j 2 signoff/fine_array.toml``) passes DRC with no
-error and LVS, and catches the planted fault. It takes 5 min 40 s on two
-cores and 525 s of CPU. The row fails at every corner:
+error, LVS, the row at every corner and the planted fault. It takes 4 min 27 s
+on two cores and 412 s of CPU.
 
 .. list-table::
    :header-rows: 1
@@ -131,38 +131,41 @@ cores and 525 s of CPU. The row fails at every corner:
      - Unit step, extracted (aF)
      - Unit step, schematic (aF)
    * - tt
-     - 114.57
-     - 117.85
-     - 25.83
-     - 49.38
+     - 131.16
+     - 137.48
+     - 49.73
+     - 94.04
    * - slow_cold
-     - 115.46
-     - 118.20
-     - 21.52
-     - 41.43
+     - 131.00
+     - 135.63
+     - 36.43
+     - 66.06
    * - fast_hot
-     - 113.31
-     - 117.13
-     - 30.07
-     - 57.11
+     - 131.34
+     - 138.77
+     - 58.46
+     - 111.99
 
-Capacitances are differential at the tank. The schematic column comes from
-``signoff sim signoff/fine_array.toml array_step --schematic`` (slow_cold with
-24-period slots, which reads 49.29 aF at tt against 49.38 aF with the usual 6).
-On the extracted array at tt, 24-period slots read 25.83 aF after 6 periods
-and 25.55 aF after 24, so the loss is no settling error of the bench.
+Capacitances are differential at the tank and come from the extracted array.
+The schematic column comes from ``signoff sim signoff/fine_array.toml
+array_step --schematic``. The row judges the extracted array, and its
+schematic reads far higher because the extracted devices carry the kit's
+``pre_layout=0`` (see :doc:`design`, Fine unit).
 
-The extraction puts 158 fF of wiring on ``pairp`` and 161 fF on ``pairn``:
+The extraction puts 159 fF of wiring on ``pairp`` and 162 fF on ``pairn``:
 80 fF to the ``thb`` lines, most of it at the gate contacts of the B devices,
-30 fF to ``vss``, 20 to 28 fF to the ``thd`` lines and 22 fF between the two
-pair nodes. The schematic carries 15 fF. With that load the pair node swings
-0.68 Vpp for 0.8 Vpp at its tank node, and switching all 127 units moves the
-pair nodes from 0.93 V to 0.89 and 0.90 V (extracted run at tt). On the
-schematic the pair node swings 0.74 Vpp and stays within 2 mV of 0.93 V. In
-the schematic the charge that ``thb`` and ``thd`` couple into the pair node
-through the B and A gates nearly cancels. In the layout, ``thb`` couples about
-four times as much wiring capacitance as ``thd``, so a code change pulls the
-pair node down by about 1.2 V x 59 fF / 1.8 pF, or 40 mV.
+28 to 31 fF to ``vss``, 20 to 28 fF to the ``thd`` lines and 22 fF between the
+two pair nodes. With the B devices, the wells and the MIM bottom plate, each
+pair node carries about 270 fF, and the 50 x 50 um coupling MIM is about 14
+times that. The pair node swings 0.74 Vpp for 0.8 Vpp at its tank node.
+
+Switching all 127 units at once moves the pair nodes by about 10 to 20 mV,
+because ``thb`` couples about four times as much wiring capacitance as ``thd``
+and the charge that the two lines put on the pair node no longer cancels. This
+shift does not set the step. With each code held from its own operating point,
+the 0.3/0.13 um array read 24.81 aF at tt against 25.83 aF in the row, and
+with the wiring from the pair nodes to ``thb`` and ``thd`` moved to ``vss`` it
+read 24.86 aF (extracted, 7/9 of ``vdd``, 1.5 pF MIM).
 
 The planted fault ``tests/faults/layout_unit_on_neighbour_line.patch`` labels
 the input of the unit of code 40 as line 41. LVS fails on it. A swap of
