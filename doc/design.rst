@@ -134,7 +134,8 @@ Departures from the plan
      - Plates pulled to ``sel`` (active low) through about 120 kOhm
      - The pull-up then carries no current while the bit is on
    * - Pair-node bias time constant of 10 ns from a bypassed divider
-     - Unbypassed stiff divider, 8.2 ns at tt (``tests/test_pairbias.py``)
+     - Unbypassed stiff divider, 23.4 ns at tt with the 3.75 pF coupling MIM
+       (``tests/test_pairbias.py``, which fails its 10 ns)
      - The bypassed divider recovered with 23 ns after enable
    * - Tank noise as a seeded current at 2 ps intervals
      - 10 ps intervals at the same density
