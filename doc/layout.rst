@@ -167,6 +167,15 @@ the 0.3/0.13 um array read 24.81 aF at tt against 25.83 aF in the row, and
 with the wiring from the pair nodes to ``thb`` and ``thd`` moved to ``vss`` it
 read 24.86 aF (extracted, 7/9 of ``vdd``, 1.5 pF MIM).
 
+Steps between neighbouring codes stay positive. At tt, after the previous
+code has been held for a slot, they read 47.3 to 49.3 aF (codes 63 to 65) and
+44.8 to 56.2 aF (codes 124 to 126). The first step after the drive starts reads
+17 to 39 aF, and the step after a jump of 59 codes reads 121 to 132 aF, because
+the pair nodes are still recovering through the 23 ns time constant of the
+unbypassed bias (code 63 reads 75 aF lower right after a jump from code 4 than
+after code 62). All of these are extracted runs of 12 and 4 codes with the
+slots of ``array_step``.
+
 The planted fault ``tests/faults/layout_unit_on_neighbour_line.patch`` labels
 the input of the unit of code 40 as line 41. LVS fails on it. A swap of
 ``pairp`` and ``pairn`` inside one unit is symmetric and would pass, so it is
