@@ -10,7 +10,7 @@ NETLISTS := $(addprefix build/netlists/,$(addsuffix .spice,$(CELLS)))
 
 .PHONY: all setup netlists arrays main test clean
 
-all: netlists cosim
+all: netlists cosim layout
 
 # Python packages that the benches and tests import
 setup:
@@ -23,9 +23,10 @@ arrays:
 main: setup all
 	signoff sim signoff/whittlestep.toml startup --corner tt
 
-# Unit tests, then every check of the configuration
+# Unit tests, then every check of both configurations
 test: setup all
 	python3 -m pytest -q tests
+	signoff run signoff/fine_array.toml
 	signoff run signoff/whittlestep.toml
 
 netlists: $(NETLISTS) build/netlists/fine_core.spice
@@ -109,3 +110,12 @@ layout-image: build/gds/fine_core.gds
 
 crossings: netlists
 	python3 scripts/crossings.py
+
+# Supply pushing of the whole oscillator at every corner. It takes about
+# 20 minutes a corner and stays outside CI.
+.PHONY: pushing
+
+pushing: all
+	for corner in tt slow_cold fast_hot; do \
+	    signoff sim signoff/whittlestep.toml pushing --corner $$corner --out build/signoff/pushing_$$corner || exit 1; \
+	done

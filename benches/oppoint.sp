@@ -165,8 +165,7 @@ xdco vdd 0 iref en coarse0 coarse1 coarse2 coarse3 coarse4 coarse5
 + th96 th97 th98 th99 th100 th101 th102 th103 th104 th105 th106 th107 th108 th109 th110 th111
 + th112 th113 th114 th115 th116 th117 th118 th119 th120 th121 th122 th123 th124 th125 th126
 + tankp tankn outp outn dco
-* Same inductance as benches/include/oscillator.inc
-.param ltank=1.77n
+.include include/tank.inc
 xinductor tankp tankn inductor l={ltank}
 xloadp outp vddload 0 divider_load
 xloadn outn vddload 0 divider_load

@@ -85,8 +85,7 @@ xloadcp outcp vddload 0 divider_load
 xloadcn outcn vddload 0 divider_load
 ikickc 0 tankcp pulse(0 100u 0.1n 10p 10p 100p 1)
 
-* Same inductance as benches/include/oscillator.inc
-.param ltank=1.77n
+.include include/tank.inc
 
 .option method=gear reltol=1e-4
 .tran 3p 30n 0 3p

@@ -106,9 +106,9 @@ def tank_kick():
 
 
 def tank_inductance():
-    """Return the tank inductance from the oscillator include, where it is set once."""
-    text = (ROOT / "benches" / "include" / "oscillator.inc").read_text()
+    """Return the tank inductance from the tank include, where it is set once."""
+    text = (ROOT / "benches" / "include" / "tank.inc").read_text()
     match = re.search(r"^\.param\s+ltank\s*=\s*([\d.]+)n\s*$", text, re.M)
     if not match:
-        raise ValueError("no '.param ltank=...n' line in benches/include/oscillator.inc")
+        raise ValueError("no '.param ltank=...n' line in benches/include/tank.inc")
     return float(match[1]) * 1e-9
