@@ -79,7 +79,7 @@ N -340 60 -310 60 {lab=vss}
 C {devices/lab_pin.sym} -310 60 2 0 {name=l12 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=MAP
 l=0.13u
-w=0.35u
+w=0.3u
 ng=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -94,7 +94,7 @@ N 20 -60 60 -60 {lab=thd}
 C {devices/lab_pin.sym} 60 -60 2 0 {name=l14 sig_type=std_logic lab=thd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 80 0 0 {name=MBP
 l=0.13u
-w=0.35u
+w=0.3u
 ng=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -109,7 +109,7 @@ N 20 80 60 80 {lab=pairp}
 C {devices/lab_pin.sym} 60 80 2 0 {name=l16 sig_type=std_logic lab=pairp}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -60 0 0 {name=MAN
 l=0.13u
-w=0.35u
+w=0.3u
 ng=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -124,7 +124,7 @@ N 320 -60 360 -60 {lab=thd}
 C {devices/lab_pin.sym} 360 -60 2 0 {name=l18 sig_type=std_logic lab=thd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 80 0 0 {name=MBN
 l=0.13u
-w=0.35u
+w=0.3u
 ng=1
 model=sg13_lv_pmos
 spiceprefix=X

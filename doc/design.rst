@@ -23,13 +23,13 @@ Blocks
      - Two minimum inverters (``th`` to ``thb`` to ``thd``). On each pair node,
        device A (gate on the node, source, drain and well on ``thd``) and
        device B (source, drain and well on the node, gate on ``thb``), both
-       ``sg13_lv_pmos`` 0.35/0.13 um
+       ``sg13_lv_pmos`` 0.3/0.13 um
    * - ``fine_array``
      - ``spice/fine_array.spice``
-     - The drawn core ``fine_core`` (:doc:`layout`), a 3.75 pF coupling MIM per
-       side, a nine-segment rppd divider (5.9 kOhm, no bypass) that holds both
-       pair nodes at 5/9 of ``vdd`` through 3 kOhm each, the junctions of the
-       drawn B wells and an estimate of the MIM bottom plates
+     - 127 units on ``pairp`` and ``pairn``, a 1.5 pF coupling MIM per side, a
+       nine-segment rppd divider (5.9 kOhm, no bypass) that holds both pair
+       nodes at 7/9 of ``vdd`` through 3 kOhm each, and estimated well
+       junctions and wiring
    * - ``coarse_cell``
      - ``cells/coarse_cell.sch``
      - A 2 x 2 um MIM on each tank node, an NMOS switch of 2/0.13 um between the
@@ -63,7 +63,7 @@ The ``fine_array``, ``coarse_bank`` and ``dco`` netlists are written by
 Fine unit
 ---------
 
-The map of one unit (:doc:`unit_map`) chose the first operating point. At the pair
+The map of one unit (:doc:`unit_map`) chose the operating point. At the pair
 node bias of 7/9 of ``vdd`` (0.93 V at tt) the step is 111 to 120 aF on one pair
 node, about 48 aF at the tank or 300 to 330 kHz at tt, and 250 to 375 kHz over
 the corners. With the node at ``vdd``, as first planned, the step falls below
@@ -82,19 +82,6 @@ with 10.8% mismatch. At 0.3/0.13 um the step is three times larger and the
 mismatch sigma is 5.5 to 7.0% (24 seeds at tt). That is above the 4% of the
 first budget. The largest DNL over 1,270 unit draws is then about
 4.1 x 7.0% + 0.15 = 0.44 LSB against 0.5.
-
-The drawn array lost half of that step. The extracted devices carry the kit's
-``pre_layout=0``, which shortens the model's gate overlap (``lov``) and moves
-its charge length offset (``dlq``), because the extraction is expected to
-supply the rest. The part taken out depends on bias and the extracted wiring
-that replaces it does not, so the unit step at the tank fell from 41.0 to 25.8
-aF at tt (the extracted array with ``pre_layout`` set back to 1 reads 41.0 aF). The heavier pair node (about 270 fF with wiring and well) took
-another 8.4 aF through the coupling divider. The drawn array therefore uses
-0.35/0.13 um devices, a coupling MIM of 50 x 50 um (about 14 times the pair
-node), and a pair-node bias of 5/9 of ``vdd``. On the extracted array the step
-peaks near ``vdd``/2 (41.1 aF at 5/9 and 40.9 aF at 4/9 against 37.7 aF at 2/3,
-tt, 0.3/0.13 um devices), and no bias alone lifts slow_cold above 32.8 aF
-(29.7 aF at 5/9), so the width was raised. The results are in :doc:`layout`.
 
 Frequency plan
 --------------
@@ -119,13 +106,11 @@ Departures from the plan
      - As built
      - Reason
    * - Pair nodes biased near ``vdd``
-     - Pair nodes at 5/9 of ``vdd`` from an rppd divider
-     - The step is under 215 kHz at ``vdd`` at every corner, and the drawn
-       array's step peaks near ``vdd``/2
+     - Pair nodes at 7/9 of ``vdd`` from an rppd divider
+     - The step is under 215 kHz at ``vdd`` at every corner
    * - Device near 0.15/0.13 um, sigma 4%
-     - 0.35/0.13 um (sigma 5.5 to 7.0% at 0.3/0.13 um)
-     - The minimum device gives about 100 kHz, and the drawn array at
-       0.3/0.13 um misses 215 kHz at slow_cold
+     - 0.3/0.13 um, sigma 5.5 to 7.0%
+     - The minimum device gives about 100 kHz
    * - ``fine_array`` ports tankp tankn th[126:0] vdd vss
      - Ports vdd vss tankp tankn th[126:0]
      - ngspice disconnects a port named like a parameter (``vdd``) after about
@@ -134,8 +119,7 @@ Departures from the plan
      - Plates pulled to ``sel`` (active low) through about 120 kOhm
      - The pull-up then carries no current while the bit is on
    * - Pair-node bias time constant of 10 ns from a bypassed divider
-     - Unbypassed stiff divider, 23.4 ns at tt with the 3.75 pF coupling MIM
-       (``tests/test_pairbias.py``, which fails its 10 ns)
+     - Unbypassed stiff divider, 8.2 ns at tt (``tests/test_pairbias.py``)
      - The bypassed divider recovered with 23 ns after enable
    * - Tank noise as a seeded current at 2 ps intervals
      - 10 ps intervals at the same density

@@ -4,12 +4,10 @@ Fine array layout
 The fine array core ``fine_core`` is drawn by ``layout/fine_core.tcl``, a Magic
 script that places the kit's ``sg13_lv_nmos`` and ``sg13_lv_pmos`` generators
 and draws straight wires between them. It holds the 127 fine units, their B
-devices and the dummies. The A and B devices are 0.35/0.13 um (``w_pair`` in
-the script, which must match ``cells/fine_unit.sch``). The coupling MIMs, the
-rppd pair-node bias, the junctions of the drawn B wells and an estimate of the
-MIM bottom plates stay in ``spice/fine_array.spice``, which instantiates one
-``fine_core``. You build the GDS and the LVS schematic with ``make layout`` and
-the image below with ``make layout-image``.
+devices and the dummies. The coupling MIMs, the rppd pair-node bias and the
+estimated well junctions stay in ``spice/fine_array.spice``, which instantiates
+one ``fine_core``. You build the GDS and the LVS schematic with ``make layout``
+and the image below with ``make layout-image``.
 
 .. image:: img/fine_core.png
    :width: 60%
@@ -36,9 +34,9 @@ with a ring of dummy devices.
    * - Unit cell n-wells: drivers (one per row, on ``vdd``), A devices (one per unit, on ``thd``)
      - 76.2 x 1.95 um, 1.5 x 2.5 um
    * - B block well (each of ``pairp`` and ``pairn``)
-     - 70.16 x 8.62 um, 604.8 um2, perimeter 157.6 um
+     - 70.16 x 8.12 um, 569.7 um2, perimeter 156.6 um
    * - Whole cell
-     - 81.7 x 104.5 um
+     - 81.7 x 103.5 um
 
 Inside a unit cell the two inverters sit at the bottom, with the ``vss`` rail
 below them and the ``vdd`` rail and driver well above. The A devices and the
@@ -119,8 +117,8 @@ at codes 0 and 127, and takes the unit step at the tank. The bounds of 32.8 and
 5.8 GHz.
 
 The full run (``signoff run -j 2 signoff/fine_array.toml``) passes DRC with no
-error, LVS, the row at every corner and the planted fault. It takes 4 min 27 s
-on two cores and 412 s of CPU.
+error and LVS, and catches the planted fault. It takes 5 min 40 s on two
+cores and 525 s of CPU. The row fails at every corner:
 
 .. list-table::
    :header-rows: 1
@@ -131,50 +129,38 @@ on two cores and 412 s of CPU.
      - Unit step, extracted (aF)
      - Unit step, schematic (aF)
    * - tt
-     - 131.16
-     - 137.48
-     - 49.73
-     - 94.04
+     - 114.57
+     - 117.85
+     - 25.83
+     - 49.38
    * - slow_cold
-     - 131.00
-     - 135.63
-     - 36.43
-     - 66.06
+     - 115.46
+     - 118.20
+     - 21.52
+     - 41.43
    * - fast_hot
-     - 131.34
-     - 138.77
-     - 58.46
-     - 111.99
+     - 113.31
+     - 117.13
+     - 30.07
+     - 57.11
 
-Capacitances are differential at the tank and come from the extracted array.
-The schematic column comes from ``signoff sim signoff/fine_array.toml
-array_step --schematic``. The row judges the extracted array, and its
-schematic reads far higher because the extracted devices carry the kit's
-``pre_layout=0`` (see :doc:`design`, Fine unit).
+Capacitances are differential at the tank. The schematic column comes from
+``signoff sim signoff/fine_array.toml array_step --schematic`` (slow_cold with
+24-period slots, which reads 49.29 aF at tt against 49.38 aF with the usual 6).
+On the extracted array at tt, 24-period slots read 25.83 aF after 6 periods
+and 25.55 aF after 24, so the loss is no settling error of the bench.
 
-The extraction puts 159 fF of wiring on ``pairp`` and 162 fF on ``pairn``:
+The extraction puts 158 fF of wiring on ``pairp`` and 161 fF on ``pairn``:
 80 fF to the ``thb`` lines, most of it at the gate contacts of the B devices,
-28 to 31 fF to ``vss``, 20 to 28 fF to the ``thd`` lines and 22 fF between the
-two pair nodes. With the B devices, the wells and the MIM bottom plate, each
-pair node carries about 270 fF, and the 50 x 50 um coupling MIM is about 14
-times that. The pair node swings 0.74 Vpp for 0.8 Vpp at its tank node.
-
-Switching all 127 units at once moves the pair nodes by about 10 to 20 mV,
-because ``thb`` couples about four times as much wiring capacitance as ``thd``
-and the charge that the two lines put on the pair node no longer cancels. This
-shift does not set the step. With each code held from its own operating point,
-the 0.3/0.13 um array read 24.81 aF at tt against 25.83 aF in the row, and
-with the wiring from the pair nodes to ``thb`` and ``thd`` moved to ``vss`` it
-read 24.86 aF (extracted, 7/9 of ``vdd``, 1.5 pF MIM).
-
-Steps between neighbouring codes stay positive. At tt, after the previous
-code has been held for a slot, they read 47.3 to 49.3 aF (codes 63 to 65) and
-44.8 to 56.2 aF (codes 124 to 126). The first step after the drive starts reads
-17 to 39 aF, and the step after a jump of 59 codes reads 121 to 132 aF, because
-the pair nodes are still recovering through the 23 ns time constant of the
-unbypassed bias (code 63 reads 75 aF lower right after a jump from code 4 than
-after code 62). All of these are extracted runs of 12 and 4 codes with the
-slots of ``array_step``.
+30 fF to ``vss``, 20 to 28 fF to the ``thd`` lines and 22 fF between the two
+pair nodes. The schematic carries 15 fF. With that load the pair node swings
+0.68 Vpp for 0.8 Vpp at its tank node, and switching all 127 units moves the
+pair nodes from 0.93 V to 0.89 and 0.90 V (extracted run at tt). On the
+schematic the pair node swings 0.74 Vpp and stays within 2 mV of 0.93 V. In
+the schematic the charge that ``thb`` and ``thd`` couple into the pair node
+through the B and A gates nearly cancels. In the layout, ``thb`` couples about
+four times as much wiring capacitance as ``thd``, so a code change pulls the
+pair node down by about 1.2 V x 59 fF / 1.8 pF, or 40 mV.
 
 The planted fault ``tests/faults/layout_unit_on_neighbour_line.patch`` labels
 the input of the unit of code 40 as line 41. LVS fails on it. A swap of

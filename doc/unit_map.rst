@@ -51,10 +51,6 @@ a larger step with less mismatch. At 0.75 ``vdd`` (run with
 falls from 7.0% to 6.3%, but fast_hot reaches 399 kHz and the margin to 450 kHz
 shrinks from 17% to 11%.
 
-This operating point holds for the schematic. The drawn array, whose extracted
-devices lose part of their bias-dependent overlap capacitance, runs at 5/9 of
-``vdd`` with 0.35/0.13 um devices (see :doc:`design`, Fine unit).
-
 The polarity was set by the map. With A's well on ``thb`` and B's gate on
 ``thd`` the capacitance fell with the code, because at 5.8 GHz and tank swing
 the inversion capacitance of B is larger than the accumulation capacitance of A.

@@ -36,13 +36,8 @@ set x_free 3.87
 # gates rise straight to the pair-node lines, clear of the thb tracks.
 set x_a $x_free
 
-# A and B devices, and the reach from a channel centre to its gate contact
-set w_pair 0.35
-set gate_reach [expr {$w_pair / 2 + 0.22}]
-set grow [expr {($w_pair - 0.3) / 2}]
-
 # B block row pitch
-set b_pitch [expr {0.8 + 2 * $grow}]
+set b_pitch 0.8
 
 # Common-centroid order. Grid positions are sorted by their distance from
 # the array centre, and each position is followed by its point mirror, so
@@ -127,10 +122,10 @@ proc generate {args} {
 set common {l 0.13 nf 1 guard 0 viasrc 0 viadrn 0}
 set nmos [eval generate sg13g2::sg13_lv_nmos n0 w 0.15 $common viagate 0 topc 1 botc 0]
 set pmos [eval generate sg13g2::sg13_lv_pmos p0 w 0.3 $common viagate 0 topc 0 botc 1]
-set pmos_up [eval generate sg13g2::sg13_lv_pmos p1 w $w_pair $common viagate 100 topc 1 botc 0]
-set pmos_down [eval generate sg13g2::sg13_lv_pmos p2 w $w_pair $common viagate 100 topc 0 botc 1]
-set pmos_up_plain [eval generate sg13g2::sg13_lv_pmos p3 w $w_pair $common viagate 0 topc 1 botc 0]
-set pmos_down_plain [eval generate sg13g2::sg13_lv_pmos p4 w $w_pair $common viagate 0 topc 0 botc 1]
+set pmos_up [eval generate sg13g2::sg13_lv_pmos p1 w 0.3 $common viagate 100 topc 1 botc 0]
+set pmos_down [eval generate sg13g2::sg13_lv_pmos p2 w 0.3 $common viagate 100 topc 0 botc 1]
+set pmos_up_plain [eval generate sg13g2::sg13_lv_pmos p3 w 0.3 $common viagate 0 topc 1 botc 0]
+set pmos_down_plain $pmos
 
 load fine_core
 select top cell
@@ -194,9 +189,9 @@ proc unit_devices {x y {a_down pmos_down} {a_up pmos_up}} {
     foreach side {-1 1} {
         set x1 [expr {$x + $x_a + $side * 0.105}]
         set x2 [expr {$x + $x_a + $side * 0.405}]
-        rect metal1 [expr {min($x1, $x2)}] [expr {$y + $y_an - 0.08 - $::grow}] [expr {max($x1, $x2)}] [expr {$y + $y_ap + 0.08 + $::grow}]
+        rect metal1 [expr {min($x1, $x2)}] [expr {$y + $y_an - 0.08}] [expr {max($x1, $x2)}] [expr {$y + $y_ap + 0.08}]
     }
-    rect metal1 [expr {$x + $x_a - 0.65}] [expr {$y + $y_an - 0.08 - $::grow}] [expr {$x + $x_a - 0.105}] [expr {$y + $y_an + 0.08}]
+    rect metal1 [expr {$x + $x_a - 0.65}] [expr {$y + $y_an - 0.08}] [expr {$x + $x_a - 0.105}] [expr {$y + $y_an + 0.08}]
     rect metal1 [expr {$x + $x_a - 0.65}] [expr {$y + $y_jog - 0.15}] [expr {$x + $x_a - 0.45}] [expr {$y + $y_an + 0.08}]
     rect metal1 [expr {$x + $x_a - 0.65}] [expr {$y + $y_jog - 0.15}] [expr {$x + $::x_thd + 0.15}] [expr {$y + $y_jog + 0.15}]
     cut via1 [expr {$x + $::x_thd}] [expr {$y + $y_jog}]
@@ -246,7 +241,7 @@ proc unit_active {x y r} {
     rect metal2 [expr {$x + $x_thd - 0.1}] [expr {$y + $y_nmos - 0.15}] [expr {$x + $x_thd + 0.1}] [expr {$y + $y_jog + 0.15}]
 
     # A gates straight up to the pair-node lines
-    foreach yg [list [expr {$y_an - $::gate_reach}] [expr {$y_ap + $::gate_reach}]] {
+    foreach yg [list [expr {$y_an - 0.37}] [expr {$y_ap + 0.37}]] {
         rect metal2 [expr {$x + $x_free - 0.19}] [expr {$y + $yg - 0.19}] [expr {$x + $x_free + 0.19}] [expr {$y + $yg + 0.19}]
         cut via2 [expr {$x + $x_free}] [expr {$y + $yg}]
         rect metal3 [expr {$x + $x_free - 0.1}] [expr {$y + $yg - 0.37}] [expr {$x + $x_free + 0.1}] [expr {$y + $yg + 0.37}]
@@ -264,8 +259,8 @@ proc unit_dummy {x y} {
         rect metal1 [expr {$x + $xg - 0.435}] [expr {$y + 0.3}] [expr {$x + $xg + 0.435}] [expr {$y + $y_nmos + 0.475}]
         rect metal1 [expr {$x + $xg - 0.405}] [expr {$y + $y_pmos - 0.475}] [expr {$x + $xg + 0.405}] [expr {$y + $y_vdd - 0.15}]
     }
-    rect metal1 [expr {$x + $x_a - 0.65}] [expr {$y + $y_an - 0.475 - $::grow}] [expr {$x + $x_a + 0.405}] [expr {$y + $y_an + 0.105}]
-    rect metal1 [expr {$x + $x_a - 0.405}] [expr {$y + $y_ap - 0.105}] [expr {$x + $x_a + 0.405}] [expr {$y + $y_ap + 0.475 + $::grow}]
+    rect metal1 [expr {$x + $x_a - 0.65}] [expr {$y + $y_an - 0.475}] [expr {$x + $x_a + 0.405}] [expr {$y + $y_an + 0.105}]
+    rect metal1 [expr {$x + $x_a - 0.405}] [expr {$y + $y_ap - 0.105}] [expr {$x + $x_a + 0.405}] [expr {$y + $y_ap + 0.475}]
 
     # tie the A well to vdd through the riser
     cut via1 [expr {$x + $x_thd}] [expr {$y + $y_vdd}]
@@ -300,8 +295,8 @@ for {set r -1} {$r <= $rows} {incr r} {
 
     # pair-node lines of the active rows
     if {$r >= 0 && $r < $rows} {
-        set yn [expr {$y + $y_an - $gate_reach}]
-        set yp [expr {$y + $y_ap + $gate_reach}]
+        set yn [expr {$y + $y_an - 0.37}]
+        set yp [expr {$y + $y_ap + 0.37}]
         rect metal5 [expr {$pairp_x - 0.2}] [expr {$yp - 0.1}] [expr {[unit_x $columns] + 0.3}] [expr {$yp + 0.1}]
         rect metal5 [expr {[unit_x 0] - 0.3}] [expr {$yn - 0.1}] [expr {$pairn_x + 0.2}] [expr {$yn + 0.1}]
         foreach {xs ys} [list $pairp_x $yp $pairn_x $yn] {
@@ -319,7 +314,7 @@ foreach xs [list $vss_left $vdd_left $vdd_right $vss_right] {
 
 # B blocks: a device per grid position, thb devices under their own track
 proc b_block {block strap_x y_outer} {
-    global rows columns pmos_up pmos_up_plain b_pitch code_at units x_free gate_reach grow
+    global rows columns pmos_up pmos_up_plain b_pitch code_at units x_free
     set x_first [expr {[unit_x 0] + [track_x 0] - 1.36}]
     set x_last [expr {[unit_x [expr {$columns - 1}]] + [track_x 7] + 1.36}]
     set y_low [b_row_y $block -1]
@@ -349,12 +344,12 @@ proc b_block {block strap_x y_outer} {
             lassign $device x active gap
             if {$active} {
                 place $pmos_up $x $y
-                rect metal2 [expr {$x - 0.19}] [expr {$y + $gate_reach - 0.19}] [expr {$x + 0.19}] [expr {$y + $gate_reach + 0.19}]
+                rect metal2 [expr {$x - 0.19}] [expr {$y + 0.18}] [expr {$x + 0.19}] [expr {$y + 0.56}]
             } else {
                 place $pmos_up_plain $x $y
-                rect metal1 [expr {$x - 0.385}] [expr {$y - 0.14}] [expr {$x + 0.215}] [expr {$y + 0.475 + $grow}]
+                rect metal1 [expr {$x - 0.385}] [expr {$y - 0.14}] [expr {$x + 0.215}] [expr {$y + 0.475}]
             }
-            rect metal1 [expr {min($x - 0.385, $gap - 0.1)}] [expr {$y - 0.14 - $grow}] [expr {max($x + 0.385, $gap + 0.1)}] [expr {$y + 0.08 + $grow}]
+            rect metal1 [expr {min($x - 0.385, $gap - 0.1)}] [expr {$y - 0.14}] [expr {max($x + 0.385, $gap + 0.1)}] [expr {$y + 0.08}]
         }
 
         # well taps in the gaps, on rows whose devices keep clear of them
@@ -365,9 +360,9 @@ proc b_block {block strap_x y_outer} {
             }
         }
     }
-    rect nwell [expr {$x_first - 0.75}] [expr {$y_low - 0.46 - $grow}] [expr {$x_last + 0.75}] [expr {$y_high + 0.46 + $grow}]
+    rect nwell [expr {$x_first - 0.75}] [expr {$y_low - 0.46}] [expr {$x_last + 0.75}] [expr {$y_high + 0.46}]
     set width [expr {$x_last - $x_first + 1.5}]
-    set height [expr {$y_high - $y_low + 0.92 + 2 * $grow}]
+    set height [expr {$y_high - $y_low + 0.92}]
     puts [format "fine_core: B well at y %.2f, %.2f x %.2f um, %.1f um2, perimeter %.1f um" \
         $y_low $width $height [expr {$width * $height}] [expr {2 * ($width + $height)}]]
 
@@ -382,8 +377,8 @@ proc b_block {block strap_x y_outer} {
     rect metal2 [expr {$strap_x - 0.2}] [expr {$y_outer - 0.2}] [expr {$strap_x + 0.2}] [expr {$y_outer + 0.2}]
     cut via2 $strap_x $y_outer
 }
-set top_outer [expr {[b_row_y $top_block $rows] + 0.81 + 2 * $grow}]
-set bottom_outer [expr {[b_row_y $bottom_block -1] - 0.5 - $grow}]
+set top_outer [expr {[b_row_y $top_block $rows] + 0.81}]
+set bottom_outer [expr {[b_row_y $bottom_block -1] - 0.5}]
 b_block $top_block $pairp_x $top_outer
 b_block $bottom_block $pairn_x $bottom_outer
 
@@ -396,8 +391,8 @@ for {set r 0} {$r < $rows} {incr r} {
     for {set c 0} {$c < $columns} {incr c} {
         if {!([info exists code_at($r,$c)] && $code_at($r,$c) < $units)} { continue }
         set x [expr {[unit_x $c] + [track_x $r]}]
-        set y1 [expr {[b_row_y $bottom_block $r] + $gate_reach}]
-        set y2 [expr {[b_row_y $top_block $r] + $gate_reach}]
+        set y1 [expr {[b_row_y $bottom_block $r] + 0.37}]
+        set y2 [expr {[b_row_y $top_block $r] + 0.37}]
         cut via2 $x $y1
         cut via2 $x $y2
         rect metal3 [expr {$x - 0.1}] [expr {$y1 - 0.15}] [expr {$x + 0.1}] [expr {$y2 + 0.15}]
@@ -407,8 +402,8 @@ for {set r 0} {$r < $rows} {incr r} {
 # Label the ports, supplies first
 port_label vdd metal2 $vdd_left [expr {[unit_y 3] + $y_vdd}] 1
 port_label vss metal2 $vss_left [expr {[unit_y 3] + 0.15}] 2
-port_label pairp metal3 $pairp_x [expr {[unit_y 3] + $y_ap + $gate_reach}] 3
-port_label pairn metal3 $pairn_x [expr {[unit_y 3] + $y_an - $gate_reach}] 4
+port_label pairp metal3 $pairp_x [expr {[unit_y 3] + $y_ap + 0.37}] 3
+port_label pairn metal3 $pairn_x [expr {[unit_y 3] + $y_an - 0.37}] 4
 for {set k 0} {$k < $units} {incr k} {
     port_label th$k metal1 {*}$input($k) [expr {$k + 5}]
 }

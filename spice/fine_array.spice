@@ -13,43 +13,39 @@
 + th96 th97 th98 th99 th100 th101 th102 th103 th104 th105 th106 th107 th108 th109 th110 th111
 + th112 th113 th114 th115 th116 th117 th118 th119 th120 th121 th122 th123 th124 th125 th126
 
-* coupling to the tank, about 14 times the 270 fF of each drawn pair node
-* (extracted wiring, B devices and well). The bottom plate is on the pair
-* node.
-XCCP tankp pairp cap_cmim w=50u l=50u
-XCCN tankn pairn cap_cmim w=50u l=50u
+* coupling to the tank, 10 times the 150 fF of each pair node
+XCCP tankp pairp cap_cmim w=31.6u l=31.6u
+XCCN tankn pairn cap_cmim w=31.6u l=31.6u
 
-* pair-node bias at 5/9 of vdd, from a string of nine equal rppd segments
-* of 0.65 kOhm. On the extracted array the step peaks near vdd/2 and falls
-* by a third at 7/9 of vdd.
+* pair-node bias at 7/9 of vdd, where the unit step sits mid-budget at
+* every corner, from a string of nine equal rppd segments of 0.65 kOhm. The
+* string is stiff and unbypassed, so the bias recovers from the common-mode
+* step at enable within 10 ns.
 XRD1 vdd tap1 vss rppd w=1u l=2.2u b=0
-XRD2 tap1 tap2 vss rppd w=1u l=2.2u b=0
-XRD3 tap2 tap3 vss rppd w=1u l=2.2u b=0
-XRD4 tap3 vbias vss rppd w=1u l=2.2u b=0
-XRD5 vbias tap5 vss rppd w=1u l=2.2u b=0
+XRD2 tap1 vbias vss rppd w=1u l=2.2u b=0
+XRD3 vbias tap3 vss rppd w=1u l=2.2u b=0
+XRD4 tap3 tap4 vss rppd w=1u l=2.2u b=0
+XRD5 tap4 tap5 vss rppd w=1u l=2.2u b=0
 XRD6 tap5 tap6 vss rppd w=1u l=2.2u b=0
 XRD7 tap6 tap7 vss rppd w=1u l=2.2u b=0
 XRD8 tap7 tap8 vss rppd w=1u l=2.2u b=0
 XRD9 tap8 vss vss rppd w=1u l=2.2u b=0
 
-* 3 kOhm to each pair node, about 7 kOhm of differential loss across the tank
+* 3 kOhm to each pair node: 5 ns with the coupling MIM, and about 7 kOhm
+* of differential loss across the tank
 XRBP vbias pairp vss rppd w=0.5u l=5.6u b=0
 XRBN vbias pairn vss rppd w=0.5u l=5.6u b=0
 
-* Neither PSP nor the extraction has the junction of the B-block well, so
-* the kit's n-well diode stands in for it at the drawn size (70.16 x 8.62 um,
-* 604.8 um2, perimeter 157.6 um, printed by layout/fine_core.tcl), with
-* 1 kOhm of substrate path.
-XWELLP pairp subp ddnwpsub w=70.16u l=8.62u
+* estimate: one compact 13 x 13 um well holds the 127 B devices of a pair
+* node; its junction is the kit's n-well diode, its substrate path 1 kOhm
+XWELLP pairp subp ddnwpsub w=13u l=13u
 RSUBP subp vss 1k
-XWELLN pairn subn ddnwpsub w=70.16u l=8.62u
+XWELLN pairn subn ddnwpsub w=13u l=13u
 RSUBN subn vss 1k
 
-* The kit's cap_cmim has no bottom plate, so its Metal5 plate (51.2 um
-* square) to substrate is estimated from the Metal5 area and fringe
-* capacitance of the extraction rules.
-CBOTP pairp vss 24f
-CBOTN pairn vss 24f
+* estimate: coupling-MIM bottom plate and pair-node wiring
+CWIREP pairp vss 15f
+CWIREN pairn vss 15f
 
 * thermometer units
 XCORE vdd vss pairp pairn
