@@ -23,11 +23,15 @@ arrays:
 main: setup all
 	signoff sim signoff/whittlestep.toml startup --corner tt
 
-# Unit tests, then every check of both configurations
+# Unit tests, then every check of both configurations. The drawn array's
+# short run goes beside the long one, whose log follows it.
 test: setup all
 	python3 -m pytest -q tests
-	signoff run signoff/fine_array.toml
-	signoff run signoff/whittlestep.toml
+	signoff run -j 2 signoff/fine_array.toml > build/fine_array.log 2>&1 & array=$$!; \
+	    signoff run signoff/whittlestep.toml; status=$$?; \
+	    wait $$array; array_status=$$?; \
+	    cat build/fine_array.log; \
+	    test $$status -eq 0 && test $$array_status -eq 0
 
 netlists: $(NETLISTS) build/netlists/fine_core.spice
 

@@ -9,17 +9,16 @@ ren en_source en 50
 
 * Reference clock pulses on a 250 MHz grid
 * The decoder releases en on the edges at 0.5 and 4.5 ns and loads on 8.5 ns
-* and 35.5 ns. Every clock edge is a breakpoint that shifts the simulated
+* and 20.5 ns. Every clock edge is a breakpoint that shifts the simulated
 * tank phase, so the clock runs only where the decoder must load.
 vref_clk ref_clk_source 0 pwl(0 0 0.5n 0 0.55n {vdd} 1n {vdd} 1.05n 0 4.5n 0 4.55n {vdd} 5n {vdd} 5.05n 0
-+ 8.5n 0 8.55n {vdd} 9n {vdd} 9.05n 0 35.5n 0 35.55n {vdd} 36n {vdd} 36.05n 0)
++ 8.5n 0 8.55n {vdd} 9n {vdd} 9.05n 0 20.5n 0 20.55n {vdd} 21n {vdd} 21.05n 0)
 rref_clk ref_clk_source ref_clk 50
 
-* Codes: coarse 0 fine 0, then coarse 63 fine 127 on the 35.5 ns clock edge
-* The top window waits for the pair-node bias to recover from the start. The
-* fine bits change as it ends, because a breakpoint inside a window shifts the
-* simulated tank phase.
-vfine fine_source 0 pwl(0 0 35n 0 35.05n {vdd})
+* Codes: coarse 0 fine 0, then coarse 63 fine 127 on the 20.5 ns clock edge
+* The fine bits change as the top window ends, because a breakpoint inside a
+* window shifts the simulated tank phase.
+vfine fine_source 0 pwl(0 0 17.05n 0 17.1n {vdd})
 rfine0 fine_source fine0 50
 rfine1 fine_source fine1 50
 rfine2 fine_source fine2 50
@@ -27,7 +26,7 @@ rfine3 fine_source fine3 50
 rfine4 fine_source fine4 50
 rfine5 fine_source fine5 50
 rfine6 fine_source fine6 50
-vcoarse coarse_source 0 pwl(0 0 35.5n 0 35.55n {vdd})
+vcoarse coarse_source 0 pwl(0 0 20.5n 0 20.55n {vdd})
 rcoarse0 coarse_source coarse0 50
 rcoarse1 coarse_source coarse1 50
 rcoarse2 coarse_source coarse2 50
@@ -39,7 +38,7 @@ rcoarse5 coarse_source coarse5 50
 ikick tankp tankn pwl(0 0 10p 100u 110p 100u 120p 0)
 
 .option method=gear reltol=1e-4
-.tran 3p 47.5n 0 3p
+.tran 3p 30n 0 3p
 
 .control
 set num_threads=1

@@ -34,7 +34,7 @@ rfine6 fine6_source fine6 50
 inoise tankp tankn dc 0 trrandom(2 10p 5n 1.23u 0)
 
 .option method=gear reltol=1e-4
-.tran 3p 80n 0 3p
+.tran 3p 70n 0 3p
 
 .control
 set num_threads=1

@@ -286,7 +286,7 @@ def test_array_bench_finds_one_wide_unit_at_its_code(tmp_path, code):
     assert figures["dnl_lsb"] == pytest.approx(0.4941, abs=0.01)
 
 
-def coarse_record(top=(6.1e9, 1.8, 1.0), bottom=(5.4e9, 1.5, 0.8), change=36.5e-9, stop=48e-9, tau=0.2e-9):
+def coarse_record(top=(6.1e9, 1.8, 1.0), bottom=(5.4e9, 1.5, 0.8), change=20.6e-9, stop=30.5e-9, tau=0.2e-9):
     """Coarse 0 fine 0 until change, then coarse 63 fine 127, each at its frequency, tank and divider swing.
 
     After the change the frequency settles from 20 MHz above its final value with time constant tau.
@@ -325,9 +325,9 @@ def test_coarse_refuses_a_top_below_the_bottom_or_lines_that_never_load():
 
 
 def test_coarse_refuses_a_bottom_window_still_settling():
-    # A 2 ns settling leaves about 350 kHz to go at the start of the bottom window
+    # A 5 ns settling still moves 1.2 MHz between the halves of the bottom window
     with pytest.raises(ValueError, match="frequency"):
-        coarse.figures(coarse_record(tau=2e-9), VDD)
+        coarse.figures(coarse_record(tau=5e-9), VDD)
 
 
 def test_noise_figures_of_a_hand_worked_case():

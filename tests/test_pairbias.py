@@ -14,9 +14,6 @@ TYPICAL = [("cornerMOSlv.lib", "mos_tt"), ("cornerRES.lib", "res_typ"),
            ("cornerCAP.lib", "cap_typ"), ("cornerDIO.lib", "dio_tt")]
 
 
-# Listed miss: with the 3.75 pF coupling MIM of the drawn array the pair nodes
-# recover with about 23 ns through the 3 kOhm bias resistors
-@pytest.mark.xfail(reason="pair-node bias recovers with about 23 ns at tt (listed in signoff/pending)", strict=False)
 def test_pair_nodes_recover_within_10_ns(tmp_path):
     netlist = ROOT / "build" / "netlists" / "fine_core.spice"
     if not netlist.is_file():

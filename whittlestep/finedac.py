@@ -10,7 +10,7 @@ from whittlestep import array, measure, ngspice, oscillator
 STEP = 3e-12          # swing and frequency only; the array runs on its own grid
 WINDOW = 3.0e-9
 CODES = list(range(128))
-HALF = 64
+PARTS = 4
 SLOT_PERIODS = 2      # the lines switch early in the first period
 MEASURED_PERIODS = 1
 
@@ -27,27 +27,28 @@ def array_figures(capacitance):
 
 
 def code_capacitance(header, netlist, folder, frequency, swing, common, vdd, fixture=None):
-    """Return the capacitance of every code, run as two halves side by side.
+    """Return the capacitance of every code, run as four parts side by side.
 
-    Each half is one ngspice process with its own run-in slot on the same
-    grid, so the step across the halves is measured as any other. The halves
-    halve the wall time of a run where cores are free, as in the planted-fault
-    reruns, at the cost of one more run-in slot.
+    Each part is one ngspice process with its own run-in slot on the same
+    grid, so the step across two parts is measured as any other. The parts
+    cut the wall time of a run where cores are free, as in the planted-fault
+    reruns, at the cost of three more run-in slots.
     """
-    halves = [CODES[:HALF], CODES[HALF:]]
+    size = len(CODES) // PARTS
+    parts = [CODES[index * size:(index + 1) * size] for index in range(PARTS)]
 
     def run(index):
-        deck, period, slot = array.deck(f"Fine DAC array, codes {halves[index][0]} to {halves[index][-1]}",
-                                        header, netlist, frequency, swing, common, halves[index], vdd,
+        deck, period, slot = array.deck(f"Fine DAC array, codes {parts[index][0]} to {parts[index][-1]}",
+                                        header, netlist, frequency, swing, common, parts[index], vdd,
                                         slot_periods=SLOT_PERIODS, array=fixture)
         ngspice.run(deck, folder / f"array{index}", "array")
         record = array.read(folder / f"array{index}")
         array.check_swing(record, swing)
-        return array.capacitance(record, period, slot, len(halves[index]), measured_periods=MEASURED_PERIODS)
+        return array.capacitance(record, period, slot, len(parts[index]), measured_periods=MEASURED_PERIODS)
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        parts = list(pool.map(run, range(2)))
-    return np.concatenate(parts)
+    with ThreadPoolExecutor(max_workers=PARTS) as pool:
+        results = list(pool.map(run, range(PARTS)))
+    return np.concatenate(results)
 
 
 def main():
