@@ -2,7 +2,7 @@ Design
 ======
 
 whittlestep is the tuning core of a 5.8 GHz digitally controlled LC oscillator.
-A complementary cross-coupled pair drives a lumped 1.8 nH inductor outside the
+A complementary cross-coupled pair drives a lumped 1.77 nH inductor outside the
 IP. A 6-bit binary bank of MIM capacitors sets the coarse frequency, and 127
 thermometer-coded opposed PMOS varactor pairs set the fine frequency. Both words
 lower the frequency as they rise. This page gives the circuit as built and the
@@ -24,16 +24,20 @@ Blocks
        device A (gate on the node, source, drain and well on ``thd``) and
        device B (source, drain and well on the node, gate on ``thb``), both
        ``sg13_lv_pmos`` 0.3/0.13 um
+   * - ``fine_core``
+     - ``layout/fine_core.tcl``, ``spice/fine_core.spice``
+     - The 127 units on ``pairp`` and ``pairn``, drawn as one block with the
+       B devices of each pair node in a well of their own (:doc:`layout`)
    * - ``fine_array``
      - ``spice/fine_array.spice``
-     - 127 units on ``pairp`` and ``pairn``, a 1.5 pF coupling MIM per side, a
-       nine-segment rppd divider (5.9 kOhm, no bypass) that holds both pair
-       nodes at 7/9 of ``vdd`` through 3 kOhm each, and estimated well
-       junctions and wiring
+     - One ``fine_core``, a 1.5 pF coupling MIM per side, a nine-segment rppd
+       divider (5.9 kOhm, no bypass) that holds both pair nodes at 7/9 of
+       ``vdd`` through 3 kOhm each, and estimated well junctions and wiring
    * - ``coarse_cell``
      - ``cells/coarse_cell.sch``
      - A 2 x 2 um MIM on each tank node, an NMOS switch of 2/0.13 um between the
-       plates, and rhigh pull-ups of about 120 kOhm from each plate to ``sel``
+       plates, rhigh pull-ups of about 120 kOhm from each plate to ``sel``, and
+       a 0.15/0.13 um pull-down on each plate gated with the switch
    * - ``coarse_bank``
      - ``spice/coarse_bank.spice``
      - Bit b is 2^b cells behind one inverter driver
@@ -47,9 +51,11 @@ Blocks
        low
    * - ``buffer``
      - ``cells/buffer.sch``
-     - 54 fF coupling MIM, inverter at L = 0.3 um self-biased through 19 kOhm of
-       rppd, second inverter of the same length, and an NMOS that holds the
-       first gate low while ``en`` is low
+     - One inverter (NMOS 2/0.13 um, PMOS 4/0.13 um) whose gates are coupled
+       to the tank through their own 6 x 6 um MIMs. The PMOS gate is biased
+       from a mirror leg on ``nbias``, so the stage draws about 100 uA set by
+       ``iref``, and the NMOS gate self-biases from the output through
+       20 kOhm of rppd. An NMOS holds that gate low while ``en`` is low
    * - ``dco``
      - ``spice/dco.spice``
      - Top of the analog IP, with estimated tank wiring
@@ -94,7 +100,12 @@ with the first 1.8 um plates, the buffers 7 fF. The plates were then grown to
 array at its biased pair node adds about 55 fF. The inductance of 1.8 nH puts
 coarse 30 at 5.8 GHz at tt (41 at slow_cold, 22 at fast_hot), with the coarse
 range running from 6.27 to 5.37 GHz at tt (first full ``signoff run``,
-schematic).
+schematic). The present buffer loads each tank node with about 10.6 fF, and
+the inductance is now 1.77 nH, which gives 6.328 to 5.424 GHz at tt and keeps
+about 2.8% of margin at both ends of the range at every corner
+(``signoff sim ... coarse``, schematic). The drawn array adds about 158 fF
+of wiring to each pair node, so the plan must be chosen again once the
+benches simulate its extraction (:doc:`layout`).
 
 Departures from the plan
 ------------------------
@@ -121,6 +132,10 @@ Departures from the plan
    * - Pair-node bias time constant of 10 ns from a bypassed divider
      - Unbypassed stiff divider, 8.2 ns at tt (``tests/test_pairbias.py``)
      - The bypassed divider recovered with 23 ns after enable
+   * - Buffer ports in out en vdd vss
+     - Ports in out en nbias vdd vss
+     - The buffer mirrors its PMOS bias from the tail-bias net, so its current
+       no longer hangs on the threshold sum
    * - Tank noise as a seeded current at 2 ps intervals
      - 10 ps intervals at the same density
      - Each new value is a breakpoint, and 2 ps intervals doubled the run time

@@ -192,3 +192,112 @@ with short simulations of one block at one corner.
        :doc:`cpu`. The mismatch samples still repeat the oscillator run, because
        benches share no results
      - :doc:`cpu`; the time of each bench in one full ``signoff run``
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read and simulated again at slow_cold, with its
+benches, measurement code and CPU cost. Each finding is answered below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The self-biased first inverter of the buffer draws 12 uA at slow_cold,
+       where Vtn + abs(Vtp) is 0.86 V of 1.08 V, and passes 0.29 Vpp to the
+       divider
+     - fatal
+     - One inverter whose NMOS and PMOS gates are coupled separately and
+       biased apart; the PMOS is mirrored from ``iref`` on a new ``nbias``
+       port and draws 100 uA at every corner
+     - Rows ``buffer_swing``, ``swing_mid`` and ``swing_extremes`` at every
+       corner; ``buffer_start`` and ``buffer_loop_ring`` for the self-bias
+       loop; :doc:`crossings`
+   * - F2
+     - The tail sits in triode at slow_cold (tail node 32 mV against a Vdsat
+       of 224 mV) and the start-up margin is about 1.4
+     - serious
+     - Open. Wider pairs, other channel lengths, a wider tail and a lifted
+       PMOS well did not close it (:doc:`failures`)
+     - Rows ``tail_headroom_c0``, ``tail_headroom_c63``,
+       ``startup_margin_c0`` and ``startup_margin_c63`` from
+       ``benches/oppoint.sp``, listed in ``signoff/pending``
+   * - F3
+     - B wells spread over 8 rows of 16 units add 629 fF to each pair node
+     - fatal after layout
+     - The 127 B devices of each pair node sit in one 70.16 x 8.12 um well,
+       a common-centroid block with dummies, with each ``thb`` on a straight
+       track (:doc:`layout`)
+     - ``signoff/fine_array.toml``: DRC, LVS, extraction and row
+       ``array_unit_step``. The oscillator benches do not yet simulate the
+       extraction (``signoff/pending``)
+   * - F4
+     - The unbypassed pair bias at 7/9 of ``vdd`` carries 0.12 to 0.14 fine
+       LSB per mV of supply into the frequency
+     - serious
+     - Open. The bypass with a fast charge at enable is not built
+     - ``benches/pushing.sp`` (``make pushing``); ``signoff/pending``
+   * - F5
+     - A coarse cell turning on settles through its 120 kOhm pull-ups in
+       about 3 ns with its switch half on
+     - serious
+     - Plate pull-downs gated with the switch; the cell settles within two
+       tank periods at every corner and crossing
+     - Rows ``coarse_on_settling`` and ``coarse_off_settling``
+       (``benches/coarse_cell.sp``)
+   * - F6
+     - finedac and noise read the tank before it settles and at fine 0; the
+       tuning and coarse windows straddle code changes
+     - fatal
+     - Every reading refuses a window whose envelope moves by more than 1% or
+       whose frequency moves by more than a tenth of a fine step between its
+       halves, and checks six thermometer lines against the code. The clock
+       runs only where the decoder loads
+     - ``tests/test_measure.py`` (``test_settled_window_*``,
+       ``test_check_lines_*``) and ``tests/test_benches.py``; every
+       oscillator row at every corner
+   * - F7
+     - DNL and overlap ignore the sign of a step
+     - serious
+     - The required direction is an argument; a falling array reads 127
+       reversals and a reversed coarse step gives no overlap
+     - ``test_dnl_of_an_array_in_the_wrong_direction``,
+       ``test_overlap_reads_no_overlap_for_a_reversal``,
+       ``test_tuning_figures_read_a_reversed_coarse_step_as_no_overlap``
+   * - F8
+     - Four slips in how the figures are assembled passed every test
+     - serious
+     - Each bench's figures come from a pure function with a hand-worked
+       answer; supply current is a time-weighted mean and swing the smallest
+       cycle
+     - ``test_fine_step_of_the_design`` (327.31 kHz),
+       ``test_tuning_figures_of_a_hand_worked_case``,
+       ``test_coarse_figures_take_each_end_from_its_own_window``,
+       ``test_noise_figures_of_a_hand_worked_case`` (-114.03 dBc/Hz),
+       ``test_time_mean_weights_by_time``, ``test_swing_is_the_smallest_cycle``
+   * - F9
+     - CI takes 106 of its 120 minutes before the layout, model and flow
+     - fatal
+     - Benches other than startup start kicked from the operating point with
+       no noise source, and the array sweep runs in four parts side by side.
+       The 60-minute target is not met yet
+     - :doc:`cpu`, from one full run; ``signoff/pending``
+   * - F10
+     - The step moves 25 aF per 100 mV of pair bias, and the map compares it
+       with a plain PMOS rather than the kit's varactor
+     - serious
+     - Open. A bias of 5/9 of ``vdd`` with 0.35 um devices was tried on the
+       drawn array and not taken (:doc:`failures`)
+     - ``signoff/pending``
+   * - F11
+     - The whole oscillator pushes -440 MHz/V at tt
+     - serious
+     - Open. Pushing is printed at every corner; the share of each source is
+       not found yet
+     - ``benches/pushing.sp`` (``make pushing``)

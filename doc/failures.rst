@@ -173,12 +173,31 @@ the drift bound, since it judges no row, and the envelope bound stands.
 Drawn array step half of the schematic's
 ----------------------------------------
 
-The first drawn array read a unit step of 25.8 aF at the tank against 49.4 aF
-on the schematic at tt (``signoff run signoff/fine_array.toml``, extracted).
-Extraction put about 158 fF of wiring on each pair node against the 15 fF
-estimated, 80 fF of it to the ``thb`` tracks, so the coupling MIM's divider
-and the pair-node swing fell, and switching all units moved the pair nodes
-by 40 mV through the unequal ``thb`` and ``thd`` coupling.
+The first drawn array reads a unit step of 25.8 aF at the tank against
+49.4 aF on the schematic at tt, and 21.5 and 30.1 aF at slow_cold and
+fast_hot (``signoff run signoff/fine_array.toml``, extracted), under the
+32.8 aF floor of the row ``array_unit_step``. Short runs of the array alone
+at tt split the loss. Extraction puts about 158 fF of wiring on each pair
+node against the 15 fF estimated, 80 fF of it to the ``thb`` tracks, so the
+coupling MIM's divider and the pair-node swing fall (0.68 against 0.74 Vpp),
+which costs about 8 aF. The larger share, about 16 aF, comes from
+``pre_layout=0`` on the extracted devices: the kit's model then shortens the
+gate overlap and moves the charge length offset, on the assumption that the
+extraction supplies the rest, but the part that it removes depends on bias
+and the extracted wiring does not. The same netlist with ``pre_layout=1``
+reads 41.0 aF. The shift of the pair-node bias when every unit switches moves
+the step by under 1 aF.
+
+A second attempt widened the pair devices to 0.35/0.13 um, moved the pair
+bias to 5/9 of ``vdd``, where the extracted step peaks, and grew the coupling
+MIM to 50 um square. The row was met (49.7, 36.4 and 58.5 aF), but the pair
+nodes then recovered with 23 ns instead of 8 ns, and the oscillator did not
+start at slow_cold, coarse 63 (start-up margin 0.98 with 367 Ohm of tank,
+``oppoint`` on the extracted array at 1.77 nH). Coarse 0 ran at only 5.65 to
+5.94 GHz over the corners there, so the inductance would have to fall to
+about 1.5 nH, which lowers the tank resistance further. A 40 um MIM read
+46.5, 34.0 and 54.0 aF. The change was not taken, and the row stays open
+until the core and the pair bias have room for it.
 
 Drawn array shorts and rules
 ----------------------------

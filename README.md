@@ -13,7 +13,7 @@ lower the frequency as they rise, and a row-column decoder registers the fine
 word on the reference clock.
 
 ```
- iref ──► bias ──(rppd filter)──► core tail          L = 1.8 nH, Q = 12 (outside)
+ iref ──► bias ──(rppd filter)──► core tail, buffers L = 1.77 nH, Q = 12 (outside)
  en ────► bias, buffers, decoder reset         ┌──────────── inductor ───────────┐
                                                │                                 │
  coarse[5:0] ─► drivers ─► coarse_bank ────────┤ tankp                     tankn ├── core
@@ -68,11 +68,11 @@ yet; `signoff/pending` lists them with their reasons.
 
 ## Running it
 
-You need the machine's tools on PATH: ngspice, xschem, Verilator, Icarus
-Verilog, make, Python 3 with pip, the IHP SG13G2 kit under `PDK_ROOT`
-(default `/opt/pdk`), and `signoff`, the project's sign-off command. Only a
-last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN`
-means that every failing item stands in `signoff/pending`.
+You need the machine's tools on PATH: ngspice, xschem, Magic, Netgen, KLayout,
+Verilator, Icarus Verilog, make, Python 3 with pip, the IHP SG13G2 kit under
+`PDK_ROOT` (default `/opt/pdk`), and `signoff`, the project's sign-off
+command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off;
+`SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 
 Run the whole oscillator at the typical corner and print its start-up figures:
 
@@ -80,31 +80,37 @@ Run the whole oscillator at the typical corner and print its start-up figures:
 make main
 ```
 
-Build everything, run the unit tests and every sign-off check at every corner:
+Build everything, run the unit tests and every sign-off check of both
+configurations at every corner:
 
 ```
 make test
 ```
 
 Both targets install the Python packages that the benches import (numpy,
-scipy, pytest), netlist the schematics with xschem and build the decoder's
-co-simulation library with Verilator. `make test` took about 110 minutes on 8
-cores in its first full run (`doc/cpu.rst`). CI runs `.ci/run`, which calls `make test` and then
-prints `signoff/pending`.
+scipy, pytest), netlist the schematics with xschem, draw the fine array core
+with Magic and build the decoder's co-simulation library with Verilator.
+`signoff/fine_array.toml` signs off the drawn array (DRC, LVS, extraction and
+its unit step) and `signoff/whittlestep.toml` the whole oscillator. CI runs
+`.ci/run`, which calls `make test` and then prints `signoff/pending`.
 
-Further targets: `make unit-map` maps one fine unit over bias, swing and corner
-(a few minutes, outside CI), and `make arrays` rewrites the array netlists from
-`scripts/write_arrays.py`.
+Further targets, outside CI: `make unit-map` maps one fine unit over bias,
+swing and corner, `make crossings` runs each block's shortest bench at the
+crossings of the ranges (`doc/crossings.rst`), `make pushing` prints the
+supply pushing of the whole oscillator at every corner, `make layout-image`
+draws `doc/img/fine_core.png`, and `make arrays` rewrites the array netlists
+from `scripts/write_arrays.py`.
 
 ## Contents
 
 | Path | Content |
 |---|---|
 | `cells/` | Leaf cells drawn in xschem: fine_unit, coarse_cell, core, bias, buffer |
-| `spice/` | fine_array, coarse_bank, dco (written by `scripts/write_arrays.py`), inductor, divider_load |
+| `layout/` | Magic script that draws the fine array core `fine_core` |
+| `spice/` | fine_core, fine_array, coarse_bank, dco (written by `scripts/write_arrays.py`), inductor, divider_load |
 | `rtl/` | Decoder, its d_cosim wrapper and its testbenches |
 | `benches/` | ngspice decks and the included whole-oscillator bench |
-| `whittlestep/` | Measurement package and the command benches (tuning, finedac, noise) |
-| `signoff/` | Sign-off configuration, the locked limits and the pending list |
+| `whittlestep/` | Measurement package and the command benches (tuning, finedac, noise, array_step) |
+| `signoff/` | Sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | Design, unit map, simulation time, design review, design failures |
+| `doc/` | Design, layout, unit map, crossings, simulation time, design review, design failures |
