@@ -280,7 +280,8 @@ benches, measurement code and CPU cost. Each finding is answered below.
        ``test_tuning_figures_of_a_hand_worked_case``,
        ``test_coarse_figures_take_each_end_from_its_own_window``,
        ``test_noise_figures_of_a_hand_worked_case`` (-114.03 dBc/Hz),
-       ``test_time_mean_weights_by_time``, ``test_swing_is_the_smallest_cycle``
+       ``test_time_mean_weights_by_time``, ``test_swing_is_the_smallest_cycle``.
+       Each of the four slips, planted in a copy, fails one of these tests
    * - F9
      - CI takes 106 of its 120 minutes before the layout, model and flow
      - fatal

@@ -162,6 +162,15 @@ through the B and A gates nearly cancels. In the layout, ``thb`` couples about
 four times as much wiring capacitance as ``thd``, so a code change pulls the
 pair node down by about 1.2 V x 59 fF / 1.8 pF, or 40 mV.
 
+Short runs of the array alone at tt split the loss further. The extra
+wiring and the lower pair-node swing cost about 8 aF (the schematic with
+159 fF on each pair node reads 40.97 aF). The larger share, about 16 aF,
+comes from ``pre_layout=0`` on the extracted devices, with which the kit's
+model leaves out a bias-dependent part of the gate overlap that the
+extraction does not replace (the extracted netlist with ``pre_layout=1``
+reads 41.01 aF). The attempt that brought the row back into its bounds, and
+why it was not taken, is in :doc:`failures`.
+
 The planted fault ``tests/faults/layout_unit_on_neighbour_line.patch`` labels
 the input of the unit of code 40 as line 41. LVS fails on it. A swap of
 ``pairp`` and ``pairn`` inside one unit is symmetric and would pass, so it is
