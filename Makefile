@@ -123,3 +123,12 @@ pushing: all
 	for corner in tt slow_cold fast_hot; do \
 	    signoff sim signoff/whittlestep.toml pushing --corner $$corner --out build/signoff/pushing_$$corner || exit 1; \
 	done
+
+# Operating point of the core at coarse 0 and 63 at every corner. It takes
+# about 15 minutes a corner and stays outside CI.
+.PHONY: oppoint
+
+oppoint: all
+	for corner in tt slow_cold fast_hot; do \
+	    signoff sim signoff/whittlestep.toml oppoint --corner $$corner --out build/signoff/oppoint_$$corner || exit 1; \
+	done

@@ -5,8 +5,8 @@ The whole oscillator holds about 1,200 PSP devices, of which 1,016 are in the
 fine array. ngspice spends nearly all of its time evaluating them, so the CPU
 time of a run follows the simulated time and the time step. Every run uses one
 ngspice thread, and ``whittlestep.ngspice.run`` prints the wall and CPU time
-of each ngspice process it starts (``ngspice: NAME took ... s wall, ... s CPU``
-in the bench log).
+of each ngspice process that a command bench starts (``ngspice: NAME took
+... s wall, ... s CPU`` in the bench log).
 
 How the benches start
 ---------------------
@@ -16,16 +16,16 @@ bias is settled at time zero, and kicks the tank with a 100 uA, 100 ps current
 pulse. The tank reaches full swing within 4 ns. These benches carry no tank
 noise source, because its breakpoints every 10 ps restart the time step.
 
-The first window still opens only at 32 ns. As the oscillation builds, the tank
-common mode rises by about 50 mV (0.603 to 0.652 V at tt), the AC-coupled pair
-nodes of the fine array follow, and their bias recovers with a time constant
-of about 9.4 ns. The frequency moves by about 0.25 MHz per mV of pair-node
-bias, so a 3 ns window meets the frequency bound of the settled-window check
-from about 28 ns at tt and 33 ns at slow_cold (50 ns runs at coarse 32, fine
-64, outside CI). This hold sets most of the oscillator time of coarse, tuning,
-finedac and noise. If the pair-node bias is made to recover faster, you can
-shorten ``whittlestep.oscillator.START`` and the coarse deck's windows, and the
-check will tell you whether the shorter hold is enough.
+Windows that judge frequency open only at 32 ns. As the oscillation builds,
+the tank common mode rises by about 50 mV (0.603 to 0.652 V at tt), the
+AC-coupled pair nodes of the fine array follow, and their bias recovers with
+a time constant of about 9.4 ns. The frequency moves by about 0.25 MHz per mV
+of pair-node bias, so a 3 ns window meets the frequency bound of the
+settled-window check only from about 28 ns at tt and 33 ns at slow_cold. The
+coarse-range ends, the tuning search and the swing runs of finedac and noise
+use a 1 MHz bound instead and open at 9.5 to 14 ns. If the pair-node bias is
+made to recover faster, you can shorten ``whittlestep.oscillator.START`` and
+the check will tell you whether the shorter hold is enough.
 
 The decoder is clocked only where it must load a word (three edges at 0.5,
 4.5 and 8.5 ns, then one per fine change), and every clock pulse ends before
@@ -33,112 +33,84 @@ the next window opens. Each clock edge is a breakpoint that shifts the
 simulated tank phase by about 10 fs, which made the two halves of a 3 ns
 window differ by up to 150 kHz when a 250 MHz clock ran through it.
 
-Measured rates
---------------
+The finedac array sweep runs as four parts side by side, each with its own
+run-in slot. That costs three more slots of 129 and cuts the wall time of the
+planted-fault reruns, which run after the rest on a machine that is otherwise
+idle. In a full run it puts up to 32 array processes on 8 cores, so the time
+limits (``minutes``) of the oscillator benches leave room for that.
 
-The machine was shared with the runs of other work while these were taken, 6
-to 9 ngspice processes on 8 cores, so the rates are higher than on an idle
-machine.
+One full run
+------------
 
-.. list-table::
-   :header-rows: 1
-
-   * - Run
-     - Step
-     - CPU seconds per simulated ns
-     - Source
-   * - Whole oscillator, kicked, alone on an idle machine
-     - 3 ps
-     - 10 to 11 (estimate: 12 to 13 with the noise source, less 15%)
-     - earlier development runs
-   * - Whole oscillator, kicked, shared machine
-     - 3 ps
-     - 16 to 28
-     - 16 ns and 50 ns runs at coarse 32, the coarse deck (1,003 s for
-       47.5 ns), the noise swing run (694 s for 35 ns) and the tuning search
-       (583 s for 20.5 ns), all at tt
-   * - Fine array alone, reltol 1e-6, shared machine
-     - 4 ps
-     - about 45
-     - the 128-code sweep at tt, 1,971 s CPU
-
-Simulated time of each bench run
---------------------------------
+One ``bash .ci/run`` on a fresh clone (commit 0044941, 8 cores, with
+``HOME`` empty) ran ``signoff run signoff/whittlestep.toml`` with eight runs at
+a time and ``signoff/fine_array.toml`` beside it on two cores. In that run the
+finedac array processes were given a lower scheduling priority, so that the
+single-process benches were not starved; this changes the order of the work,
+not its sum. The table gives the wall time of each run and the CPU time that
+the command benches print.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Runs in one ``signoff run``
      - Simulated time of one run
-   * - startup
-     - 3
-     - 80 ns at 3 ps, tank noise from enable
-   * - coarse
-     - 3
-     - 47.5 ns at 3 ps
-   * - tuning
-     - 3
-     - 20.5 ns search and 84.5 ns of visits at 3 ps, then codes 0 and 127 of
-       the array at 4 ps
-   * - finedac
-     - 13, and 3 more for the planted fault
-     - 35 ns of oscillator at 3 ps, then 129 array slots of two periods
-       (44.5 ns) at 4 ps in one process
-   * - noise
-     - 3
-     - 35 ns at 3 ps and one .noise point
-   * - decoder
-     - 1, and 1 more for the planted fault
-     - Verilator and Icarus only
+     - Wall time of each run
+     - CPU time of one run
+   * - startup (3 runs)
+     - 70 ns at 3 ps, tank noise from enable
+     - 28 to 30 min
+     - about the wall time
+   * - coarse (3)
+     - 30 ns at 3 ps
+     - 14 min
+     - about the wall time
+   * - tuning (3)
+     - 20.5 ns search, 94.5 ns of visits at 3 ps; the array was not reached
+     - 43 to 45 min
+     - 8.0 to 8.6 min search, 33 to 35 min visits
+   * - finedac (13 and 3 for the planted fault)
+     - 17 ns of oscillator at 3 ps, then four array parts of 33 slots of two
+       periods at 4 ps
+     - 29 to 39 min
+     - 5.7 to 6.4 min swing, 25 to 32 min for the four parts
+   * - noise (3)
+     - 17 ns at 3 ps and one .noise point
+     - 6 to 7 min
+     - 5.6 to 6.9 min
+   * - oppoint (3)
+     - two 20 ns runs and two .ac sweeps
+     - about 15 min
+     - about the wall time
+   * - buffer, coarse_cell, decoder
+     - 48 ns and 35 ns of one block; Verilator and Icarus
+     - under 2 min
+     -
+   * - ``signoff/fine_array.toml``
+     - DRC, LVS, extraction, two codes of the drawn array at three corners
+     - 8 min in all
+     -
 
-The finedac array sweep runs as one process. Its two halves used to run side
-by side, which shortened a single ``signoff sim`` but put two processes in each
-of the eight slots of a full ``signoff run`` and cost one more run-in slot.
+The CPU time in a full run is higher than in a run alone: the array sweep
+that takes about 19 CPU-minutes alone takes 25 to 32 CPU-minutes with 32
+array processes on the machine, because the runs then share the memory
+bandwidth as well as the cores.
 
-Bench times
------------
+The run took longer than 60 minutes, and longer than the 120 minutes that CI
+allows (see ``signoff/pending``). After it, three changes cut the work of one
+run without changing a verdict of it:
 
-The table below gives what each bench cost at tt in ``signoff sim`` or in the
-same code run directly, on the shared machine. The ``minutes`` of each bench
-in ``signoff/whittlestep.toml`` leave room for a full run with eight runs at
-a time.
+- ``benches/oppoint.sp`` holds no row of CI and runs by ``make oppoint``,
+  which saves about 45 CPU-minutes and the last 15 minutes of the spec check.
+- The finedac and noise swing runs read their window at 11 ns instead of
+  14 ns. The records of this run read the same swing within 0.2% there at
+  every corner and sample, and meet the envelope and 1 MHz bounds.
+- The tuning bench runs its MSB visits and the visits around the code nearest
+  5.8 GHz as two runs, and makes the second only when the first is not
+  refused. In this run the MSB visits were refused at every corner, so the
+  change saves about 16 CPU-minutes a corner.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - Run at tt
-     - CPU time
-     - ``minutes``
-   * - startup
-     - ``signoff sim``, 30.4 minutes wall
-     - 1,824 s
-     - 50
-   * - coarse
-     - ``signoff sim``, 16.8 minutes wall
-     - 1,003 s
-     - 35
-   * - tuning
-     - search in ``signoff sim`` (9.8 minutes wall), visits run directly
-       (32.9 minutes wall), array not reached
-     - 583 s for the search, 1,968 s for the visits
-     - 75
-   * - finedac
-     - array sweep run directly with the tank state of the noise run (32.9
-       minutes wall); its swing run is the one of noise
-     - 1,971 s for the array sweep, about 700 s for the swing run
-     - 75
-   * - noise
-     - run directly, 11.7 minutes wall
-     - 694 s for the swing run, 2 s for .noise
-     - 30
-
-Scaled to an idle machine (about 11 CPU seconds per ns of kicked oscillator
-and 19 CPU-minutes per array sweep), one full run would spend about 52
-CPU-minutes on startup, 26 on coarse, 60 on tuning, 410 on finedac and 19 on
-noise. That misses the targets of coarse (15), tuning (45), finedac (250) and
-noise (6). The 32 ns start hold costs coarse, tuning, finedac and noise about
-25 ns of oscillator each, and 16 array sweeps at 19 CPU-minutes each already
-exceed the 250 CPU-minutes set for finedac. These figures are estimates from
-the runs above, not a full ``signoff run``.
+Together these cut about 110 CPU-minutes of the roughly 900 that one run
+spends, an estimate from the times above. The largest share stays the 16
+array sweeps, about 450 CPU-minutes, of which the ten mismatch samples take
+more than half.

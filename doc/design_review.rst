@@ -225,9 +225,9 @@ benches, measurement code and CPU cost. Each finding is answered below.
      - serious
      - Open. Wider pairs, other channel lengths, a wider tail and a lifted
        PMOS well did not close it (:doc:`failures`)
-     - Rows ``tail_headroom_c0``, ``tail_headroom_c63``,
-       ``startup_margin_c0`` and ``startup_margin_c63`` from
-       ``benches/oppoint.sp``, listed in ``signoff/pending``
+     - ``benches/oppoint.sp`` (``make oppoint``), which prints the tail
+       headroom and the start-up margin at coarse 0 and 63; it holds no row
+       of CI yet (``signoff/pending``)
    * - F3
      - B wells spread over 8 rows of 16 units add 629 fF to each pair node
      - fatal after layout
@@ -302,3 +302,83 @@ benches, measurement code and CPU cost. Each finding is answered below.
      - Open. Pushing is printed at every corner; the share of each source is
        not found yet
      - ``benches/pushing.sp`` (``make pushing``)
+
+Review of the changed circuit
+-----------------------------
+
+The buffer with its new ``nbias`` port, the coarse cell with gated
+pull-downs, the drawn array core and the new bench readings were reviewed
+against the specification and the plan by a reading that had no part in
+them, with short runs of the buffer, the coarse cell, one array sweep and
+single devices on the schematic. Figures marked estimate are arithmetic on
+those runs and on the project's own figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C7
+     - With the drawn array's 158 fF of pair-node wiring, coarse 0 fine 0 at
+       tt falls to about 5.89 GHz at 1.77 nH against 5.974 GHz, and no single
+       inductance covers both the ss_cold_bcs and ff_hot_wcs crossings
+       (estimate; the extracted array's own run reads 5.456 GHz at coarse 32)
+     - fatal
+     - Open. Cut the pair-node wiring (80 fF of it is to the ``thb``
+       tracks), size the coupling MIM again, grow the coarse range and choose
+       the inductance on the extraction
+     - ``signoff/pending``: ``extracted_array_in_benches``,
+       ``coarse_range_crossing``
+   * - C8
+     - The well estimate is 13 x 13 um while the drawn B well is
+       70.16 x 8.12 um: 30 fF against 85 fF of kit n-well diode at 0.93 V,
+       about 6% off the step
+     - serious
+     - Open. The estimate must be written from the drawn well
+     - ``signoff/pending``: ``extracted_array_in_benches``
+   * - C9
+     - The pair-node bias lags the array sweep (0.37 mV after 40 codes on
+       the schematic, 7.4 ns), and each of the four parts of the sweep starts
+       settled, so the lag drops at codes 32, 64 and 96 (about 0.08 LSB on the
+       schematic, and far more with the drawn array's 40 mV shift, estimate)
+     - serious
+     - Open. Balance the ``thb`` and ``thd`` coupling in the layout or give
+       the pair bias a lower impedance; until then the parts can overlap one
+       code and be spliced on it
+     - ``signoff/pending``: ``array_sweep_parts``
+   * - C10
+     - For an exponential drift the error of a window is about 6 times the
+       difference between its halves, so a window that passes at 31 kHz can
+       still be 0.6 LSB from its settled value; holds after large fine
+       changes are too short for the drawn array
+     - serious
+     - Open. Judge settling against a later window or a fitted residual, and
+       make the pair bias recover faster
+     - ``signoff/pending``: ``pair_bias_recovery``, ``settling_bound``
+   * - C11
+     - Four array processes for each finedac run put up to 8 + 3k processes
+       on 8 cores, so startup and tuning could pass their time-outs
+     - serious
+     - The time-outs of the oscillator benches were raised to cover a full
+       run; the time of every bench is in :doc:`cpu`
+     - One full ``signoff run`` (:doc:`cpu`)
+   * - C12
+     - The buffer's PMOS carries 52, 78 and 102 uA at slow_cold, tt and
+       fast_hot, not 100 uA, because its drain sits 0.35 V below the diode's
+     - minor
+     - Open. A longer mirror or a matched drain; the swing rows still pass
+       with margin
+     - ``signoff/pending``: ``buffer_current``
+   * - C13
+     - The row ``array_unit_step`` took its upper bound from 443 fF of tank,
+       while 1.77 nH gives 425 fF; comments of the array were stale; the
+       coarse cell's on/off ratio is 2.92 at tt against 3
+     - minor
+     - The upper bound is now 65.9 aF (450 kHz with 425 fF); the ratio is
+       open with the coarse range
+     - ``signoff/fine_array.toml``; ``signoff/pending``:
+       ``coarse_range_crossing``

@@ -230,6 +230,5 @@ coarse 0 and 1.13 at coarse 63 at slow_cold. Sweeps of the core alone at
 slow_cold with pairs two to three times wider, channels from 0.13 to 0.5 um,
 a tail up to six times wider and the PMOS well 0.2 to 0.4 V below ``vdd``
 gave at most 0.35 to 0.6 mA with the tail in saturation and a margin of 1.3
-to 1.5. Closing it needs another core topology or a tank with less loss, and
-the rows ``tail_headroom_c0``, ``tail_headroom_c63``, ``startup_margin_c0``
-and ``startup_margin_c63`` stay open.
+to 1.5. Closing it needs another core topology or a tank with less loss,
+and it stays open in ``signoff/pending``.

@@ -13,14 +13,14 @@
 + th96 th97 th98 th99 th100 th101 th102 th103 th104 th105 th106 th107 th108 th109 th110 th111
 + th112 th113 th114 th115 th116 th117 th118 th119 th120 th121 th122 th123 th124 th125 th126
 
-* coupling to the tank, 10 times the 150 fF of each pair node
+* coupling to the tank, 10 times the 150 fF of a schematic pair node
 XCCP tankp pairp cap_cmim w=31.6u l=31.6u
 XCCN tankn pairn cap_cmim w=31.6u l=31.6u
 
-* pair-node bias at 7/9 of vdd, where the unit step sits mid-budget at
-* every corner, from a string of nine equal rppd segments of 0.65 kOhm. The
-* string is stiff and unbypassed, so the bias recovers from the common-mode
-* step at enable within 10 ns.
+* pair-node bias at 7/9 of vdd, where the schematic unit step sits inside
+* its budget at every corner, from a string of nine equal rppd segments of
+* 0.65 kOhm. The string is stiff and unbypassed; the pair nodes recover from
+* a common-mode step with about 8 to 9 ns through 3 kOhm.
 XRD1 vdd tap1 vss rppd w=1u l=2.2u b=0
 XRD2 tap1 vbias vss rppd w=1u l=2.2u b=0
 XRD3 vbias tap3 vss rppd w=1u l=2.2u b=0

@@ -127,8 +127,9 @@ def test_nearest_code_interpolates_capacitance():
         tuning.nearest_code(far)
 
 
-def test_schedule_reads_every_visit_after_its_change():
-    visits = tuning.visits_around(33)
+@pytest.mark.parametrize("group", [0, 1])
+def test_schedule_reads_every_visit_after_its_change(group):
+    visits = tuning.visit_groups(33)[group]
     coarse_changes, fine_changes, edges, windows = tuning.schedule(visits)
     print(visits, coarse_changes, fine_changes, edges, windows, sep="\n")
     assert len(windows) == len(visits)
@@ -176,7 +177,7 @@ def test_tuning_figures_of_a_hand_worked_case(coarse_steps):
     # 50 aF units, 443 fF of tank at 5.8 GHz: 327.3 kHz; 40 MHz of fine range over 13 MHz and 12 MHz
     inductance = 1 / ((2 * np.pi * 5.8e9) ** 2 * 443e-15)
     capacitance = (1.0e-12, 1.0e-12 + 127 * 50e-18)
-    figures = tuning.figures(40, design_frequencies(40, coarse_steps), capacitance, inductance)
+    figures = tuning.figures(40, design_frequencies(40, coarse_steps), design_frequencies(40, coarse_steps), capacitance, inductance)
     print(figures)
     assert figures["step_khz"] == pytest.approx(327.31, rel=1e-4)
     assert figures["step_af"] == pytest.approx(50.0, rel=1e-9)
@@ -184,18 +185,18 @@ def test_tuning_figures_of_a_hand_worked_case(coarse_steps):
     assert figures["osc_step_khz"] == pytest.approx(40e3 / 127, rel=1e-9)
     assert figures["overlap_mid"] == pytest.approx(40 / 13, rel=1e-9)
     assert figures["overlap_msb"] == pytest.approx(40 / 12, rel=1e-9)
-    assert tuning.figures(40, design_frequencies(), capacitance, inductance)["overlap_mid"] == figures["overlap_mid"]
+    assert tuning.figures(40, design_frequencies(), design_frequencies(), capacitance, inductance)["overlap_mid"] == figures["overlap_mid"]
     assert figures["freq_ghz"] == pytest.approx(5.8, rel=1e-12)
 
 
 def test_tuning_figures_read_a_reversed_coarse_step_as_no_overlap():
     inductance = 1 / ((2 * np.pi * 5.8e9) ** 2 * 443e-15)
     frequencies = design_frequencies(40, (-13e6, 4e6))
-    figures = tuning.figures(40, frequencies, (1.0e-12, 1.0e-12 + 127 * 50e-18), inductance)
+    figures = tuning.figures(40, frequencies, frequencies, (1.0e-12, 1.0e-12 + 127 * 50e-18), inductance)
     assert figures["overlap_mid"] == 0
     frequencies = design_frequencies()
     frequencies[(32, 0)] = 5.850e9
-    figures = tuning.figures(40, frequencies, (1.0e-12, 1.0e-12 + 127 * 50e-18), inductance)
+    figures = tuning.figures(40, frequencies, frequencies, (1.0e-12, 1.0e-12 + 127 * 50e-18), inductance)
     assert figures["overlap_msb"] == 0
 
 
@@ -341,3 +342,14 @@ def test_noise_figures_of_a_hand_worked_case():
     assert figures["pn_dbc_hz"] == pytest.approx(-114.03, abs=0.01)
     with pytest.raises(ValueError):
         noise.figures(5.8e9, 1.6, 0.0, inductance)
+
+
+def test_tuning_takes_the_msb_step_from_its_own_run():
+    # At coarse 33 the lower neighbour is coarse 32, which the MSB run also visits
+    inductance = 1.77e-9
+    middle = design_frequencies(33)
+    msb = {(31, 0): 5.845e9, (31, 127): 5.805e9, (32, 0): 5.835e9}
+    figures = tuning.figures(33, middle, msb, (1.0e-12, 1.0e-12 + 127 * 50e-18), inductance)
+    print(figures)
+    assert figures["overlap_msb"] == pytest.approx(40 / 10)
+    assert [visit for group in tuning.visit_groups(33) for visit in group].count((32, 0)) == 2

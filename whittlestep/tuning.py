@@ -95,14 +95,15 @@ def nearest_code(frequencies):
     return code
 
 
-def visits_around(code):
-    """Return the visits: the MSB step first, then the coarse neighbours, then the fine codes."""
-    visits = [(31, 0), (31, 127), (32, 0)]
-    for coarse in (code - 1, code + 1, code):
-        if visits[-1] != (coarse, 0):
-            visits.append((coarse, 0))
-    visits += [(code, fine) for fine in (15, 16, 63, 64, 127)]
-    return visits
+def visit_groups(code):
+    """Return the visits as two runs: the MSB step, then the coarse neighbours and the fine codes.
+
+    Every comparison stays inside one run, because frequencies cancel their
+    integration error only on one time grid.
+    """
+    msb = [(31, 0), (31, 127), (32, 0)]
+    middle = [(code - 1, 0), (code + 1, 0), (code, 0)] + [(code, fine) for fine in (15, 16, 63, 64, 127)]
+    return [msb, middle]
 
 
 def wrong_steps(visits, results):
@@ -135,17 +136,18 @@ def steps_to_check(visits):
     return pairs
 
 
-def figures(code, frequency, capacitance, inductance):
+def figures(code, frequency, msb, capacitance, inductance):
     """Return the tuning figures from the visited frequencies and the array at fine 0 and 127.
 
-    frequency maps (coarse, fine) to Hz. The step is taken at the frequency
-    of (code, 64), with the tank capacitance that resonates there.
+    frequency and msb map (coarse, fine) to Hz, for the visits around code
+    and for the MSB step. The step is taken at the frequency of (code, 64),
+    with the tank capacitance that resonates there.
     """
     middle = frequency[(code, 64)]
     fine_range = frequency[(code, 127)] - frequency[(code, 0)]
     coarse_steps = [frequency[(code, 0)] - frequency[(code - 1, 0)], frequency[(code + 1, 0)] - frequency[(code, 0)]]
-    msb_range = frequency[(31, 127)] - frequency[(31, 0)]
-    msb_step = frequency[(32, 0)] - frequency[(31, 0)]
+    msb_range = msb[(31, 127)] - msb[(31, 0)]
+    msb_step = msb[(32, 0)] - msb[(31, 0)]
     unit_step = (capacitance[1] - capacitance[0]) / 127
     tank = measure.tank_capacitance(middle, inductance)
     return {
@@ -170,10 +172,13 @@ def main():
     code = nearest_code([search[0][0], search[1][0]])
     print(f"tuning: nearest code {code}", file=sys.stderr)
 
-    # Visit the MSB step, the coarse neighbours, the row boundaries and the fine extremes
-    visits = visits_around(code)
-    results = run("Tuning visits", header, netlist, folder / "visits", vdd, visits)
-    frequency = {visit: f for visit, (f, _, _) in zip(visits, results)}
+    # Visit the MSB step, then the coarse neighbours, the row boundaries and the fine extremes.
+    # A refused window fails the bench, so the second run is not made after the first is refused.
+    runs = []
+    for index, visits in enumerate(visit_groups(code)):
+        results = run(f"Tuning visits {index}", header, netlist, folder / f"visits{index}", vdd, visits)
+        runs.append((visits, results, {visit: f for visit, (f, _, _) in zip(visits, results)}))
+    (_, _, msb), (visits, results, frequency) = runs
 
     # Drive the array alone at the tank swing of the middle visit
     f_mid, swing_mid, common_mid = results[visits.index((code, 64))]
@@ -187,9 +192,9 @@ def main():
           file=sys.stderr)
 
     print(f"code = {code}")
-    for name, value in figures(code, frequency, capacitance, inductance).items():
+    for name, value in figures(code, frequency, msb, capacitance, inductance).items():
         print(f"{name} = {value:.6g}")
-    print(f"wrong_steps = {wrong_steps(visits, results)}")
+    print(f"wrong_steps = {sum(wrong_steps(visits, results) for visits, results, _ in runs)}")
 
 
 if __name__ == "__main__":

@@ -25,46 +25,55 @@ word on the reference clock.
 
 ## Results
 
-All figures below come from the schematic (leaf cells netlisted from xschem, the
-levels above as SPICE, estimated well and wiring loads) in one full
-`signoff run signoff/whittlestep.toml` on commit d0c0766. The finedac figures
-come from that commit's single array run; later commits split the sweep into
-two halves run side by side, which the known-answer tests cover; at tt the split sweep reads 0.057 LSB and 49.69 aF (`signoff sim ... finedac --corner tt --samples 0`).
+The figures below come from one full `bash .ci/run` on a fresh clone of
+commit 0044941. The oscillator rows are from the schematic (leaf cells
+netlisted from xschem, the levels above as SPICE, estimated well and wiring
+loads, the drawn array's schematic). The row `array_unit_step` is from the
+drawn array, extracted. The benches changed after that run only where
+`doc/cpu.rst` says, and no verdict of the run moved.
 
-| Row | Limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| Settling after enable (`settle_time`) | at most 100 ns | 25.1 ns | 29.5 ns | 24.7 ns |
-| Divider swing, coarse 32 fine 64 (`swing_mid`) | at least 0.4 Vpp | 0.85 Vpp | **0.30 Vpp** | 1.07 Vpp |
-| Divider swing, lowest and highest codes (`swing_extremes`) | at least 0.4 Vpp | 0.80 Vpp | **0.24 Vpp** | 0.98 Vpp |
-| Supply current (`supply_current`) | at most 10 mA | 1.83 mA | | |
-| Coarse 0, fine 0 (`coarse_top`) | at least 5.974 GHz | 6.270 GHz | 6.508 GHz | 6.106 GHz |
-| Coarse 63, fine 127 (`coarse_bottom`) | at most 5.626 GHz | 5.367 GHz | 5.444 GHz | 5.328 GHz |
-| Code nearest 5.8 GHz | | 30 | 41 | 22 |
-| Mean fine step of the oscillator (`main_typical`) | 100 to 500 kHz | 339 kHz | 305 kHz | 385 kHz |
-| Mean fine step from the array (`fine_step`) | 100 to 500 kHz | 344 kHz | 287 kHz | 395 kHz |
-| Wrong code steps (`main_corners`) | 0 | 0 | **1** | 0 |
-| Fine range over coarse step (`overlap_mid`) | at least 1.5 | 1.58 | **0.92** | 3.20 |
-| Fine range over the MSB step (`overlap_msb`) | at least 1.5 | 76.5 | **0.50** | 4.93 |
-| Fine DNL, mismatch off (`fine_dnl`) | at most 0.5 LSB | 0.049 LSB | 0.264 LSB | 0.175 LSB |
-| Fine reversals (`fine_monotonic`) | 0 | 0 | 0 | 0 |
-| Fine DNL, 10 mismatch samples (`fine_dnl_mismatch`) | at most 0.5 LSB | 0.122 to 0.152 LSB | | |
-| Fine reversals, 10 samples (`fine_monotonic_mismatch`) | 0 | 0 | | |
-| Unit step at the tank (array) | | 49.8 aF | 42.0 aF | 57.2 aF |
-| Phase noise at 1 MHz, Leeson from .noise (`phase_noise`, stretch) | at most -100 dBc/Hz | -112.0 | -106.1 | -111.3 |
-| Fine step, stretch (`step_stretch`) | at most 150 kHz | 344 kHz | 287 kHz | 395 kHz |
-| Decoder self-check (`decoder_bench`) | 0 | 0 | | |
-| Decoder unknown outputs after reset (`decoder_reset`) | 0 | 0 | | |
+| Row | Limit | tt | slow_cold | fast_hot | Source |
+|---|---|---|---|---|---|
+| Settling after enable (`settle_time`) | at most 100 ns | 30.1 ns | 31.2 ns | 27.4 ns | schematic |
+| Divider swing, coarse 32 fine 64 (`swing_mid`) | at least 0.4 Vpp | 1.43 Vpp | 1.19 Vpp | 1.66 Vpp | schematic |
+| Divider swing, lowest and highest codes (`swing_extremes`) | at least 0.4 Vpp | 1.46 Vpp | 1.09 Vpp | 1.67 Vpp | schematic |
+| Supply current (`supply_current`) | at most 10 mA | 1.79 mA | | | schematic |
+| Coarse 0, fine 0 (`coarse_top`) | at least 5.974 GHz | 6.325 GHz | 6.560 GHz | 6.165 GHz | schematic |
+| Coarse 63, fine 127 (`coarse_bottom`) | at most 5.626 GHz | 5.418 GHz | 5.493 GHz | 5.383 GHz | schematic |
+| Code nearest 5.8 GHz | | 33 | 42 | 26 | schematic |
+| Mean fine step of the oscillator (`main_typical`) | 100 to 500 kHz | **refused** | | | schematic |
+| Mean fine step from the array (`fine_step`) | 100 to 500 kHz | **refused** | | | schematic |
+| Fine range over coarse step (`overlap_mid`), over the MSB step (`overlap_msb`), wrong code steps (`main_corners`) | 1.5, 1.5, 0 | **refused** | **refused** | **refused** | schematic |
+| Fine DNL, mismatch off (`fine_dnl`) | at most 0.5 LSB | 0.065 LSB | 0.158 LSB | 0.182 LSB | schematic |
+| Fine reversals (`fine_monotonic`) | 0 | 0 | 0 | 0 | schematic |
+| Fine DNL, 10 mismatch samples (`fine_dnl_mismatch`) | at most 0.5 LSB | SAMPLES_DNL | | | schematic |
+| Fine reversals, 10 samples (`fine_monotonic_mismatch`) | 0 | SAMPLES_REV | | | schematic |
+| Unit step at the tank (finedac) | | 49.5 aF | 41.9 aF | 56.8 aF | schematic |
+| Unit step of the drawn array (`array_unit_step`, own row) | 32.8 to 65.9 aF | **25.8 aF** | **21.5 aF** | **30.1 aF** | extracted |
+| Buffer self-bias start, loop ring, swing (own rows) | 30 ns, 0.3, 0.4 Vpp | 15.0 ns, 0.12, 1.16 Vpp | 18.0 ns, 0.05, 1.20 Vpp | 12.6 ns, 0.10, 1.27 Vpp | schematic |
+| Coarse cell on and off settling (own rows) | at most 2 ns | 0.34, 0.17 ns | 0.34, 0.17 ns | 0.34, 0.17 ns | schematic |
+| Phase noise at 1 MHz, Leeson from .noise (`phase_noise`, stretch) | at most -100 dBc/Hz | -111.9 | -111.7 | -111.1 | schematic |
+| Fine step, stretch (`step_stretch`) | at most 150 kHz | refused | | | schematic |
+| Decoder self-check and unknown outputs after reset | 0, 0 | DECODER | | | RTL |
 
-Bold figures miss their limit and stand in `signoff/pending` with their cause.
-The slow_cold divider swing is the buffer's gain there (see
-`doc/failures.rst`). The overlap and wrong-step readings at slow_cold, and the
-tt readings of `overlap_mid` and `overlap_msb`, were taken before the coarse
-plates settled after a coarse change, so they do not show the settled overlap.
-The slow_cold phase noise uses a tank swing taken before the tank settled
-(0.73 against 1.45 Vpp), so it reads high.
+Bold figures miss their row and stand in `signoff/pending` with their cause.
+"Refused" means that the tuning bench gave no figure: its windows still
+drift by more than a tenth of a fine step between their halves, because the
+AC-coupled pair nodes of the fine array recover from the tank's common-mode
+rise and from large fine-code changes with about 9 ns. The windows that were
+read in that run put the oscillator step at about 331 kHz at tt. The drawn
+array's step is half of the schematic's, for the reasons in
+`doc/failures.rst`, and the oscillator benches still simulate the schematic
+of the array. The model and the logic's flow are not built yet.
 
-Figures that the model, the drawn array or the flow would give are not there
-yet; `signoff/pending` lists them with their reasons.
+![Drawn fine array core](doc/img/fine_core.png)
+
+The drawn array core (`layout/fine_core.tcl`, `doc/layout.rst`) passes the
+kit's KLayout DRC with no error and LVS, and its planted fault is caught by
+LVS (`signoff/fine_array.toml`).
+
+One full CI run took CITIME on 8 cores (`doc/cpu.rst`), longer than the
+60 minutes it must fit.
 
 ## Running it
 
@@ -96,8 +105,9 @@ its unit step) and `signoff/whittlestep.toml` the whole oscillator. CI runs
 
 Further targets, outside CI: `make unit-map` maps one fine unit over bias,
 swing and corner, `make crossings` runs each block's shortest bench at the
-crossings of the ranges (`doc/crossings.rst`), `make pushing` prints the
-supply pushing of the whole oscillator at every corner, `make layout-image`
+crossings of the ranges (`doc/crossings.rst`), `make oppoint` prints the
+core's tail headroom and start-up margin at coarse 0 and 63 at every corner,
+`make pushing` prints the supply pushing of the whole oscillator at every corner, `make layout-image`
 draws `doc/img/fine_core.png`, and `make arrays` rewrites the array netlists
 from `scripts/write_arrays.py`.
 
