@@ -96,7 +96,11 @@ that takes about 19 CPU-minutes alone takes 25 to 32 CPU-minutes with 32
 array processes on the machine, because the runs then share the memory
 bandwidth as well as the cores.
 
-The run took longer than 60 minutes, and longer than the 120 minutes that CI
+The whole ``.ci/run`` took 116.7 minutes of wall time and 872 CPU-minutes:
+5,970 s for the spec check of ``signoff/whittlestep.toml`` and 926 s for its
+two planted faults, which run after it, with the build, the unit tests and
+the drawn array's configuration before and beside them. That is far over the
+60 minutes that one run must fit, and too close to the 120 minutes that CI
 allows (see ``signoff/pending``). After it, three changes cut the work of one
 run without changing a verdict of it:
 
@@ -110,7 +114,8 @@ run without changing a verdict of it:
   refused. In this run the MSB visits were refused at every corner, so the
   change saves about 16 CPU-minutes a corner.
 
-Together these cut about 110 CPU-minutes of the roughly 900 that one run
-spends, an estimate from the times above. The largest share stays the 16
+Together these cut about 110 CPU-minutes of the 872 that the run spent, and
+the 15-minute tail of the spec check, an estimate from the times above; the
+next full run has not been timed. The largest share stays the 16
 array sweeps, about 450 CPU-minutes, of which the ten mismatch samples take
 more than half.

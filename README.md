@@ -46,15 +46,15 @@ drawn array, extracted. The benches changed after that run only where
 | Fine range over coarse step (`overlap_mid`), over the MSB step (`overlap_msb`), wrong code steps (`main_corners`) | 1.5, 1.5, 0 | **refused** | **refused** | **refused** | schematic |
 | Fine DNL, mismatch off (`fine_dnl`) | at most 0.5 LSB | 0.065 LSB | 0.158 LSB | 0.182 LSB | schematic |
 | Fine reversals (`fine_monotonic`) | 0 | 0 | 0 | 0 | schematic |
-| Fine DNL, 10 mismatch samples (`fine_dnl_mismatch`) | at most 0.5 LSB | SAMPLES_DNL | | | schematic |
-| Fine reversals, 10 samples (`fine_monotonic_mismatch`) | 0 | SAMPLES_REV | | | schematic |
+| Fine DNL, 10 mismatch samples (`fine_dnl_mismatch`) | at most 0.5 LSB | 0.120 to 0.158 LSB | | | schematic |
+| Fine reversals, 10 samples (`fine_monotonic_mismatch`) | 0 | 0 in every sample | | | schematic |
 | Unit step at the tank (finedac) | | 49.5 aF | 41.9 aF | 56.8 aF | schematic |
 | Unit step of the drawn array (`array_unit_step`, own row) | 32.8 to 65.9 aF | **25.8 aF** | **21.5 aF** | **30.1 aF** | extracted |
 | Buffer self-bias start, loop ring, swing (own rows) | 30 ns, 0.3, 0.4 Vpp | 15.0 ns, 0.12, 1.16 Vpp | 18.0 ns, 0.05, 1.20 Vpp | 12.6 ns, 0.10, 1.27 Vpp | schematic |
 | Coarse cell on and off settling (own rows) | at most 2 ns | 0.34, 0.17 ns | 0.34, 0.17 ns | 0.34, 0.17 ns | schematic |
 | Phase noise at 1 MHz, Leeson from .noise (`phase_noise`, stretch) | at most -100 dBc/Hz | -111.9 | -111.7 | -111.1 | schematic |
 | Fine step, stretch (`step_stretch`) | at most 150 kHz | refused | | | schematic |
-| Decoder self-check and unknown outputs after reset | 0, 0 | DECODER | | | RTL |
+| Decoder self-check and unknown outputs after reset | 0, 0 | 0, 0 | | | RTL |
 
 Bold figures miss their row and stand in `signoff/pending` with their cause.
 "Refused" means that the tuning bench gave no figure: its windows still
@@ -72,8 +72,8 @@ The drawn array core (`layout/fine_core.tcl`, `doc/layout.rst`) passes the
 kit's KLayout DRC with no error and LVS, and its planted fault is caught by
 LVS (`signoff/fine_array.toml`).
 
-One full CI run took CITIME on 8 cores (`doc/cpu.rst`), longer than the
-60 minutes it must fit.
+One full CI run (that of the table) took 116.7 minutes on 8 cores
+(`doc/cpu.rst`), far longer than the 60 minutes it must fit.
 
 ## Running it
 
