@@ -84,14 +84,12 @@ SWING_START = 11e-9
 DRIVE_DRIFT_HZ = 1e6
 
 
-def settled_state(title, header, netlist, folder, vdd, window, step, code=(32, 64),
-                  start=START, frequency_bound=measure.FREQUENCY_DRIFT_HZ):
-    """Run the oscillator at one code and return its state over the window from start."""
-    stop = start + window
-    ngspice.run(deck(title, header, netlist, vdd, [(0.0, code[0])], [(0.0, code[1])], stop, step), folder, "swing")
-    return state(read(folder), start, stop, code[1], vdd, frequency_bound)
-
-
 def swing_state(title, header, netlist, folder, vdd, window, step, code=(32, 64)):
-    """Return the state of a short run that only sets the array drive or the Leeson amplitude."""
-    return settled_state(title, header, netlist, folder, vdd, window, step, code, SWING_START, DRIVE_DRIFT_HZ)
+    """Run the oscillator at one code and return its state over the window from SWING_START.
+
+    The run only sets the array drive or the Leeson amplitude, so its
+    frequency is held to DRIVE_DRIFT_HZ.
+    """
+    stop = SWING_START + window
+    ngspice.run(deck(title, header, netlist, vdd, [(0.0, code[0])], [(0.0, code[1])], stop, step), folder, "swing")
+    return state(read(folder), SWING_START, stop, code[1], vdd, DRIVE_DRIFT_HZ)
