@@ -17,7 +17,7 @@ LOAD_EDGES = 3
 # the oscillation builds and lifts the AC-coupled pair nodes, whose bias then
 # recovers with about 9 ns. The frequency follows at about 0.25 MHz per mV, so
 # the frequency bound is met only from 28 ns at tt and 33 ns at slow_cold.
-START = 32e-9
+START = 28e-9
 
 
 def start_edges():
