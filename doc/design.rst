@@ -31,8 +31,9 @@ Blocks
    * - ``fine_array``
      - ``spice/fine_array.spice``
      - One ``fine_core``, a 1.5 pF coupling MIM per side, a nine-segment rppd
-       divider (5.9 kOhm, no bypass) that holds both pair nodes at 7/9 of
-       ``vdd`` through 3 kOhm each, and estimated well junctions and wiring
+       divider (1.8 kOhm, 0.67 mA, no bypass) that holds both pair nodes at
+       7/9 of ``vdd`` through 2 kOhm each, and estimated well junctions and
+       wiring
    * - ``coarse_cell``
      - ``cells/coarse_cell.sch``
      - A 2 x 2 um MIM on each tank node, an NMOS switch of 2/0.13 um between the
@@ -130,8 +131,10 @@ Departures from the plan
      - Plates pulled to ``sel`` (active low) through about 120 kOhm
      - The pull-up then carries no current while the bit is on
    * - Pair-node bias time constant of 10 ns from a bypassed divider
-     - Unbypassed stiff divider, 8.2 ns at tt (``tests/test_pairbias.py``)
-     - The bypassed divider recovered with 23 ns after enable
+     - Unbypassed stiff divider, 4.4 ns at tt (``tests/test_pairbias.py``)
+     - The bypassed divider recovered with 23 ns after enable, and the first
+       unbypassed one (5.9 kOhm, 3 kOhm to each node) with 8.2 ns, which kept
+       every tuning window after a large code change from settling
    * - Buffer ports in out en vdd vss
      - Ports in out en nbias vdd vss
      - The buffer mirrors its PMOS bias from the tail-bias net, so its current

@@ -12,11 +12,12 @@ STOPPED_VPP = 0.1     # a tank swing below this counts as stopped
 
 # Settling before each window, sized so that the windows pass their drift
 # check. A fine change of many codes or a coarse change moves the pair-node
-# bias and the tank common mode, which recover with about 4.4 ns at tt.
+# bias and the tank common mode, which recover with about 4.4 ns at tt, and
+# the swing, whose rectified share of the bias voltages settles with about 9 ns.
 SETUP = 0.5e-9        # from a fine word change to the clock edge that loads it
 HOLD_FINE = 1.0e-9    # after a fine change of up to SMALL_FINE codes loads
 SMALL_FINE = 16
-HOLD_FINE_LARGE = 12e-9
+HOLD_FINE_LARGE = 16e-9
 HOLD_COARSE = 8e-9    # after a coarse change below the MSB
 HOLD_MSB = 16e-9      # after a coarse change across the MSB
 WINDOW = 3.0e-9
