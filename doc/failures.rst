@@ -101,6 +101,28 @@ corner, and the NMOS gate self-biases from the output through 20 kOhm. The
 buffer alone at a 1.4 Vpp tank now gives 1.16, 1.20 and 1.28 Vpp at tt,
 slow_cold and fast_hot (``signoff sim ... buffer``, schematic).
 
+Buffer current below its mirror
+-------------------------------
+
+The plain mirror of the buffer gave a stage current of 83, 62 and 103 uA at
+tt, slow_cold and fast_hot against the 100 uA meant (DC operating point). Two errors added up.
+The quarter-size leg (1/0.5 um) sank only 87, 81 and 93% of its share of
+``iref`` against the 4/0.5 um bias diode, from narrow width. The drain of MP
+sat at the NMOS gate voltage, 0.35 V above the diode's drain at slow_cold and
+0.12 V below it at fast_hot, so no fixed drain voltage in the reference leg
+can match it at every corner. Longer PMOS channels (0.2 to 0.5 um at the
+same density) raised slow_cold by only 7 uA and cost up to 0.4 Vpp of
+buffer swing, so they were not taken. The leg is now a stack of four copies
+of the bias diode, and a replica bias holds the drain of the reference PMOS
+at the output's DC level (:doc:`design`).
+
+The first replica loop started at fast_hot only. At tt and slow_cold it
+rested with no current, since the pair's replica input stays low until
+``pbias`` falls. A start device from ``pbias`` to ``replica`` stopped at
+0.24 V and did not help. MSTART (from ``pbias`` to ``mirror``, gated by
+``nbias``) and a bleed of about 7 uA on each pair load now start it at every
+corner within 23 ns of enable.
+
 Coarse visits measured before the plates settle
 -----------------------------------------------
 
