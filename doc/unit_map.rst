@@ -206,6 +206,85 @@ plain varactor's own step is small, and the pair is used here for a step whose
 sign is fixed and whose size is set by the pair-node bias rather than for its
 smallness.
 
+Kit varactor
+------------
+
+The testbench also drives the kit's smallest varactor device,
+``sg13_hv_svaricap`` at W = 3.74 um, L = 0.3 um and Nx = 1 (the limits of its
+model card). Its two gates follow ``pairp`` and ``pairn`` at the same bias and
+swing, and its well follows ``thb`` from ``vdd`` to 0, so the step is read on
+one gate as it is for the unit.
+
+.. list-table:: Smallest kit varactor against the unit at 0.775 ``vdd`` (schematic, ``whittlestep.unit_map`` at the chosen bias)
+   :header-rows: 1
+
+   * - Corner
+     - Swing (V peak)
+     - Varactor C, well at vdd and at 0 (aF)
+     - Varactor step (aF)
+     - Unit step (aF)
+     - Varactor over unit
+     - Varactor as one fine step (kHz)
+   * - tt
+     - 0.3 / 0.4 / 0.5
+     - 5692 to 7371 / 5700 to 7365 / 5708 to 7358
+     - 1679 / 1666 / 1650
+     - 111.6 / 118.2 / 120.4
+     - 15.0 / 14.1 / 13.7
+     - 4542 / 4506 / 4464
+   * - slow_cold
+     - 0.3 / 0.4 / 0.5
+     - 5694 to 7193 / 5698 to 7187 / 5702 to 7179
+     - 1499 / 1489 / 1476
+     - 97.6 / 95.3 / 93.0
+     - 15.4 / 15.6 / 15.9
+     - 4056 / 4027 / 3993
+
+The smallest kit varactor switches 14 to 16 times the unit's step, about
+4 MHz per code, so it cannot serve as a fine unit. At fast_hot the varactor's
+well diode stops ngspice at the first time point ("timestep too small"), so
+the map leaves the varactor out there.
+
+Bias slope and pushing
+----------------------
+
+The map reads each capacitance one bias step (0.025 ``vdd``) either side of
+the chosen bias. Because the divider moves the bias by 0.775 of any change of
+``vdd``, the slope of the ``th`` low capacitance over 127 units gives the
+divider's share of the pushing at fine 0, and that of the ``th`` high
+capacitance the share at fine 127.
+
+.. list-table:: Slope to pair-node bias at 0.775 ``vdd`` (schematic, ``whittlestep.unit_map`` at the chosen bias and one step either side)
+   :header-rows: 1
+
+   * - Corner
+     - Swing (V peak)
+     - C, th low (aF per 100 mV)
+     - Step (aF per 100 mV)
+     - Pushing at fine 0 (MHz/V)
+     - Pushing at fine 127 (MHz/V)
+   * - tt
+     - 0.3 / 0.4 / 0.5
+     - 12.3 / 10.5 / 8.5
+     - -29.5 / -25.0 / -18.2
+     - -33 / -28 / -23
+     - 46 / 38 / 26
+   * - slow_cold
+     - 0.3 / 0.4 / 0.5
+     - 17.4 / 14.2 / 10.9
+     - -12.1 / -10.3 / -8.9
+     - -46 / -38 / -29
+     - -14 / -10 / -5
+   * - fast_hot
+     - 0.3 / 0.4 / 0.5
+     - 6.3 / 5.8 / 5.6
+     - -32.3 / -26.5 / -22.3
+     - -17 / -15 / -15
+     - 69 / 55 / 44
+
+The whole oscillator's pushing and the share of each source are in
+:doc:`pushing`.
+
 Device size and mismatch
 ------------------------
 
@@ -289,7 +368,9 @@ Run ``make unit-map``. It netlists the schematic, writes one ngspice deck per
 point into ``runs/unitmap/`` (``map``, ``sizes`` and ``mismatch``), runs three
 ngspice processes at a time on one thread each, prints the tables above and
 writes ``doc/img/unit_map.png``. ``--jobs`` sets the number of processes (at most
-4) and ``--fraction`` fixes the bias instead of choosing it. The map stops with
+4), ``--fraction`` fixes the bias instead of choosing it, and ``--map-only`` runs
+the 171 points of the map alone and prints the tables of the chosen bias, the
+kit varactor and the bias slope. The map stops with
 an error if the drawn pair size differs from the one it expects, if a run fails,
 or if the seeds have no effect.
 

@@ -46,6 +46,12 @@ HIGH_WINDOW = (20, 32)
 
 CHOSEN_SIZE = (0.3, 0.13)
 PLAIN_SIZE = (0.15, 0.13)
+VARICAP_SIZE = (3.74, 0.3)
+
+# Leave the kit varactor out at fast_hot, where its well diode stops the first
+# time point with "timestep too small" and takes the unit's reading with it.
+VARICAP_CORNERS = ("tt", "slow_cold")
+UNITS = 127
 SIZES = ((0.15, 0.13), (0.3, 0.13), (0.15, 0.26))
 MISMATCH_SEEDS = tuple(range(1, 25))
 BIAS_FRACTIONS = tuple(round(0.65 + 0.025 * index, 3) for index in range(19))
@@ -99,6 +105,8 @@ class Result:
     plain_low: float
     plain_high: float
     cpu_seconds: float
+    varicap_low: float = math.nan
+    varicap_high: float = math.nan
 
     @property
     def unit_step(self):
@@ -107,6 +115,10 @@ class Result:
     @property
     def plain_step(self):
         return self.plain_high - self.plain_low
+
+    @property
+    def varicap_step(self):
+        return self.varicap_high - self.varicap_low
 
 
 def coupling_factor(coupling_ratio=COUPLING_RATIO):
@@ -142,6 +154,35 @@ def frequency_step(differential_step, frequency=FREQUENCY, tank_capacitance=TANK
 def node_step_khz(node_step, coupling_ratio=COUPLING_RATIO):
     """Return the frequency step in kHz for a single-node unit step in F."""
     return frequency_step(tank_step(node_step, coupling_ratio)) / 1e3
+
+
+def bias_slope(below, above, bias_below, bias_above):
+    """Return the slope in F per 100 mV of a capacitance read at two pair-node biases."""
+    values = [float(value) for value in (below, above, bias_below, bias_above)]
+    if not all(math.isfinite(value) for value in values):
+        raise ValueError(f"capacitance or bias is not finite: {below!r}, {above!r}, {bias_below!r}, {bias_above!r}")
+    below, above, bias_below, bias_above = values
+    if bias_above <= bias_below:
+        raise ValueError(f"the biases must rise, got {bias_below!r} then {bias_above!r}")
+    return (above - below) / (bias_above - bias_below) * 0.1
+
+
+def bias_pushing(node_slope, divider_ratio, units=UNITS, coupling_ratio=COUPLING_RATIO):
+    """Return the supply pushing in Hz/V that the pair-node bias alone gives.
+
+    node_slope is the capacitance of one unit on one pair node in F per 100 mV of
+    bias, and the divider moves the bias by divider_ratio times the supply.
+    """
+    slope = float(node_slope)
+    ratio = float(divider_ratio)
+    if not math.isfinite(slope):
+        raise ValueError(f"slope is not finite: {node_slope!r}")
+    if not (math.isfinite(ratio) and 0 < ratio <= 1):
+        raise ValueError(f"divider ratio must lie in (0, 1], got {divider_ratio!r}")
+    if int(units) != units or units < 1:
+        raise ValueError(f"unit count must be a positive whole number, got {units!r}")
+    per_volt = units * slope * 10.0 * ratio
+    return -frequency_step(tank_step(per_volt, coupling_ratio))
 
 
 def unit_subcircuit(size):
@@ -186,13 +227,23 @@ def write_deck(point, directory):
     """Write the testbench deck for one point and return its path."""
     corner = CORNER[point.corner]
     width, length = PLAIN_SIZE
+    varicap_width, varicap_length = VARICAP_SIZE
     mos_section = corner.mos + ("_mismatch" if point.seed else "")
     switch = SWITCH_AT * PERIOD
     stop = (HIGH_WINDOW[1] + 0.5) * PERIOD
     supply = corner.supply
     seed_option = f".option seed={point.seed}\n" if point.seed else ""
+    varicap = point.corner in VARICAP_CORNERS
+    varicap_lines = f"""
+* smallest kit varactor, its two gates on the pair-node drive and its well on the control line
+vvarp varp 0 sin({point.bias:g} {point.swing:g} {FREQUENCY:g} 0 0 0)
+vvarn varn 0 sin({point.bias:g} {point.swing:g} {FREQUENCY:g} 0 0 180)
+xvaricap varp control varn vss sg13_hv_svaricap w={varicap_width:g}u l={varicap_length:g}u Nx=1
+""" if varicap else ""
+    vectors = "v(pairp) i(vpairp) v(pairn) i(vpairn) v(plainp) i(vplainp)" + (" v(varp) i(vvarp)" if varicap else "")
     deck = f"""* fine_unit large-signal capacitance at {point.corner}, bias {point.bias:.3f} V, swing {point.swing:.2f} V
 .lib {MODELS}/cornerMOSlv.lib {mos_section}
+.lib {MODELS}/cornerMOShv.lib {mos_section}
 .lib {MODELS}/cornerRES.lib {corner.res}
 .lib {MODELS}/cornerCAP.lib {corner.cap}
 {seed_option}
@@ -218,16 +269,16 @@ xunit pairp pairn th vdd vss fine_unit
 
 vplainp plainp 0 sin({point.bias:g} {point.swing:g} {FREQUENCY:g} 0 0 0)
 xplain plainp control plain_varactor
-
+{varicap_lines}
 .tran {TIME_STEP:.6e} {stop:.6e} 0 {TIME_STEP:.6e}
 
 .control
 set num_threads=1
-save v(pairp) i(vpairp) v(pairn) i(vpairn) v(plainp) i(vplainp)
+save {vectors}
 run
 set wr_vecnames
 set numdgt=12
-wrdata {point.name}.txt v(pairp) i(vpairp) v(pairn) i(vpairn) v(plainp) i(vplainp)
+wrdata {point.name}.txt {vectors}
 quit
 .endc
 .end
@@ -255,6 +306,9 @@ def simulate(point, directory):
         raise RuntimeError(f"ngspice stopped early on {deck}, see {log}")
 
     names = ["v(pairp)", "i(vpairp)", "v(pairn)", "i(vpairn)", "v(plainp)", "i(vplainp)"]
+    varicap = point.corner in VARICAP_CORNERS
+    if varicap:
+        names += ["v(varp)", "i(vvarp)"]
     waves = read_wrdata(data, names)
     time = waves["time"]
 
@@ -273,6 +327,8 @@ def simulate(point, directory):
         capacitance("plainp", "vplainp", LOW_WINDOW),
         capacitance("plainp", "vplainp", HIGH_WINDOW),
         usage.ru_utime + usage.ru_stime,
+        capacitance("varp", "vvarp", LOW_WINDOW) if varicap else math.nan,
+        capacitance("varp", "vvarp", HIGH_WINDOW) if varicap else math.nan,
     )
     data.unlink()
     return result
@@ -306,6 +362,8 @@ def main(arguments=None):
     parser.add_argument("--jobs", type=int, default=3, help="ngspice processes at once (at most 4)")
     parser.add_argument("--fraction", type=float, default=None,
                         help="pair-node bias as a fraction of the supply (default: chosen from the map)")
+    parser.add_argument("--map-only", action="store_true",
+                        help="run the bias, swing and corner map and its tables only (no sizes, mismatch or plot)")
     options = parser.parse_args(arguments)
     jobs = max(1, min(options.jobs, 4))
     RUN_DIR.mkdir(parents=True, exist_ok=True)
@@ -320,6 +378,12 @@ def main(arguments=None):
     points = [Point(corner.name, bias, swing)
               for corner in CORNERS for swing in SWINGS for bias in bias_points(corner.name)]
     mapped = run_all(points, RUN_DIR / "map", jobs)
+    if options.map_only:
+        fraction = choose_fraction(mapped) if options.fraction is None else options.fraction
+        report(mapped, None, fraction)
+        report_varicap(mapped, fraction)
+        report_bias(mapped, fraction)
+        return 0
 
     # Compare device sizes at tt
     print("sizes at tt", flush=True)
@@ -329,6 +393,8 @@ def main(arguments=None):
 
     fraction = choose_fraction(mapped) if options.fraction is None else options.fraction
     report(mapped, sized, fraction)
+    report_varicap(mapped, fraction)
+    report_bias(mapped, fraction)
 
     # Run the mismatch seeds at the chosen point
     bias = at_fraction(mapped, "tt", fraction, SWINGS[0]).point.bias
@@ -394,6 +460,8 @@ def report(mapped, sized, fraction):
     # Check that pairn mirrors pairp
     worst = max(abs(r.unit_low_n - r.unit_low) + abs(r.unit_high_n - r.unit_high) for r in mapped)
     print(f"largest pairp to pairn difference: {worst * 1e18:.3f} aF")
+    if sized is None:
+        return
 
     print("\nsizes at tt: W/L (um), swing (V), C th=0 (aF), C th=1 (aF), step (aF), step (kHz), "
           "slope (aF per 100 mV)")
@@ -410,6 +478,52 @@ def report(mapped, sized, fraction):
     cpu = [r.cpu_seconds for r in mapped]
     print(f"\nCPU time per run: {np.median(cpu):.2f} s median, {max(cpu):.2f} s largest "
           f"({HIGH_WINDOW[1] * PERIOD * 1e9:.1f} ns simulated)", flush=True)
+
+
+def neighbours(results, corner, fraction, swing):
+    """Return the map points one bias step below and above the fraction."""
+    step = BIAS_FRACTIONS[1] - BIAS_FRACTIONS[0]
+    return (at_fraction(results, corner, round(fraction - step, 3), swing),
+            at_fraction(results, corner, round(fraction + step, 3), swing))
+
+
+def report_varicap(mapped, fraction):
+    """Print the smallest kit varactor's step beside the unit's at the same drive."""
+    width, length = VARICAP_SIZE
+    print(f"\nsg13_hv_svaricap {width:g}/{length:g} um, Nx=1, well from vdd to 0, one gate per pair node")
+    print("corner     swing  bias   C low   C high  varicap step  unit step  varicap over unit  "
+          "varicap as a unit")
+    print("             V      V      aF      aF       aF            aF                          kHz")
+    for corner in CORNERS:
+        if corner.name not in VARICAP_CORNERS:
+            print(f"{corner.name:10} not run")
+            continue
+        for swing in SWINGS:
+            r = at_fraction(mapped, corner.name, fraction, swing)
+            if not math.isfinite(r.varicap_step):
+                raise RuntimeError(f"no varactor reading in {r.point.name}")
+            print(f"{corner.name:10} {swing:5.2f}  {r.point.bias:5.3f}  {r.varicap_low * 1e18:7.0f}  "
+                  f"{r.varicap_high * 1e18:7.0f}  {r.varicap_step * 1e18:10.0f}  {r.unit_step * 1e18:10.1f}  "
+                  f"{r.varicap_step / r.unit_step:12.1f}  {node_step_khz(r.varicap_step):14.0f}")
+
+
+def report_bias(mapped, fraction):
+    """Print the unit's slope to pair-node bias and the pushing that the divider gives through it."""
+    print(f"\npair-node bias slope at {fraction:g} of the supply, over one map step either side; "
+          f"pushing of {UNITS} units with the divider moving the bias by {fraction:g} of the supply")
+    print("corner     swing  C th=0 slope  step slope  pushing fine 0  pushing fine 127  step change")
+    print("                   aF/100 mV    aF/100 mV      MHz/V           MHz/V          %/100 mV")
+    for corner in CORNERS:
+        for swing in SWINGS:
+            r = at_fraction(mapped, corner.name, fraction, swing)
+            below, above = neighbours(mapped, corner.name, fraction, swing)
+            low_slope = bias_slope(below.unit_low, above.unit_low, below.point.bias, above.point.bias)
+            high_slope = bias_slope(below.unit_high, above.unit_high, below.point.bias, above.point.bias)
+            step_slope = high_slope - low_slope
+            print(f"{corner.name:10} {swing:5.2f}  {low_slope * 1e18:11.1f}  {step_slope * 1e18:10.1f}  "
+                  f"{bias_pushing(low_slope, fraction) / 1e6:13.0f}  "
+                  f"{bias_pushing(high_slope, fraction) / 1e6:15.0f}  "
+                  f"{100 * step_slope / r.unit_step:11.1f}", flush=True)
 
 
 def report_mismatch(mismatch, sized, fraction):

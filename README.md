@@ -107,7 +107,7 @@ Further targets, outside CI: `make unit-map` maps one fine unit over bias,
 swing and corner, `make crossings` runs each block's shortest bench at the
 crossings of the ranges (`doc/crossings.rst`), `make oppoint` prints the
 core's tail headroom and start-up margin at coarse 0 and 63 at every corner,
-`make pushing` prints the supply pushing of the whole oscillator at every corner, `make layout-image`
+`make pushing` prints the supply pushing of the whole oscillator at every corner (`doc/pushing.rst`), `make layout-image`
 draws `doc/img/fine_core.png`, and `make arrays` rewrites the array netlists
 from `scripts/write_arrays.py`.
 
@@ -123,4 +123,4 @@ from `scripts/write_arrays.py`.
 | `whittlestep/` | Measurement package and the command benches (tuning, finedac, noise, array_step) |
 | `signoff/` | Sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | Design, layout, unit map, crossings, simulation time, design review, design failures |
+| `doc/` | Design, layout, unit map, supply pushing, crossings, simulation time, design review, design failures |
