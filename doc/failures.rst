@@ -246,11 +246,89 @@ mended yet.
 Core tail in triode at slow_cold
 --------------------------------
 
-The operating-point bench reads the tail's Vds below its Vdsat at tt and
+The first operating-point bench read the tail's Vds below its Vdsat at tt and
 slow_cold (-0.077 and -0.128 V at coarse 0) and a start-up margin of 1.57 at
-coarse 0 and 1.13 at coarse 63 at slow_cold. Sweeps of the core alone at
-slow_cold with pairs two to three times wider, channels from 0.13 to 0.5 um,
-a tail up to six times wider and the PMOS well 0.2 to 0.4 V below ``vdd``
-gave at most 0.35 to 0.6 mA with the tail in saturation and a margin of 1.3
-to 1.5. Closing it needs another core topology or a tank with less loss,
-and it stays open in ``signoff/pending``.
+coarse 0 and 1.13 at coarse 63 at slow_cold. With every gate of the pairs on
+the tank, the tail node is ``vdd`` less the PMOS Vsg and the NMOS Vgs, and at
+slow_cold that stack left 32 mV at rest and only 0.38 mA in the core.
+
+In the first attempt, sweeps of the core alone at slow_cold with pairs two to
+three times wider, channels from 0.13 to 0.5 um, a tail up to six times wider
+and the PMOS well 0.2 to 0.4 V below ``vdd`` gave at most 0.35 to 0.6 mA with
+the tail in saturation and a margin of 1.3 to 1.5.
+
+The second attempt used the core alone with an ideal tank whose capacitance
+and loss were fitted to the whole oscillator at slow_cold (development runs).
+The first core drew 0.38 mA at rest there, with its pairs already near weak
+inversion (gm/Id of 13 to 15 /V), so pairs that carry 1.5 mA inside the same
+stack would need about four times the gate area, far more than the roughly 20 fF that the coarse range can spare at
+either end. The stack was therefore broken at the NMOS gates, which are now
+coupled to the tank through MIMs and biased through rppd, so the tail node
+sits one NMOS Vgs below that bias. The other levers were then read in that
+core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change (slow_cold, coarse 63, ideal tank)
+     - Margin
+     - Tail headroom (V)
+     - Result
+   * - Coupled gates at 0.6 to 0.8 V, first pairs and tail
+     - 1.5 to 1.75
+     - -0.11 to -0.04
+     - The tail's Vdsat stays at 0.22 V
+   * - Tail and diode four times wider, NMOS 0.35 or 0.18 um long
+     - 1.6 to 2.1
+     - 0.00 to 0.06
+     - Vdsat 0.15 V
+   * - Tail ratio 20 or 25
+     - 2.1 to 2.5
+     - -0.04 to 0.02
+     - The PMOS Vsg grows with the current and pulls the tank common mode down
+   * - PMOS 128 um wide
+     - 1.9 to 2.2
+     - 0.05 to 0.10
+     - Coarse 63 falls about 10% in frequency
+   * - Gate bias of 0.95 V
+     - 1.4
+     - 0.04
+     - The NMOS pair enters triode and lowers the tank resistance
+
+With NMOS 32/0.13 um, PMOS 96/0.2 um, a tail of 240/0.5 um and the gates at
+5/6 of ``vdd``, the whole oscillator reads the following (``signoff sim ...
+oppoint``, schematic, 1.77 nH).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Start-up margin, coarse 0 / 63
+     - Tail headroom, coarse 0 / 63 (V)
+     - Coarse 0 / 63 (GHz)
+   * - tt
+     - 2.89 / 2.41
+     - 0.139 / 0.176
+     - 6.231 / 5.351
+   * - slow_cold
+     - 3.01 / 2.34
+     - 0.042 / 0.082
+     - 6.318 / 5.337
+   * - fast_hot
+     - 2.73 / 2.39
+     - 0.249 / 0.277
+     - 6.148 / 5.366
+
+The gate bias leaves the tail about 40 mV of headroom at slow_cold, coarse 0,
+where the swing is largest. A gate bias above 5/6 of ``vdd`` gives more
+headroom but puts the NMOS pair into triode, whose output conductance lowers
+the tank resistance faster than the margin gains. The wider bias diode also
+lowers the buffers' current by four, since they mirror ``nbias``, and the
+divider swing in that run fell from 1.06 to 1.70 Vpp over the corners to
+0.90 to 1.06 Vpp with the buffer of that time.
+
+This core is not in the circuit yet. Coupled NMOS gates change the core of
+the plan, which needs the same review as the plan, and the buffer's replica
+mirror must be scaled to the wider bias diode first. The tuning, finedac,
+noise and startup benches were not run on it beyond startup at tt (24.8 ns,
+2.39 mA, 0.945 Vpp).
