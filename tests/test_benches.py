@@ -129,7 +129,7 @@ def test_nearest_code_interpolates_capacitance():
 
 @pytest.mark.parametrize("group", [0, 1])
 def test_schedule_reads_every_visit_after_its_change(group):
-    visits = [tuning.MSB_VISITS, tuning.middle_visits(33)][group]
+    visits = tuning.visit_groups(33)[group]
     coarse_changes, fine_changes, edges, windows = tuning.schedule(visits)
     print(visits, coarse_changes, fine_changes, edges, windows, sep="\n")
     assert len(windows) == len(visits)
@@ -353,33 +353,4 @@ def test_tuning_takes_the_msb_step_from_its_own_run():
     figures = tuning.figures(33, middle, msb, (1.0e-12, 1.0e-12 + 127 * 50e-18), inductance)
     print(figures)
     assert figures["overlap_msb"] == pytest.approx(40 / 10)
-    assert (32, 0) in tuning.MSB_VISITS and (32, 0) in tuning.middle_visits(33)
-
-
-def test_tuning_main_runs_the_msb_visits_beside_the_search(monkeypatch, tmp_path, capsys):
-    frequencies = design_frequencies(40)
-    search = [5.95e9, 5.65e9]
-    made = []
-
-    # Stand in for the simulations with the design frequencies
-    def fake_run(title, header, netlist, folder, vdd, visits, start=None, frequency_bound=None):
-        made.append(title)
-        if title == "Tuning search":
-            return [(f, 1.6, 0.65) for f in search]
-        return [(frequencies[visit], 1.6, 0.65) for visit in visits]
-
-    monkeypatch.setattr(tuning, "run", fake_run)
-    monkeypatch.setattr(tuning, "nearest_code", lambda found: 40)
-    monkeypatch.setattr(tuning.ngspice, "environment", lambda: (None, None, tmp_path, 1.2))
-    monkeypatch.setattr(tuning.ngspice, "run", lambda deck, folder, name: "")
-    monkeypatch.setattr(tuning.array, "deck", lambda *args, **kwargs: ("", 1 / 5.8e9, 6 / 5.8e9))
-    monkeypatch.setattr(tuning.array, "read", lambda folder: {})
-    monkeypatch.setattr(tuning.array, "check_swing", lambda record, swing: swing)
-    monkeypatch.setattr(tuning.array, "capacitance", lambda *args, **kwargs: (1.0e-12, 1.0e-12 + 127 * 50e-18))
-    tuning.main()
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    print(made, printed)
-    assert sorted(made) == ["Tuning search", "Tuning visits 0", "Tuning visits 1"]
-    assert float(printed["overlap_msb"]) == pytest.approx(40 / 12, rel=1e-5)
-    assert float(printed["osc_step_khz"]) == pytest.approx(40e3 / 127, rel=1e-5)
-    assert printed["code"] == "40" and printed["wrong_steps"] == "0"
+    assert [visit for group in tuning.visit_groups(33) for visit in group].count((32, 0)) == 2

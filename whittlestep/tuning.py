@@ -2,7 +2,6 @@
 
 import math
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 from whittlestep import array, measure, ngspice, oscillator, stimulus
 
@@ -107,17 +106,15 @@ def nearest_code(frequencies):
     return code
 
 
-# The MSB step, fine 127 first so that the step itself follows no fine change
-MSB_VISITS = [(31, 127), (31, 0), (32, 0)]
-
-
-def middle_visits(code):
-    """Return the visits around the code nearest 5.8 GHz: coarse neighbours, row boundaries, fine ends.
+def visit_groups(code):
+    """Return the visits as two runs: the MSB step, then the coarse neighbours and the fine codes.
 
     Every comparison stays inside one run, because frequencies cancel their
     integration error only on one time grid.
     """
-    return [(code - 1, 0), (code + 1, 0), (code, 0)] + [(code, fine) for fine in (15, 16, 63, 64, 127)]
+    msb = [(31, 127), (31, 0), (32, 0)]
+    middle = [(code - 1, 0), (code + 1, 0), (code, 0)] + [(code, fine) for fine in (15, 16, 63, 64, 127)]
+    return [msb, middle]
 
 
 def wrong_steps(visits, results):
@@ -179,25 +176,20 @@ def main():
     header, netlist, folder, vdd = ngspice.environment()
     inductance = stimulus.tank_inductance()
 
-    # Visit the MSB step beside the search, since its codes are fixed. The two
-    # runs in a row would be the longest serial part of a full run.
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        msb_run = pool.submit(run, "Tuning visits 0", header, netlist, folder / "visits0", vdd, MSB_VISITS)
+    # Find the coarse code nearest 5.8 GHz
+    low, high = SEARCH_CODES
+    search = run("Tuning search", header, netlist, folder / "search", vdd, [(low, 64), (high, 64)],
+                 start=0.0, frequency_bound=SEARCH_DRIFT_HZ)
+    code = nearest_code([search[0][0], search[1][0]])
+    print(f"tuning: nearest code {code}", file=sys.stderr)
 
-        # Find the coarse code nearest 5.8 GHz
-        low, high = SEARCH_CODES
-        search = run("Tuning search", header, netlist, folder / "search", vdd, [(low, 64), (high, 64)],
-                     start=0.0, frequency_bound=SEARCH_DRIFT_HZ)
-        code = nearest_code([search[0][0], search[1][0]])
-        print(f"tuning: nearest code {code}", file=sys.stderr)
-
-        # Visit the coarse neighbours, the row boundaries and the fine extremes
-        visits = middle_visits(code)
-        results = run("Tuning visits 1", header, netlist, folder / "visits1", vdd, visits)
-        msb_results = msb_run.result()
-    frequency = {visit: f for visit, (f, _, _) in zip(visits, results)}
-    msb = {visit: f for visit, (f, _, _) in zip(MSB_VISITS, msb_results)}
-    runs = [(MSB_VISITS, msb_results), (visits, results)]
+    # Visit the MSB step, then the coarse neighbours, the row boundaries and the fine extremes.
+    # A refused window fails the bench, so the second run is not made after the first is refused.
+    runs = []
+    for index, visits in enumerate(visit_groups(code)):
+        results = run(f"Tuning visits {index}", header, netlist, folder / f"visits{index}", vdd, visits)
+        runs.append((visits, results, {visit: f for visit, (f, _, _) in zip(visits, results)}))
+    (_, _, msb), (visits, results, frequency) = runs
 
     # Drive the array alone at the tank swing of the middle visit
     f_mid, swing_mid, common_mid = results[visits.index((code, 64))]
@@ -213,7 +205,7 @@ def main():
     print(f"code = {code}")
     for name, value in figures(code, frequency, msb, capacitance, inductance).items():
         print(f"{name} = {value:.6g}")
-    print(f"wrong_steps = {sum(wrong_steps(visits, results) for visits, results in runs)}")
+    print(f"wrong_steps = {sum(wrong_steps(visits, results) for visits, results, _ in runs)}")
 
 
 if __name__ == "__main__":
