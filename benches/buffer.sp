@@ -24,10 +24,6 @@ xloadn outn vddload 0 divider_load
 * Self-bias kick: 10 uA for 100 ps into the NMOS gate once the bias has settled
 ikick 0 xbufp.gn pulse(0 10u 30n 10p 10p 100p 1)
 
-* Replica-bias kick: the same charge into the mirror node, after the first
-* kick has died out
-ikickbias 0 xbufp.mirror pulse(0 10u 34n 10p 10p 100p 1)
-
 * Tank from 40 ns: 1.4 Vpp differential at 5.9 GHz about a 0.5 V common mode,
 * through 50 Ohm per side
 vtp tank_sourcep 0 dc 0.5 sin(0.5 0.35 5.9g 40n 0 0)
@@ -40,7 +36,7 @@ rtn tank_sourcen tankn 50
 
 .control
 set num_threads=1
-save v(outp) v(outn) i(vdd) v(xbufp.gn) v(xbufn.gn) v(xbufp.pbias) v(xbufn.pbias) @n.xbufp.xmp.nsg13_lv_pmos[ids]
+save v(outp) v(outn) i(vdd) v(xbufp.gn) v(xbufn.gn)
 run
 
 * start-up: delay from enable to 90% of the settled NMOS gate bias
@@ -53,20 +49,8 @@ let buffer_start_ns = (gn_up - 1n) * 1e9
 * fraction of its peak
 let kick = v(xbufp.gn) - v(xbufn.gn)
 meas tran kick_peak max kick from=30n to=31n
-meas tran kick_low min kick from=30.1n to=34n
+meas tran kick_low min kick from=30.1n to=40n
 let buffer_ring = -kick_low / kick_peak
-
-* replica-bias loop: ring of pbias after the mirror kick, as a fraction of
-* its peak
-let bias_kick = v(xbufp.pbias) - v(xbufn.pbias)
-meas tran bias_peak max bias_kick from=34n to=40n
-meas tran bias_low min bias_kick from=34n to=40n
-let buffer_bias_ring = -bias_low / bias_peak
-
-* stage current of the PMOS with the tank idle
-let stage = @n.xbufp.xmp.nsg13_lv_pmos[ids]
-meas tran stage_idle find stage at=39.5n
-let buffer_ua = stage_idle * 1e6
 
 * swing at the divider and supply current with the tank running
 let vout = v(outp) - v(outn)
@@ -78,8 +62,6 @@ let buffer_ma = -idd_avg * 1000
 
 echo "buffer_start_ns = $&buffer_start_ns"
 echo "buffer_ring = $&buffer_ring"
-echo "buffer_bias_ring = $&buffer_bias_ring"
-echo "buffer_ua = $&buffer_ua"
 echo "buffer_vpp = $&buffer_vpp"
 echo "buffer_ma = $&buffer_ma"
 .endc

@@ -31,9 +31,8 @@ Blocks
    * - ``fine_array``
      - ``spice/fine_array.spice``
      - One ``fine_core``, a 1.5 pF coupling MIM per side, a nine-segment rppd
-       divider (1.8 kOhm, 0.67 mA, no bypass) that holds both pair nodes at
-       7/9 of ``vdd`` through 2 kOhm each, and estimated well junctions and
-       wiring
+       divider (5.9 kOhm, no bypass) that holds both pair nodes at 7/9 of
+       ``vdd`` through 3 kOhm each, and estimated well junctions and wiring
    * - ``coarse_cell``
      - ``cells/coarse_cell.sch``
      - A 2 x 2 um MIM on each tank node, an NMOS switch of 2/0.13 um between the
@@ -53,8 +52,8 @@ Blocks
    * - ``buffer``
      - ``cells/buffer.sch``
      - One inverter (NMOS 2/0.13 um, PMOS 4/0.13 um) whose gates are coupled
-       to the tank through their own 6 x 6 um MIMs. The PMOS gate comes from
-       a replica bias on ``nbias``, so the stage draws 100 uA set by
+       to the tank through their own 6 x 6 um MIMs. The PMOS gate is biased
+       from a mirror leg on ``nbias``, so the stage draws about 100 uA set by
        ``iref``, and the NMOS gate self-biases from the output through
        20 kOhm of rppd. An NMOS holds that gate low while ``en`` is low
    * - ``dco``
@@ -89,89 +88,6 @@ with 10.8% mismatch. At 0.3/0.13 um the step is three times larger and the
 mismatch sigma is 5.5 to 7.0% (24 seeds at tt). That is above the 4% of the
 first budget. The largest DNL over 1,270 unit draws is then about
 4.1 x 7.0% + 0.15 = 0.44 LSB against 0.5.
-
-Buffer
-------
-
-Each buffer is one inverter between the tank and a divider input. The NMOS
-gate self-biases from the output through 20 kOhm of rppd, so the DC level of
-the output is the NMOS gate voltage at the stage current. The PMOS gate is
-held at ``pbias`` through the same 20 kOhm, and ``pbias`` sets the stage
-current.
-
-A plain mirror (a diode PMOS fed from ``nbias``) left the drain of MP up to
-0.35 V away from that of its diode, and the quarter-size NMOS leg read 13 to
-19% low against the wider bias diode, so the stage drew 62 to 103 uA over
-the corners. The bias is now a replica of the stage's operating point:
-
-- ML1 to ML4, four copies of the 4/0.5 um bias diode in series, sink a
-  quarter of ``iref`` from the node ``mirror``, which is also the drain of
-  MD, a quarter of MP.
-- MR and MNR, a quarter of MP and of MN, hold the node ``replica`` at the DC
-  level of the output.
-- The pair MA1 and MA2 with diode loads drives ``pbias`` until ``mirror``
-  sits at ``replica``. MP then has the gate and drain voltages of MD and
-  carries four times the ML current.
-
-The pair's loads are diodes, so ``pbias`` stays low-impedance and
-``mirror``, with 37 fF of MIM, is the one slow node of the loop. MSTART pulls
-``pbias`` down after enable while ``mirror`` is below ``nbias``, and a bleed
-of about 7 uA on each load keeps the loop from resting with no current. While
-``en`` is low ``nbias`` is at 0 V, and the buffer draws no current.
-
-The testbench (``benches/buffer.sp``) drives the pair at 1.4 Vpp after 40 ns.
-It reads the stage current of MP at 39.5 ns with the tank idle, and it kicks
-the NMOS gate at 30 ns and the node ``mirror`` at 34 ns to show that both
-loops are damped. Note that ``nbias`` is still rising slowly at 39.5 ns, so
-the stage current reads 3 to 8% below its settled value. A DC operating
-point of one buffer gives 102, 98 and 103 uA at tt, slow_cold and fast_hot.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Limit
-     - tt
-     - slow_cold
-     - fast_hot
-   * - Stage current (``buffer_ua``)
-     - 85 to 115 uA
-     - 97.5 uA
-     - 90.7 uA
-     - 100.8 uA
-   * - Start after enable (``buffer_start_ns``)
-     - at most 30 ns
-     - 16.8 ns
-     - 22.4 ns
-     - 15.0 ns
-   * - Ring of the self-bias loop (``buffer_ring``)
-     - at most 0.3
-     - 0.087
-     - 0.026
-     - 0.095
-   * - Ring of the replica loop (``buffer_bias_ring``)
-     - at most 0.3
-     - 0.020
-     - 0.001
-     - 0.036
-   * - Divider swing (``buffer_vpp``)
-     - at least 0.4 Vpp
-     - 1.29 Vpp
-     - 1.35 Vpp
-     - 1.28 Vpp
-   * - Supply current of both buffers, tank running (``buffer_ma``)
-     -
-     - 0.457 mA
-     - 0.403 mA
-     - 0.484 mA
-
-The figures come from ``signoff sim signoff/whittlestep.toml buffer`` on the
-schematic. The replica legs, the pair and the bleeds draw about 85 uA in each
-buffer, against 22 uA for the old mirror leg, and the stage current rose from
-83 to about 100 uA at tt, so both buffers together draw about 0.16 mA more.
-In the whole oscillator at slow_cold the divider swing at the two ends of the
-coarse range is 1.13 and 1.42 Vpp (``signoff sim ... coarse``), against
-1.09 Vpp at least with the plain mirror.
 
 Frequency plan
 --------------
@@ -214,10 +130,8 @@ Departures from the plan
      - Plates pulled to ``sel`` (active low) through about 120 kOhm
      - The pull-up then carries no current while the bit is on
    * - Pair-node bias time constant of 10 ns from a bypassed divider
-     - Unbypassed stiff divider, 4.4 ns at tt (``tests/test_pairbias.py``)
-     - The bypassed divider recovered with 23 ns after enable, and the first
-       unbypassed one (5.9 kOhm, 3 kOhm to each node) with 8.2 ns, which kept
-       every tuning window after a large code change from settling
+     - Unbypassed stiff divider, 8.2 ns at tt (``tests/test_pairbias.py``)
+     - The bypassed divider recovered with 23 ns after enable
    * - Buffer ports in out en vdd vss
      - Ports in out en nbias vdd vss
      - The buffer mirrors its PMOS bias from the tail-bias net, so its current

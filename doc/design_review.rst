@@ -182,9 +182,9 @@ with short simulations of one block at one corner.
      - The bypassed divider made the pair-node bias recover with a 23 ns time
        constant, so the frequency stayed 15 LSB off 30 ns after enable
      - serious
-     - No bypass capacitor, a stiffer divider of nine 0.2 kOhm segments and
-       2 kOhm to each pair node
-     - ``tests/test_pairbias.py``: 6 ns or less at tt (4.4 ns)
+     - No bypass capacitor, a stiffer divider of nine 0.65 kOhm segments and
+       3 kOhm to each pair node
+     - ``tests/test_pairbias.py``: 10 ns or less at tt (8.2 ns)
    * - C6
      - The benches needed about 494 CPU minutes against 60 minutes on 8 cores
      - serious

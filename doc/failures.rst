@@ -112,16 +112,39 @@ sat at the NMOS gate voltage, 0.35 V above the diode's drain at slow_cold and
 0.12 V below it at fast_hot, so no fixed drain voltage in the reference leg
 can match it at every corner. Longer PMOS channels (0.2 to 0.5 um at the
 same density) raised slow_cold by only 7 uA and cost up to 0.4 Vpp of
-buffer swing, so they were not taken. The leg is now a stack of four copies
-of the bias diode, and a replica bias holds the drain of the reference PMOS
-at the output's DC level (:doc:`design`).
+buffer swing, so they were not taken. A leg made of four copies of the bias diode in series, with a replica bias
+that holds the drain of the reference PMOS at the output's DC level, gave
+97.5, 90.7 and 100.8 uA on the buffer bench at the three corners. Its first
+loop started at fast_hot only, until a start device gated by ``nbias`` and a
+bleed of about 7 uA on each pair load were added. In the full CI run of that
+buffer (with the stiffer pair-node bias below) the start-up bench refused its
+final window at every corner: the divider envelope still moved by 1.67% and
+1.41% over 50 to 70 ns at tt and fast_hot, and the tank envelope by 1.07% at
+slow_cold. The replica buffer was not taken, and the plain mirror stays in
+the circuit (``signoff/pending``, ``buffer_current``).
 
-The first replica loop started at fast_hot only. At tt and slow_cold it
-rested with no current, since the pair's replica input stays low until
-``pbias`` falls. A start device from ``pbias`` to ``replica`` stopped at
-0.24 V and did not help. MSTART (from ``pbias`` to ``mirror``, gated by
-``nbias``) and a bleed of about 7 uA on each pair load now start it at every
-corner within 23 ns of enable.
+Stiffer pair-node bias and longer tuning holds
+----------------------------------------------
+
+A divider of nine 0.2 kOhm segments (0.67 mA) and 2 kOhm to each pair node
+made the pair nodes recover from a common-mode step with 4.4 ns instead of
+8.2 ns (pairbias bench, tt, schematic) and put about 5 kOhm of differential
+loss across the tank. A step of all 127 codes moves the pair-node bias by
+about 2.7 mV (array alone at tt). The tuning frequency still drifted with a
+time constant near 9 ns after the kick and after large code changes, at
+about 50 kHz per ns at 28 ns at tt, because the tail-gate filter and the
+buffer bias also settle from the swing. The tuning bench was given its first
+window at 40 ns and holds of 16 ns after fine changes of more than 16 codes
+and after the MSB step.
+
+In the full CI run of that variant every tuning run was still refused. At tt
+coarse 32 fine 0 moved by +49.6 kHz while the trend there was about -10 kHz
+per ns, and at slow_cold and fast_hot 4 and 2 of the 8 middle windows moved
+by 33 to 202 kHz. The frequency of a 1.5 ns half window scatters by 8 to
+16 kHz (one sigma) on the simulator's time grid at a fixed code, so the
+difference of two halves reaches the 31 kHz bound by chance. The bias was not
+taken. A reading whose bound sits well above that scatter, for example a fit
+over every cycle of a longer window, must come first (``signoff/pending``).
 
 Coarse visits measured before the plates settle
 -----------------------------------------------

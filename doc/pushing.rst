@@ -40,10 +40,12 @@ Pushing per corner
      - -0.39
      - -0.02%
 
-The stiffer pair-node bias (0.2 kOhm divider segments, 2 kOhm to each pair
-node) leaves the pushing where it was (-1008 MHz/V at slow_cold before it),
-because the divider's impedance sets how fast the bias recovers, not where it
-settles.
+These figures and the shares below were read with a stiffer pair-node bias
+than the one in the circuit (0.2 kOhm divider segments and 2 kOhm to each pair
+node, against 0.65 kOhm and 3 kOhm), which was tried and not taken
+(:doc:`failures`). The pushing was the same within 0.5% (-1008 MHz/V at
+slow_cold with the circuit's bias), because the divider's impedance sets how
+fast the bias recovers, not where it settles.
 
 Share of each source
 --------------------
@@ -106,8 +108,8 @@ No cheap change in the array cuts the pushing by a clear factor. Holding the
 divider, the thermometer drivers and the coarse bank on a supply that does not
 move at all would remove 59 MHz/V of 414 MHz/V at tt (14%). Feeding the
 divider alone from a quiet node would remove 9%, and it would leave the unit
-step and the pair-node recovery (set by the 2 kOhm resistors and the tap's
-0.3 kOhm) where they are.
+step and the pair-node recovery (set by the resistors to the pair nodes and
+the tap's resistance) where they are.
 
 The pushing must be cut at the core. The swing must be set by the tail at
 every corner, or the core devices must see a supply that does not follow

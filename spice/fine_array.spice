@@ -19,25 +19,22 @@ XCCN tankn pairn cap_cmim w=31.6u l=31.6u
 
 * pair-node bias at 7/9 of vdd, where the schematic unit step sits inside
 * its budget at every corner, from a string of nine equal rppd segments of
-* 0.2 kOhm (0.67 mA). Its 0.3 kOhm at the tap is small beside the 1 kOhm of
-* the two pair-node resistors in parallel, so the tap holds still when both
-* pair nodes move together.
-XRD1 vdd tap1 vss rppd w=3.3u l=2.2u b=0
-XRD2 tap1 vbias vss rppd w=3.3u l=2.2u b=0
-XRD3 vbias tap3 vss rppd w=3.3u l=2.2u b=0
-XRD4 tap3 tap4 vss rppd w=3.3u l=2.2u b=0
-XRD5 tap4 tap5 vss rppd w=3.3u l=2.2u b=0
-XRD6 tap5 tap6 vss rppd w=3.3u l=2.2u b=0
-XRD7 tap6 tap7 vss rppd w=3.3u l=2.2u b=0
-XRD8 tap7 tap8 vss rppd w=3.3u l=2.2u b=0
-XRD9 tap8 vss vss rppd w=3.3u l=2.2u b=0
+* 0.65 kOhm. The string is stiff and unbypassed; the pair nodes recover from
+* a common-mode step with about 8 to 9 ns through 3 kOhm.
+XRD1 vdd tap1 vss rppd w=1u l=2.2u b=0
+XRD2 tap1 vbias vss rppd w=1u l=2.2u b=0
+XRD3 vbias tap3 vss rppd w=1u l=2.2u b=0
+XRD4 tap3 tap4 vss rppd w=1u l=2.2u b=0
+XRD5 tap4 tap5 vss rppd w=1u l=2.2u b=0
+XRD6 tap5 tap6 vss rppd w=1u l=2.2u b=0
+XRD7 tap6 tap7 vss rppd w=1u l=2.2u b=0
+XRD8 tap7 tap8 vss rppd w=1u l=2.2u b=0
+XRD9 tap8 vss vss rppd w=1u l=2.2u b=0
 
-* 2 kOhm to each pair node: the pair nodes recover from a common-mode step
-* (the tank's rise at start-up, a coarse step, the charge of a large fine
-* change) with about 4.4 ns at tt, and put about 5 kOhm of differential
-* loss across the tank (4% off its parallel resistance)
-XRBP vbias pairp vss rppd w=0.75u l=5.6u b=0
-XRBN vbias pairn vss rppd w=0.75u l=5.6u b=0
+* 3 kOhm to each pair node: 5 ns with the coupling MIM, and about 7 kOhm
+* of differential loss across the tank
+XRBP vbias pairp vss rppd w=0.5u l=5.6u b=0
+XRBN vbias pairn vss rppd w=0.5u l=5.6u b=0
 
 * estimate: one compact 13 x 13 um well holds the 127 B devices of a pair
 * node; its junction is the kit's n-well diode, its substrate path 1 kOhm

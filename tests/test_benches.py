@@ -148,10 +148,9 @@ def test_schedule_reads_every_visit_after_its_change(group):
         assert not any(start + 1e-15 < change < stop - 1e-15 for change in changes)
         assert not any(start < edge + 0.6e-9 and edge < stop - 1e-15 for edge in edges)
     assert windows[0][0] >= oscillator.START
-    holds = {0: [tuning.HOLD_FINE_LARGE, tuning.HOLD_MSB],
-             1: [tuning.HOLD_COARSE, tuning.HOLD_COARSE, tuning.HOLD_FINE, tuning.HOLD_FINE,
-                 tuning.HOLD_FINE_LARGE, tuning.HOLD_FINE, tuning.HOLD_FINE_LARGE]}[group]
-    for index, hold in zip(range(1, len(visits)), holds):
+    for index in range(1, len(visits)):
+        coarse_moved = visits[index][0] != visits[index - 1][0]
+        hold = tuning.HOLD_COARSE if coarse_moved else tuning.HOLD_FINE
         latest = max([change for change in changes if change < windows[index][0]]
                      + [edge for edge in edges if edge < windows[index][0]])
         assert windows[index][0] - latest == pytest.approx(hold)

@@ -14,7 +14,7 @@ TYPICAL = [("cornerMOSlv.lib", "mos_tt"), ("cornerRES.lib", "res_typ"),
            ("cornerCAP.lib", "cap_typ"), ("cornerDIO.lib", "dio_tt")]
 
 
-def test_pair_nodes_recover_within_6_ns(tmp_path):
+def test_pair_nodes_recover_within_10_ns(tmp_path):
     netlist = ROOT / "build" / "netlists" / "fine_core.spice"
     if not netlist.is_file():
         pytest.fail(f"{netlist} is missing; run make netlists")
@@ -30,4 +30,4 @@ def test_pair_nodes_recover_within_6_ns(tmp_path):
     log = ngspice.run(ngspice.deck_head(title, header, netlist) + body, tmp_path, "pairbias")
     tau = waves.read_prints(log, required=("bias_tau_ns",))["bias_tau_ns"]
     print(f"pairbias: time constant {tau:.2f} ns")
-    assert math.isfinite(tau) and 0 < tau <= 6
+    assert math.isfinite(tau) and 0 < tau <= 10

@@ -13,12 +13,11 @@ FIRST_EDGE = 0.5e-9
 # The decoder releases en on two clock edges and loads the fine word on the third
 LOAD_EDGES = 3
 
-# First window after the kick. As the oscillation builds, the tank common
-# mode rises by about 50 mV and lifts the AC-coupled pair nodes, whose bias
-# recovers with about 4.4 ns, and the tail-gate filter of the bias cell and the
-# buffer bias settle with about 9 ns. The frequency still moves by 50 kHz per
-# ns at 28 ns at tt, so the first window opens at 40 ns.
-START = 40e-9
+# First window after the kick. The tank common mode rises by about 50 mV as
+# the oscillation builds and lifts the AC-coupled pair nodes, whose bias then
+# recovers with about 9 ns. The frequency follows at about 0.25 MHz per mV, so
+# the frequency bound is met only from 28 ns at tt and 33 ns at slow_cold.
+START = 32e-9
 
 
 def start_edges():

@@ -10,16 +10,10 @@ SEARCH_CODES = (16, 48)
 STEP = 3e-12          # frequency differences of one grid cancel its error
 STOPPED_VPP = 0.1     # a tank swing below this counts as stopped
 
-# Settling before each window, sized so that the windows pass their drift
-# check. A fine change of many codes or a coarse change moves the pair-node
-# bias and the tank common mode, which recover with about 4.4 ns at tt, and
-# the swing, whose rectified share of the bias voltages settles with about 9 ns.
+# Settling before each window, sized so that the windows pass their drift check
 SETUP = 0.5e-9        # from a fine word change to the clock edge that loads it
-HOLD_FINE = 1.0e-9    # after a fine change of up to SMALL_FINE codes loads
-SMALL_FINE = 16
-HOLD_FINE_LARGE = 16e-9
-HOLD_COARSE = 8e-9    # after a coarse change below the MSB
-HOLD_MSB = 16e-9      # after a coarse change across the MSB
+HOLD_FINE = 1.0e-9    # after the fine word loads
+HOLD_COARSE = 5.0e-9  # after the coarse word changes
 WINDOW = 3.0e-9
 
 # The search only picks a coarse code, about 10 MHz wide, so its windows may
@@ -42,7 +36,7 @@ def schedule(visits, start=oscillator.START):
     fine = [(0.0, first[1])]
     edges = oscillator.start_edges()
     if first[1] != 0:
-        start = max(start, oscillator.load_time() + fine_hold(first[1]))
+        start = max(start, oscillator.load_time() + HOLD_FINE)
     windows = [(start, start + WINDOW)]
 
     for previous, visit in zip(visits, visits[1:]):
@@ -53,17 +47,12 @@ def schedule(visits, start=oscillator.START):
             edges.append(change)
         else:
             change = free
-        hold = fine_hold(visit[1] - previous[1])
+        hold = HOLD_FINE
         if visit[0] != previous[0]:
             coarse.append((change, visit[0]))
-            hold = max(hold, HOLD_MSB if (visit[0] >= 32) != (previous[0] >= 32) else HOLD_COARSE)
+            hold = HOLD_COARSE
         windows.append((change + hold, change + hold + WINDOW))
     return coarse, fine, edges, windows
-
-
-def fine_hold(change):
-    """Return the hold after a fine change of so many codes loads."""
-    return HOLD_FINE if abs(change) <= SMALL_FINE else HOLD_FINE_LARGE
 
 
 def run(title, header, netlist, folder, vdd, visits, start=oscillator.START,
@@ -112,7 +101,7 @@ def visit_groups(code):
     Every comparison stays inside one run, because frequencies cancel their
     integration error only on one time grid.
     """
-    msb = [(31, 127), (31, 0), (32, 0)]
+    msb = [(31, 0), (31, 127), (32, 0)]
     middle = [(code - 1, 0), (code + 1, 0), (code, 0)] + [(code, fine) for fine in (15, 16, 63, 64, 127)]
     return [msb, middle]
 

@@ -73,7 +73,8 @@ kit's KLayout DRC with no error and LVS, and its planted fault is caught by
 LVS (`signoff/fine_array.toml`).
 
 One full CI run (that of the table) took 116.7 minutes on 8 cores
-(`doc/cpu.rst`), far longer than the 60 minutes it must fit.
+(`doc/cpu.rst`), and the CI of the circuit and benches as they stand now took
+88.5 minutes, longer than the 60 minutes it must fit.
 
 ## Running it
 
