@@ -119,3 +119,17 @@ the 15-minute tail of the spec check, an estimate from the times above; the
 next full run has not been timed. The largest share stays the 16
 array sweeps, about 450 CPU-minutes, of which the ten mismatch samples take
 more than half.
+
+A tried variant
+---------------
+
+The CI of the last landing, with the benches as they are now, took 5,310 s
+(88.5 minutes). A full ``.ci/run`` of a variant that was not taken (stiffer
+pair-node bias, tuning windows from 40 ns with holds of 16 ns after large
+changes, replica buffer bias, :doc:`failures`) took 7,224 s on this machine:
+6,303 s for the spec check and 824 s for the planted faults. Its three tuning
+benches simulated 46.5 ns of search and 81.5 and 117.5 ns of visits at
+slow_cold and fast_hot, at about 20 CPU-seconds per simulated ns beside the
+other runs, and set the end of the spec check. Longer holds must therefore
+come with a cut elsewhere, for example a search that reuses the visits' start.
+
