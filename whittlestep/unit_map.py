@@ -378,8 +378,8 @@ def main(arguments=None):
     points = [Point(corner.name, bias, swing)
               for corner in CORNERS for swing in SWINGS for bias in bias_points(corner.name)]
     mapped = run_all(points, RUN_DIR / "map", jobs)
+    fraction = choose_fraction(mapped) if options.fraction is None else options.fraction
     if options.map_only:
-        fraction = choose_fraction(mapped) if options.fraction is None else options.fraction
         report(mapped, None, fraction)
         report_varicap(mapped, fraction)
         report_bias(mapped, fraction)
@@ -391,7 +391,6 @@ def main(arguments=None):
               for size in SIZES if size != CHOSEN_SIZE for swing in SWINGS for bias in bias_points("tt")]
     sized = run_all(points, RUN_DIR / "sizes", jobs) + [r for r in mapped if r.point.corner == "tt"]
 
-    fraction = choose_fraction(mapped) if options.fraction is None else options.fraction
     report(mapped, sized, fraction)
     report_varicap(mapped, fraction)
     report_bias(mapped, fraction)
