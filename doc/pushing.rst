@@ -50,7 +50,10 @@ fast the bias recovers, not where it settles.
 Share of each source
 --------------------
 
-Each share comes from a deck built from the tt run of ``benches/pushing.sp``,
+The share decks are development runs and are not yet in the project as a
+bench or make target, so the table below cannot be rerun from it
+(``signoff/pending``, ``pushing_reduction``). Each share comes from a deck
+built from the tt run of ``benches/pushing.sp``,
 in which the ``dco`` has one supply port per part. A reference oscillator has
 every part at ``vdd`` + 10 mV, and each other oscillator holds one part at
 ``vdd`` while the rest move. The share is the reference's frequency minus the
