@@ -16,16 +16,16 @@ bias is settled at time zero, and kicks the tank with a 100 uA, 100 ps current
 pulse. The tank reaches full swing within 4 ns. These benches carry no tank
 noise source, because its breakpoints every 10 ps restart the time step.
 
-Windows that judge frequency open only at 32 ns. As the oscillation builds,
-the tank common mode rises by about 50 mV (0.603 to 0.652 V at tt), the
-AC-coupled pair nodes of the fine array follow, and their bias recovers with
-a time constant of about 9.4 ns. The frequency moves by about 0.25 MHz per mV
-of pair-node bias, so a 3 ns window meets the frequency bound of the
-settled-window check only from about 28 ns at tt and 33 ns at slow_cold. The
-coarse-range ends, the tuning search and the swing runs of finedac and noise
-use a 1 MHz bound instead and open at 9.5 to 14 ns. If the pair-node bias is
-made to recover faster, you can shorten ``whittlestep.oscillator.START`` and
-the check will tell you whether the shorter hold is enough.
+The tuning windows open only at 60 ns. As the oscillation builds, the tank
+common mode rises by about 50 mV (0.603 to 0.652 V at tt), the AC-coupled
+pair nodes of the fine array follow, and they and the other biases settle
+with about 10 ns. A 4 ns window meets the frequency bound of the
+settled-window check from about 50 ns at tt and later at slow_cold
+(:doc:`failures`). The coarse-range ends, the tuning search and the swing
+runs of finedac and noise use a 1 MHz bound instead and open at 9.5 to
+14 ns. If the biases are made to settle faster, you can shorten
+``whittlestep.tuning.START`` and the check will tell you whether the shorter
+hold is enough.
 
 The decoder is clocked only where it must load a word (three edges at 0.5,
 4.5 and 8.5 ns, then one per fine change), and every clock pulse ends before

@@ -192,11 +192,46 @@ refused up to about 28 ns after a kicked start, and to 33 ns at slow_cold.
 As the oscillation builds, the tank common mode rises by about 50 mV, the
 AC-coupled pair nodes follow it, and their bias recovers through 3 kOhm with
 about 9.4 ns on the schematic. The frequency moves by about 0.25 MHz per mV of
-pair-node bias. The oscillator benches that judge frequency open their first
-window at 32 ns. The finedac and noise benches need only the swing and a
+pair-node bias. The oscillator benches that judge frequency opened their
+first window at 32 ns, and the tuning bench now opens it at 60 ns (see the
+next entry). The finedac and noise benches need only the swing and a
 drive frequency, so they open theirs at 14 ns with a 1 MHz bound. A pair bias
 that recovers faster, or a smaller common-mode step at start, is the design
 fix and is not made yet.
+
+Tuning windows inside the start-up tail
+---------------------------------------
+
+Long records of the whole oscillator (schematic, one run of 80 to 100 ns at
+each corner, kicked at coarse 34 fine 0 with fine 127 loaded at 44.5 ns,
+and at coarse 31 fine 127 with the MSB step and fine 0 at 44.5 ns; these
+were development decks built on ``whittlestep.oscillator.deck``, not a
+committed bench) showed where the drift of the tuning windows comes from:
+
+- After the kick the frequency at a fixed code settles with about 10 ns for
+  60 ns. At tt it still moves by 0.43 MHz from 30 to 60 ns, and a 3 ns
+  window's halves differ by 50 to 100 kHz at 32 ns, where the first window
+  opened.
+- A change of 127 fine codes settles within about 3 ns at every corner.
+- The MSB step settles with 2 to 4 ns and needs about 12 ns to come within
+  the bound. Its frequency is 5.3 MHz from the final value 2.5 ns after the
+  step at tt. The cells that turn off raise their plates through the
+  pull-ups, so they settle more slowly than the cell bench's
+  ``coarse_off_settling`` suggests.
+- At a settled code the halves of a window differ by 8 to 10 kHz (one
+  sigma) with tails to 60 kHz. The crossings show steps of about 10 fs in
+  phase spread over 1 ns, not white jitter, so a least-squares fit over
+  every crossing cuts this only a little (30 to 23 windows in 1,272 above
+  31 kHz at 3 ns, 13 in 1,240 at 4 ns). A time grid held near 2 ps by a
+  large ``trtol`` left the same steps and saved no CPU time.
+
+The holds after large fine changes were therefore not the cause of the
+refusals. The visit runs now open their first window at 60 ns, hold 1 ns
+after a one-code fine change, 5 ns after a larger one, 5 ns after a coarse
+change that turns no cell off, 9 ns after one that turns cells off and 13 ns
+after one that turns more than 16 off, and read 4 ns windows. The MSB run
+goes beside the search, because the search and the visits after it were the
+serial tail of the last full run.
 
 Breakpoints inside a measurement window
 ---------------------------------------
