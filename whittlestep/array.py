@@ -70,6 +70,45 @@ def capacitance(record, period, slot, count, measured_periods=2):
     return np.array(values)
 
 
+def splice(parts):
+    """Join the capacitance of parts that each start at the last code of the part before.
+
+    parts holds (codes, capacitance) pairs in code order. Every step comes
+    from one part, so a part's offset from its neighbours never enters a
+    step, and the codes are rebuilt from the first code of the first part.
+    """
+    steps = []
+    codes = []
+    for index, (part_codes, values) in enumerate(parts):
+        part_codes = [int(code) for code in part_codes]
+        try:
+            values = np.asarray(values, dtype=float)
+        except (TypeError, ValueError):
+            raise ValueError(f"part {index} holds a value that is not a number") from None
+        if values.ndim != 1 or values.size != len(part_codes):
+            raise ValueError(f"part {index} holds {values.size} values for {len(part_codes)} codes")
+        if not np.all(np.isfinite(values)):
+            raise ValueError(f"part {index} holds a non-finite value")
+        if np.any(np.diff(part_codes) != 1):
+            raise ValueError(f"part {index} codes are not consecutive")
+
+        # Check the overlap with the part before
+        if index == 0:
+            if values.size < 1:
+                raise ValueError("the first part holds no code")
+            first = values[0]
+            codes.append(part_codes[0])
+        elif values.size < 2 or part_codes[0] != codes[-1]:
+            raise ValueError(f"part {index} does not start with code {codes[-1]}, the last code of part {index - 1}")
+
+        steps.append(np.diff(values))
+        codes += part_codes[1:]
+
+    if not steps:
+        raise ValueError("no parts to splice")
+    return np.concatenate(([first], first + np.cumsum(np.concatenate(steps))))
+
+
 def check_swing(record, swing, tolerance=0.02):
     """Fail unless the array was driven at the requested differential peak-to-peak swing."""
     driven = float(record["vd"].max() - record["vd"].min())

@@ -3,8 +3,6 @@
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-import numpy as np
-
 from whittlestep import array, measure, ngspice, oscillator
 
 STEP = 3e-12          # swing and frequency only; the array runs on its own grid
@@ -26,29 +24,46 @@ def array_figures(capacitance):
     }
 
 
+def part_codes():
+    """Return the codes of each part, every part after the first led by the last code before it."""
+    size = len(CODES) // PARTS
+    return [CODES[max(index * size - 1, 0):(index + 1) * size] for index in range(PARTS)]
+
+
 def code_capacitance(header, netlist, folder, frequency, swing, common, vdd, fixture=None):
     """Return the capacitance of every code, run as four parts side by side.
 
     Each part is one ngspice process with its own run-in slot on the same
-    grid, so the step across two parts is measured as any other. The parts
-    cut the wall time of a run where cores are free, as in the planted-fault
-    reruns, at the cost of three more run-in slots.
+    grid. A part's pair-node bias starts settled, while in one sweep it lags
+    the codes, so its level differs from its neighbours' by a small offset.
+    Every part after the first also measures the last code of the part before,
+    and the parts are joined on their steps, so that every step is read within
+    one run. The parts cut the wall time of a run where cores are free, as in
+    the planted-fault reruns, at the cost of three more run-in slots and three
+    overlapped codes.
     """
-    size = len(CODES) // PARTS
-    parts = [CODES[index * size:(index + 1) * size] for index in range(PARTS)]
+    parts = part_codes()
 
     def run(index):
-        deck, period, slot = array.deck(f"Fine DAC array, codes {parts[index][0]} to {parts[index][-1]}",
-                                        header, netlist, frequency, swing, common, parts[index], vdd,
+        codes = parts[index]
+        deck, period, slot = array.deck(f"Fine DAC array, codes {codes[0]} to {codes[-1]}",
+                                        header, netlist, frequency, swing, common, codes, vdd,
                                         slot_periods=SLOT_PERIODS, array=fixture)
         ngspice.run(deck, folder / f"array{index}", "array")
         record = array.read(folder / f"array{index}")
         array.check_swing(record, swing)
-        return array.capacitance(record, period, slot, len(parts[index]), measured_periods=MEASURED_PERIODS)
+        return array.capacitance(record, period, slot, len(codes), measured_periods=MEASURED_PERIODS)
 
     with ThreadPoolExecutor(max_workers=PARTS) as pool:
         results = list(pool.map(run, range(PARTS)))
-    return np.concatenate(results)
+
+    # Report the offset of each part at its overlapped code
+    for index in range(1, PARTS):
+        offset = results[index][0] - results[index - 1][-1]
+        print(f"finedac: part {index} reads code {parts[index][0]} {offset * 1e18:+.3f} aF from part {index - 1}",
+              file=sys.stderr)
+
+    return array.splice(list(zip(parts, results)))
 
 
 def main():
