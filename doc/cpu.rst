@@ -33,11 +33,19 @@ the next window opens. Each clock edge is a breakpoint that shifts the
 simulated tank phase by about 10 fs, which made the two halves of a 3 ns
 window differ by up to 150 kHz when a 250 MHz clock ran through it.
 
-The finedac array sweep runs as four parts side by side, each with its own
-run-in slot. That costs three more slots of 129 and cuts the wall time of the
-planted-fault reruns, which run after the rest on a machine that is otherwise
-idle. In a full run it puts up to 32 array processes on 8 cores, so the time
-limits (``minutes``) of the oscillator benches leave room for that.
+The finedac array sweep runs as four parts side by side: codes 0 to 31, 31
+to 63, 63 to 95 and 95 to 127. Each part holds its first code for one run-in
+slot, so its pair-node bias starts settled, while in one continuous sweep the
+bias lags the codes by about 0.4 mV (schematic). Every part after the first therefore
+measures the last code of the part before it as well, and the parts are
+joined on their steps (``whittlestep.array.splice``). The capacitance of each
+code is rebuilt from code 0, so every step is the difference of two codes in
+one run. The bench log prints the offset between two parts at their shared
+code (``finedac: part N reads code ...``). The parts take 135 slots against
+129 for one sweep, and they cut the wall time of the planted-fault reruns,
+which run after the rest on a machine that is otherwise idle. In a full run
+they put up to 32 array processes on 8 cores, so the time limits
+(``minutes``) of the oscillator benches leave room for that.
 
 One full run
 ------------
@@ -119,6 +127,42 @@ the 15-minute tail of the spec check, an estimate from the times above; the
 next full run has not been timed. The largest share stays the 16
 array sweeps, about 450 CPU-minutes, of which the ten mismatch samples take
 more than half.
+
+Array parts joined on their steps
+---------------------------------
+
+The table compares the finedac bench at tt before and after the parts were
+joined on their steps. Both runs are ``signoff sim signoff/whittlestep.toml
+finedac --corner tt --samples 0`` on the schematic, at commits c8f168e and
+57e3ea6. The DNL at codes 32, 64 and 96 was read from the records of the
+same runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parts joined on
+     - DNL at codes 32, 64, 96
+     - ``dnl_lsb`` (``worst_code``)
+     - ``step_af``
+     - CPU time of the four parts
+   * - capacitance (c8f168e)
+     - +0.028, -0.011, -0.066 LSB
+     - 0.066 LSB (96)
+     - 49.49 aF
+     - 1,716 s
+   * - steps (57e3ea6)
+     - +0.012, -0.001, -0.004 LSB
+     - 0.036 LSB (127)
+     - 49.51 aF
+     - 1,333 s and 1,672 s in two runs
+
+The offsets at the shared codes 31, 63 and 95 read +0.022, -0.008 and -0.066
+LSB, which is the error that the first row carries at codes 32, 64 and 96.
+The largest DNL is now the step into code 127 (see :doc:`failures`). The
+three overlapped codes add 3 slots to 132, about 2% of the CPU time, and the
+longest part grows from 33 to 34 slots. The load of other runs on the 8
+cores differed between the three runs, so their CPU times differ by more
+than that and do not measure the change.
 
 A tried variant
 ---------------

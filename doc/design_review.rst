@@ -346,10 +346,13 @@ those runs and on the project's own figures.
        settled, so the lag drops at codes 32, 64 and 96 (about 0.08 LSB on the
        schematic, and far more with the drawn array's 40 mV shift, estimate)
      - serious
-     - Open. Balance the ``thb`` and ``thd`` coupling in the layout or give
-       the pair bias a lower impedance; until then the parts can overlap one
-       code and be spliced on it
-     - ``signoff/pending``: ``array_sweep_parts``
+     - Every part after the first measures the last code of the part before
+       it, and the parts are joined on their steps, so every step is read
+       within one run. The lag itself stays until the ``thb`` and ``thd``
+       coupling is balanced or the pair bias is given a lower impedance
+     - ``test_splice_takes_every_step_from_its_own_part``,
+       ``test_splice_refuses_an_overlap_that_does_not_match``,
+       ``test_array_bench_reads_an_ideal_array_flat``
    * - C10
      - For an exponential drift the error of a window is about 6 times the
        difference between its halves, so a window that passes at 31 kHz can
