@@ -248,9 +248,12 @@ benches, measurement code and CPU cost. Each finding is answered below.
        about 3 ns with its switch half on
      - serious
      - Plate pull-downs gated with the switch; the cell settles within two
-       tank periods at every corner and crossing
+       tank periods at every corner and crossing. In the whole oscillator
+       the MSB step, which turns 31 cells off, still settles with 2 to 4 ns
+       as their plates rise through the pull-ups (open, ``signoff/pending``)
      - Rows ``coarse_on_settling`` and ``coarse_off_settling``
-       (``benches/coarse_cell.sp``)
+       (``benches/coarse_cell.sp``); the tuning bench's holds after coarse
+       changes (``whittlestep.tuning.hold``)
    * - F6
      - finedac and noise read the tank before it settles and at fine 0; the
        tuning and coarse windows straddle code changes

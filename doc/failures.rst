@@ -226,7 +226,11 @@ committed bench) showed where the drift of the tuning windows comes from:
   large ``trtol`` left the same steps and saved no CPU time.
 
 The holds after large fine changes were therefore not the cause of the
-refusals. The visit runs now open their first window at 60 ns, hold 1 ns
+refusals. A fall of 127 codes is slower than a rise: in the first tuning
+runs with the schedule below (``signoff sim ... tuning``, schematic), coarse
+31 fine 0 read 5 ns after fine 127 moved by +54.9, +60.0 and +34.8 kHz at
+tt, slow_cold and fast_hot, so the MSB run now visits fine 0 before fine 127,
+and the only fall of 127 codes comes with the MSB step and its longer hold. The visit runs now open their first window at 60 ns, hold 1 ns
 after a one-code fine change, 5 ns after a larger one, 5 ns after a coarse
 change that turns no cell off, 9 ns after one that turns cells off and 13 ns
 after one that turns more than 16 off, and read 4 ns windows. The MSB run

@@ -123,8 +123,11 @@ def nearest_code(frequencies):
     return code
 
 
-# The MSB step, fine 127 first so that the step itself follows no fine change
-MSB_VISITS = [(31, 127), (31, 0), (32, 0)]
+# The MSB step. Fine 127 comes after fine 0, because a fall of 127 codes
+# still moved the frequency by 35 to 60 kHz across a window 5 ns after it,
+# where a rise had settled, and the MSB step holds long enough for the fall
+# that comes with it.
+MSB_VISITS = [(31, 0), (31, 127), (32, 0)]
 
 
 def middle_visits(code):
