@@ -164,6 +164,35 @@ longest part grows from 33 to 34 slots. The load of other runs on the 8
 cores differed between the three runs, so their CPU times differ by more
 than that and do not measure the change.
 
+Tuning runs
+-----------
+
+The tuning bench runs its MSB visits beside the search and the visits that
+follow the search, because in the full run of the tried variant below the
+three tuning runs in a row set the end of the spec check. One
+``signoff sim signoff/whittlestep.toml tuning`` at each corner, all three at
+once with six ngspice processes on the machine (schematic, commit c3185b2),
+took these times:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Simulated time
+     - CPU time
+   * - search
+     - 22.5 ns
+     - 524 to 566 s
+   * - MSB visits
+     - 90.5 ns
+     - 2,121 to 2,183 s
+   * - middle visits
+     - 125.5 to 129.5 ns
+     - 2,612 to 2,836 s
+
+That is about 22 CPU-seconds per simulated ns, and a serial part of about
+57 minutes a corner (search and middle visits).
+
 A tried variant
 ---------------
 

@@ -237,6 +237,29 @@ after one that turns more than 16 off, and read 4 ns windows. The MSB run
 goes beside the search, because the search and the visits after it were the
 serial tail of the last full run.
 
+With that schedule (``signoff sim signoff/whittlestep.toml tuning`` at each
+corner, schematic, commits c3185b2 and a7a5bba) every window at tt was read:
+a fine step of 331 kHz at coarse 33, an overlap of 3.09 there and 3.12 at the
+MSB step. slow_cold and fast_hot were still refused in 2 of their 8 middle
+windows and in one MSB window each:
+
+- slow_cold: coarse 42 fine 0 moved by +41.4 kHz 9 ns after coarse 43 to 42
+  turned one cell off, coarse 42 fine 64 by +33.4 kHz 1 ns after a one-code
+  change that followed a 47-code change, and coarse 31 fine 0 by +63.4 kHz
+  in the first window at 60 ns, still in the start-up tail.
+- fast_hot: coarse 27 fine 0 moved by -38.0 kHz 5 ns after coarse 25 to 27,
+  coarse 26 fine 16 by -36.8 kHz 1 ns after a one-code change, and coarse 31
+  fine 127 by +65.6 kHz 5 ns after a 127-code rise.
+
+Four of the six refusals sit after coarse changes, after a 127-code rise or
+in the start-up tail, where the long records show a real drift. The two
+after one-code changes may be drift left from the change before or the
+scatter of the reading, which reached 50 kHz at 4 ns in the long records.
+Holds long enough for every corner would make the tuning runs the tail of
+CI again, so the fix belongs in the circuit: plate pull-ups that leave no
+tail when a cell turns off, and biases that settle from the swing within a
+few nanoseconds (``signoff/pending``).
+
 Breakpoints inside a measurement window
 ---------------------------------------
 
