@@ -127,8 +127,9 @@ def test_nearest_code_interpolates_capacitance():
         tuning.nearest_code(far)
 
 
-@pytest.mark.parametrize("visits", [tuning.MSB_VISITS, tuning.middle_visits(33), tuning.middle_visits(32)])
-def test_schedule_reads_every_visit_after_its_change(visits):
+@pytest.mark.parametrize("group", [0, 1])
+def test_schedule_reads_every_visit_after_its_change(group):
+    visits = tuning.visit_groups(33)[group]
     coarse_changes, fine_changes, edges, windows = tuning.schedule(visits)
     print(visits, coarse_changes, fine_changes, edges, windows, sep="\n")
     assert len(windows) == len(visits)
@@ -146,9 +147,10 @@ def test_schedule_reads_every_visit_after_its_change(visits):
         assert stop - start == pytest.approx(tuning.WINDOW)
         assert not any(start + 1e-15 < change < stop - 1e-15 for change in changes)
         assert not any(start < edge + 0.6e-9 and edge < stop - 1e-15 for edge in edges)
-    assert windows[0][0] >= tuning.START
+    assert windows[0][0] >= oscillator.START
     for index in range(1, len(visits)):
-        hold = tuning.hold(visits[index - 1], visits[index])
+        coarse_moved = visits[index][0] != visits[index - 1][0]
+        hold = tuning.HOLD_COARSE if coarse_moved else tuning.HOLD_FINE
         latest = max([change for change in changes if change < windows[index][0]]
                      + [edge for edge in edges if edge < windows[index][0]])
         assert windows[index][0] - latest == pytest.approx(hold)
@@ -350,21 +352,4 @@ def test_tuning_takes_the_msb_step_from_its_own_run():
     figures = tuning.figures(33, middle, msb, (1.0e-12, 1.0e-12 + 127 * 50e-18), inductance)
     print(figures)
     assert figures["overlap_msb"] == pytest.approx(40 / 10)
-    assert (32, 0) in tuning.MSB_VISITS and (32, 0) in tuning.middle_visits(33)
-
-
-def test_holds_follow_the_change():
-    # Coarse 31 to 32 turns 31 cells off, 30 to 32 turns 30 off, 33 to 35 none, 35 to 34 one
-    assert tuning.cells_turned_off(31, 32) == 31
-    assert tuning.cells_turned_off(32, 31) == 32
-    assert tuning.cells_turned_off(35, 34) == 1
-    assert tuning.cells_turned_off(42, 44) == 2
-    assert tuning.hold((31, 0), (32, 0)) == tuning.HOLD_MSB
-    assert tuning.hold((30, 0), (32, 0)) == tuning.HOLD_MSB
-    assert tuning.hold((33, 0), (35, 0)) == tuning.HOLD_COARSE_ON
-    assert tuning.hold((35, 0), (34, 0)) == tuning.HOLD_COARSE
-    assert tuning.hold((34, 15), (34, 16)) == tuning.HOLD_FINE
-    assert tuning.hold((34, 16), (34, 15)) == tuning.HOLD_FINE
-    assert tuning.hold((34, 16), (34, 63)) == tuning.HOLD_FINE_LARGE
-    assert tuning.hold((31, 127), (31, 0)) == tuning.HOLD_FINE_LARGE
-    assert tuning.HOLD_FINE < tuning.HOLD_FINE_LARGE < tuning.HOLD_COARSE < tuning.HOLD_MSB
+    assert [visit for group in tuning.visit_groups(33) for visit in group].count((32, 0)) == 2

@@ -76,57 +76,6 @@ def test_frequency_needs_three_crossings():
         measure.frequency(time, value, 1e-9, 30e-9)
 
 
-def test_frequency_ignores_an_uneven_duty_cycle():
-    # An offset of a third of the amplitude moves every falling edge against the rising ones
-    time, value = sine()
-    measured = measure.frequency(time, value + 0.2, 2e-9, 20e-9)
-    print(f"frequency {measured / 1e9:.7f} GHz")
-    assert abs(measured / F0 - 1) < 1e-6
-
-
-@pytest.mark.parametrize("sign", [1, -1])
-def test_frequency_reads_a_chirp_at_the_centre_of_its_window(sign):
-    # 1 MHz per ns from 5.8 GHz at t = 0: 5.805 GHz at 5 ns
-    chirp = sign * 1e6 / 1e-9
-    time = np.arange(0, 10e-9 + STEP / 2, STEP)
-    value = np.sin(2 * np.pi * (F0 * time + 0.5 * chirp * time ** 2) + 0.3)
-    measured = measure.frequency(time, value, 0, 10e-9)
-    print(f"chirp {sign:+d}: {measured / 1e9:.7f} GHz")
-    assert measured - F0 == pytest.approx(sign * 5e6, rel=0.02)
-
-
-def jittered_edges(generator, jitter, stop=1.5e-9, frequency=F0):
-    """A triangle wave whose zero crossings sit jitter (one sigma) off a steady frequency."""
-    edges = np.arange(0.02e-9, stop, 0.5 / frequency)
-    edges = edges + generator.normal(0, jitter, edges.size)
-    peaks = 0.5 * (edges[:-1] + edges[1:])
-    points = np.sort(np.concatenate((edges, peaks)))
-    # Zero at each edge, +1 and -1 at alternate peaks, the first edge rising
-    levels = np.zeros(points.size)
-    levels[1::2] = np.where(np.arange(peaks.size) % 2 == 0, 1.0, -1.0)
-    time = np.arange(0, stop, 0.25e-12)
-    inside = (time > points[0] - 0.01e-9) & (time < points[-1])
-    time = time[inside]
-    start = np.array([points[0] - 0.01e-9, *points])
-    level = np.array([-0.5, *levels])
-    return time, np.interp(time, start, level)
-
-
-def test_frequency_fit_scatters_less_than_two_edges():
-    # Crossings jittered by 2 fs: the fit over every edge of 1.5 ns scatters
-    # less than the span from the first to the last rising edge
-    generator = np.random.default_rng(3)
-    fit, span = [], []
-    for _ in range(300):
-        time, value = jittered_edges(generator, 2e-15)
-        fit.append(measure.frequency(time, value, time[0], time[-1]))
-        rising = measure.crossings(time, value)
-        span.append((rising.size - 1) / (rising[-1] - rising[0]))
-    print(f"scatter: fit {np.std(fit) / 1e3:.1f} kHz, first to last rising edge {np.std(span) / 1e3:.1f} kHz")
-    assert np.mean(fit) == pytest.approx(F0, rel=2e-6)
-    assert np.std(fit) < 0.75 * np.std(span)
-
-
 # peak-to-peak
 
 

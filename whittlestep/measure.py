@@ -108,37 +108,14 @@ def crossings(time, value, level=0.0, edge="rise"):
 
 
 def frequency(time, value, start, stop):
-    """Return the frequency fitted to every zero crossing inside [start, stop].
-
-    The crossings alternate between rising and falling edges. Their times are
-    fitted, by least squares, to t = t0 + n T/2 + d, with n the half-cycle
-    count and d an offset of the falling edges, so an uneven duty cycle does
-    not bias T. Every crossing weighs in, so white jitter of the crossings
-    scatters the result less than the span from the first to the last rising
-    edge does (tests/test_measure.py). A frequency that moves linearly reads its value at the centre of the
-    crossings.
-    """
+    """Return the mean frequency from the rising zero crossings inside [start, stop]."""
     time, value = _wave(time, value)
     start, stop = _window(time, start, stop)
-    rise = crossings(time, value, edge="rise")
-    fall = crossings(time, value, edge="fall")
-    edges = np.concatenate((rise, fall))
-    falling = np.concatenate((np.zeros(rise.size), np.ones(fall.size)))
-    order = np.argsort(edges)
-    edges, falling = edges[order], falling[order]
-    inside = (edges >= start) & (edges <= stop)
-    edges, falling = edges[inside], falling[inside]
-    if edges.size < 5:
-        raise ValueError(f"{edges.size} zero crossings in [{start}, {stop}], at least 5 (two periods) are needed")
-    count = np.arange(edges.size, dtype=float)
-    design = np.column_stack((np.ones(edges.size), count, falling))
-    # Centre the times so that the fit keeps its precision at tens of ns
-    origin = edges[0]
-    solution, *_ = np.linalg.lstsq(design, edges - origin, rcond=None)
-    half_period = solution[1]
-    if not half_period > 0:
-        raise ValueError(f"crossings in [{start}, {stop}] give no positive period")
-    return 1.0 / (2.0 * half_period)
+    edges = crossings(time, value)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 3:
+        raise ValueError(f"{edges.size} rising crossings in [{start}, {stop}], at least 3 are needed")
+    return (edges.size - 1) / (edges[-1] - edges[0])
 
 
 def cycle_peak_to_peak(time, value, start=None, stop=None):

@@ -13,6 +13,12 @@ FIRST_EDGE = 0.5e-9
 # The decoder releases en on two clock edges and loads the fine word on the third
 LOAD_EDGES = 3
 
+# First window after the kick. The tank common mode rises by about 50 mV as
+# the oscillation builds and lifts the AC-coupled pair nodes, whose bias then
+# recovers with about 9 ns. The frequency follows at about 0.25 MHz per mV, so
+# the frequency bound is met only from 28 ns at tt and 33 ns at slow_cold.
+START = 32e-9
+
 
 def start_edges():
     """Return the clock edges that release the decoder and make its first load."""

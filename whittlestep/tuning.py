@@ -2,7 +2,6 @@
 
 import math
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 from whittlestep import array, measure, ngspice, oscillator, stimulus
 
@@ -11,46 +10,18 @@ SEARCH_CODES = (16, 48)
 STEP = 3e-12          # frequency differences of one grid cancel its error
 STOPPED_VPP = 0.1     # a tank swing below this counts as stopped
 
-# Settling before each window, sized from 80 to 100 ns records of the whole
-# oscillator at tt, slow_cold and fast_hot (doc/failures.rst). After the kick
-# the frequency drifts with about 10 ns for 60 ns, as the tank common mode
-# and the biases settle from the swing. A fine change settles within about
-# 3 ns. A coarse change that turns cells off settles with 2 to 4 ns, because
-# their plates rise through the pull-ups, so the MSB step, which turns 31
-# cells off, holds longest. A 4 ns window keeps the simulator's own scatter
-# of the halves' frequencies (8.9 kHz, one sigma, in those records) well
-# inside the drift bound.
-START = 60e-9         # first window of the visit runs
+# Settling before each window, sized so that the windows pass their drift check
 SETUP = 0.5e-9        # from a fine word change to the clock edge that loads it
-HOLD_FINE = 1.0e-9    # after a one-code fine change loads
-HOLD_FINE_LARGE = 5.0e-9  # after a larger fine change loads
-HOLD_COARSE_ON = 5.0e-9   # after a coarse change that turns no cell off
-HOLD_COARSE = 9.0e-9  # after a coarse change that turns cells off
-HOLD_MSB = 13.0e-9    # after a coarse change that turns more than MSB_CELLS cells off
-MSB_CELLS = 16
-WINDOW = 4.0e-9
+HOLD_FINE = 1.0e-9    # after the fine word loads
+HOLD_COARSE = 5.0e-9  # after the coarse word changes
+WINDOW = 3.0e-9
 
 # The search only picks a coarse code, about 10 MHz wide, so its windows may
 # still move by a tenth of that and are read from the first load on.
 SEARCH_DRIFT_HZ = 1e6
 
 
-def cells_turned_off(previous, code):
-    """Return the number of unit coarse cells that are on at previous and off at code."""
-    return sum(1 << bit for bit in range(6) if previous >> bit & 1 and not code >> bit & 1)
-
-
-def hold(previous, visit):
-    """Return the settling time before the window of visit, which follows previous."""
-    if visit[0] != previous[0]:
-        off = cells_turned_off(previous[0], visit[0])
-        if off > MSB_CELLS:
-            return HOLD_MSB
-        return HOLD_COARSE if off else HOLD_COARSE_ON
-    return HOLD_FINE if abs(visit[1] - previous[1]) <= 1 else HOLD_FINE_LARGE
-
-
-def schedule(visits, start=START):
+def schedule(visits, start=oscillator.START):
     """Return the coarse and fine word changes, the clock edges and the window of each visit.
 
     The first visit holds from the start and is read from start on. A fine
@@ -76,14 +47,15 @@ def schedule(visits, start=START):
             edges.append(change)
         else:
             change = free
+        hold = HOLD_FINE
         if visit[0] != previous[0]:
             coarse.append((change, visit[0]))
-        settling = hold(previous, visit)
-        windows.append((change + settling, change + settling + WINDOW))
+            hold = HOLD_COARSE
+        windows.append((change + hold, change + hold + WINDOW))
     return coarse, fine, edges, windows
 
 
-def run(title, header, netlist, folder, vdd, visits, start=START,
+def run(title, header, netlist, folder, vdd, visits, start=oscillator.START,
         frequency_bound=measure.FREQUENCY_DRIFT_HZ):
     """Run the oscillator through visits and return the state of each settled window."""
     coarse, fine, edges, windows = schedule(visits, start)
@@ -123,20 +95,15 @@ def nearest_code(frequencies):
     return code
 
 
-# The MSB step. Fine 127 comes after fine 0, because a fall of 127 codes
-# still moved the frequency by 35 to 60 kHz across a window 5 ns after it,
-# where a rise had settled, and the MSB step holds long enough for the fall
-# that comes with it.
-MSB_VISITS = [(31, 0), (31, 127), (32, 0)]
-
-
-def middle_visits(code):
-    """Return the visits around the code nearest 5.8 GHz: coarse neighbours, row boundaries, fine ends.
+def visit_groups(code):
+    """Return the visits as two runs: the MSB step, then the coarse neighbours and the fine codes.
 
     Every comparison stays inside one run, because frequencies cancel their
     integration error only on one time grid.
     """
-    return [(code - 1, 0), (code + 1, 0), (code, 0)] + [(code, fine) for fine in (15, 16, 63, 64, 127)]
+    msb = [(31, 0), (31, 127), (32, 0)]
+    middle = [(code - 1, 0), (code + 1, 0), (code, 0)] + [(code, fine) for fine in (15, 16, 63, 64, 127)]
+    return [msb, middle]
 
 
 def wrong_steps(visits, results):
@@ -198,25 +165,20 @@ def main():
     header, netlist, folder, vdd = ngspice.environment()
     inductance = stimulus.tank_inductance()
 
-    # Visit the MSB step beside the search, since its codes are fixed. The
-    # search and the visits after it are the longest serial part of a full run.
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        msb_run = pool.submit(run, "Tuning MSB visits", header, netlist, folder / "msb", vdd, MSB_VISITS)
+    # Find the coarse code nearest 5.8 GHz
+    low, high = SEARCH_CODES
+    search = run("Tuning search", header, netlist, folder / "search", vdd, [(low, 64), (high, 64)],
+                 start=0.0, frequency_bound=SEARCH_DRIFT_HZ)
+    code = nearest_code([search[0][0], search[1][0]])
+    print(f"tuning: nearest code {code}", file=sys.stderr)
 
-        # Find the coarse code nearest 5.8 GHz
-        low, high = SEARCH_CODES
-        search = run("Tuning search", header, netlist, folder / "search", vdd, [(low, 64), (high, 64)],
-                     start=0.0, frequency_bound=SEARCH_DRIFT_HZ)
-        code = nearest_code([search[0][0], search[1][0]])
-        print(f"tuning: nearest code {code}", file=sys.stderr)
-
-        # Visit the coarse neighbours, the row boundaries and the fine extremes
-        visits = middle_visits(code)
-        results = run("Tuning visits", header, netlist, folder / "visits", vdd, visits)
-        msb_results = msb_run.result()
-    frequency = {visit: f for visit, (f, _, _) in zip(visits, results)}
-    msb = {visit: f for visit, (f, _, _) in zip(MSB_VISITS, msb_results)}
-    runs = [(MSB_VISITS, msb_results), (visits, results)]
+    # Visit the MSB step, then the coarse neighbours, the row boundaries and the fine extremes.
+    # A refused window fails the bench, so the second run is not made after the first is refused.
+    runs = []
+    for index, visits in enumerate(visit_groups(code)):
+        results = run(f"Tuning visits {index}", header, netlist, folder / f"visits{index}", vdd, visits)
+        runs.append((visits, results, {visit: f for visit, (f, _, _) in zip(visits, results)}))
+    (_, _, msb), (visits, results, frequency) = runs
 
     # Drive the array alone at the tank swing of the middle visit
     f_mid, swing_mid, common_mid = results[visits.index((code, 64))]
@@ -232,7 +194,7 @@ def main():
     print(f"code = {code}")
     for name, value in figures(code, frequency, msb, capacitance, inductance).items():
         print(f"{name} = {value:.6g}")
-    print(f"wrong_steps = {sum(wrong_steps(visits, results) for visits, results in runs)}")
+    print(f"wrong_steps = {sum(wrong_steps(visits, results) for visits, results, _ in runs)}")
 
 
 if __name__ == "__main__":

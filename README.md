@@ -26,12 +26,11 @@ word on the reference clock.
 ## Results
 
 The figures below come from one full `bash .ci/run` on a fresh clone of
-commit 0044941, except the tuning rows and the fine DNL at tt, which name
-their own runs below. The oscillator rows are from the schematic (leaf cells
+commit 0044941. The oscillator rows are from the schematic (leaf cells
 netlisted from xschem, the levels above as SPICE, estimated well and wiring
 loads, the drawn array's schematic). The row `array_unit_step` is from the
 drawn array, extracted. The benches changed after that run only where
-`doc/cpu.rst` says.
+`doc/cpu.rst` says, and no verdict of the run moved.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
@@ -42,31 +41,27 @@ drawn array, extracted. The benches changed after that run only where
 | Coarse 0, fine 0 (`coarse_top`) | at least 5.974 GHz | 6.325 GHz | 6.560 GHz | 6.165 GHz | schematic |
 | Coarse 63, fine 127 (`coarse_bottom`) | at most 5.626 GHz | 5.418 GHz | 5.493 GHz | 5.383 GHz | schematic |
 | Code nearest 5.8 GHz | | 33 | 42 | 26 | schematic |
-| Mean fine step of the oscillator (`main_typical`) | 100 to 500 kHz | 331 kHz | | | schematic, tuning run at tt |
-| Mean fine step from the array (`fine_step`) | 100 to 500 kHz | 338.8 kHz | | | schematic, tuning run at tt |
-| Fine range over coarse step (`overlap_mid`), over the MSB step (`overlap_msb`), wrong code steps (`main_corners`) | 1.5, 1.5, 0 | 3.09, 3.12, 0 | **refused** | **refused** | schematic, tuning runs |
-| Fine DNL, mismatch off (`fine_dnl`) | at most 0.5 LSB | 0.036 LSB (parts joined on their steps) | 0.158 LSB | 0.182 LSB | schematic |
+| Mean fine step of the oscillator (`main_typical`) | 100 to 500 kHz | **refused** | | | schematic |
+| Mean fine step from the array (`fine_step`) | 100 to 500 kHz | **refused** | | | schematic |
+| Fine range over coarse step (`overlap_mid`), over the MSB step (`overlap_msb`), wrong code steps (`main_corners`) | 1.5, 1.5, 0 | **refused** | **refused** | **refused** | schematic |
+| Fine DNL, mismatch off (`fine_dnl`) | at most 0.5 LSB | 0.065 LSB | 0.158 LSB | 0.182 LSB | schematic |
 | Fine reversals (`fine_monotonic`) | 0 | 0 | 0 | 0 | schematic |
-| Fine DNL, 10 mismatch samples (`fine_dnl_mismatch`) | at most 0.5 LSB | 0.109 to 0.154 LSB (CI of 47d99fe) | | | schematic |
+| Fine DNL, 10 mismatch samples (`fine_dnl_mismatch`) | at most 0.5 LSB | 0.120 to 0.158 LSB | | | schematic |
 | Fine reversals, 10 samples (`fine_monotonic_mismatch`) | 0 | 0 in every sample | | | schematic |
 | Unit step at the tank (finedac) | | 49.5 aF | 41.9 aF | 56.8 aF | schematic |
 | Unit step of the drawn array (`array_unit_step`, own row) | 32.8 to 65.9 aF | **25.8 aF** | **21.5 aF** | **30.1 aF** | extracted |
 | Buffer self-bias start, loop ring, swing (own rows) | 30 ns, 0.3, 0.4 Vpp | 15.0 ns, 0.12, 1.16 Vpp | 18.0 ns, 0.05, 1.20 Vpp | 12.6 ns, 0.10, 1.27 Vpp | schematic |
 | Coarse cell on and off settling (own rows) | at most 2 ns | 0.34, 0.17 ns | 0.34, 0.17 ns | 0.34, 0.17 ns | schematic |
 | Phase noise at 1 MHz, Leeson from .noise (`phase_noise`, stretch) | at most -100 dBc/Hz | -111.9 | -111.7 | -111.1 | schematic |
-| Fine step, stretch (`step_stretch`) | at most 150 kHz | not measured (refused at slow_cold and fast_hot) | | | schematic |
+| Fine step, stretch (`step_stretch`) | at most 150 kHz | refused | | | schematic |
 | Decoder self-check and unknown outputs after reset | 0, 0 | 0, 0 | | | RTL |
 
 Bold figures miss their row and stand in `signoff/pending` with their cause.
-"Refused" means that the tuning bench gave no figure, because some of its
-windows still drift by more than a tenth of a fine step between their
-halves. In `signoff sim signoff/whittlestep.toml tuning` at each corner
-(commits c3185b2 and a7a5bba, schematic) every window around the code nearest
-5.8 GHz was read at tt, while 2 of 8 were refused at slow_cold and at
-fast_hot, after coarse changes and one-code fine changes (`doc/failures.rst`).
-The tt figures come from those runs and the CI of commit 47d99fe, which read the same windows. The fine DNL at tt is from `signoff sim ... finedac --corner tt --samples 0`
-after the array parts were joined on their steps (commit 57e3ea6); the
-other corners are from the full run. The drawn
+"Refused" means that the tuning bench gave no figure: its windows still
+drift by more than a tenth of a fine step between their halves, because the
+AC-coupled pair nodes of the fine array recover from the tank's common-mode
+rise and from large fine-code changes with about 9 ns. The windows that were
+read in that run put the oscillator step at about 331 kHz at tt. The drawn
 array's step is half of the schematic's, for the reasons in
 `doc/failures.rst`, and the oscillator benches still simulate the schematic
 of the array. The model and the logic's flow are not built yet.
