@@ -16,16 +16,14 @@ bias is settled at time zero, and kicks the tank with a 100 uA, 100 ps current
 pulse. The tank reaches full swing within 4 ns. These benches carry no tank
 noise source, because its breakpoints every 10 ps restart the time step.
 
-The tuning windows open only at 60 ns. As the oscillation builds, the tank
-common mode rises by about 50 mV (0.603 to 0.652 V at tt), the AC-coupled
-pair nodes of the fine array follow, and they and the other biases settle
-with about 10 ns. A 4 ns window meets the frequency bound of the
-settled-window check from about 50 ns at tt and later at slow_cold
-(:doc:`failures`). The coarse-range ends, the tuning search and the swing
-runs of finedac and noise use a 1 MHz bound instead and open at 9.5 to
-14 ns. If the biases are made to settle faster, you can shorten
-``whittlestep.tuning.START`` and the check will tell you whether the shorter
-hold is enough.
+Windows that judge frequency open only at 32 ns. As the oscillation builds,
+the tank common mode rises by about 50 mV (0.603 to 0.652 V at tt), the
+AC-coupled pair nodes of the fine array follow, and they and the other biases
+settle with about 10 ns (:doc:`failures`). The coarse-range ends, the tuning
+search and the swing runs of finedac and noise use a 1 MHz bound instead and
+open at 9.5 to 14 ns. If the biases are made to settle faster, you can change
+``whittlestep.oscillator.START`` and the check will tell you whether the hold
+is enough.
 
 The decoder is clocked only where it must load a word (three edges at 0.5,
 4.5 and 8.5 ns, then one per fine change), and every clock pulse ends before
@@ -164,12 +162,11 @@ longest part grows from 33 to 34 slots. The load of other runs on the 8
 cores differed between the three runs, so their CPU times differ by more
 than that and do not measure the change.
 
-Tuning runs
------------
+A tried tuning schedule
+-----------------------
 
-The tuning bench runs its MSB visits beside the search and the visits that
-follow the search, because in the full run of the tried variant below the
-three tuning runs in a row set the end of the spec check. One
+A tuning schedule from 60 ns with 4 ns windows ran its MSB visits beside the
+search and the visits that follow it (:doc:`failures`). One
 ``signoff sim signoff/whittlestep.toml tuning`` at each corner, all three at
 once with six ngspice processes on the machine (schematic, commit c3185b2),
 took these times:
@@ -192,6 +189,13 @@ took these times:
 
 That is about 22 CPU-seconds per simulated ns, and a serial part of about
 57 minutes a corner (search and middle visits).
+
+The full ``.ci/run`` of that schedule on a fresh clone of commit 47d99fe,
+with ``HOME`` empty, took 7,603 s and ended SIGNOFF OPEN in both
+configurations. Its array sweeps were given a lower scheduling priority from
+about an hour into the run, once more than 20 ngspice processes shared the 8
+cores. That is past the 120 minutes that CI allows, so the schedule was not
+kept.
 
 A tried variant
 ---------------

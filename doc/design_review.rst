@@ -252,8 +252,7 @@ benches, measurement code and CPU cost. Each finding is answered below.
        the MSB step, which turns 31 cells off, still settles with 2 to 4 ns
        as their plates rise through the pull-ups (open, ``signoff/pending``)
      - Rows ``coarse_on_settling`` and ``coarse_off_settling``
-       (``benches/coarse_cell.sp``); the tuning bench's holds after coarse
-       changes (``whittlestep.tuning.hold``)
+       (``benches/coarse_cell.sp``)
    * - F6
      - finedac and noise read the tank before it settles and at fine 0; the
        tuning and coarse windows straddle code changes

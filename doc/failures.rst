@@ -193,8 +193,8 @@ As the oscillation builds, the tank common mode rises by about 50 mV, the
 AC-coupled pair nodes follow it, and their bias recovers through 3 kOhm with
 about 9.4 ns on the schematic. The frequency moves by about 0.25 MHz per mV of
 pair-node bias. The oscillator benches that judge frequency opened their
-first window at 32 ns, and the tuning bench now opens it at 60 ns (see the
-next entry). The finedac and noise benches need only the swing and a
+first window at 32 ns. A tuning schedule from 60 ns was tried and not
+taken (see the next entry). The finedac and noise benches need only the swing and a
 drive frequency, so they open theirs at 14 ns with a 1 MHz bound. A pair bias
 that recovers faster, or a smaller common-mode step at start, is the design
 fix and is not made yet.
@@ -229,13 +229,14 @@ The holds after large fine changes were therefore not the cause of the
 refusals. A fall of 127 codes is slower than a rise: in the first tuning
 runs with the schedule below (``signoff sim ... tuning``, schematic), coarse
 31 fine 0 read 5 ns after fine 127 moved by +54.9, +60.0 and +34.8 kHz at
-tt, slow_cold and fast_hot, so the MSB run now visits fine 0 before fine 127,
-and the only fall of 127 codes comes with the MSB step and its longer hold. The visit runs now open their first window at 60 ns, hold 1 ns
+tt, slow_cold and fast_hot, so the tried MSB run visited fine 0 before fine
+127, and its only fall of 127 codes came with the MSB step and its longer
+hold. The tried visit runs opened their first window at 60 ns, held 1 ns
 after a one-code fine change, 5 ns after a larger one, 5 ns after a coarse
 change that turns no cell off, 9 ns after one that turns cells off and 13 ns
-after one that turns more than 16 off, and read 4 ns windows. The MSB run
-goes beside the search, because the search and the visits after it were the
-serial tail of the last full run.
+after one that turns more than 16 off, and read 4 ns windows, with the frequency fitted to every zero crossing. The MSB
+run went beside the search, because the search and the visits after it were
+the serial tail of the last full run.
 
 With that schedule (``signoff sim signoff/whittlestep.toml tuning`` at each
 corner, schematic, commits c3185b2 and a7a5bba) every window at tt was read:
@@ -259,6 +260,13 @@ Holds long enough for every corner would make the tuning runs the tail of
 CI again, so the fix belongs in the circuit: plate pull-ups that leave no
 tail when a cell turns off, and biases that settle from the swing within a
 few nanoseconds (``signoff/pending``).
+
+The full ``.ci/run`` of that schedule (fresh clone of commit 47d99fe, empty
+``HOME``) met ``fine_step`` (338.85 kHz) and ``main_typical`` (331.43 kHz) at
+tt and read the same refusals at slow_cold and fast_hot, but took 7,603 s,
+past the 120 minutes that CI allows. The schedule, the fitted frequency and
+their tests were therefore taken out again, and the tuning bench is the one
+of the last landing.
 
 Breakpoints inside a measurement window
 ---------------------------------------
