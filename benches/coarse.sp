@@ -37,7 +37,7 @@ rcoarse5 coarse_source coarse5 50
 * Kick the tank, 100 uA for 100 ps
 ikick tankp tankn pwl(0 0 10p 100u 110p 100u 120p 0)
 
-.option method=gear reltol=1e-4
+.option method=trap reltol=1e-3
 .tran 3p 30n 0 3p
 
 .control

@@ -33,7 +33,7 @@ rfine6 fine6_source fine6 50
 * 5.5 pA/rtHz for 550 Ohm: sigma = density / sqrt(2 * 10 ps).
 inoise tankp tankn dc 0 trrandom(2 10p 5n 1.23u 0)
 
-.option method=gear reltol=1e-4
+.option method=trap reltol=1e-3
 .tran 3p 70n 0 3p
 
 .control

@@ -162,6 +162,24 @@ def test_fundamental_of_cosine_on_jittered_grid():
     assert np.angle(coefficient) == pytest.approx(0.4, abs=1e-3)
 
 
+def test_fundamental_on_a_fixed_grid_takes_whole_points_per_period():
+    # A period of exactly 43 steps of 4 ps, whose ratio to the median step
+    # carries rounding noise from window to window. Rounding that noise up
+    # resamples some windows at 44 points and spreads the amplitude by about 2e-3.
+    step = 4e-12
+    period = 43 * step
+    time = np.arange(0, 40e-9, step)
+    value = 0.4 * np.sin(2 * np.pi * time / period + 0.3)
+    amplitudes = []
+    for index in range(60):
+        start = time[100 + 37 * index]
+        amplitudes.append(abs(measure.fundamental(time, value, 1 / period, start, start + 2 * period)))
+    spread = np.ptp(amplitudes) / np.mean(amplitudes)
+    print(f"fixed grid: amplitude {np.mean(amplitudes):.9f}, spread {spread:.2e} over 60 windows")
+    assert np.mean(amplitudes) == pytest.approx(0.4, rel=1e-9)
+    assert spread < 1e-9
+
+
 def test_fundamental_rejects_short_or_coarse_window():
     time, value = sine()
     with pytest.raises(ValueError):
@@ -344,21 +362,21 @@ def test_settled_window_refuses_a_moving_envelope(sign):
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_settled_window_refuses_a_moving_frequency(sign):
-    # The halves' frequencies differ by chirp * 2 ns: 20 kHz passes, 40 kHz is refused
-    time, value = moving(chirp=sign * 20e3 / 2e-9)
+    # The halves' frequencies differ by chirp * 2 ns: 200 kHz passes, 400 kHz is refused
+    time, value = moving(chirp=sign * 200e3 / 2e-9)
     drift = measure.frequency_drift(time, value, 0, 4e-9)
     print(f"frequency drift {drift / 1e3:+.2f} kHz")
-    assert drift == pytest.approx(sign * 20e3, rel=0.1)
+    assert drift == pytest.approx(sign * 200e3, rel=0.1)
     measure.settled_window(time, value, 0, 4e-9)
-    time, value = moving(chirp=sign * 40e3 / 2e-9)
+    time, value = moving(chirp=sign * 400e3 / 2e-9)
     with pytest.raises(ValueError, match="frequency"):
         measure.settled_window(time, value, 0, 4e-9)
 
 
 def test_settled_window_bounds():
-    # 1% of envelope, and a tenth of the 313 kHz design step
+    # 1% of envelope, and 0.3 MHz of frequency
     assert measure.ENVELOPE_DRIFT == 0.01
-    assert measure.FREQUENCY_DRIFT_HZ == pytest.approx(0.1 * 313e3, rel=0.01)
+    assert measure.FREQUENCY_DRIFT_HZ == pytest.approx(0.3e6, rel=1e-9)
 
 
 def test_settled_window_needs_whole_cycles():

@@ -10,13 +10,12 @@ EDGES = ("rise", "fall")
 
 # Bounds of a settled oscillator window, halves compared
 # The envelope bound keeps the swing rows and the tank swing that drives the
-# array within 1%. The frequency bound is a tenth of the 313 kHz design step.
-# A drift at that rate moves a one-code step, read 4.5 ns later, by 0.3 LSB,
-# and the mean step over fine 0 to 127, read about 20 ns apart, by about 1%.
-# The halves of a settled tank agree within a few kHz as long as no
-# breakpoint falls inside the window.
+# array within 1%. A settled window of 3 to 4 ns reads frequency with 8 to
+# 10 kHz of scatter on the simulator's time grid (tails to 60 kHz), so the
+# whole oscillator is held to 0.3 MHz and judges only fine ranges and coarse
+# steps, never one fine step.
 ENVELOPE_DRIFT = 0.01
-FREQUENCY_DRIFT_HZ = 31e3
+FREQUENCY_DRIFT_HZ = 0.3e6
 
 # Thermometer line levels, as fractions of vdd
 LINE_HIGH = 0.9
@@ -227,8 +226,10 @@ def fundamental(time, value, frequency, start, stop):
     # Resample on a uniform grid of whole periods no coarser than the data.
     # Interpolation leaves the samples unchanged where the grids coincide. The
     # median step is used because breakpoints leave a few very short steps.
+    # On a fixed grid the ratio is a whole number plus rounding noise, which
+    # must not round up to one more point, so it is rounded down within 1e-9.
     median = float(np.median(np.diff(time[inside])))
-    per_period = min(4096, max(8, math.ceil(period / median)))
+    per_period = min(4096, max(8, math.ceil(period / median - 1e-9)))
     count = periods * per_period
     grid = start + np.arange(count) * (period / per_period)
     samples = np.interp(grid, time, value)

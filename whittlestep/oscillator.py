@@ -6,6 +6,10 @@ from whittlestep import measure, ngspice, stimulus, waves
 LINES = (0, 15, 16, 63, 64, 126)
 VECTORS = ("vtank", "vcm") + tuple(f"th{index}" for index in LINES)
 
+# Integration of every oscillator run. Trap at reltol 1e-3 costs less than
+# half of gear at 1e-4 and moves a 64-code difference by 0.02%.
+OPTIONS = ".option method=trap reltol=1e-3\n"
+
 # Reference clock edges on a 250 MHz grid, at which the decoder is timed
 CLOCK = 4e-9
 FIRST_EDGE = 0.5e-9
@@ -43,7 +47,7 @@ def deck(title, header, netlist, vdd, coarse, fine, stop, step, edges=None):
         + stimulus.clock_pulses(start_edges() if edges is None else edges, vdd)
         + stimulus.word_sources(coarse, fine, vdd)
         + stimulus.tank_kick()
-        + ".option method=gear reltol=1e-4\n"
+        + OPTIONS
         + f".tran {step:g} {stop:.4e} 0 {step:g}\n"
         + f".control\nsave v(tankp) v(tankn) {saved}\nrun\n"
         + "let vtank = v(tankp) - v(tankn)\nlet vcm = (v(tankp) + v(tankn)) / 2\n"
