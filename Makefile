@@ -19,9 +19,9 @@ setup:
 arrays:
 	python3 scripts/write_arrays.py
 
-# Whole oscillator at the typical corner
+# Whole oscillator at the typical corner, with its progress every 5 ns
 main: setup all
-	signoff sim signoff/whittlestep.toml startup --corner tt
+	python3 scripts/main_job.py
 
 # Unit tests, then every check of both configurations. The drawn array's
 # short run goes beside the long one, whose log follows it.

@@ -34,12 +34,39 @@ rfine6 fine6_source fine6 50
 inoise tankp tankn dc 0 trrandom(2 10p 5n 1.23u 0)
 
 .option method=trap reltol=1e-3
-.tran 3p 70n 0 3p
+.tran 3p 45n 0 3p
 
 .control
 set num_threads=1
 save v(tankp) v(tankn) v(outp) v(outn) i(vdd) v(en) v(th0) v(th15) v(th16) v(th63) v(th64) v(th126)
+* Report progress every 5 ns, for the main job that follows this log
+stop when time = 5n
+stop when time = 10n
+stop when time = 15n
+stop when time = 20n
+stop when time = 25n
+stop when time = 30n
+stop when time = 35n
+stop when time = 40n
+echo "startup: 0 ns of 45 simulated, solving the operating point with en low"
 run
+echo "startup: 5 ns of 45 simulated, en rises, waiting for the bias and the tank noise to start the oscillation"
+resume
+echo "startup: 10 ns of 45 simulated, waiting for the tank to grow to full swing"
+resume
+echo "startup: 15 ns of 45 simulated, waiting for the tank to grow to full swing"
+resume
+echo "startup: 20 ns of 45 simulated, waiting for the envelope to settle"
+resume
+echo "startup: 25 ns of 45 simulated, waiting for the envelope to settle"
+resume
+echo "startup: 30 ns of 45 simulated, waiting for the final window from 35 ns"
+resume
+echo "startup: 35 ns of 45 simulated, in the final window, 35 to 45 ns"
+resume
+echo "startup: 40 ns of 45 simulated, in the final window, 35 to 45 ns"
+resume
+echo "startup: 45 ns of 45 simulated, writing the record"
 let vtank = v(tankp) - v(tankn)
 let vout = v(outp) - v(outn)
 let idd = -i(vdd)

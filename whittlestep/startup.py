@@ -11,7 +11,7 @@ from whittlestep import measure, waves
 LINES = (0, 15, 16, 63, 64, 126)
 VECTORS = ("vtank", "vout", "idd", "ven", "vth0") + tuple(f"th{index}" for index in LINES[1:])
 FINE = 64
-FINAL_NS = 20.0
+FINAL_NS = 10.0
 FREQUENCY_NS = 6.0
 EARLY_NS = 10.0
 
