@@ -112,9 +112,9 @@ Sign-off
 ``signoff/fine_array.toml`` checks the drawn block with capacitance-only
 extraction. Its row ``array_unit_step`` drives the array alone
 (``whittlestep.array_step``) at 5.8 GHz and 1.6 Vpp differential at the tank,
-at codes 0 and 127, and takes the unit step at the tank. The bounds of 32.8 and
-68.7 aF are the 215 and 450 kHz of the unit step budget with 443 fF of tank at
-5.8 GHz.
+at codes 0 and 127, and takes the unit step at the tank. The lower bound of
+32.8 aF is 215 kHz with 443 fF of tank at 5.8 GHz, and the upper bound of
+65.9 aF is 450 kHz with the 425 fF that 1.77 nH resonates at 5.8 GHz.
 
 The full run (``signoff run -j 2 signoff/fine_array.toml``) passes DRC with no
 error and LVS, and catches the planted fault. It takes 5 min 40 s on two
