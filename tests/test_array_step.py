@@ -11,11 +11,19 @@ VDD = 1.2
 
 
 def ideal_array(path, unit):
-    """Write a fine_array of 127 ideal switched capacitors of one size."""
+    """Write a fine_array of 127 ideal switched capacitors of one size.
+
+    Each unit is a linear capacitor whose far plate follows the tank scaled
+    by its line, with its current mirrored into tankn, because a B source
+    with ddt lags by about 1.5 time steps and reads 2.5% low on the 4 ps grid.
+    """
     lines = [".subckt fine_array supply vss tankp tankn " + " ".join(f"th{k}" for k in range(127)),
              "cbase tankp tankn 30f"]
     for k in range(127):
-        lines.append(f"b{k} tankp tankn i = {unit:g} * v(th{k}) / {VDD:g} * ddt(v(tankp) - v(tankn))")
+        lines += [f"vs{k} tankp s{k} 0",
+                  f"c{k} s{k} m{k} {unit:g}",
+                  f"b{k} m{k} 0 v = v(tankp) - v(th{k}) / {VDD:g} * (v(tankp) - v(tankn))",
+                  f"f{k} 0 tankn vs{k} 1"]
     lines.append(".ends fine_array")
     path.write_text("\n".join(lines) + "\n")
 

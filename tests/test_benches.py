@@ -1,12 +1,14 @@
 # Bench figure tests on signals and arrays with known answers
 
 import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from whittlestep import array, coarse, finedac, measure, ngspice, noise, oscillator, startup, tuning, waves
 
+CASES = Path(__file__).parent / "cases"
 F0 = 5.8e9
 STEP = 2e-12
 VDD = 1.2
@@ -223,12 +225,22 @@ def test_steps_never_compare_codes_that_differ_in_both_words():
 
 
 def known_array(path, unit, wide_code=None):
-    """Write a fine_array of ideal switched capacitors, one per code, with one unit wider."""
+    """Write a fine_array of ideal switched capacitors, one per code, with one unit wider.
+
+    Each unit is a linear capacitor whose far plate follows the tank scaled
+    by its line, and a mirror returns its current through tankn. A B source
+    with ddt is not used, because its derivative lags by about 1.5 time
+    steps and reads a capacitance 2.5% low on the 4 ps grid, where a device
+    charge is integrated like a capacitor.
+    """
     lines = [".subckt fine_array supply vss tankp tankn " + " ".join(f"th{k}" for k in range(127)),
              "cbase tankp tankn 30f"]
     for k in range(127):
         size = unit * (1.5 if wide_code is not None and k + 1 == wide_code else 1.0)
-        lines.append(f"b{k} tankp tankn i = {size:g} * v(th{k}) / {VDD:g} * ddt(v(tankp) - v(tankn))")
+        lines += [f"vs{k} tankp s{k} 0",
+                  f"c{k} s{k} m{k} {size:g}",
+                  f"b{k} m{k} 0 v = v(tankp) - v(th{k}) / {VDD:g} * (v(tankp) - v(tankn))",
+                  f"f{k} 0 tankn vs{k} 1"]
     lines.append(".ends fine_array")
     path.write_text("\n".join(lines) + "\n")
 
@@ -285,6 +297,101 @@ def test_array_bench_finds_one_wide_unit_at_its_code(tmp_path, code):
     # The mean step grows by 0.5/127, so the wide code reads 1.5 * 127 / 127.5 - 1
     assert figures["worst_code"] == code
     assert figures["dnl_lsb"] == pytest.approx(0.4941, abs=0.01)
+
+
+def known_array_files(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    header = tmp_path / "header.spice"
+    header.write_text(f".param vdd={VDD}\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    fixture = tmp_path / "known_array.spice"
+    known_array(fixture, 50e-18)
+    return header, netlist, fixture
+
+
+def test_array_windows_follow_a_run_in_of_one_period():
+    # Slot k holds 10 + k fF; each window is the last period of its slot
+    period, slot = array.timing(F0, 2)
+    assert period == pytest.approx(172e-12) and slot == pytest.approx(344e-12)
+    time = np.arange(0, array.slot_start(4, period, slot) + array.STEP / 2, array.STEP)
+    index = np.clip(np.floor((time - period) / slot), 0, 3)
+    voltage = 0.2 * np.sin(2 * np.pi * time / period)
+    current = (10 + index) * 1e-15 * 0.2 * 2 * np.pi / period * np.cos(2 * np.pi * time / period)
+    values = array.capacitance({"time": time, "vd": voltage, "id": current}, period, slot, 4, measured_periods=1)
+    print(f"array: windows read {values * 1e15} fF")
+    assert values * 1e15 == pytest.approx([10, 11, 12, 13], abs=1e-6)
+    with pytest.raises(ValueError):
+        array.capacitance({"time": time, "vd": voltage, "id": current}, period, slot, 4, measured_periods=3)
+
+
+def test_array_point_counts_come_from_the_log():
+    log = (CASES / "rusage.log").read_text()
+    assert array.point_counts(log) == (498, 0)
+    assert array.point_counts(log.replace("Rejected timepoints = 0", "Rejected timepoints = 7")) == (498, 7)
+
+
+@pytest.mark.parametrize("change", [
+    ("Accepted timepoints = 498\n", ""),
+    ("Rejected timepoints = 0\n", ""),
+    ("= 498", "= 4.9e2"),
+    ("= 0\n", "= nan\n"),
+    ("Rejected timepoints = 0\n", "Rejected timepoints = 0\nRejected timepoints = 0\n"),
+], ids=["no accepted", "no rejected", "accepted garbled", "rejected garbled", "rejected twice"])
+def test_array_point_counts_refuse_a_missing_or_garbled_count(change):
+    log = (CASES / "rusage.log").read_text().replace(*change)
+    print(f"array: log with {change[0].strip()!r} replaced by {change[1].strip()!r}")
+    with pytest.raises(ValueError):
+        array.point_counts(log)
+
+
+def test_array_run_keeps_its_fixed_grid(tmp_path):
+    header, netlist, fixture = known_array_files(tmp_path)
+    codes = [0, 1, 2, 3, 4, 5]
+    deck, period, slot = array.deck("Known array", header, netlist, F0, 0.8, 0.6, codes, VDD, array=fixture)
+    log = ngspice.run(deck, tmp_path, "array")
+    record = array.read(tmp_path)
+    accepted, rejected = array.point_counts(log)
+    points = array.check_grid(log, record, period, slot, len(codes), 1)
+    print(f"array: {accepted} points accepted, {rejected} rejected, {points} in every slot")
+
+    # The period is 43 steps of 4 ps, and a slot holds two periods plus 12
+    # points that its four breakpoints add
+    assert period == pytest.approx(43 * array.STEP)
+    assert rejected == 0 and accepted == record["time"].size
+    assert points == 2 * 43 + 12
+    # The run ends one step past the last slot, on the grid offset by half a step
+    run_in = np.count_nonzero(record["time"] < period - 1e-15)
+    tail = np.count_nonzero(record["time"] > array.slot_start(len(codes), period, slot) - 1e-15)
+    assert tail == 2
+    assert accepted == run_in + len(codes) * points + tail
+
+    # Away from the breakpoints every step is one grid step
+    steps = np.diff(record["time"])
+    assert np.count_nonzero(np.abs(steps - array.STEP) < 1e-15) >= 0.75 * steps.size
+    assert steps.max() <= array.STEP * (1 + 1e-9)
+
+
+def test_array_grid_check_finds_a_cut_slot(tmp_path):
+    # A breakpoint in one window adds points in that slot alone
+    header, netlist, fixture = known_array_files(tmp_path)
+    codes = [0, 1, 2, 3]
+    deck, period, slot = array.deck("Known array", header, netlist, F0, 0.8, 0.6, codes, VDD, array=fixture)
+    cut = array.slot_start(2, period, slot) + 1.5 * period + 1e-12
+    deck = deck.replace("rtick tick 0 1k\n", f"rtick tick 0 1k\nvcut cut 0 pwl(0 0 {cut:.6e} 0 {cut + 2e-12:.6e} 1)\n"
+                                               "rcut cut 0 1k\n")
+    log = ngspice.run(deck, tmp_path, "array")
+    record = array.read(tmp_path)
+    with pytest.raises(ValueError, match="slot 2"):
+        array.check_grid(log, record, period, slot, len(codes), 1)
+
+    # The same record with a rejected point, or a count that is not its own, fails too
+    clean = array.read(tmp_path)
+    for wrong in (log.replace("Rejected timepoints = 0", "Rejected timepoints = 1"),
+                  log.replace(f"Accepted timepoints = {clean['time'].size}", "Accepted timepoints = 12")):
+        with pytest.raises(ValueError):
+            array.check_grid(wrong, record, period, slot, len(codes), 1)
 
 
 def coarse_record(top=(6.1e9, 1.8, 1.0), bottom=(5.4e9, 1.5, 0.8), change=20.6e-9, stop=30.5e-9, tau=0.2e-9):

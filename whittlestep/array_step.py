@@ -2,7 +2,7 @@
 
 import sys
 
-from whittlestep import array, ngspice, waves
+from whittlestep import array, ngspice
 
 FREQUENCY = 5.8e9
 SWING = 1.6           # differential peak-to-peak at the tank
@@ -29,9 +29,10 @@ def code_capacitance(header, netlist, folder, vdd, fixture=None):
     """
     deck, period, slot = array.deck("Array step", header, netlist, FREQUENCY, SWING, vdd / 2, list(CODES), vdd,
                                     slot_periods=SLOT_PERIODS, array=fixture)
-    ngspice.run(deck, folder / "array", "array")
-    record = waves.read_wrdata(folder / "array" / "array.txt", ("vd", "id"))
+    log = ngspice.run(deck, folder / "array", "array")
+    record = array.read(folder / "array")
     array.check_swing(record, SWING)
+    array.check_grid(log, record, period, slot, len(CODES), MEASURED_PERIODS)
     return array.capacitance(record, period, slot, len(CODES), measured_periods=MEASURED_PERIODS)
 
 

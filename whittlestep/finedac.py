@@ -1,14 +1,12 @@
 # Fine DAC bench: DNL of the array at the tank swing of its own corner
 
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 from whittlestep import array, measure, ngspice, oscillator
 
 STEP = 3e-12          # swing and frequency only; the array runs on its own grid
 WINDOW = 3.0e-9
 CODES = list(range(128))
-PARTS = 4
 SLOT_PERIODS = 2      # the lines switch early in the first period
 MEASURED_PERIODS = 1
 
@@ -24,46 +22,22 @@ def array_figures(capacitance):
     }
 
 
-def part_codes():
-    """Return the codes of each part, every part after the first led by the last code before it."""
-    size = len(CODES) // PARTS
-    return [CODES[max(index * size - 1, 0):(index + 1) * size] for index in range(PARTS)]
-
-
 def code_capacitance(header, netlist, folder, frequency, swing, common, vdd, fixture=None):
-    """Return the capacitance of every code, run as four parts side by side.
+    """Return the capacitance of every code from one sweep on the fixed grid.
 
-    Each part is one ngspice process with its own run-in slot on the same
-    grid. A part's pair-node bias starts settled, while in one sweep it lags
-    the codes, so its level differs from its neighbours' by a small offset.
-    Every part after the first also measures the last code of the part before,
-    and the parts are joined on their steps, so that every step is read within
-    one run. The parts cut the wall time of a run where cores are free, as in
-    the planted-fault reruns, at the cost of three more run-in slots and three
-    overlapped codes.
+    The sweep runs as one process. finedac runs at every corner and sample
+    beside the other benches, so parts side by side would only put more
+    processes than cores on the machine.
     """
-    parts = part_codes()
-
-    def run(index):
-        codes = parts[index]
-        deck, period, slot = array.deck(f"Fine DAC array, codes {codes[0]} to {codes[-1]}",
-                                        header, netlist, frequency, swing, common, codes, vdd,
-                                        slot_periods=SLOT_PERIODS, array=fixture)
-        ngspice.run(deck, folder / f"array{index}", "array")
-        record = array.read(folder / f"array{index}")
-        array.check_swing(record, swing)
-        return array.capacitance(record, period, slot, len(codes), measured_periods=MEASURED_PERIODS)
-
-    with ThreadPoolExecutor(max_workers=PARTS) as pool:
-        results = list(pool.map(run, range(PARTS)))
-
-    # Report the offset of each part at its overlapped code
-    for index in range(1, PARTS):
-        offset = results[index][0] - results[index - 1][-1]
-        print(f"finedac: part {index} reads code {parts[index][0]} {offset * 1e18:+.3f} aF from part {index - 1}",
-              file=sys.stderr)
-
-    return array.splice(list(zip(parts, results)))
+    deck, period, slot = array.deck("Fine DAC array", header, netlist, frequency, swing, common, CODES, vdd,
+                                    slot_periods=SLOT_PERIODS, array=fixture)
+    log = ngspice.run(deck, folder / "array", "array")
+    record = array.read(folder / "array")
+    array.check_swing(record, swing)
+    points = array.check_grid(log, record, period, slot, len(CODES), MEASURED_PERIODS)
+    print(f"finedac: {record['time'].size} time points, none rejected, {points} in every slot "
+          f"of {slot * 1e12:.0f} ps", file=sys.stderr)
+    return array.capacitance(record, period, slot, len(CODES), measured_periods=MEASURED_PERIODS)
 
 
 def main():
