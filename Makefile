@@ -132,3 +132,22 @@ oppoint: all
 	for corner in tt slow_cold fast_hot; do \
 	    signoff sim signoff/whittlestep.toml oppoint --corner $$corner --out build/signoff/oppoint_$$corner || exit 1; \
 	done
+
+# Fine array sweep on the 4 ps grid against a 1 ps control, codes 0 to 32
+# at tt on the schematic. It takes about 10 CPU-minutes and stays outside CI.
+ARRAY_CONTROL_COMMON ?= 0.6
+
+.PHONY: array-control
+
+array-control: build/netlists/fine_core.spice
+	python3 scripts/array_control.py --common $(ARRAY_CONTROL_COMMON)
+
+# Run-in of the block runs: the bank copies and the array at codes 0, 64
+# and 127 read after run-ins of 1 to 16 ns at tt on the schematic. It takes
+# about 10 CPU-minutes and stays outside CI.
+BLOCKS_COMMON ?= 0.6
+
+.PHONY: blocks-run-in
+
+blocks-run-in: build/netlists/fine_core.spice build/netlists/coarse_cell.spice
+	python3 scripts/blocks_run_in.py --common $(BLOCKS_COMMON)
