@@ -151,3 +151,10 @@ BLOCKS_COMMON ?= 0.6
 
 blocks-run-in: build/netlists/fine_core.spice build/netlists/coarse_cell.spice
 	python3 scripts/blocks_run_in.py --common $(BLOCKS_COMMON)
+
+# One block run at tt on the schematic: the seven bank copies, the 64-code
+# steps and the array range. It takes about 3 CPU-minutes and stays outside CI.
+.PHONY: blocks-reading
+
+blocks-reading: build/netlists/fine_core.spice build/netlists/coarse_cell.spice
+	python3 scripts/blocks_reading.py --common $(BLOCKS_COMMON)

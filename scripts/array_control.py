@@ -26,26 +26,36 @@ MEASURED_PERIODS = 1
 STEPS = {"grid": 4e-12, "control": 1e-12}
 
 
-def header(folder, vdd):
-    lines = [f".lib {MODELS}/cornerMOSlv.lib mos_tt",
-             f".lib {MODELS}/cornerMOShv.lib mos_tt",
-             f".lib {MODELS}/cornerRES.lib res_typ",
-             f".lib {MODELS}/cornerCAP.lib cap_typ",
-             f".lib {MODELS}/cornerHBT.lib hbt_typ",
-             f".lib {MODELS}/cornerDIO.lib dio_tt",
+# name: MOS corner, passives, temperature, supply, as in signoff/whittlestep.toml
+CORNERS = {
+    "tt": ("tt", "typ", 27, 1.2),
+    "slow_cold": ("ss", "wcs", -20, 1.08),
+    "fast_hot": ("ff", "bcs", 85, 1.32),
+}
+
+
+def header(folder, corner="tt"):
+    """Write the models of a corner with mismatch off, and return the file and its supply."""
+    process, passives, temperature, vdd = CORNERS[corner]
+    lines = [f".lib {MODELS}/cornerMOSlv.lib mos_{process}",
+             f".lib {MODELS}/cornerMOShv.lib mos_{process}",
+             f".lib {MODELS}/cornerRES.lib res_{passives}",
+             f".lib {MODELS}/cornerCAP.lib cap_{passives}",
+             f".lib {MODELS}/cornerHBT.lib hbt_{passives}",
+             f".lib {MODELS}/cornerDIO.lib dio_{process}",
              ".option seed=1",
-             ".temp 27",
+             f".temp {temperature}",
              f".param vdd={vdd}"]
     path = folder / "header.spice"
     path.write_text("\n".join(lines) + "\n")
-    return path
+    return path, vdd
 
 
-def sweep(name, step, arguments, header_path, netlist):
+def sweep(name, step, arguments, header_path, vdd, netlist):
     """Run the sweep on one grid and return its capacitance per code and its CPU seconds."""
     folder = arguments.folder / name
     deck, period, slot = array.deck(f"Array grid control, {step * 1e12:g} ps", header_path, netlist,
-                                    arguments.frequency, arguments.swing, arguments.common, CODES, arguments.vdd,
+                                    arguments.frequency, arguments.swing, arguments.common, CODES, vdd,
                                     slot_periods=SLOT_PERIODS, step=step)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = ngspice.run(deck, folder, "array")
@@ -64,20 +74,20 @@ def main():
     parser.add_argument("--swing", type=float, default=1.43, help="differential peak-to-peak tank swing in V")
     parser.add_argument("--frequency", type=float, default=5.8e9)
     parser.add_argument("--common", type=float, default=0.6, help="tank common mode in V")
-    parser.add_argument("--vdd", type=float, default=1.2)
     parser.add_argument("--folder", type=Path, default=ROOT / "build" / "array_control")
     arguments = parser.parse_args()
+    arguments.folder = arguments.folder.resolve()
 
     netlist = ROOT / "build" / "netlists" / "fine_core.spice"
     if not netlist.is_file():
         sys.exit(f"array-control: {netlist} is missing; run make netlists")
     arguments.folder.mkdir(parents=True, exist_ok=True)
-    header_path = header(arguments.folder, arguments.vdd)
+    header_path, vdd = header(arguments.folder)
     print(f"array-control: codes 0 to 32, {arguments.swing} Vpp at {arguments.frequency / 1e9:g} GHz, "
           f"common mode {arguments.common} V, tt, schematic, mismatch off", flush=True)
 
     # Sweep on both grids
-    results = {name: sweep(name, step, arguments, header_path, netlist) for name, step in STEPS.items()}
+    results = {name: sweep(name, step, arguments, header_path, vdd, netlist) for name, step in STEPS.items()}
     grid, control = (np.diff(results[name][0]) for name in STEPS)
     lsb = (results["control"][0][-1] - results["control"][0][0]) / (len(CODES) - 1)
 
