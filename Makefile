@@ -132,3 +132,12 @@ oppoint: all
 	for corner in tt slow_cold fast_hot; do \
 	    signoff sim signoff/whittlestep.toml oppoint --corner $$corner --out build/signoff/oppoint_$$corner || exit 1; \
 	done
+
+# Frequency settling after a kick at every corner. It takes about 12 minutes
+# a corner and stays outside CI.
+.PHONY: settling
+
+settling: all
+	for corner in tt slow_cold fast_hot; do \
+	    signoff sim signoff/whittlestep.toml settling --corner $$corner --out build/signoff/settling_$$corner || exit 1; \
+	done
