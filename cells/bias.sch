@@ -32,7 +32,7 @@ N -140 -60 -140 -90 {}
 C {devices/lab_pin.sym} -140 -90 1 0 {name=l3 sig_type=std_logic lab=iref}
 C {sg13g2_pr/rppd.sym} -80 -20 0 0 {name=R1
 w=0.5u
-l=10u
+l=2u
 model=rppd
 body=vss
 spiceprefix=X
@@ -44,8 +44,8 @@ lvs_format="R@name @pinlist @value \\$SUB=@body \\$[@model\\\\] w=@w l=@l b=@b"
 N -80 -60 -80 -50 {}
 C {sg13g2_pr/cap_cmim.sym} -80 100 0 0 {name=C1
 model=cap_cmim
-w=25u
-l=25u
+w=12u
+l=12u
 m=1
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"
@@ -109,7 +109,10 @@ C {devices/lab_pin.sym} 440 140 3 0 {name=l13 sig_type=std_logic lab=vss}
 N 440 80 510 80 {}
 C {devices/lab_pin.sym} 510 80 2 0 {name=l14 sig_type=std_logic lab=vss}
 T {bias: tail mirror reference with RC filter} -560 -300 0 0 0.45 0.45 {}
-T {5.2 kOhm and 0.94 pF: 5 ns filter} -60 -130 0 0 0.3 0.3 {}
+T {R1 about 1.1 kOhm, C1 about 0.22 pF. With the diode and the tail gate
+the corner is near 65 MHz (tau 2.3 to 2.7 ns over the corners), so the
+tail gate recovers from the kick of a swing change within the 20 ns
+settling budget. The filter only has to suppress noise near 2 f0.} -60 -170 0 0 0.3 0.3 {}
 T {MD 4u / 0.5u, mirrored 15 times by the core tail} -380 200 0 0 0.3 0.3 {}
 T {MOFF holds nbias at 0 V while en is low} 40 240 0 0 0.3 0.3 {}
 T {Every device carries its own format without m=,
