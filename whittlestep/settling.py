@@ -17,9 +17,9 @@ WINDOW = 2e-9
 
 # The final frequency is the mean over the last 10 ns of the record. The run
 # cannot reach a true final value, and 10 ns averages the simulator's scatter
-# of about 10 kHz per 3 ns window down to a few kHz while staying some four
-# filter time constants after the slowest bias has peaked. The final window
-# is refused if its halves differ by more than the tightest bound.
+# of about 10 kHz per 3 ns window down to a few kHz, while the window starts
+# some five time constants of the slowest bias after the kick. The final
+# window is refused if its halves differ by more than the tightest bound.
 FINAL = 10e-9
 
 BOUNDS = (
