@@ -1,0 +1,254 @@
+Settling after a kick
+=====================
+
+Every oscillator bench except start-up enables the oscillator from its
+operating point and kicks the tank with 100 uA for 100 ps. As the swing
+builds, the tank's common mode rises by 37 to 55 mV and the mean of the tail
+node moves by 25 to 65 mV over the corners. The tail gate (``nbias``) takes
+a few millivolts of this through the tail device's gate-drain capacitance,
+and the pair nodes of the fine array (``pairp``, ``pairn``) take about 40 mV
+through their coupling MIMs. Both then recover through their own bias
+networks, and the frequency follows them. The decoder loads the fine word at
+8.5 ns, so no settling time below about 10 ns can be read.
+
+Tail filter
+-----------
+
+The tail gate is fed from the bias diode through ``R1`` (rppd, 0.5/2 um,
+about 1.1 kOhm) and filtered by ``C1`` (cap_cmim, 12 x 12 um, about 0.22 pF)
+in ``cells/bias.sch``. The filter only has to suppress noise near 2 f0, so
+its corner can sit far above the loop bandwidth. Together with the diode's
+own resistance, the tail gate and the 1 pF of the bench reference, the
+corner is near 65 MHz. A development ``.ac`` run of the bias, core and
+buffers at the operating point, which is not a bench of the project, reads
+59 to 69 MHz over the corners (tau 2.3 to 2.7 ns), against 16 to 20 MHz (tau
+8.2 to 10 ns) for the former 0.5/10 um resistor and 25 x 25 um MIM. A
+shorter resistor was chosen over a smaller MIM alone, because it shortens
+the time constant without raising the kick on the tail gate (3.6 mV at tt,
+where a development run with the former resistor and a quarter of the former
+MIM read 7.3 mV). Smaller parts gain little, because the diode and the tail
+gate set most of the corner: in the same .ac run, 0.5/0.5 um with a
+10 x 10 um MIM reads 71 MHz
+at tt.
+
+Running the bench
+-----------------
+
+The command bench ``settling`` (``whittlestep/settling.py``) runs one kicked
+oscillator at coarse 32, fine 64 for 60 ns through the common oscillator
+deck, with trap integration at reltol 1e-3 and a 3 ps step cap. It takes
+about 9 CPU-s per simulated ns, so a corner takes 8 to 10 minutes. No row
+reads it, and CI does not run it. You run it at every corner with::
+
+    make settling
+
+or at one corner with::
+
+    signoff sim signoff/whittlestep.toml settling --corner tt
+
+It prints the figures below. The log (``command.log`` in the run folder)
+also lists every frequency reading against the final value and, for each
+saved bias node, its final value, its largest deviation and the time
+constant of its recovery.
+
+.. list-table:: Figures of the settling bench
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``settle_1mhz_ns``
+     - Time from the kick after which every reading stays within 1 MHz of the final frequency
+   * - ``settle_03mhz_ns``
+     - The same within 0.3 MHz
+   * - ``settle_01mhz_ns``
+     - The same within 0.1 MHz
+   * - ``freq_ghz``
+     - Final frequency
+   * - ``swing_vpp``
+     - Smallest whole-cycle differential tank swing in the final window
+
+How the figures are read
+------------------------
+
+The frequency is read from the rising zero crossings of the differential
+tank voltage in consecutive 2 ns windows from time zero. The final frequency
+is the mean over the last 10 ns, which averages the simulator's scatter of
+about 10 kHz per window down to a few kHz. That window is refused if its
+halves differ by more than 0.1 MHz in frequency or 1% in swing. A settling
+time is the start of the first window from which every later reading stays
+within its bound, so it is quantised to 2 ns. The bench fails rather than
+print a time when a bound is met only inside the final window, or already in
+the first window, and when the saved thermometer lines do not hold fine 64
+over the settled windows.
+
+Node voltages are averaged over whole tank cycles, so the swing that they
+carry does not leak into the mean. After 10 ns the frequency drift is fitted
+as the sum of two exponentials with the time constants of ``nbias`` and of
+the pair-node divider tap, which gives the share of each at 20 and 30 ns. The
+split fails when the two time constants are within 20% of each other, as
+they were with the former tail filter.
+
+Results
+-------
+
+All figures come from the schematic (the fine array is not yet extracted in
+these benches). The former circuit was run at commit 031bd14, whose bias is
+that of 1adf34a, and the present one at commit 471fa43. Trap integration ran
+at every corner without a stop.
+
+.. list-table:: Settling after a kick, coarse 32, fine 64 (``signoff sim signoff/whittlestep.toml settling --corner C``, schematic)
+   :header-rows: 1
+
+   * - Corner
+     - Commit
+     - 1 MHz (ns)
+     - 0.3 MHz (ns)
+     - 0.1 MHz (ns)
+     - Frequency (GHz)
+     - Swing (Vpp)
+     - CPU-s per ns
+   * - tt
+     - 031bd14
+     - 22
+     - 32
+     - 40
+     - 5.8206
+     - 1.652
+     - 9.5
+   * - tt
+     - 471fa43
+     - 10
+     - 18
+     - 26
+     - 5.8195
+     - 1.652
+     - 8.7
+   * - slow_cold
+     - 031bd14
+     - 28
+     - 38
+     - 46
+     - 5.9669
+     - 1.396
+     - 9.3
+   * - slow_cold
+     - 471fa43
+     - 16
+     - 28
+     - 36
+     - 5.9653
+     - 1.392
+     - 8.2
+   * - fast_hot
+     - 031bd14
+     - 12
+     - 22
+     - 30
+     - 5.7335
+     - 1.676
+     - 9.0
+   * - fast_hot
+     - 471fa43
+     - 10
+     - 12
+     - 18
+     - 5.7331
+     - 1.677
+     - 7.9
+
+The CPU time per simulated ns is taken from the ``ngspice: settling.sp took``
+line of each run, with other simulations sharing the machine.
+
+.. list-table:: Phase noise at 1 MHz, Leeson estimate (``signoff sim signoff/whittlestep.toml noise --corner C``, schematic)
+   :header-rows: 1
+
+   * - Corner
+     - 031bd14 (dBc/Hz)
+     - 471fa43 (dBc/Hz)
+   * - tt
+     - -111.86
+     - -111.82
+   * - slow_cold
+     - -111.74
+     - -111.67
+   * - fast_hot
+     - -111.10
+     - -111.10
+
+The noise current density of the tank is unchanged at every corner, and the
+small changes come from the swing of the short oscillator run. Note that the
+estimate is linear at the operating point, so it cannot show noise that the
+switching pair folds down from near 2 f0, which is what the tail filter is
+there to suppress.
+
+.. list-table:: Start-up at tt, coarse 32, fine 64 (``signoff sim signoff/whittlestep.toml startup --corner tt``, schematic)
+   :header-rows: 1
+
+   * - Commit
+     - settle_ns
+     - swing_vpp
+     - idd_ma
+   * - 031bd14
+     - 30.07
+     - 1.435
+     - 1.792
+   * - 471fa43
+     - 12.44
+     - 1.463
+     - 1.801
+
+Start-up is faster too, because ``nbias`` rises from 0 V at enable through
+the same filter: the tank reaches 90% of its swing 10.7 ns after enable,
+against 24.3 ns before.
+
+What limits the settling now
+----------------------------
+
+With the faster tail filter, the drift that remains follows the pair nodes
+of the fine array and their divider tap (``xdco.xfine.pairp``,
+``xdco.xfine.pairn`` and ``xdco.xfine.vbias``, in
+``spice/fine_array.spice``). Their common mode recovers through the 3 kOhm
+resistor of each node and the divider's Thevenin resistance of about
+1 kOhm, against the coupling MIM.
+
+.. list-table:: Recovery of the pair nodes and share of the drift at 20 ns (settling bench at 471fa43, schematic)
+   :header-rows: 1
+
+   * - Corner
+     - Pair-node peak (mV)
+     - Pair-node tau (ns)
+     - Divider tap tau (ns)
+     - Drift at 20 ns from the divider (MHz)
+     - From nbias (MHz)
+   * - tt
+     - +38 to +39
+     - 7.9
+     - 8.0
+     - -0.211
+     - -0.009
+   * - slow_cold
+     - +25 to +26
+     - 8.5
+     - 8.9
+     - -0.634
+     - -0.022
+   * - fast_hot
+     - +28 to +29
+     - 6.8
+     - 6.8
+     - -0.065
+     - -0.005
+
+At slow_cold the pair nodes carry 97% of the drift at 20 ns, and the
+frequency reaches 0.3 MHz only at 28 ns. A development run at slow_cold with
+the divider segments widened to about 0.2 kOhm, keeping 3 kOhm to each pair
+node, brought the pair nodes' time constant to 7.0 ns and the figures to 16,
+24 and 30 ns. That run used the bench's own deck with a modified copy of
+``spice/fine_array.spice`` and is not in the project. From the fitted
+amplitude, the pair-node time constant must come down to about 6 ns at
+slow_cold for 0.3 MHz at 20 ns.
+This needs smaller resistors to each pair node as well as a stiffer divider
+(2 kOhm to each node and 0.2 kOhm segments recovered with 4.4 ns in the
+pairbias bench, see :doc:`failures`), at the cost of about 5 kOhm of
+differential loss across the tank and 0.67 mA in the divider, or else a
+smaller common-mode rise of the tank.
