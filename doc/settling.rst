@@ -27,9 +27,8 @@ shorter resistor was chosen over a smaller MIM alone, because it shortens
 the time constant without raising the kick on the tail gate (3.6 mV at tt,
 where a development run with the former resistor and a quarter of the former
 MIM read 7.3 mV). Smaller parts gain little, because the diode and the tail
-gate set most of the corner: in the same .ac run, 0.5/0.5 um with a
-10 x 10 um MIM reads 71 MHz
-at tt.
+gate set most of the corner: in the same .ac run, 0.5/0.5 um with a 10 x 10
+um MIM reads 71 MHz at tt.
 
 Running the bench
 -----------------
