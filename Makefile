@@ -133,7 +133,7 @@ oppoint: all
 	    signoff sim signoff/whittlestep.toml oppoint --corner $$corner --out build/signoff/oppoint_$$corner || exit 1; \
 	done
 
-# Frequency settling after a kick at every corner. It takes about 12 minutes
+# Frequency settling after a kick at every corner. It takes about 10 minutes
 # a corner and stays outside CI.
 .PHONY: settling
 
