@@ -158,3 +158,12 @@ blocks-run-in: build/netlists/fine_core.spice build/netlists/coarse_cell.spice
 
 blocks-reading: build/netlists/fine_core.spice build/netlists/coarse_cell.spice
 	python3 scripts/blocks_reading.py --common $(BLOCKS_COMMON)
+
+# Frequency settling after a kick at every corner. It takes about 10 minutes
+# a corner and stays outside CI.
+.PHONY: settling
+
+settling: all
+	for corner in tt slow_cold fast_hot; do \
+	    signoff sim signoff/whittlestep.toml settling --corner $$corner --out build/signoff/settling_$$corner || exit 1; \
+	done
