@@ -5,7 +5,7 @@ import shutil
 import numpy as np
 import pytest
 
-from whittlestep import array, coarse, finedac, measure, ngspice, noise, oscillator, startup, tuning, waves
+from whittlestep import array, coarse, finedac, measure, ngspice, noise, startup, waves
 
 F0 = 5.8e9
 STEP = 2e-12
@@ -109,117 +109,6 @@ def test_envelope_drift_has_a_sign():
     assert measure.envelope_drift(time, falling, 0, time[-1]) == pytest.approx(-0.286, abs=0.02)
     with pytest.raises(ValueError):
         measure.envelope_drift(time, rising, 10e-9, 5e-9)
-
-
-def test_nearest_code_interpolates_capacitance():
-    # f = 1 / sqrt(a + b * code) with 5.8 GHz exactly at code 37
-    b = 1e-22
-    a = 1 / F0 ** 2 - 37 * b
-    frequencies = [1 / np.sqrt(a + b * code) for code in tuning.SEARCH_CODES]
-    print("search frequencies", frequencies)
-    assert tuning.nearest_code(frequencies) == 37
-    with pytest.raises(ValueError):
-        tuning.nearest_code(frequencies[::-1])
-
-    # A target beyond the coarse range fails rather than clamps
-    far = [1 / np.sqrt(1 / F0 ** 2 + (code - 80) * b) for code in tuning.SEARCH_CODES]
-    with pytest.raises(ValueError):
-        tuning.nearest_code(far)
-
-
-@pytest.mark.parametrize("group", [0, 1])
-def test_schedule_reads_every_visit_after_its_change(group):
-    visits = tuning.visit_groups(33)[group]
-    coarse_changes, fine_changes, edges, windows = tuning.schedule(visits)
-    print(visits, coarse_changes, fine_changes, edges, windows, sep="\n")
-    assert len(windows) == len(visits)
-    changes = [time for time, _ in coarse_changes[1:] + fine_changes[1:]]
-
-    # The decoder sees its clock no faster than 250 MHz and loads after its first load
-    assert edges[:3] == oscillator.start_edges()
-    assert np.all(np.diff(edges) >= oscillator.CLOCK - 1e-15)
-    for time, _ in fine_changes[1:]:
-        load = min(edge for edge in edges if edge > time)
-        assert load - time >= tuning.SETUP - 1e-15
-
-    # No source changes and no clock pulse inside a window, and each window follows its hold
-    for start, stop in windows:
-        assert stop - start == pytest.approx(tuning.WINDOW)
-        assert not any(start + 1e-15 < change < stop - 1e-15 for change in changes)
-        assert not any(start < edge + 0.6e-9 and edge < stop - 1e-15 for edge in edges)
-    assert windows[0][0] >= oscillator.START
-    for index in range(1, len(visits)):
-        coarse_moved = visits[index][0] != visits[index - 1][0]
-        hold = tuning.HOLD_COARSE if coarse_moved else tuning.HOLD_FINE
-        latest = max([change for change in changes if change < windows[index][0]]
-                     + [edge for edge in edges if edge < windows[index][0]])
-        assert windows[index][0] - latest == pytest.approx(hold)
-
-
-def test_search_waits_for_the_first_load():
-    _, fine_changes, edges, windows = tuning.schedule([(16, 64), (48, 64)], start=0.0)
-    assert fine_changes == [(0.0, 64)]
-    assert windows[0][0] >= oscillator.load_time() + tuning.HOLD_FINE
-
-
-def design_frequencies(code=40, coarse_steps=(-13e6, -12e6)):
-    below, above = coarse_steps
-    return {
-        (31, 0): 5.845e9, (31, 127): 5.805e9, (32, 0): 5.833e9,
-        (code - 1, 0): 5.820e9 - below, (code, 0): 5.820e9, (code + 1, 0): 5.820e9 + above,
-        (code, 15): 5.8152e9, (code, 16): 5.8149e9, (code, 63): 5.8003e9, (code, 64): 5.8e9,
-        (code, 127): 5.780e9,
-    }
-
-
-@pytest.mark.parametrize("coarse_steps", [(-13e6, -12e6), (-12e6, -13e6)])
-def test_tuning_figures_of_a_hand_worked_case(coarse_steps):
-    # 50 aF units, 443 fF of tank at 5.8 GHz: 327.3 kHz; 40 MHz of fine range over 13 MHz and 12 MHz
-    inductance = 1 / ((2 * np.pi * 5.8e9) ** 2 * 443e-15)
-    capacitance = (1.0e-12, 1.0e-12 + 127 * 50e-18)
-    figures = tuning.figures(40, design_frequencies(40, coarse_steps), design_frequencies(40, coarse_steps), capacitance, inductance)
-    print(figures)
-    assert figures["step_khz"] == pytest.approx(327.31, rel=1e-4)
-    assert figures["step_af"] == pytest.approx(50.0, rel=1e-9)
-    assert figures["tank_ff"] == pytest.approx(443.0, rel=1e-9)
-    assert figures["osc_step_khz"] == pytest.approx(40e3 / 127, rel=1e-9)
-    assert figures["overlap_mid"] == pytest.approx(40 / 13, rel=1e-9)
-    assert figures["overlap_msb"] == pytest.approx(40 / 12, rel=1e-9)
-    assert tuning.figures(40, design_frequencies(), design_frequencies(), capacitance, inductance)["overlap_mid"] == figures["overlap_mid"]
-    assert figures["freq_ghz"] == pytest.approx(5.8, rel=1e-12)
-
-
-def test_tuning_figures_read_a_reversed_coarse_step_as_no_overlap():
-    inductance = 1 / ((2 * np.pi * 5.8e9) ** 2 * 443e-15)
-    frequencies = design_frequencies(40, (-13e6, 4e6))
-    figures = tuning.figures(40, frequencies, frequencies, (1.0e-12, 1.0e-12 + 127 * 50e-18), inductance)
-    assert figures["overlap_mid"] == 0
-    frequencies = design_frequencies()
-    frequencies[(32, 0)] = 5.850e9
-    figures = tuning.figures(40, frequencies, frequencies, (1.0e-12, 1.0e-12 + 127 * 50e-18), inductance)
-    assert figures["overlap_msb"] == 0
-
-
-def test_wrong_steps_counts_rises_and_stops():
-    visits = [(31, 0), (31, 127), (32, 0), (30, 0)]
-    good = [(6.00e9, 1.0, 0.6), (5.96e9, 1.0, 0.6), (5.98e9, 1.0, 0.6), (6.02e9, 1.0, 0.6)]
-    assert tuning.wrong_steps(visits, good) == 0
-
-    # A fine code that raises frequency, then a coarse one, then a stopped tank
-    rising_fine = [good[0], (6.01e9, 1.0, 0.6), good[2], good[3]]
-    assert tuning.wrong_steps(visits, rising_fine) == 1
-    rising_coarse = [good[0], good[1], good[2], (5.99e9, 1.0, 0.6)]
-    assert tuning.wrong_steps(visits, rising_coarse) == 1
-    stopped = [good[0], good[1], (float("nan"), 0.0, 0.6), good[3]]
-    assert tuning.wrong_steps(visits, stopped) == 2
-
-
-def test_steps_never_compare_codes_that_differ_in_both_words():
-    pairs = tuning.steps_to_check([(31, 0), (31, 127), (32, 0), (30, 0), (31, 15)])
-    print(pairs)
-    assert ((31, 127), (32, 0)) not in pairs
-    assert ((31, 0), (32, 0)) in pairs
-    assert ((31, 15), (31, 127)) in pairs
 
 
 def known_array(path, unit, wide_code=None):
@@ -342,14 +231,3 @@ def test_noise_figures_of_a_hand_worked_case():
     assert figures["pn_dbc_hz"] == pytest.approx(-114.03, abs=0.01)
     with pytest.raises(ValueError):
         noise.figures(5.8e9, 1.6, 0.0, inductance)
-
-
-def test_tuning_takes_the_msb_step_from_its_own_run():
-    # At coarse 33 the lower neighbour is coarse 32, which the MSB run also visits
-    inductance = 1.77e-9
-    middle = design_frequencies(33)
-    msb = {(31, 0): 5.845e9, (31, 127): 5.805e9, (32, 0): 5.835e9}
-    figures = tuning.figures(33, middle, msb, (1.0e-12, 1.0e-12 + 127 * 50e-18), inductance)
-    print(figures)
-    assert figures["overlap_msb"] == pytest.approx(40 / 10)
-    assert [visit for group in tuning.visit_groups(33) for visit in group].count((32, 0)) == 2

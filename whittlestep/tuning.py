@@ -1,35 +1,59 @@
-# Tuning bench: fine step, overlap and code steps of the whole oscillator
+# Tuning bench: overlap and fine step
 
 import math
 import sys
+from typing import NamedTuple
 
-from whittlestep import array, measure, ngspice, oscillator, stimulus
+import numpy as np
+
+from whittlestep import measure, ngspice, oscillator, stimulus
 
 TARGET_HZ = 5.8e9
-SEARCH_CODES = (16, 48)
-STEP = 3e-12          # frequency differences of one grid cancel its error
-STOPPED_VPP = 0.1     # a tank swing below this counts as stopped
+STEP = 3e-12
+STOPPED_VPP = 0.1
 
-# Settling before each window, sized so that the windows pass their drift check
-SETUP = 0.5e-9        # from a fine word change to the clock edge that loads it
-HOLD_FINE = 1.0e-9    # after the fine word loads
-HOLD_COARSE = 5.0e-9  # after the coarse word changes
-WINDOW = 3.0e-9
+# Oscillator schedule. The first window opens after the kick has settled,
+# which takes the tail gate's filter about 22 ns at tt.
+START = 22e-9
+WINDOW = 3e-9
+SETUP = 0.5e-9
 
-# The search only picks a coarse code, about 10 MHz wide, so its windows may
-# still move by a tenth of that and are read from the first load on.
-SEARCH_DRIFT_HZ = 1e6
+# Holds after a change. The cells that turn off at a coarse change have
+# their plates pulled up through about 120 kOhm, so they take far longer
+# than a fine change.
+HOLD_FINE = 2e-9
+HOLD_COARSE = 10e-9
+
+RUN_A = [(32, 0), (31, 0), (31, 127)]
+FINE_CODES = (0, 64, 127)
+COARSE_CODES = 64
+MSB = 32
 
 
-def schedule(visits, start=oscillator.START):
+def run_b_visits(code):
+    return [(code, fine) for fine in FINE_CODES]
+
+
+class Reading(NamedTuple):
+    frequency: float
+    swing: float
+    common: float
+    stopped: bool = False
+
+
+class Blocks(NamedTuple):
+    bank: np.ndarray
+    fine: dict
+
+
+def schedule(visits, start=START):
     """Return the coarse and fine word changes, the clock edges and the window of each visit.
 
-    The first visit holds from the start and is read from start on. A fine
-    change is set as the previous window ends and loaded by a clock pulse
-    SETUP later, never sooner than one clock period after the last pulse. A
-    coarse change alone takes effect as the window ends, and one made with a
-    fine change lands on the same clock edge. No source changes inside a
-    window, because every breakpoint shifts the simulated tank phase.
+    Every change is made as the previous window ends. A fine word is loaded
+    by a clock pulse SETUP later, and never sooner than one clock period
+    after the pulse before, so no source moves and no clock edge falls
+    inside a window. A coarse change made with a fine change lands on the
+    same clock edge.
     """
     first = visits[0]
     coarse = [(0.0, first[0])]
@@ -41,160 +65,249 @@ def schedule(visits, start=oscillator.START):
 
     for previous, visit in zip(visits, visits[1:]):
         free = windows[-1][1]
+        change = free
+        hold = 0.0
         if visit[1] != previous[1]:
             change = max(free + SETUP, edges[-1] + oscillator.CLOCK)
             fine.append((free, visit[1]))
             edges.append(change)
-        else:
-            change = free
-        hold = HOLD_FINE
+            hold = HOLD_FINE
         if visit[0] != previous[0]:
             coarse.append((change, visit[0]))
             hold = HOLD_COARSE
+        if hold == 0.0:
+            raise ValueError(f"visit {visit} repeats the visit before it")
         windows.append((change + hold, change + hold + WINDOW))
     return coarse, fine, edges, windows
 
 
-def run(title, header, netlist, folder, vdd, visits, start=oscillator.START,
-        frequency_bound=measure.FREQUENCY_DRIFT_HZ):
-    """Run the oscillator through visits and return the state of each settled window."""
-    coarse, fine, edges, windows = schedule(visits, start)
-    deck = oscillator.deck(title, header, netlist, vdd, coarse, fine, windows[-1][1], STEP, edges)
-    ngspice.run(deck, folder, "tank")
-    record = oscillator.read(folder)
+def late_swing(record, start, stop):
+    """Return the tank's peak-to-peak over the second half of a window."""
+    time = record["time"]
+    inside = (time >= 0.5 * (start + stop)) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise ValueError(f"fewer than 2 samples in the second half of [{start:.4g}, {stop:.4g}]")
+    tank = record["vtank"][inside]
+    return float(tank.max() - tank.min())
 
-    # Report every window before failing on the first refused one
-    results, refused = [], []
+
+def read_window(record, start, stop, fine, vdd):
+    """Return the reading of one window, which reads as stopped when its late swing is below STOPPED_VPP.
+
+    A window that still moves, or whose lines do not hold the fine code,
+    is refused.
+    """
+    missing = [name for name in ("time", "vcm") + oscillator.VECTORS if name not in record]
+    if missing:
+        raise ValueError(f"the record has no {', '.join(missing)}")
+    swing = late_swing(record, start, stop)
+    if swing < STOPPED_VPP:
+        time = record["time"]
+        measure.check_lines(time, {index: record[f"th{index}"] for index in oscillator.LINES}, fine, vdd, start, stop)
+        return Reading(math.nan, swing, measure.time_mean(time, record["vcm"], start, stop), True)
+    return Reading(*oscillator.state(record, start, stop, fine, vdd))
+
+
+def read_run(name, record, visits, windows, vdd):
+    """Return the reading of every visit, after reporting each window.
+
+    A stopped tank is a reading of its own. Every refused window is
+    reported before the run fails on the first.
+    """
+    readings, refused = {}, []
     for (start, stop), (coarse_code, fine_code) in zip(windows, visits):
-        label = f"coarse {coarse_code:2d} fine {fine_code:3d} in {start * 1e9:.1f} to {stop * 1e9:.1f} ns"
+        label = f"{name} coarse {coarse_code:2d} fine {fine_code:3d} in {start * 1e9:.1f} to {stop * 1e9:.1f} ns"
         try:
-            results.append(oscillator.state(record, start, stop, fine_code, vdd, frequency_bound))
+            reading = read_window(record, start, stop, fine_code, vdd)
         except ValueError as error:
             refused.append(f"{label}: {error}")
             print(f"tuning: {refused[-1]}", file=sys.stderr)
             continue
-        print(f"tuning: {label}: {results[-1][0] / 1e9:.5f} GHz, tank {results[-1][1]:.3f} Vpp", file=sys.stderr)
+        readings[(coarse_code, fine_code)] = reading
+        if reading.stopped:
+            print(f"tuning: {label}: tank stopped, {reading.swing:.3f} Vpp", file=sys.stderr)
+        else:
+            print(f"tuning: {label}: {reading.frequency / 1e9:.5f} GHz, tank {reading.swing:.3f} Vpp, "
+                  f"common mode {reading.common:.3f} V", file=sys.stderr)
     if refused:
         raise ValueError(f"{len(refused)} of {len(windows)} windows refused, first {refused[0]}")
-    return results
+    return readings
 
 
-def nearest_code(frequencies):
-    """Return the coarse code nearest the target from the two search frequencies.
+def visit(name, header, netlist, folder, vdd, visits):
+    """Run the oscillator once through visits and return the reading of each."""
+    coarse, fine, edges, windows = schedule(visits)
+    deck = oscillator.deck(f"Tuning {name}", header, netlist, vdd, coarse, fine, windows[-1][1], STEP, edges)
+    ngspice.run(deck, folder, "tank")
+    return read_run(name, oscillator.read(folder), visits, windows, vdd)
 
-    The tank capacitance grows linearly with the coarse code, so 1/f^2 is
-    interpolated between the two search codes.
+
+def wrong_steps(runs):
+    """Count the visited steps where frequency did not fall, and the runs whose tank stopped.
+
+    runs holds (visits, readings) pairs. Successive visits of a run differ
+    in one word, and frequency must fall as that word rises. A step that
+    ends on a stopped window is left out, because its run is counted.
     """
-    low, high = SEARCH_CODES
-    inverse = [1 / f ** 2 for f in frequencies]
-    if not inverse[1] > inverse[0]:
-        raise ValueError(f"frequency did not fall from coarse {low} to {high}: {frequencies}")
-    code = round(low + (high - low) * (1 / TARGET_HZ ** 2 - inverse[0]) / (inverse[1] - inverse[0]))
-    if not 1 <= code <= 62:
-        raise ValueError(f"the code nearest {TARGET_HZ / 1e9} GHz would be {code}, outside 1 to 62")
+    count = 0
+    for visits, readings in runs:
+        if any(readings[code].stopped for code in visits):
+            count += 1
+        for previous, code in zip(visits, visits[1:]):
+            moves = [word for word in (0, 1) if previous[word] != code[word]]
+            if len(moves) != 1:
+                raise ValueError(f"visits {previous} and {code} do not differ in exactly one word")
+            if readings[previous].stopped or readings[code].stopped:
+                continue
+            rise = code[moves[0]] > previous[moves[0]]
+            fall = readings[code].frequency < readings[previous].frequency
+            if rise != fall:
+                count += 1
+    return count
+
+
+def check_blocks(blocks):
+    """Return the blocks with the bank as an array, failing unless every capacitance is there and finite."""
+    try:
+        bank = np.asarray(blocks.bank, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError("the bank's code capacitances are not numbers") from None
+    if bank.shape != (COARSE_CODES,):
+        raise ValueError(f"the bank holds {bank.size} code capacitances, not {COARSE_CODES}")
+    if not np.all(np.isfinite(bank)):
+        raise ValueError("the bank holds a capacitance that is not finite")
+    fine = {}
+    for code in FINE_CODES:
+        if code not in blocks.fine:
+            raise ValueError(f"the array has no capacitance at fine {code}")
+        value = float(blocks.fine[code])
+        if not math.isfinite(value):
+            raise ValueError(f"the array's capacitance at fine {code} is not finite")
+        fine[code] = value
+    return Blocks(bank, fine)
+
+
+def resonance(capacitance, inductance):
+    return 1 / (2 * math.pi * math.sqrt(inductance * capacitance))
+
+
+def frequency_of(readings, code):
+    """Return the frequency of a visit, failing where it is missing or stopped."""
+    if code not in readings:
+        raise ValueError(f"coarse {code[0]} fine {code[1]} was not read")
+    frequency = readings[code].frequency
+    if readings[code].stopped or not math.isfinite(frequency) or frequency <= 0:
+        raise ValueError(f"coarse {code[0]} fine {code[1]} has no frequency")
+    return frequency
+
+
+def predict(frequency, inductance, blocks):
+    """Return the frequency of every coarse code at fine 64 from a reading at coarse 32, fine 0.
+
+    The tank capacitance at the reading moves by the bank's and the array's
+    differences.
+    """
+    blocks = check_blocks(blocks)
+    tank = measure.tank_capacitance(frequency, inductance)
+    array_difference = blocks.fine[64] - blocks.fine[0]
+    capacitance = tank + blocks.bank - blocks.bank[MSB] + array_difference
+    if np.any(capacitance <= 0):
+        raise ValueError("the predicted tank capacitance is not positive at every code")
+    return np.array([resonance(value, inductance) for value in capacitance])
+
+
+def nearest_code(predicted):
+    """Return the coarse code whose predicted frequency is nearest the target."""
+    predicted = np.asarray(predicted, dtype=float)
+    if predicted.shape != (COARSE_CODES,) or not np.all(np.isfinite(predicted)):
+        raise ValueError(f"expected {COARSE_CODES} finite predicted frequencies")
+    code = int(np.argmin(np.abs(predicted - TARGET_HZ)))
+    if not 1 <= code <= COARSE_CODES - 2:
+        raise ValueError(f"the code nearest {TARGET_HZ / 1e9} GHz would be {code}, which has only one neighbour")
     return code
 
 
-def visit_groups(code):
-    """Return the visits as two runs: the MSB step, then the coarse neighbours and the fine codes.
-
-    Every comparison stays inside one run, because frequencies cancel their
-    integration error only on one time grid.
-    """
-    msb = [(31, 0), (31, 127), (32, 0)]
-    middle = [(code - 1, 0), (code + 1, 0), (code, 0)] + [(code, fine) for fine in (15, 16, 63, 64, 127)]
-    return [msb, middle]
+def neighbours(code, frequency, inductance, blocks):
+    """Return the frequencies of coarse code - 1 and code + 1, placed by the bank's steps from a reading at code."""
+    blocks = check_blocks(blocks)
+    tank = measure.tank_capacitance(frequency, inductance)
+    return tuple(resonance(tank + blocks.bank[other] - blocks.bank[code], inductance) for other in (code - 1, code + 1))
 
 
-def wrong_steps(visits, results):
-    """Count visited code steps where frequency did not fall or the tank stopped."""
-    frequency = {code: f for code, (f, _, _) in zip(visits, results)}
-    stopped = sum(1 for _, swing, _ in results if swing < STOPPED_VPP)
-    falls = 0
-    for lower_code, higher_code in steps_to_check(visits):
-        if not frequency[lower_code] > frequency[higher_code]:
-            falls += 1
-    return falls + stopped
+def check_nearest(code, frequency, inductance, blocks):
+    """Fail unless the reading at code, fine 64, is nearer the target than both neighbours."""
+    miss = abs(frequency - TARGET_HZ)
+    for other, placed in zip((code - 1, code + 1), neighbours(code, frequency, inductance, blocks)):
+        if abs(placed - TARGET_HZ) < miss:
+            raise ValueError(f"coarse {code} fine 64 reads {frequency / 1e9:.5f} GHz, but coarse {other} "
+                             f"would read {placed / 1e9:.5f} GHz, nearer {TARGET_HZ / 1e9} GHz")
 
 
-def steps_to_check(visits):
-    """Return pairs (a, b) of visited codes where b is the next higher code in one word.
-
-    Fine steps are compared at each coarse code and coarse steps at each fine
-    code. Codes that differ in both words are never compared, because the fine
-    range overlaps the next coarse code by design.
-    """
-    pairs = []
-    codes = set(visits)
-    for word in (0, 1):
-        groups = {}
-        for code in codes:
-            groups.setdefault(code[word], []).append(code)
-        for group in groups.values():
-            group.sort(key=lambda code: code[1 - word])
-            pairs.extend(zip(group, group[1:]))
-    return pairs
+def fine_range(blocks):
+    return blocks.fine[127] - blocks.fine[0]
 
 
-def figures(code, frequency, msb, capacitance, inductance):
-    """Return the tuning figures from the visited frequencies and the array at fine 0 and 127.
+def overlap_mid(code, blocks):
+    """Return the array's range over the larger of the bank's steps next to code."""
+    blocks = check_blocks(blocks)
+    steps = [blocks.bank[code] - blocks.bank[code - 1], blocks.bank[code + 1] - blocks.bank[code]]
+    return measure.overlap(fine_range(blocks), steps, measure.RISING)
 
-    frequency and msb map (coarse, fine) to Hz, for the visits around code
-    and for the MSB step. The step is taken at the frequency of (code, 64),
-    with the tank capacitance that resonates there.
-    """
-    middle = frequency[(code, 64)]
-    fine_range = frequency[(code, 127)] - frequency[(code, 0)]
-    coarse_steps = [frequency[(code, 0)] - frequency[(code - 1, 0)], frequency[(code + 1, 0)] - frequency[(code, 0)]]
-    msb_range = msb[(31, 127)] - msb[(31, 0)]
-    msb_step = msb[(32, 0)] - msb[(31, 0)]
-    unit_step = (capacitance[1] - capacitance[0]) / 127
+
+def overlap_msb(blocks):
+    """Return the array's range over the bank's step from 31 to 32."""
+    blocks = check_blocks(blocks)
+    return measure.overlap(fine_range(blocks), [blocks.bank[MSB] - blocks.bank[MSB - 1]], measure.RISING)
+
+
+def osc_overlap_msb(readings):
+    """Return the oscillator's fine range at coarse 31 over its step from 31 to 32."""
+    start = frequency_of(readings, (31, 0))
+    return measure.overlap(frequency_of(readings, (31, 127)) - start,
+                           [frequency_of(readings, (32, 0)) - start], measure.FALLING)
+
+
+def osc_step_hz(code, readings):
+    """Return the oscillator's mean fine step at code, positive for a fall."""
+    return -(frequency_of(readings, (code, 127)) - frequency_of(readings, (code, 0))) / 127
+
+
+def figures(code, run_a, run_b, blocks_a, blocks_b, inductance):
+    """Return the tuning figures from the readings of both runs and the block runs beside each."""
+    blocks_b = check_blocks(blocks_b)
+    middle = frequency_of(run_b, (code, 64))
+    unit_step = fine_range(blocks_b) / 127
     tank = measure.tank_capacitance(middle, inductance)
     return {
+        "code": code,
         "freq_ghz": middle * 1e-9,
-        "osc_step_khz": -fine_range / 127 * 1e-3,
-        "step_khz": measure.step_hz(middle, unit_step, tank) * 1e-3,
-        "step_af": unit_step * 1e18,
         "tank_ff": tank * 1e15,
-        "overlap_mid": measure.overlap(fine_range, coarse_steps, measure.FALLING),
-        "overlap_msb": measure.overlap(msb_range, [msb_step], measure.FALLING),
+        "step_af": unit_step * 1e18,
+        "step_khz": measure.step_hz(middle, unit_step, tank) * 1e-3,
+        "osc_step_khz": osc_step_hz(code, run_b) * 1e-3,
+        "overlap_mid": overlap_mid(code, blocks_b),
+        "overlap_msb": overlap_msb(blocks_a),
+        "osc_overlap_msb": osc_overlap_msb(run_a),
     }
+
+
+def stops(name, readings):
+    return [f"{name} coarse {code[0]} fine {code[1]}" for code, reading in readings.items() if reading.stopped]
 
 
 def main():
     header, netlist, folder, vdd = ngspice.environment()
     inductance = stimulus.tank_inductance()
-
-    # Find the coarse code nearest 5.8 GHz
-    low, high = SEARCH_CODES
-    search = run("Tuning search", header, netlist, folder / "search", vdd, [(low, 64), (high, 64)],
-                 start=0.0, frequency_bound=SEARCH_DRIFT_HZ)
-    code = nearest_code([search[0][0], search[1][0]])
-    print(f"tuning: nearest code {code}", file=sys.stderr)
-
-    # Visit the MSB step, then the coarse neighbours, the row boundaries and the fine extremes.
-    # A refused window fails the bench, so the second run is not made after the first is refused.
     runs = []
-    for index, visits in enumerate(visit_groups(code)):
-        results = run(f"Tuning visits {index}", header, netlist, folder / f"visits{index}", vdd, visits)
-        runs.append((visits, results, {visit: f for visit, (f, _, _) in zip(visits, results)}))
-    (_, _, msb), (visits, results, frequency) = runs
 
-    # Drive the array alone at the tank swing of the middle visit
-    f_mid, swing_mid, common_mid = results[visits.index((code, 64))]
-    deck, period, slot = array.deck("Tuning array", header, netlist, f_mid, swing_mid, common_mid,
-                                    [0, 127], vdd, slot_periods=6)
-    ngspice.run(deck, folder / "array", "array")
-    record = array.read(folder / "array")
-    array.check_swing(record, swing_mid)
-    capacitance = array.capacitance(record, period, slot, 2, measured_periods=4)
-    print(f"tuning: array {capacitance[0] * 1e15:.4f} fF at fine 0, {capacitance[1] * 1e15:.4f} fF at fine 127",
-          file=sys.stderr)
-
-    print(f"code = {code}")
-    for name, value in figures(code, frequency, msb, capacitance, inductance).items():
-        print(f"{name} = {value:.6g}")
-    print(f"wrong_steps = {sum(wrong_steps(visits, results) for visits, results, _ in runs)}")
+    # Run A: the MSB step and the fine range at coarse 31
+    run_a = visit("run A", header, netlist, folder / "run_a", vdd, RUN_A)
+    runs.append((RUN_A, run_a))
+    stopped = stops("run A", run_a)
+    if stopped:
+        print(f"wrong_steps = {wrong_steps(runs)}")
+        raise ValueError(f"tank stopped at {', '.join(stopped)}, so run B is not made")
+    raise ValueError("run A read; the block runs are not in this bench yet")
 
 
 if __name__ == "__main__":

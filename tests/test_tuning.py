@@ -1,0 +1,356 @@
+# Tuning bench tests on hand-worked cases and synthetic runs
+
+import math
+
+import numpy as np
+import pytest
+
+from whittlestep import measure, oscillator, tuning
+
+VDD = 1.2
+GRID = 2e-12
+
+# 500 fF of tank at 5.8 GHz
+INDUCTANCE = 1 / ((2 * math.pi * 5.8e9) ** 2 * 500e-15)
+
+
+def bank(step=2e-15, below=None, above=None, code=39, msb_step=None):
+    """A bank of even steps from 70 fF, with the steps next to code and the MSB step set apart."""
+    steps = np.full(63, step)
+    if below is not None:
+        steps[code - 1] = below
+    if above is not None:
+        steps[code] = above
+    if msb_step is not None:
+        steps[tuning.MSB - 1] = msb_step
+    return 70e-15 + np.concatenate(([0.0], np.cumsum(steps)))
+
+
+def blocks(unit=50e-18, **bank_steps):
+    fine = {code: 1.0e-12 + code * unit for code in tuning.FINE_CODES}
+    return tuning.Blocks(bank(**bank_steps), fine)
+
+
+def reading(frequency, swing=1.5):
+    return tuning.Reading(frequency, swing, 0.6)
+
+
+def stopped():
+    return tuning.Reading(math.nan, 0.02, 0.6, True)
+
+
+def hand_run_a():
+    # Fine range -40 MHz at coarse 31, MSB step -12 MHz
+    return {(32, 0): 5.833e9, (31, 0): 5.845e9, (31, 127): 5.805e9}
+
+
+def hand_run_b(code=39):
+    return {(code, 0): 5.820e9, (code, 64): 5.800e9, (code, 127): 5.780e9}
+
+
+def readings(frequencies):
+    return {code: reading(value) for code, value in frequencies.items()}
+
+
+# Prediction of the code nearest 5.8 GHz
+
+def test_prediction_of_a_hand_worked_bank():
+    # 483 fF at coarse 32 fine 0, 2 fF per coarse code, 3 fF from fine 0 to 64:
+    # coarse c at fine 64 holds 486 + 2 (c - 32) fF, so 500 fF at coarse 39
+    frequency = 5.8e9 * math.sqrt(500 / 483)
+    predicted = tuning.predict(frequency, INDUCTANCE, blocks(unit=3e-15 / 64))
+    print(f"tuning: predicted {predicted[38] / 1e9:.5f}, {predicted[39] / 1e9:.5f}, {predicted[40] / 1e9:.5f} GHz")
+    assert predicted[39] == pytest.approx(5.8e9, rel=1e-12)
+    assert predicted[38] == pytest.approx(5.8e9 * math.sqrt(500 / 498), rel=1e-12)
+    assert predicted[40] == pytest.approx(5.8e9 * math.sqrt(500 / 502), rel=1e-12)
+    assert predicted[32] == pytest.approx(5.8e9 * math.sqrt(500 / 486), rel=1e-12)
+    assert tuning.nearest_code(predicted) == 39
+
+
+def test_prediction_takes_the_nearer_side():
+    # 0.8 fF off keeps coarse 39 nearest, 1.2 fF off moves it to the neighbour on that side
+    for offset, code in ((-0.8e-15, 39), (-1.2e-15, 40), (0.8e-15, 39), (1.2e-15, 38)):
+        frequency = tuning.resonance(483e-15 + offset, INDUCTANCE)
+        predicted = tuning.predict(frequency, INDUCTANCE, blocks(unit=3e-15 / 64))
+        print(f"tuning: {offset * 1e15:+.1f} fF picks coarse {tuning.nearest_code(predicted)}")
+        assert tuning.nearest_code(predicted) == code
+
+
+def test_prediction_fails_at_the_end_of_the_coarse_range():
+    # 5.8 GHz beyond coarse 63
+    predicted = tuning.predict(6.5e9, INDUCTANCE, blocks())
+    with pytest.raises(ValueError, match="one neighbour"):
+        tuning.nearest_code(predicted)
+
+
+def test_run_b_accepts_the_nearest_code():
+    tuning.check_nearest(39, 5.8e9, INDUCTANCE, blocks())
+    tuning.check_nearest(39, 5.8045e9, INDUCTANCE, blocks())
+    below, above = tuning.neighbours(39, 5.8e9, INDUCTANCE, blocks())
+    print(f"tuning: neighbours {below / 1e9:.5f} and {above / 1e9:.5f} GHz")
+    assert below == pytest.approx(5.8e9 * math.sqrt(500 / 498), rel=1e-12)
+    assert above == pytest.approx(5.8e9 * math.sqrt(500 / 502), rel=1e-12)
+
+
+@pytest.mark.parametrize("frequency", [5.8125e9, 5.7875e9])
+def test_run_b_fails_on_a_wrongly_predicted_code(frequency):
+    # One coarse step is about 11.6 MHz, so a neighbour is nearer on either side
+    with pytest.raises(ValueError, match="nearer"):
+        tuning.check_nearest(39, frequency, INDUCTANCE, blocks())
+
+
+# Figures
+
+@pytest.mark.parametrize("below, above", [(2.0e-15, 2.5e-15), (2.5e-15, 2.0e-15)])
+def test_figures_of_a_hand_worked_case(below, above):
+    # 50 aF units at 5.8 GHz with 500 fF of tank: 5.8e9 * 50e-18 / 1e-12 = 290 kHz.
+    # 6.35 fF of fine range over 2.5 fF and over a 2.0 fF MSB step.
+    result = tuning.figures(39, readings(hand_run_a()), readings(hand_run_b()),
+                            blocks(msb_step=2.0e-15), blocks(below=below, above=above), INDUCTANCE)
+    print(f"tuning: {result}")
+    assert result["code"] == 39
+    assert result["freq_ghz"] == pytest.approx(5.8, rel=1e-12)
+    assert result["tank_ff"] == pytest.approx(500.0, rel=1e-12)
+    assert result["step_af"] == pytest.approx(50.0, rel=1e-9)
+    assert result["step_khz"] == pytest.approx(290.0, rel=1e-9)
+    assert result["osc_step_khz"] == pytest.approx(40e3 / 127, rel=1e-9)
+    assert result["overlap_mid"] == pytest.approx(2.54, rel=1e-9)
+    assert result["overlap_msb"] == pytest.approx(3.175, rel=1e-9)
+    assert result["osc_overlap_msb"] == pytest.approx(40 / 12, rel=1e-9)
+
+
+def test_msb_overlap_takes_run_a_blocks_and_mid_overlap_run_b():
+    result = tuning.figures(39, readings(hand_run_a()), readings(hand_run_b()),
+                            blocks(unit=40e-18, msb_step=2.0e-15), blocks(unit=50e-18), INDUCTANCE)
+    assert result["overlap_msb"] == pytest.approx(127 * 40e-18 / 2.0e-15, rel=1e-9)
+    assert result["overlap_mid"] == pytest.approx(127 * 50e-18 / 2.0e-15, rel=1e-9)
+
+
+def test_a_reversed_coarse_step_gives_no_overlap():
+    assert tuning.overlap_mid(39, blocks(below=2.0e-15, above=-0.5e-15)) == 0
+    assert tuning.overlap_mid(39, blocks(below=-0.5e-15, above=2.0e-15)) == 0
+    assert tuning.overlap_msb(blocks(msb_step=-2.0e-15)) == 0
+    frequencies = hand_run_a()
+    frequencies[(32, 0)] = 5.850e9
+    assert tuning.osc_overlap_msb(readings(frequencies)) == 0
+
+
+def test_a_fine_range_of_the_wrong_sign():
+    falling = blocks(unit=-50e-18)
+    assert tuning.overlap_mid(39, falling) == 0
+    assert tuning.overlap_msb(falling) == 0
+    result = tuning.figures(39, readings(hand_run_a()), readings(hand_run_b()), falling, falling, INDUCTANCE)
+    assert result["step_khz"] == pytest.approx(-290.0, rel=1e-9)
+
+    # An oscillator whose frequency rises with the fine code
+    frequencies = hand_run_a()
+    frequencies[(31, 127)] = 5.885e9
+    assert tuning.osc_overlap_msb(readings(frequencies)) == 0
+    rising = hand_run_b()
+    rising[(39, 127)] = 5.840e9
+    assert tuning.osc_step_hz(39, readings(rising)) == pytest.approx(-20e6 / 127, rel=1e-9)
+
+
+@pytest.mark.parametrize("garble", ["short", "nan", "text", "no fine 64", "nan fine"])
+def test_garbled_blocks_fail(garble):
+    good = blocks()
+    broken = {
+        "short": tuning.Blocks(good.bank[:63], good.fine),
+        "nan": tuning.Blocks(np.where(np.arange(64) == 5, math.nan, good.bank), good.fine),
+        "text": tuning.Blocks(["x"] * 64, good.fine),
+        "no fine 64": tuning.Blocks(good.bank, {0: 1e-12, 127: 1.006e-12}),
+        "nan fine": tuning.Blocks(good.bank, {**good.fine, 127: math.nan}),
+    }[garble]
+    for check in (lambda: tuning.predict(5.9e9, INDUCTANCE, broken),
+                  lambda: tuning.overlap_mid(39, broken),
+                  lambda: tuning.overlap_msb(broken),
+                  lambda: tuning.check_nearest(39, 5.8e9, INDUCTANCE, broken)):
+        with pytest.raises(ValueError):
+            check()
+
+
+def test_missing_or_stopped_visits_fail_the_figures():
+    run_b = readings(hand_run_b())
+    del run_b[(39, 127)]
+    with pytest.raises(ValueError, match="not read"):
+        tuning.osc_step_hz(39, run_b)
+    run_a = readings(hand_run_a())
+    run_a[(31, 127)] = stopped()
+    with pytest.raises(ValueError, match="no frequency"):
+        tuning.osc_overlap_msb(run_a)
+    with pytest.raises(ValueError):
+        tuning.predict(math.nan, INDUCTANCE, blocks())
+
+
+# Wrong steps
+
+def test_wrong_steps_of_good_runs():
+    runs = [(tuning.RUN_A, readings(hand_run_a())), (tuning.run_b_visits(39), readings(hand_run_b()))]
+    assert tuning.wrong_steps(runs) == 0
+
+
+@pytest.mark.parametrize("code, frequency", [((32, 0), 5.850e9), ((31, 127), 5.846e9)])
+def test_wrong_steps_counts_a_run_a_step_that_does_not_fall(code, frequency):
+    frequencies = hand_run_a()
+    frequencies[code] = frequency
+    assert tuning.wrong_steps([(tuning.RUN_A, readings(frequencies))]) == 1
+
+
+@pytest.mark.parametrize("code, frequency, count", [((39, 64), 5.825e9, 1), ((39, 64), 5.775e9, 1),
+                                                    ((39, 127), 5.805e9, 1), ((39, 0), 5.770e9, 1)])
+def test_wrong_steps_counts_each_run_b_step(code, frequency, count):
+    frequencies = hand_run_b()
+    frequencies[code] = frequency
+    assert tuning.wrong_steps([(tuning.run_b_visits(39), readings(frequencies))]) == count
+
+
+def test_wrong_steps_counts_a_reversed_fine_range_twice():
+    frequencies = {(39, 0): 5.780e9, (39, 64): 5.800e9, (39, 127): 5.820e9}
+    assert tuning.wrong_steps([(tuning.run_b_visits(39), readings(frequencies))]) == 2
+
+
+def test_wrong_steps_counts_a_stopped_tank_once_per_run():
+    run_a = readings(hand_run_a())
+    run_a[(31, 127)] = stopped()
+    run_b = readings(hand_run_b())
+    run_b[(39, 0)] = stopped()
+    run_b[(39, 127)] = stopped()
+    assert tuning.wrong_steps([(tuning.RUN_A, run_a)]) == 1
+    assert tuning.wrong_steps([(tuning.RUN_A, run_a), (tuning.run_b_visits(39), run_b)]) == 2
+
+
+def test_wrong_steps_refuses_visits_that_move_both_words():
+    with pytest.raises(ValueError, match="exactly one word"):
+        tuning.wrong_steps([([(32, 0), (31, 127)], readings({(32, 0): 5.83e9, (31, 127): 5.80e9}))])
+
+
+# Schedule
+
+@pytest.mark.parametrize("visits", [tuning.RUN_A, tuning.run_b_visits(39), tuning.run_b_visits(31)])
+def test_schedule_keeps_changes_and_clock_out_of_the_windows(visits):
+    coarse_changes, fine_changes, edges, windows = tuning.schedule(visits)
+    print(f"tuning: windows {[(round(a * 1e9, 2), round(b * 1e9, 2)) for a, b in windows]} ns, "
+          f"edges {[round(edge * 1e9, 2) for edge in edges]} ns")
+    assert len(windows) == len(visits)
+    changes = [time for time, _ in coarse_changes[1:] + fine_changes[1:]]
+
+    # The decoder is clocked no faster than 250 MHz and each fine word is set up before its edge
+    assert edges[:oscillator.LOAD_EDGES] == oscillator.start_edges()
+    assert np.all(np.diff(edges) >= oscillator.CLOCK - 1e-15)
+    for time, _ in fine_changes[1:]:
+        load = min(edge for edge in edges if edge > time)
+        assert load - time >= tuning.SETUP - 1e-15
+
+    # No source change and no clock pulse inside a window
+    pulse = 0.5e-9 + 2 * 50e-12
+    for start, stop in windows:
+        assert stop - start == pytest.approx(tuning.WINDOW)
+        assert not any(start + 1e-15 < change < stop - 1e-15 for change in changes)
+        assert not any(start < edge + pulse and edge < stop for edge in edges)
+
+    # Every window follows its hold
+    assert windows[0][0] == pytest.approx(tuning.START)
+    for index in range(1, len(visits)):
+        coarse_moved = visits[index][0] != visits[index - 1][0]
+        hold = tuning.HOLD_COARSE if coarse_moved else tuning.HOLD_FINE
+        latest = max([change for change in changes if change < windows[index][0]]
+                     + [edge for edge in edges if edge < windows[index][0]])
+        assert windows[index][0] - latest == pytest.approx(hold)
+
+
+def test_schedule_lengths():
+    # About 43 ns for run A and under 38 ns for run B
+    stop_a = tuning.schedule(tuning.RUN_A)[3][-1][1]
+    stop_b = tuning.schedule(tuning.run_b_visits(39))[3][-1][1]
+    print(f"tuning: run A {stop_a * 1e9:.1f} ns, run B {stop_b * 1e9:.1f} ns")
+    assert 40e-9 < stop_a < 46e-9
+    assert 30e-9 < stop_b < 38.5e-9
+
+
+def test_schedule_refuses_a_repeated_visit():
+    with pytest.raises(ValueError, match="repeats"):
+        tuning.schedule([(32, 0), (32, 0)])
+
+
+# Reading a run
+
+def synthetic_run(visits, frequencies, stop_from=None, drift=None):
+    """A tank record that holds each visit's frequency from its change on, with lines that follow the fine word.
+
+    The tank dies from stop_from on, and drift (Hz per s) bends the frequency of the last window.
+    """
+    coarse_changes, fine_changes, edges, windows = tuning.schedule(visits)
+    time = np.arange(0, windows[-1][1] + 0.1e-9, GRID)
+    frequency = np.full(time.size, frequencies[0])
+    for index in range(1, len(visits)):
+        frequency[time >= windows[index - 1][1]] = frequencies[index]
+    if drift is not None:
+        last = time >= windows[-1][0]
+        frequency[last] += drift * (time[last] - windows[-1][0])
+    phase = 2 * np.pi * np.cumsum(frequency) * GRID
+    amplitude = np.full(time.size, 0.75)
+    if stop_from is not None:
+        amplitude[time >= stop_from] = 0.005
+    record = {"time": time, "vtank": amplitude * np.sin(phase), "vcm": np.full(time.size, 0.6)}
+
+    # Load each fine word 0.1 ns after the first edge that follows it
+    code = np.zeros(time.size, dtype=int)
+    for change, word in fine_changes:
+        load = min(edge for edge in edges if edge > change - 1e-15) if change > 0 else oscillator.load_time()
+        code[time >= load + 0.1e-9] = word
+    for line in oscillator.LINES:
+        record[f"th{line}"] = np.where(code > line, VDD, 0.0)
+    return record, windows
+
+
+def test_run_reads_every_window():
+    frequencies = [5.833e9, 5.845e9, 5.805e9]
+    record, windows = synthetic_run(tuning.RUN_A, frequencies)
+    result = tuning.read_run("run A", record, tuning.RUN_A, windows, VDD)
+    for code, frequency in zip(tuning.RUN_A, frequencies):
+        assert result[code].frequency == pytest.approx(frequency, abs=20e3)
+        assert result[code].swing == pytest.approx(1.5, rel=0.01)
+        assert not result[code].stopped
+    assert tuning.wrong_steps([(tuning.RUN_A, result)]) == 0
+
+
+def test_run_counts_a_stopped_tank():
+    visits = tuning.run_b_visits(39)
+    record, windows = synthetic_run(visits, [5.82e9, 5.80e9, 5.78e9], stop_from=windows_stop(visits))
+    result = tuning.read_run("run B", record, visits, windows, VDD)
+    print(f"tuning: {result}")
+    assert result[(39, 127)].stopped
+    assert not result[(39, 64)].stopped
+    assert tuning.wrong_steps([(visits, result)]) == 1
+
+
+def windows_stop(visits):
+    return tuning.schedule(visits)[3][1][1]
+
+
+def test_run_refuses_a_window_that_still_moves():
+    # 0.4 MHz per ns moves the halves of a 3 ns window apart by 0.6 MHz
+    record, windows = synthetic_run(tuning.RUN_A, [5.833e9, 5.845e9, 5.805e9], drift=0.4e15)
+    with pytest.raises(ValueError, match="1 of 3 windows refused"):
+        tuning.read_run("run A", record, tuning.RUN_A, windows, VDD)
+
+
+def test_run_refuses_lines_of_another_code():
+    record, windows = synthetic_run(tuning.RUN_A, [5.833e9, 5.845e9, 5.805e9])
+    record["th126"] = np.zeros_like(record["time"])
+    with pytest.raises(ValueError, match="th126"):
+        tuning.read_run("run A", record, tuning.RUN_A, windows, VDD)
+
+
+def test_run_refuses_a_record_that_ends_early():
+    record, windows = synthetic_run(tuning.RUN_A, [5.833e9, 5.845e9, 5.805e9])
+    short = {name: value[: value.size // 2] for name, value in record.items()}
+    with pytest.raises(ValueError):
+        tuning.read_run("run A", short, tuning.RUN_A, windows, VDD)
+
+
+def test_run_refuses_a_record_without_a_line():
+    record, windows = synthetic_run(tuning.RUN_A, [5.833e9, 5.845e9, 5.805e9])
+    del record["th64"]
+    with pytest.raises(ValueError, match="th64"):
+        tuning.read_run("run A", record, tuning.RUN_A, windows, VDD)
