@@ -99,6 +99,27 @@ def test_run_b_fails_on_a_wrongly_predicted_code(frequency):
         tuning.check_nearest(39, frequency, INDUCTANCE, blocks())
 
 
+# Block results
+
+def test_block_results_build_every_code_from_seven_copies():
+    # Every bit off at 70 fF, bit b on alone adds 2^b * 2 fF
+    copies = [70e-15] + [70e-15 + 2 ** bit * 2e-15 for bit in range(6)]
+    result = tuning.block_results(copies, [1.0e-12, 1.0032e-12, 1.00635e-12])
+    assert result.bank == pytest.approx(bank(), rel=1e-12)
+    assert result.fine == {0: 1.0e-12, 64: 1.0032e-12, 127: 1.00635e-12}
+
+
+@pytest.mark.parametrize("copies, array_values", [
+    ([70e-15] * 6, [1e-12, 1e-12, 1e-12]),
+    ([70e-15] * 7, [1e-12, 1e-12]),
+    ([70e-15] * 6 + [math.nan], [1e-12, 1e-12, 1e-12]),
+    ([70e-15] * 7, [1e-12, "x", 1e-12]),
+])
+def test_block_results_refuse_garbled_values(copies, array_values):
+    with pytest.raises(ValueError):
+        tuning.block_results(copies, array_values)
+
+
 # Figures
 
 @pytest.mark.parametrize("below, above", [(2.0e-15, 2.5e-15), (2.5e-15, 2.0e-15)])

@@ -6,7 +6,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from whittlestep import measure, ngspice, oscillator, stimulus
+from whittlestep import blocks, measure, ngspice, oscillator, stimulus
 
 TARGET_HZ = 5.8e9
 STEP = 3e-12
@@ -291,23 +291,75 @@ def figures(code, run_a, run_b, blocks_a, blocks_b, inductance):
     }
 
 
+def block_results(copies, array_values):
+    """Return the bank at all 64 codes and the array at FINE_CODES from the block run's values."""
+    try:
+        array_values = [float(value) for value in array_values]
+    except (TypeError, ValueError):
+        raise ValueError("the array's capacitances are not numbers") from None
+    if len(array_values) != len(FINE_CODES):
+        raise ValueError(f"{len(array_values)} array capacitances for fine codes {FINE_CODES}")
+    return check_blocks(Blocks(blocks.bank_codes(copies), dict(zip(FINE_CODES, array_values))))
+
+
 def stops(name, readings):
     return [f"{name} coarse {code[0]} fine {code[1]}" for code, reading in readings.items() if reading.stopped]
+
+
+def block_runs(name, header, netlist, folder, vdd, reading, code):
+    """Run the bank and the array at a reading's swing, common mode and frequency."""
+    copies, array_values = blocks.run(header, netlist, folder, reading.frequency, reading.swing, reading.common, vdd,
+                                      FINE_CODES)
+    result = block_results(copies, array_values)
+    steps = ", ".join(f"{(result.bank[other + 1] - result.bank[other]) * 1e15:.4f}" for other in (code - 1, code))
+    print(f"tuning: blocks at {name}: bank {result.bank[code] * 1e15:.4f} fF at coarse {code}, steps {steps} fF "
+          f"to and from it; array {', '.join(f'{value * 1e15:.4f}' for value in result.fine.values())} fF "
+          f"at fine {', '.join(str(fine) for fine in FINE_CODES)}", file=sys.stderr)
+    return result
 
 
 def main():
     header, netlist, folder, vdd = ngspice.environment()
     inductance = stimulus.tank_inductance()
-    runs = []
 
     # Run A: the MSB step and the fine range at coarse 31
     run_a = visit("run A", header, netlist, folder / "run_a", vdd, RUN_A)
-    runs.append((RUN_A, run_a))
+    runs = [(RUN_A, run_a)]
     stopped = stops("run A", run_a)
     if stopped:
         print(f"wrong_steps = {wrong_steps(runs)}")
         raise ValueError(f"tank stopped at {', '.join(stopped)}, so run B is not made")
-    raise ValueError("run A read; the block runs are not in this bench yet")
+
+    # Predict the code nearest 5.8 GHz from the blocks at run A's swing
+    blocks_a = block_runs("run A", header, netlist, folder / "blocks_a", vdd, run_a[(32, 0)], MSB)
+    predicted = predict(run_a[(32, 0)].frequency, inductance, blocks_a)
+    code = nearest_code(predicted)
+    print(f"tuning: coarse {code - 1}, {code}, {code + 1} at fine 64 predicted at "
+          f"{', '.join(f'{value / 1e9:.5f}' for value in predicted[code - 1:code + 2])} GHz", file=sys.stderr)
+
+    # Run B: that code at fine 0, 64 and 127
+    visits_b = run_b_visits(code)
+    run_b = visit("run B", header, netlist, folder / "run_b", vdd, visits_b)
+    runs.append((visits_b, run_b))
+    print(f"wrong_steps = {wrong_steps(runs)}")
+    stopped = stops("run B", run_b)
+    if stopped:
+        raise ValueError(f"tank stopped at {', '.join(stopped)}")
+
+    # Check the code against its neighbours with the blocks at run B's swing
+    middle = run_b[(code, 64)]
+    blocks_b = block_runs("run B", header, netlist, folder / "blocks_b", vdd, middle, code)
+    below, above = neighbours(code, middle.frequency, inductance, blocks_b)
+    print(f"tuning: coarse {code - 1} and {code + 1} at fine 64 placed at {below / 1e9:.5f} and "
+          f"{above / 1e9:.5f} GHz", file=sys.stderr)
+    check_nearest(code, middle.frequency, inductance, blocks_b)
+
+    results = figures(code, run_a, run_b, blocks_a, blocks_b, inductance)
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    if results["overlap_msb"] > 0:
+        difference = results["osc_overlap_msb"] / results["overlap_msb"] - 1
+        print(f"tuning: the oscillator's MSB overlap is {difference:+.2%} from the blocks'", file=sys.stderr)
 
 
 if __name__ == "__main__":
