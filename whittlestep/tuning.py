@@ -12,8 +12,9 @@ TARGET_HZ = 5.8e9
 STEP = 3e-12
 STOPPED_VPP = 0.1
 
-# Oscillator schedule. The first window opens after the kick has settled,
-# which takes the tail gate's filter about 22 ns at tt.
+# Oscillator schedule. The first window opens once the kick has settled
+# within 0.3 MHz, which run A met at 22 ns at every corner. The settling
+# runs of the faster tail filter may move it.
 START = 22e-9
 WINDOW = 3e-9
 SETUP = 0.5e-9
@@ -97,7 +98,7 @@ def read_window(record, start, stop, fine, vdd):
     A window that still moves, or whose lines do not hold the fine code,
     is refused.
     """
-    missing = [name for name in ("time", "vcm") + oscillator.VECTORS if name not in record]
+    missing = [name for name in ("time",) + oscillator.VECTORS if name not in record]
     if missing:
         raise ValueError(f"the record has no {', '.join(missing)}")
     swing = late_swing(record, start, stop)
