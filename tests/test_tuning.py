@@ -99,6 +99,12 @@ def test_run_b_fails_on_a_wrongly_predicted_code(frequency):
         tuning.check_nearest(39, frequency, INDUCTANCE, blocks())
 
 
+@pytest.mark.parametrize("frequency, code", [(5.8125e9, 40), (5.7875e9, 38), (5.8045e9, 39), (5.7955e9, 39)])
+def test_run_b_moves_to_the_neighbour_placed_nearer(frequency, code):
+    # Above the target a higher code, with more capacitance, comes nearer
+    assert tuning.nearer_code(39, frequency, INDUCTANCE, blocks()) == code
+
+
 # Block results
 
 def test_block_results_build_every_code_from_seven_copies():
@@ -280,12 +286,13 @@ def test_schedule_keeps_changes_and_clock_out_of_the_windows(visits):
 
 
 def test_schedule_lengths():
-    # About 43 ns for run A and under 38 ns for run B
+    # 49.5 ns for run A and 42 ns for run B from a first window at 28 ns
     stop_a = tuning.schedule(tuning.RUN_A)[3][-1][1]
     stop_b = tuning.schedule(tuning.run_b_visits(39))[3][-1][1]
     print(f"tuning: run A {stop_a * 1e9:.1f} ns, run B {stop_b * 1e9:.1f} ns")
-    assert 40e-9 < stop_a < 46e-9
-    assert 30e-9 < stop_b < 38.5e-9
+    assert stop_a == pytest.approx(tuning.START + 21.5e-9)
+    assert stop_b == pytest.approx(tuning.START + 14e-9)
+    assert stop_a < 50e-9 and stop_b < 43e-9
 
 
 def test_schedule_refuses_a_repeated_visit():
@@ -375,3 +382,58 @@ def test_run_refuses_a_record_without_a_line():
     del record["th64"]
     with pytest.raises(ValueError, match="th64"):
         tuning.read_run("run A", record, tuning.RUN_A, windows, VDD)
+
+
+# Whole bench with the simulations replaced by a hand-worked tank
+
+
+def hand_tank(monkeypatch, tmp_path, core_per_code):
+    """Run tuning.main on a tank whose fixed part grows by core_per_code a coarse code from 32.
+
+    The blocks are those of blocks(): 2 fF a coarse code and 50 aF a fine
+    code. The prediction from coarse 32 leaves out the growing part.
+    """
+    bank_values = bank()
+    fine_values = blocks().fine
+    visited = []
+
+    def tank(coarse, fine):
+        return (348.8e-15 + bank_values[coarse] + fine_values[fine] - fine_values[0]
+                + core_per_code * (coarse - tuning.MSB))
+
+    def visit(name, header, netlist, folder, vdd, visits):
+        visited.append(visits[0][0])
+        return {code: reading(tuning.resonance(tank(*code), INDUCTANCE)) for code in visits}
+
+    monkeypatch.setattr(tuning.ngspice, "environment", lambda: (None, None, tmp_path, VDD))
+    monkeypatch.setattr(tuning.stimulus, "tank_inductance", lambda: INDUCTANCE)
+    monkeypatch.setattr(tuning, "visit", visit)
+    monkeypatch.setattr(tuning, "block_runs", lambda *arguments: blocks())
+    return visited
+
+
+def test_main_makes_run_b_again_at_a_nearer_neighbour(monkeypatch, tmp_path, capsys):
+    # Predicted coarse 39, but 0.2 fF a code of core puts 500 fF nearest coarse 38
+    visited = hand_tank(monkeypatch, tmp_path, 0.2e-15)
+    tuning.main()
+    printed = capsys.readouterr().out
+    print(printed)
+    assert visited == [32, 39, 38]
+    assert "code = 38" in printed
+    assert "prediction_miss = 1" in printed
+    assert "wrong_steps = 0" in printed
+
+
+def test_main_fails_when_the_second_run_b_is_not_the_nearest(monkeypatch, tmp_path):
+    # 0.6 fF a code puts 500 fF nearest coarse 37, two codes from the prediction
+    visited = hand_tank(monkeypatch, tmp_path, 0.6e-15)
+    with pytest.raises(ValueError, match="nearer"):
+        tuning.main()
+    assert visited == [32, 39, 38]
+
+
+def test_main_keeps_a_right_prediction(monkeypatch, tmp_path, capsys):
+    visited = hand_tank(monkeypatch, tmp_path, 0.0)
+    tuning.main()
+    assert visited == [32, 39]
+    assert "prediction_miss = 0" in capsys.readouterr().out

@@ -13,17 +13,14 @@ VECTORS = ("vtank", "vout") + tuple(f"th{index}" for index in LINES)
 TOP_WINDOW = (14.0, 17.0)
 BOTTOM_WINDOW = (27.0, 30.0)
 
-# The ends of the range have 3% of margin, so a frequency that still drifts
-# by 1 MHz across a window, while the pair-node bias recovers, moves neither
-# figure by more than 0.1%. The envelope bound is the common one.
-RANGE_DRIFT_HZ = 1e6
+
 
 
 def window(record, start, stop, fine, vdd):
     """Return frequency and divider swing of one settled window at the given fine code."""
     time = record["time"]
     measure.check_lines(time, {index: record[f"th{index}"] for index in LINES}, fine, vdd, start, stop)
-    frequency, _ = measure.settled_window(time, record["vtank"], start, stop, "tank", RANGE_DRIFT_HZ)
+    frequency, _ = measure.settled_window(time, record["vtank"], start, stop, "tank")
     swing = measure.settled_swing(time, record["vout"], start, stop)
     return frequency, swing
 

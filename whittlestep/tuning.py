@@ -12,10 +12,10 @@ TARGET_HZ = 5.8e9
 STEP = 3e-12
 STOPPED_VPP = 0.1
 
-# Oscillator schedule. The first window opens once the kick has settled
-# within 0.3 MHz, which run A met at 22 ns at every corner. The settling
-# runs of the faster tail filter may move it.
-START = 22e-9
+# Oscillator schedule. The first window opens where the settling bench reads
+# the kicked frequency within 0.3 MHz of its final value at every corner
+# (28 ns at slow_cold, held by the pair nodes' divider tap).
+START = 28e-9
 WINDOW = 3e-9
 SETUP = 0.5e-9
 
@@ -29,6 +29,11 @@ RUN_A = [(32, 0), (31, 0), (31, 127)]
 FINE_CODES = (0, 64, 127)
 COARSE_CODES = 64
 MSB = 32
+
+# The prediction leaves out the core's capacitance, which follows the swing
+# as the code moves away from 32, so it can miss by one code. Run B is then
+# made again once at the neighbour that its own reading places nearer.
+RUN_B_LIMIT = 2
 
 
 def run_b_visits(code):
@@ -235,13 +240,22 @@ def neighbours(code, frequency, inductance, blocks):
     return tuple(resonance(tank + blocks.bank[other] - blocks.bank[code], inductance) for other in (code - 1, code + 1))
 
 
-def check_nearest(code, frequency, inductance, blocks):
-    """Fail unless the reading at code, fine 64, is nearer the target than both neighbours."""
-    miss = abs(frequency - TARGET_HZ)
+def nearer_code(code, frequency, inductance, blocks):
+    """Return code, or the neighbour that the bank's steps from the reading at code place nearer the target."""
+    best, miss = code, abs(frequency - TARGET_HZ)
     for other, placed in zip((code - 1, code + 1), neighbours(code, frequency, inductance, blocks)):
         if abs(placed - TARGET_HZ) < miss:
-            raise ValueError(f"coarse {code} fine 64 reads {frequency / 1e9:.5f} GHz, but coarse {other} "
-                             f"would read {placed / 1e9:.5f} GHz, nearer {TARGET_HZ / 1e9} GHz")
+            best, miss = other, abs(placed - TARGET_HZ)
+    return best
+
+
+def check_nearest(code, frequency, inductance, blocks):
+    """Fail unless the reading at code, fine 64, is nearer the target than both neighbours."""
+    nearer = nearer_code(code, frequency, inductance, blocks)
+    if nearer != code:
+        placed = dict(zip((code - 1, code + 1), neighbours(code, frequency, inductance, blocks)))[nearer]
+        raise ValueError(f"coarse {code} fine 64 reads {frequency / 1e9:.5f} GHz, but coarse {nearer} "
+                         f"would read {placed / 1e9:.5f} GHz, nearer {TARGET_HZ / 1e9} GHz")
 
 
 def fine_range(blocks):
@@ -338,21 +352,33 @@ def main():
     print(f"tuning: coarse {code - 1}, {code}, {code + 1} at fine 64 predicted at "
           f"{', '.join(f'{value / 1e9:.5f}' for value in predicted[code - 1:code + 2])} GHz", file=sys.stderr)
 
-    # Run B: that code at fine 0, 64 and 127
-    visits_b = run_b_visits(code)
-    run_b = visit("run B", header, netlist, folder / "run_b", vdd, visits_b)
-    runs.append((visits_b, run_b))
-    print(f"wrong_steps = {wrong_steps(runs)}")
-    stopped = stops("run B", run_b)
-    if stopped:
-        raise ValueError(f"tank stopped at {', '.join(stopped)}")
+    # Run B: that code at fine 0, 64 and 127, and once more at a nearer neighbour
+    predicted_code = code
+    for attempt in range(1, RUN_B_LIMIT + 1):
+        name = "run B" if attempt == 1 else f"run B{attempt}"
+        label = name.replace(" ", "_").lower()
+        visits_b = run_b_visits(code)
+        run_b = visit(name, header, netlist, folder / label, vdd, visits_b)
+        runs.append((visits_b, run_b))
+        stopped = stops(name, run_b)
+        if stopped:
+            print(f"wrong_steps = {wrong_steps(runs)}")
+            raise ValueError(f"tank stopped at {', '.join(stopped)}")
 
-    # Check the code against its neighbours with the blocks at run B's swing
-    middle = run_b[(code, 64)]
-    blocks_b = block_runs("run B", header, netlist, folder / "blocks_b", vdd, middle, code)
-    below, above = neighbours(code, middle.frequency, inductance, blocks_b)
-    print(f"tuning: coarse {code - 1} and {code + 1} at fine 64 placed at {below / 1e9:.5f} and "
-          f"{above / 1e9:.5f} GHz", file=sys.stderr)
+        # Place the neighbours with the blocks at this run's swing
+        middle = run_b[(code, 64)]
+        blocks_b = block_runs(name, header, netlist, folder / f"blocks_{label[4:]}", vdd, middle, code)
+        below, above = neighbours(code, middle.frequency, inductance, blocks_b)
+        print(f"tuning: coarse {code - 1} and {code + 1} at fine 64 placed at {below / 1e9:.5f} and "
+              f"{above / 1e9:.5f} GHz", file=sys.stderr)
+        nearer = nearer_code(code, middle.frequency, inductance, blocks_b)
+        if nearer == code or attempt == RUN_B_LIMIT:
+            break
+        print(f"tuning: coarse {nearer} is nearer {TARGET_HZ / 1e9} GHz than the predicted {code}, "
+              f"so run B is made again there", file=sys.stderr)
+        code = nearer
+    print(f"wrong_steps = {wrong_steps(runs)}")
+    print(f"prediction_miss = {abs(code - predicted_code)}")
     check_nearest(code, middle.frequency, inductance, blocks_b)
 
     results = figures(code, run_a, run_b, blocks_a, blocks_b, inductance)
