@@ -271,7 +271,7 @@ benches, measurement code and CPU cost. Each finding is answered below.
        reversals and a reversed coarse step gives no overlap
      - ``test_dnl_of_an_array_in_the_wrong_direction``,
        ``test_overlap_reads_no_overlap_for_a_reversal``,
-       ``test_tuning_figures_read_a_reversed_coarse_step_as_no_overlap``
+       ``test_a_reversed_coarse_step_gives_no_overlap`` (``tests/test_tuning.py``)
    * - F8
      - Four slips in how the figures are assembled passed every test
      - serious
@@ -279,7 +279,7 @@ benches, measurement code and CPU cost. Each finding is answered below.
        answer; supply current is a time-weighted mean and swing the smallest
        cycle
      - ``test_fine_step_of_the_design`` (327.31 kHz),
-       ``test_tuning_figures_of_a_hand_worked_case``,
+       ``test_figures_of_a_hand_worked_case`` (``tests/test_tuning.py``),
        ``test_coarse_figures_take_each_end_from_its_own_window``,
        ``test_noise_figures_of_a_hand_worked_case`` (-114.03 dBc/Hz),
        ``test_time_mean_weights_by_time``, ``test_swing_is_the_smallest_cycle``.
@@ -348,13 +348,12 @@ those runs and on the project's own figures.
        settled, so the lag drops at codes 32, 64 and 96 (about 0.08 LSB on the
        schematic, and far more with the drawn array's 40 mV shift, estimate)
      - serious
-     - Every part after the first measures the last code of the part before
-       it, and the parts are joined on their steps, so every step is read
-       within one run. The lag itself stays until the ``thb`` and ``thd``
-       coupling is balanced or the pair bias is given a lower impedance
-     - ``test_splice_takes_every_step_from_its_own_part``,
-       ``test_splice_refuses_an_overlap_that_does_not_match``,
-       ``test_array_bench_reads_an_ideal_array_flat``
+     - The sweep runs as one process on a fixed grid, so every step is read
+       within one run and the lag never drops at a part boundary. The lag
+       itself stays until the ``thb`` and ``thd`` coupling is balanced or the
+       pair bias is given a lower impedance
+     - ``test_array_bench_reads_an_ideal_array_flat``,
+       ``test_array_run_keeps_its_fixed_grid``
    * - C10
      - For an exponential drift the error of a window is about 6 times the
        difference between its halves, so a window that passes at 31 kHz can
@@ -387,3 +386,137 @@ those runs and on the project's own figures.
        open with the coarse range
      - ``signoff/fine_array.toml``; ``signoff/pending``:
        ``coarse_range_crossing``
+
+Review of the corners work
+--------------------------
+
+The landing of the corners work was read and run again: the netlists at
+slow_cold, the drawn array's extraction unit by unit, the tuning records and
+the CPU cost of the array sweep against a converged control. The changed
+plan was then read by a reviewer who had only the specification, the plan
+and the records. G5, G6, G7, G10 and G12 are closed by the benches as they
+are now. The others change the fine unit, the frequency plan and the core,
+and they are closed with the drawn array in every bench, so they stand in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The drawn array spans only 1.18 coarse steps at slow_cold (25.8,
+       21.5 and 30.1 aF extracted against a 2.07 to 2.32 fF coarse LSB)
+     - fatal
+     - Open. The frequency plan is held on the extracted step, with the unit,
+       its bias and the coupling MIM chosen again from the drawn node
+     - ``signoff/pending``: ``extracted_array_in_benches``,
+       ``fine_array:spec:array_unit_step``
+   * - G2
+     - Drawn units see unequal ``thb`` and ``thd`` wiring, and pairp carries
+       3 fF less than pairn
+     - serious
+     - Open. Outer tracks spaced or shielded, each unit's coupling balanced,
+       and the layout script prints each unit's coupling
+     - ``signoff/pending``: ``extracted_array_in_benches``
+   * - G3
+     - The 32 cells that turn off at the MSB step leave the frequency 5.3 MHz
+       off 2.5 ns later, while the cell's own row passes
+     - serious
+     - Open. The tuning bench holds 10 ns after the MSB step and reads the
+       bank held from time zero, so no figure rests on the tail. A bank
+       bench row and a switched pull-up path come with the next circuit
+     - ``signoff/pending``: ``coarse_off_tail``
+   * - G4
+     - The core's tail is in triode at slow_cold, coarse 63, and its
+       start-up margin is 1.13
+     - serious
+     - Open. The coupled-gate core with its buffer mirror scaled, and the
+       headroom and margin as rows of the project's own
+     - ``signoff/pending``: ``core_operating_point_rows``
+   * - G5
+     - Oscillator readings were held to a tenth of a fine step, below the
+       simulator's own 8 to 10 kHz scatter, and a kicked run drifted for
+       34 ns through the tail gate
+     - fatal
+     - Readings are held to 0.3 MHz and judge only fine ranges and coarse
+       steps. The fine step, DNL and overlaps come from block runs at the
+       oscillator's swing. Oscillator runs use trap at reltol 1e-3. The tail
+       filter is faster (0.5/2 um rppd, 12 x 12 um MIM): a kick reaches
+       0.3 MHz in 18, 28 and 12 ns at tt, slow_cold and fast_hot, where
+       slow_cold is held by the pair nodes' divider tap (:doc:`settling`).
+       The tuning windows open at 28 ns
+     - ``test_settled_window_bounds``, ``tests/test_tuning.py``,
+       ``tests/test_settling.py``; ``make settling``; the tuning rows at
+       every corner in CI
+   * - G6
+     - The array sweep ran an error-controlled step at reltol 1e-6, seven
+       times the cost of a fixed grid, and ``measure.fundamental`` rounded
+       the points per period up on a fixed grid
+     - fatal for CI
+     - The points per period are rounded down within 1e-9 of a whole
+       number. The sweep runs in one process on a 4 ps grid with trtol 1e6,
+       reltol 1e-3, two-period slots and a one-period run-in, and fails
+       unless its own point counts show an uncut grid. Against a 1 ps
+       control its worst step differs by 0.0025 LSB (``make
+       array-control``, :doc:`cpu`)
+     - ``test_fundamental_on_a_fixed_grid_takes_whole_points_per_period``,
+       ``test_array_bench_reads_an_ideal_array_flat``,
+       ``test_array_bench_finds_one_wide_unit_at_its_code``,
+       ``test_array_run_keeps_its_fixed_grid``,
+       ``test_array_grid_check_finds_a_cut_slot``
+   * - G7
+     - Pending rows counted bench failures as design attempts, the README's
+       table predated the benches, and two bounds of ``array_unit_step``
+       were in use
+     - serious
+     - Attempts count design changes only, the README's table is made from
+       one full run, and 65.9 aF is the one upper bound
+     - ``signoff/pending``; the README; ``doc/layout.rst``
+   * - G8
+     - The coupled-gate core's margin lands near 2 at slow_cold, coarse 63,
+       on the extracted array at 1.5 nH (hand calculation)
+     - serious
+     - Open. The margin is read on the extracted array at the chosen
+       inductance before the unit and core are frozen
+     - ``signoff/pending``: ``core_operating_point_rows``
+   * - G9
+     - A 2.0 fF coarse LSB does not reach both range ends at 1.5 nH with a
+       3% corner shift
+     - serious
+     - Open. The LSB is sized from a measured 2% bound on the middle code's
+       shift
+     - ``signoff/pending``: ``coarse_range_crossing``
+   * - G10
+     - A bank read in two-period slots reads the cells that turn off before
+       they settle, so a real gap could pass
+     - fatal
+     - The bank is read as seven copies held from time zero (every bit off,
+       and each bit on alone) and combined by superposition, and the array
+       at codes 0, 64 and 127 as one copy each
+     - ``test_slow_bank_reads_the_same_copies_as_a_fast_one``,
+       ``test_block_copies_read_an_ideal_bank_and_array``,
+       ``test_bank_codes_of_a_hand_worked_case``; the tuning rows in CI
+   * - G11
+     - A change of 127 fine codes kicks the drawn pair nodes by 30 to 40 mV
+     - serious
+     - Open. The net ``thb`` and ``thd`` coupling of each pair node is
+       bounded to 3 mV for 127 codes
+     - ``signoff/pending``: ``extracted_array_in_benches``
+   * - G12
+     - The changed plan's first CPU budget did not close at its own rates
+     - serious
+     - The budget at measured rates, with the CPU time of every bench from
+       one full run in :doc:`cpu` and each bench's ``minutes`` set from it
+     - :doc:`cpu`
+   * - G13
+     - The drawn array reads a DNL of -0.77 LSB with mismatch off, because
+       each unit's switch kicks the pair node by its own amount
+     - fatal after extraction
+     - Open. The layout balances each unit's net coupling, so that a sweep
+       of two-period slots reads the settled step
+     - ``signoff/pending``: ``extracted_array_in_benches``
