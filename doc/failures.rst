@@ -425,3 +425,63 @@ the plan, which needs the same review as the plan, and the buffer's replica
 mirror must be scaled to the wider bias diode first. The tuning, finedac,
 noise and startup benches were not run on it beyond startup at tt (24.8 ns,
 2.39 mA, 0.945 Vpp).
+
+Points per period rounded up on a fixed grid
+--------------------------------------------
+
+``measure.fundamental`` resampled each window at ``ceil(period / step)``
+points. On a fixed grid the ratio is a whole number plus rounding noise, so
+the count flipped between 43 and 44 from window to window at 4 ps and read
+about 0.30 LSB of false DNL. An earlier rejection of the fixed grid rested
+on this slip. The count is now rounded down within 1e-9 of a whole number
+(``test_fundamental_on_a_fixed_grid_takes_whole_points_per_period``, whose
+sine spreads by 1.9e-3 over 60 windows with the old count), and the array
+sweep runs on the fixed 4 ps grid.
+
+Ideal array fixture read low on the fixed grid
+----------------------------------------------
+
+The known-answer fixture of the array bench was a B source whose current is
+``C * ddt(v)``. Its derivative lags by about one and a half time steps, so
+on the 4 ps grid it read 0.975 of its capacitance, and the ideal array's
+step came out at 48.76 aF instead of 50 aF, outside the 1% bound. A device
+capacitor on the same grid reads 1.0018 of its value. The fixture is now a
+linear capacitor whose far plate follows the tank scaled by the line, with
+its current mirrored into the other node, and the ideal array reads its step
+at 50.09 aF with a DNL of 1e-9.
+
+Kicked oscillator held by the tail gate
+---------------------------------------
+
+After a kick the tank's common mode and the tail node move as the swing
+builds, and ``nbias`` took a few millivolts through the tail device and
+recovered through the 5.2 kOhm and 0.94 pF of the bias filter with about
+8.6 ns at tt. The frequency followed it and reached 0.3 MHz of its final
+value only after 32, 38 and 22 ns at tt, slow_cold and fast_hot
+(``make settling``, schematic). The filter is now 0.5/2 um of rppd and a
+12 x 12 um MIM, which recover with about 2.6 ns, and the kick reaches
+0.3 MHz after 18, 28 and 12 ns. At slow_cold the pair nodes of the fine
+array and their divider tap now hold the drift, with 8.5 to 8.9 ns, so the
+oscillator benches open their first tuning window at 28 ns
+(:doc:`settling`).
+
+Code nearest 5.8 GHz predicted one code off
+-------------------------------------------
+
+The tuning bench predicts the coarse code nearest 5.8 GHz from its reading
+at coarse 32, fine 0, moving the tank capacitance by the bank's and the
+array's differences from their block runs. At slow_cold it predicted coarse
+42 (5.80156 GHz), but run B read 5.81125 GHz there, and the bank's step
+placed coarse 43 at 5.79558 GHz, which is nearer (``signoff sim
+signoff/whittlestep.toml tuning --corner slow_cold``, schematic). The
+bank's step and the array read the same within 0.2 fF at the swings of both
+runs, and
+the windows open where the kicked frequency has settled within 0.3 MHz, so
+the tank itself holds about 1.4 fF more between coarse 32 and 42 than the
+blocks show, about 0.6 coarse LSB. Over those codes the swing falls from
+1.39 to 1.32 Vpp, and the core's large-signal capacitance, which no block
+run holds, follows the swing. Run B is now made once more at the neighbour
+that its own reading places nearer, and the bench still fails unless the
+code of its last run B is the nearest. ``prediction_miss`` prints how far
+the prediction was off. The model's prediction of the same code will need
+the core's capacitance over swing.
