@@ -24,11 +24,13 @@ main: setup all
 	python3 scripts/main_job.py
 
 # Unit tests, then every check of both configurations. The drawn array's
-# short run goes beside the long one, whose log follows it.
+# short run goes beside the long one on one core, so that no more ngspice
+# processes than cores run at once, and its log follows.
 test: setup all
 	python3 -m pytest -q tests
-	signoff run -j 2 signoff/fine_array.toml > build/fine_array.log 2>&1 & array=$$!; \
-	    signoff run signoff/whittlestep.toml; status=$$?; \
+	jobs=$$(( $$(nproc) > 2 ? $$(nproc) - 1 : 1 )); \
+	    signoff run -j 1 signoff/fine_array.toml > build/fine_array.log 2>&1 & array=$$!; \
+	    signoff run -j $$jobs signoff/whittlestep.toml; status=$$?; \
 	    wait $$array; array_status=$$?; \
 	    cat build/fine_array.log; \
 	    test $$status -eq 0 && test $$array_status -eq 0

@@ -46,9 +46,9 @@ Blocks
      - NMOS pair 32/0.35 um, PMOS pair 64/0.25 um, NMOS tail 60/0.5 um
    * - ``bias``
      - ``cells/bias.sch``
-     - Diode NMOS 4/0.5 um (tail ratio 15), 5.2 kOhm rppd and 0.94 pF MIM
-       filter (5 ns), and an NMOS that pulls the tail gate low while ``en`` is
-       low
+     - Diode NMOS 4/0.5 um (tail ratio 15), a 1.1 kOhm rppd and 0.22 pF MIM
+       filter (2.6 ns with the diode and the tail gate, :doc:`settling`), and
+       an NMOS that pulls the tail gate low while ``en`` is low
    * - ``buffer``
      - ``cells/buffer.sch``
      - One inverter (NMOS 2/0.13 um, PMOS 4/0.13 um) whose gates are coupled
@@ -140,5 +140,6 @@ Departures from the plan
      - 10 ps intervals at the same density
      - Each new value is a breakpoint, and 2 ps intervals doubled the run time
    * - 3 CPU seconds per simulated ns
-     - 12 to 25 CPU seconds per ns for the whole oscillator
+     - 8 to 12 CPU seconds per ns for the whole oscillator with trap at
+       reltol 1e-3
      - Measured; the benches were shortened (see :doc:`cpu`)
