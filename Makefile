@@ -23,16 +23,18 @@ arrays:
 main: setup all
 	python3 scripts/main_job.py
 
-# Unit tests, then every check of both configurations. The drawn array's
-# short run goes beside the long one on one core, so that no more ngspice
-# processes than cores run at once, and its log follows.
+# Unit tests beside the drawn array's short configuration, then the whole
+# oscillator on every core. The oscillator's rows start the benches in the
+# order of the locked limits, so the tuning runs, the longest serial chain,
+# get a core from the start only when every core is free for them. No more
+# ngspice processes than cores run at once.
 test: setup all
-	python3 -m pytest -q tests
-	jobs=$$(( $$(nproc) > 2 ? $$(nproc) - 1 : 1 )); \
-	    signoff run -j 1 signoff/fine_array.toml > build/fine_array.log 2>&1 & array=$$!; \
-	    signoff run -j $$jobs signoff/whittlestep.toml; status=$$?; \
+	signoff run -j 3 signoff/fine_array.toml > build/fine_array.log 2>&1 & array=$$!; \
+	    python3 -m pytest -q tests; tests_status=$$?; \
 	    wait $$array; array_status=$$?; \
 	    cat build/fine_array.log; \
+	    test $$tests_status -eq 0 || exit 1; \
+	    signoff run -j $$(nproc) signoff/whittlestep.toml; status=$$?; \
 	    test $$status -eq 0 && test $$array_status -eq 0
 
 netlists: $(NETLISTS) build/netlists/fine_core.spice

@@ -286,13 +286,13 @@ def test_schedule_keeps_changes_and_clock_out_of_the_windows(visits):
 
 
 def test_schedule_lengths():
-    # 49.5 ns for run A and 42 ns for run B from a first window at 28 ns
+    # 46.5 ns for run A and 39 ns for run B from a first window at 28 ns
     stop_a = tuning.schedule(tuning.RUN_A)[3][-1][1]
     stop_b = tuning.schedule(tuning.run_b_visits(39))[3][-1][1]
     print(f"tuning: run A {stop_a * 1e9:.1f} ns, run B {stop_b * 1e9:.1f} ns")
-    assert stop_a == pytest.approx(tuning.START + 21.5e-9)
-    assert stop_b == pytest.approx(tuning.START + 14e-9)
-    assert stop_a < 50e-9 and stop_b < 43e-9
+    assert stop_a == pytest.approx(tuning.START + 18.5e-9)
+    assert stop_b == pytest.approx(tuning.START + 11e-9)
+    assert stop_a < 47e-9 and stop_b < 40e-9
 
 
 def test_schedule_refuses_a_repeated_visit():
@@ -357,7 +357,7 @@ def windows_stop(visits):
 
 
 def test_run_refuses_a_window_that_still_moves():
-    # 0.4 MHz per ns moves the halves of a 3 ns window apart by 0.6 MHz
+    # 0.4 MHz per ns moves the halves of a 2 ns window apart by 0.4 MHz
     record, windows = synthetic_run(tuning.RUN_A, [5.833e9, 5.845e9, 5.805e9], drift=0.4e15)
     with pytest.raises(ValueError, match="1 of 3 windows refused"):
         tuning.read_run("run A", record, tuning.RUN_A, windows, VDD)
@@ -408,7 +408,11 @@ def hand_tank(monkeypatch, tmp_path, core_per_code):
     monkeypatch.setattr(tuning.ngspice, "environment", lambda: (None, None, tmp_path, VDD))
     monkeypatch.setattr(tuning.stimulus, "tank_inductance", lambda: INDUCTANCE)
     monkeypatch.setattr(tuning, "visit", visit)
-    monkeypatch.setattr(tuning, "block_runs", lambda *arguments: blocks())
+    def block_runs(name, *arguments):
+        visited.append(name)
+        return blocks()
+
+    monkeypatch.setattr(tuning, "block_runs", block_runs)
     return visited
 
 
@@ -418,7 +422,7 @@ def test_main_makes_run_b_again_at_a_nearer_neighbour(monkeypatch, tmp_path, cap
     tuning.main()
     printed = capsys.readouterr().out
     print(printed)
-    assert visited == [32, 39, 38]
+    assert visited == [32, "run A", 39, 38, "run B2"]
     assert "code = 38" in printed
     assert "prediction_miss = 1" in printed
     assert "wrong_steps = 0" in printed
@@ -429,11 +433,11 @@ def test_main_fails_when_the_second_run_b_is_not_the_nearest(monkeypatch, tmp_pa
     visited = hand_tank(monkeypatch, tmp_path, 0.6e-15)
     with pytest.raises(ValueError, match="nearer"):
         tuning.main()
-    assert visited == [32, 39, 38]
+    assert visited == [32, "run A", 39, 38, "run B2"]
 
 
 def test_main_keeps_a_right_prediction(monkeypatch, tmp_path, capsys):
     visited = hand_tank(monkeypatch, tmp_path, 0.0)
     tuning.main()
-    assert visited == [32, 39]
+    assert visited == [32, "run A", 39, "run B"]
     assert "prediction_miss = 0" in capsys.readouterr().out

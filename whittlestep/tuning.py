@@ -16,7 +16,7 @@ STOPPED_VPP = 0.1
 # the kicked frequency within 0.3 MHz of its final value at every corner
 # (28 ns at slow_cold, held by the pair nodes' divider tap).
 START = 28e-9
-WINDOW = 3e-9
+WINDOW = 2e-9
 SETUP = 0.5e-9
 
 # Holds after a change. The cells that turn off at a coarse change have
@@ -32,7 +32,10 @@ MSB = 32
 
 # The prediction leaves out the core's capacitance, which follows the swing
 # as the code moves away from 32, so it can miss by one code. Run B is then
-# made again once at the neighbour that its own reading places nearer.
+# made again once at the neighbour that its own reading places nearer. The
+# bank's steps move by under 0.001 fF between the swings of the runs, so
+# that choice takes the bank of run A's blocks, and the blocks are run at
+# the swing of the last run B alone.
 RUN_B_LIMIT = 2
 
 
@@ -364,14 +367,7 @@ def main():
         if stopped:
             print(f"wrong_steps = {wrong_steps(runs)}")
             raise ValueError(f"tank stopped at {', '.join(stopped)}")
-
-        # Place the neighbours with the blocks at this run's swing
-        middle = run_b[(code, 64)]
-        blocks_b = block_runs(name, header, netlist, folder / f"blocks_{label[4:]}", vdd, middle, code)
-        below, above = neighbours(code, middle.frequency, inductance, blocks_b)
-        print(f"tuning: coarse {code - 1} and {code + 1} at fine 64 placed at {below / 1e9:.5f} and "
-              f"{above / 1e9:.5f} GHz", file=sys.stderr)
-        nearer = nearer_code(code, middle.frequency, inductance, blocks_b)
+        nearer = nearer_code(code, run_b[(code, 64)].frequency, inductance, blocks_a)
         if nearer == code or attempt == RUN_B_LIMIT:
             break
         print(f"tuning: coarse {nearer} is nearer {TARGET_HZ / 1e9} GHz than the predicted {code}, "
@@ -379,6 +375,13 @@ def main():
         code = nearer
     print(f"wrong_steps = {wrong_steps(runs)}")
     print(f"prediction_miss = {abs(code - predicted_code)}")
+
+    # Check the code against its neighbours with the blocks at the last run B's swing
+    middle = run_b[(code, 64)]
+    blocks_b = block_runs(name, header, netlist, folder / "blocks_b", vdd, middle, code)
+    below, above = neighbours(code, middle.frequency, inductance, blocks_b)
+    print(f"tuning: coarse {code - 1} and {code + 1} at fine 64 placed at {below / 1e9:.5f} and "
+          f"{above / 1e9:.5f} GHz", file=sys.stderr)
     check_nearest(code, middle.frequency, inductance, blocks_b)
 
     results = figures(code, run_a, run_b, blocks_a, blocks_b, inductance)
