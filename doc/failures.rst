@@ -481,7 +481,8 @@ the tank itself holds about 1.4 fF more between coarse 32 and 42 than the
 blocks show, about 0.6 coarse LSB. Over those codes the swing falls from
 1.39 to 1.32 Vpp, and the core's large-signal capacitance, which no block
 run holds, follows the swing. Run B is now made once more at the neighbour
-that its own reading places nearer, and the bench still fails unless the
-code of its last run B is the nearest. ``prediction_miss`` prints how far
+that its own reading places nearer with run A's bank steps, and the bench
+still fails unless the code of its last run B is the nearest with the blocks
+at that run's swing. ``prediction_miss`` prints how far
 the prediction was off. The model's prediction of the same code will need
 the core's capacitance over swing.
