@@ -259,7 +259,8 @@ benches, measurement code and CPU cost. Each finding is answered below.
      - fatal
      - Every reading refuses a window whose envelope moves by more than 1% or
        whose frequency moves by more than a tenth of a fine step between its
-       halves, and checks six thermometer lines against the code. The clock
+       halves (0.3 MHz since G5), and checks six thermometer lines against
+       the code. The clock
        runs only where the decoder loads
      - ``tests/test_measure.py`` (``test_settled_window_*``,
        ``test_check_lines_*``) and ``tests/test_benches.py``; every

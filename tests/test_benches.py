@@ -1,11 +1,11 @@
 # Bench figure tests on signals and arrays with known answers
 
-import shutil
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from ideal_blocks import empty_corner, ideal_array
 from whittlestep import array, coarse, finedac, measure, ngspice, noise, startup, waves
 
 CASES = Path(__file__).parent / "cases"
@@ -113,48 +113,16 @@ def test_envelope_drift_has_a_sign():
         measure.envelope_drift(time, rising, 10e-9, 5e-9)
 
 
-def known_array(path, unit, wide_code=None):
-    """Write a fine_array of ideal switched capacitors, one per code, with one unit wider.
-
-    Each unit is a linear capacitor whose far plate follows the tank scaled
-    by its line, and a mirror returns its current through tankn. A B source
-    with ddt is not used, because its derivative lags by about 1.5 time
-    steps and reads a capacitance 2.5% low on the 4 ps grid, where a device
-    charge is integrated like a capacitor.
-    """
-    lines = [".subckt fine_array supply vss tankp tankn " + " ".join(f"th{k}" for k in range(127)),
-             "cbase tankp tankn 30f"]
-    for k in range(127):
-        size = unit * (1.5 if wide_code is not None and k + 1 == wide_code else 1.0)
-        lines += [f"vs{k} tankp s{k} 0",
-                  f"c{k} s{k} m{k} {size:g}",
-                  f"b{k} m{k} 0 v = v(tankp) - v(th{k}) / {VDD:g} * (v(tankp) - v(tankn))",
-                  f"f{k} 0 tankn vs{k} 1"]
-    lines.append(".ends fine_array")
-    path.write_text("\n".join(lines) + "\n")
-
-
 def run_known_array(tmp_path, wide_code=None):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    header = tmp_path / "header.spice"
-    header.write_text(f".param vdd={VDD}\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("* no cells\n")
-    fixture = tmp_path / "known_array.spice"
-    known_array(fixture, 50e-18, wide_code)
+    header, netlist = empty_corner(tmp_path)
+    fixture = ideal_array(tmp_path / "known_array.spice", 50e-18, wide_code)
     capacitance = finedac.code_capacitance(header, netlist, tmp_path, F0, 0.8, 0.6, VDD, fixture)
     assert capacitance.size == 128
     return finedac.array_figures(capacitance)
 
 
 def test_array_drive_is_the_tank_swing(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text(f".param vdd={VDD}\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("* no cells\n")
-    fixture = tmp_path / "known_array.spice"
-    known_array(fixture, 50e-18)
+    header, netlist, fixture = known_array_files(tmp_path)
     deck, period, slot = array.deck("Known array", header, netlist, F0, 0.8, 0.6, [0, 1, 2], VDD,
                                     slot_periods=finedac.SLOT_PERIODS, array=fixture)
     ngspice.run(deck, tmp_path, "array")
@@ -189,15 +157,8 @@ def test_array_bench_finds_one_wide_unit_at_its_code(tmp_path, code):
 
 
 def known_array_files(tmp_path):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    header = tmp_path / "header.spice"
-    header.write_text(f".param vdd={VDD}\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("* no cells\n")
-    fixture = tmp_path / "known_array.spice"
-    known_array(fixture, 50e-18)
-    return header, netlist, fixture
+    header, netlist = empty_corner(tmp_path)
+    return header, netlist, ideal_array(tmp_path / "known_array.spice", 50e-18)
 
 
 def test_array_windows_follow_a_run_in_of_one_period():

@@ -1,10 +1,9 @@
 # Block run tests with ideal bank and array fixtures
 
-import shutil
-
 import numpy as np
 import pytest
 
+from ideal_blocks import empty_corner, ideal_array, switched_capacitor
 from whittlestep import blocks
 
 F0 = 5.8e9
@@ -27,38 +26,16 @@ def ideal_bank(path, settle):
              f"cbase tankp tankn {BASE:g}"]
     for bit in range(6):
         lines += [f"rsel{bit} coarse{bit} sel{bit} 100k",
-                  f"csel{bit} sel{bit} vss {settle / 100e3:g}",
-                  f"vs{bit} tankp s{bit} 0",
-                  f"c{bit} s{bit} m{bit} {UNIT * 2 ** bit:g}",
-                  f"b{bit} m{bit} 0 v = v(tankp) - v(sel{bit}) / {VDD:g} * (v(tankp) - v(tankn))",
-                  f"f{bit} 0 tankn vs{bit} 1"]
+                  f"csel{bit} sel{bit} vss {settle / 100e3:g}"]
+        lines += switched_capacitor(bit, f"sel{bit}", UNIT * 2 ** bit)
     lines.append(".ends coarse_bank")
     path.write_text("\n".join(lines) + "\n")
 
 
-def ideal_array(path):
-    """Write a fine_array of 127 ideal switched capacitors of one size, built like the bank's bits."""
-    lines = [".subckt fine_array supply vss tankp tankn " + " ".join(f"th{k}" for k in range(127)),
-             f"cbase tankp tankn {ARRAY_BASE:g}"]
-    for k in range(127):
-        lines += [f"vs{k} tankp s{k} 0",
-                  f"c{k} s{k} m{k} {ARRAY_UNIT:g}",
-                  f"b{k} m{k} 0 v = v(tankp) - v(th{k}) / {VDD:g} * (v(tankp) - v(tankn))",
-                  f"f{k} 0 tankn vs{k} 1"]
-    lines.append(".ends fine_array")
-    path.write_text("\n".join(lines) + "\n")
-
-
 def run_fixtures(folder, settle=10e-12, array_codes=(0, 64, 127)):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    header.write_text(f".param vdd={VDD}\n")
-    netlist = folder / "cells.spice"
-    netlist.write_text("* no cells\n")
+    header, netlist = empty_corner(folder)
     ideal_bank(folder / "bank.spice", settle)
-    ideal_array(folder / "array.spice")
+    ideal_array(folder / "array.spice", ARRAY_UNIT, base=ARRAY_BASE)
     return blocks.run(header, netlist, folder, F0, SWING, COMMON, VDD, array_codes,
                       bank=folder / "bank.spice", array=folder / "array.spice")
 
