@@ -26,7 +26,8 @@ word on the reference clock.
 ## Results
 
 The figures below come from one full `bash .ci/run` on a fresh clone of
-commit c4e3663 with an empty `HOME`. The oscillator rows are from the
+commit c4e3663 with an empty `HOME`. The circuit, benches and configurations
+have not changed since that commit. The oscillator rows are from the
 schematic (leaf cells netlisted from xschem, the levels above as SPICE,
 estimated well and wiring loads, the schematic of the fine array). The row
 `array_unit_step` is from the drawn array, extracted. The fine step, DNL and
@@ -101,8 +102,8 @@ make main
 ```
 
 It prints the simulated time every 5 ns and what the run waits for. On a
-fresh clone with an empty `HOME` it took MAINTIME on one core of this
-machine, of which the 45 ns of start-up take about 9 minutes.
+fresh clone with an empty `HOME` it took 10 min 56 s on this machine, of
+which 10 min 40 s are the 45 ns of start-up on one ngspice thread.
 
 Build everything, run the unit tests and every sign-off check of both
 configurations at every corner:
