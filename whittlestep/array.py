@@ -125,12 +125,8 @@ def check_grid(log, record, period, slot, count, measured_periods, step=STEP):
     exactly one grid step. A step shortened by error control or by a
     convergence failure breaks at least one of these.
     """
-    accepted, rejected = point_counts(log)
-    if rejected:
-        raise ValueError(f"{rejected} time points were rejected, so the grid was cut")
     time = np.asarray(record["time"], dtype=float)
-    if accepted != time.size:
-        raise ValueError(f"the log accepted {accepted} time points but the record holds {time.size}")
+    check_points(log, time)
     stop = slot_start(count, period, slot) + step
     if abs(time[-1] - stop) > 1e-3 * step:
         raise ValueError(f"the record ends at {time[-1]:.6e} s, not at the end of slot {count - 1}")
@@ -149,11 +145,28 @@ def check_grid(log, record, period, slot, count, measured_periods, step=STEP):
             raise ValueError(f"slot {index} holds {inside.size} time points on another grid than slot 0 "
                              f"({pattern.size} points)")
 
-    for start, stop in windows(period, slot, count, measured_periods):
-        steps = np.diff(time[(time >= start - tolerance) & (time <= stop + tolerance)])
-        if steps.size == 0 or np.max(np.abs(steps - step)) > tolerance:
-            raise ValueError(f"the window at {start:.6e} s is not on the {step * 1e12:g} ps grid")
+    for window in windows(period, slot, count, measured_periods):
+        check_window_steps(time, window, step)
     return pattern.size
+
+
+def check_points(log, time):
+    """Fail unless the log rejected no time point and accepted exactly the written ones; return the count."""
+    accepted, rejected = point_counts(log)
+    if rejected:
+        raise ValueError(f"{rejected} time points were rejected, so the grid was cut")
+    if accepted != time.size:
+        raise ValueError(f"the log accepted {accepted} time points but the record holds {time.size}")
+    return accepted
+
+
+def check_window_steps(time, window, step=STEP):
+    """Fail unless every step inside the window is exactly one grid step."""
+    start, stop = window
+    tolerance = 1e-3 * step
+    steps = np.diff(time[(time >= start - tolerance) & (time <= stop + tolerance)])
+    if steps.size == 0 or np.max(np.abs(steps - step)) > tolerance:
+        raise ValueError(f"the window at {start:.6e} s is not on the {step * 1e12:g} ps grid")
 
 
 def check_swing(record, swing, tolerance=0.02):

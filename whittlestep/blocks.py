@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from whittlestep import measure, ngspice, stimulus, waves
-from whittlestep.array import RELTOL, STEP, TRTOL, UNITS, check_swing, point_counts
+from whittlestep.array import RELTOL, STEP, TRTOL, UNITS, check_points, check_swing, check_window_steps
 from whittlestep.array import timing as sweep_timing
 
 BITS = 6
@@ -104,16 +104,9 @@ def deck(title, header, netlist, frequency, swing, common, vdd, array_codes, ban
 
 def check_grid(log, record, window, step=STEP):
     """Fail unless no point was rejected and the window holds only whole grid steps."""
-    accepted, rejected = point_counts(log)
-    if rejected:
-        raise ValueError(f"{rejected} time points were rejected, so the grid was cut")
     time = record["time"]
-    if accepted != time.size:
-        raise ValueError(f"the log accepted {accepted} time points but the record holds {time.size}")
-    tolerance = 1e-3 * step
-    steps = np.diff(time[(time >= window[0] - tolerance) & (time <= window[1] + tolerance)])
-    if steps.size == 0 or np.max(np.abs(steps - step)) > tolerance:
-        raise ValueError(f"the window from {window[0]:.4e} s is not on the {step * 1e12:g} ps grid")
+    accepted = check_points(log, time)
+    check_window_steps(time, window, step)
     return accepted
 
 
