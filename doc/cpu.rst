@@ -122,7 +122,14 @@ last two, which is why the oscillator configuration runs on every core and
 the drawn array's configuration before it. Each bench's ``minutes`` is about
 twice its longest run here.
 
-The plan's budget was 303 CPU-minutes, and the run took 256. startup costs
+A second ``bash .ci/run`` on a fresh clone of commit e09733c, whose block
+runs share the array sweep's grid checks and whose benches are otherwise
+those of c4e3663, read every figure the same. It took 34 min 38 s of wall
+time and 234 CPU-minutes (232.8 user and 0.8 system), with 1,654 s for the
+rows and 324 s for the faults. The two runs differ by the load of the other
+processes on the machine, not by the work.
+
+The plan's budget was 303 CPU-minutes, and the run of c4e3663 took 256. startup costs
 more than its 27 planned minutes, because the seeded tank noise puts a
 breakpoint every 10 ps, and tuning more than its 55, because its windows
 open at 28 ns rather than 22 ns and slow_cold needs a second run B.

@@ -26,8 +26,9 @@ word on the reference clock.
 ## Results
 
 The figures below come from one full `bash .ci/run` on a fresh clone of
-commit c4e3663 with an empty `HOME`. The circuit, benches and configurations
-have not changed since that commit. The oscillator rows are from the
+commit c4e3663 with an empty `HOME`. A second full run of commit e09733c,
+whose benches differ only in sharing the array sweep's grid checks with the
+block runs, read every figure the same. The oscillator rows are from the
 schematic (leaf cells netlisted from xschem, the levels above as SPICE,
 estimated well and wiring loads, the schematic of the fine array). The row
 `array_unit_step` is from the drawn array, extracted. The fine step, DNL and
@@ -85,7 +86,8 @@ kit's KLayout DRC with no error and LVS, and its planted fault is caught by
 LVS (`signoff/fine_array.toml`).
 
 The CI run of the table took 38 min 20 s of wall time and 256 CPU-minutes
-on 8 cores (`doc/cpu.rst`).
+on 8 cores, and that of e09733c 34 min 38 s and 234 CPU-minutes
+(`doc/cpu.rst`).
 
 ## Running it
 
