@@ -17,12 +17,6 @@ FIRST_EDGE = 0.5e-9
 # The decoder releases en on two clock edges and loads the fine word on the third
 LOAD_EDGES = 3
 
-# First window after the kick. The tank common mode rises by about 50 mV as
-# the oscillation builds and lifts the AC-coupled pair nodes, whose bias then
-# recovers with about 9 ns. The frequency follows at about 0.25 MHz per mV, so
-# the frequency bound is met only from 28 ns at tt and 33 ns at slow_cold.
-START = 32e-9
-
 
 def start_edges():
     """Return the clock edges that release the decoder and make its first load."""
@@ -80,7 +74,7 @@ def load_time():
 
 # First window of a run that needs only the swing and a drive frequency.
 # The envelope settles within about 4 ns of the kick and the word loads at
-# 8.5 ns, while the pair-node bias still pulls the frequency for 30 ns. A
+# 8.5 ns, while the pair-node bias still pulls the frequency for up to 28 ns.
 # frequency 1 MHz off moves the array's large-signal capacitance and the
 # Leeson estimate by far less than their resolution. A window at 11 ns
 # reads a swing within 0.2% of one at 14 ns at every corner and sample.
