@@ -75,7 +75,7 @@ def load_time():
 # First window of a run that needs only the swing and a drive frequency.
 # The envelope settles within about 4 ns of the kick and the word loads at
 # 8.5 ns, while the pair-node bias still pulls the frequency for up to 28 ns.
-# frequency 1 MHz off moves the array's large-signal capacitance and the
+# A frequency 1 MHz off moves the array's large-signal capacitance and the
 # Leeson estimate by far less than their resolution. A window at 11 ns
 # reads a swing within 0.2% of one at 14 ns at every corner and sample.
 SWING_START = 11e-9
