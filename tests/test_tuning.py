@@ -384,6 +384,69 @@ def test_run_refuses_a_record_without_a_line():
         tuning.read_run("run A", record, tuning.RUN_A, windows, VDD)
 
 
+# Settling checks of run A
+
+def settling_record(profile, stop):
+    """A run A record whose frequency follows profile(time) and whose lines load fine 127 after 42.5 ns."""
+    time = np.arange(0, stop, GRID)
+    frequency = profile(time)
+    phase = 2 * np.pi * np.cumsum(frequency) * GRID
+    record = {"time": time, "vtank": 0.75 * np.sin(phase), "vcm": np.full(time.size, 0.6)}
+    code = np.where(time >= 42.6e-9, 127, 0)
+    for line in oscillator.LINES:
+        record[f"th{line}"] = np.where(code > line, VDD, 0.0)
+    return record
+
+
+def settling_profile(kick, fine):
+    """5.83 GHz until the change and 5.80 GHz after it, off by kick in 20 to 22 ns and by fine in 47.5 to 49.5 ns."""
+    def profile(time):
+        frequency = np.where(time < 42.5e-9, 5.83e9, 5.80e9)
+        frequency[(time >= 20e-9) & (time < 22e-9)] += kick
+        frequency[(time >= 47.5e-9) & (time < 49.5e-9)] += fine
+        return frequency
+    return profile
+
+
+def test_settling_windows_of_run_a():
+    _, _, edges, windows = tuning.schedule(tuning.RUN_A)
+    checks = tuning.settling_windows(tuning.RUN_A, windows, edges)
+    print(f"tuning: settling windows {checks}")
+    assert checks["kick"][0] == pytest.approx((20e-9, 22e-9))
+    assert checks["kick"][1] == windows[0]
+    assert checks["fine"][0] == pytest.approx((47.5e-9, 49.5e-9))
+    assert checks["fine"][1] == pytest.approx((54.5e-9, 56.5e-9))
+
+
+def test_settling_windows_need_a_change_of_127_codes():
+    visits = tuning.run_b_visits(39)
+    _, _, edges, windows = tuning.schedule(visits)
+    with pytest.raises(ValueError, match="127"):
+        tuning.settling_windows(visits, windows, edges)
+
+
+@pytest.mark.parametrize("kick, fine", [(0.4e6, -0.2e6), (-0.2e6, 0.4e6)])
+def test_settling_offsets_of_a_known_run(kick, fine):
+    _, _, edges, windows = tuning.schedule(tuning.RUN_A)
+    checks = tuning.settling_windows(tuning.RUN_A, windows, edges)
+    record = settling_record(settling_profile(kick, fine), 57e-9)
+    offsets = tuning.settling_offsets(record, tuning.RUN_A, checks, VDD)
+    print(f"tuning: offsets {offsets}")
+    assert offsets["kick"] == pytest.approx(abs(kick), abs=5e3)
+    assert offsets["fine"] == pytest.approx(abs(fine), abs=5e3)
+
+
+def test_settling_offsets_fail_on_a_short_record_or_wrong_lines():
+    _, _, edges, windows = tuning.schedule(tuning.RUN_A)
+    checks = tuning.settling_windows(tuning.RUN_A, windows, edges)
+    with pytest.raises(ValueError):
+        tuning.settling_offsets(settling_record(settling_profile(0, 0), 52e-9), tuning.RUN_A, checks, VDD)
+    record = settling_record(settling_profile(0, 0), 57e-9)
+    record["th126"] = np.zeros_like(record["time"])
+    with pytest.raises(ValueError, match="th126"):
+        tuning.settling_offsets(record, tuning.RUN_A, checks, VDD)
+
+
 # Whole bench with the simulations replaced by a hand-worked tank
 
 
@@ -401,9 +464,10 @@ def hand_tank(monkeypatch, tmp_path, core_per_code):
         return (348.8e-15 + bank_values[coarse] + fine_values[fine] - fine_values[0]
                 + core_per_code * (coarse - tuning.MSB))
 
-    def visit(name, header, netlist, folder, vdd, visits):
+    def visit(name, header, netlist, folder, vdd, visits, settle=False):
         visited.append(visits[0][0])
-        return {code: reading(tuning.resonance(tank(*code), INDUCTANCE)) for code in visits}
+        readings = {code: reading(tuning.resonance(tank(*code), INDUCTANCE)) for code in visits}
+        return (readings, {"kick": 0.12e6, "fine": 0.05e6}) if settle else readings
 
     monkeypatch.setattr(tuning.ngspice, "environment", lambda: (None, None, tmp_path, VDD))
     monkeypatch.setattr(tuning.stimulus, "tank_inductance", lambda: INDUCTANCE)
@@ -440,4 +504,6 @@ def test_main_keeps_a_right_prediction(monkeypatch, tmp_path, capsys):
     visited = hand_tank(monkeypatch, tmp_path, 0.0)
     tuning.main()
     assert visited == [32, "run A", 39, "run B"]
-    assert "prediction_miss = 0" in capsys.readouterr().out
+    printed = capsys.readouterr().out
+    assert "prediction_miss = 0" in printed
+    assert "kick_offset_mhz = 0.12" in printed and "fine_offset_mhz = 0.05" in printed

@@ -26,6 +26,15 @@ HOLD_FINE = 2e-9
 HOLD_COARSE = 10e-9
 
 RUN_A = [(32, 0), (31, 0), (31, 127)]
+
+# Settling read in run A. The kicked frequency 20 ns after the kick is held
+# against the first visit's window, and the frequency 5 ns after the change
+# of 127 fine codes against a window 12 ns after it, which extends run A by
+# 10 ns. Neither window is refused for drift, because its offset is the
+# figure.
+KICK_CHECK = 20e-9
+FINE_CHECK = 5e-9
+FINE_FINAL = 12e-9
 FINE_CODES = (0, 64, 127)
 COARSE_CODES = 64
 MSB = 32
@@ -143,12 +152,55 @@ def read_run(name, record, visits, windows, vdd):
     return readings
 
 
-def visit(name, header, netlist, folder, vdd, visits):
-    """Run the oscillator once through visits and return the reading of each."""
+def settling_windows(visits, windows, edges):
+    """Return the check and final windows of the kick and of the last visit's change of 127 fine codes."""
+    if visits[-1][0] != visits[-2][0] or abs(visits[-1][1] - visits[-2][1]) != 127:
+        raise ValueError(f"the last visits {visits[-2]} and {visits[-1]} are no change of 127 fine codes")
+    if KICK_CHECK + WINDOW > windows[0][0]:
+        raise ValueError("the kick's check window overlaps the first visit's window")
+    load = max(edge for edge in edges if edge < windows[-1][0])
+    kick = ((KICK_CHECK, KICK_CHECK + WINDOW), windows[0])
+    change = ((load + FINE_CHECK, load + FINE_CHECK + WINDOW), (load + FINE_FINAL, load + FINE_FINAL + WINDOW))
+    return {"kick": kick, "fine": change}
+
+
+def settling_offsets(record, visits, checks, vdd):
+    """Return each settling check's offset from its final window in Hz, as a magnitude.
+
+    The check window of the kick holds the first visit's code and that of
+    the fine change the last visit's.
+    """
+    time = record["time"]
+    codes = {"kick": visits[0][1], "fine": visits[-1][1]}
+    offsets = {}
+    for name, windows in checks.items():
+        values = []
+        for start, stop in windows:
+            measure.check_lines(time, {index: record[f"th{index}"] for index in oscillator.LINES}, codes[name],
+                                vdd, start, stop)
+            values.append(measure.frequency(time, record["vtank"], start, stop))
+        offsets[name] = abs(values[0] - values[1])
+    return offsets
+
+
+def visit(name, header, netlist, folder, vdd, visits, settle=False):
+    """Run the oscillator once through visits and return the reading of each.
+
+    With settle, the run goes on to the settling windows, and their offsets
+    are returned beside the readings.
+    """
     coarse, fine, edges, windows = schedule(visits)
-    deck = oscillator.deck(f"Tuning {name}", header, netlist, vdd, coarse, fine, windows[-1][1], STEP, edges)
+    stop = windows[-1][1]
+    if settle:
+        checks = settling_windows(visits, windows, edges)
+        stop = max(stop, checks["fine"][1][1])
+    deck = oscillator.deck(f"Tuning {name}", header, netlist, vdd, coarse, fine, stop, STEP, edges)
     ngspice.run(deck, folder, "tank")
-    return read_run(name, oscillator.read(folder), visits, windows, vdd)
+    record = oscillator.read(folder)
+    readings = read_run(name, record, visits, windows, vdd)
+    if not settle:
+        return readings
+    return readings, settling_offsets(record, visits, checks, vdd)
 
 
 def wrong_steps(runs):
@@ -341,7 +393,9 @@ def main():
     inductance = stimulus.tank_inductance()
 
     # Run A: the MSB step and the fine range at coarse 31
-    run_a = visit("run A", header, netlist, folder / "run_a", vdd, RUN_A)
+    run_a, offsets = visit("run A", header, netlist, folder / "run_a", vdd, RUN_A, settle=True)
+    print(f"kick_offset_mhz = {offsets['kick'] * 1e-6:.4g}")
+    print(f"fine_offset_mhz = {offsets['fine'] * 1e-6:.4g}")
     runs = [(RUN_A, run_a)]
     stopped = stops("run A", run_a)
     if stopped:
