@@ -36,7 +36,7 @@ rtn tank_sourcen tankn 50
 
 .control
 set num_threads=1
-save v(outp) v(outn) i(vdd) v(xbufp.gn) v(xbufn.gn)
+save v(outp) v(outn) i(vdd) v(xbufp.gn) v(xbufn.gn) @n.xbufp.xmp.nsg13_lv_pmos[ids] @n.xbufn.xmp.nsg13_lv_pmos[ids]
 run
 
 * start-up: delay from enable to 90% of the settled NMOS gate bias
@@ -52,6 +52,12 @@ meas tran kick_peak max kick from=30n to=31n
 meas tran kick_low min kick from=30.1n to=40n
 let buffer_ring = -kick_low / kick_peak
 
+* first-stage current of each buffer, settled and before the tank starts
+let stage_p = @n.xbufp.xmp.nsg13_lv_pmos[ids] * 1e6
+let stage_n = @n.xbufn.xmp.nsg13_lv_pmos[ids] * 1e6
+meas tran stage_p_ua find stage_p at=39.9n
+meas tran stage_n_ua find stage_n at=39.9n
+
 * swing at the divider and supply current with the tank running
 let vout = v(outp) - v(outn)
 meas tran out_max max vout from=44n to=48n
@@ -64,5 +70,7 @@ echo "buffer_start_ns = $&buffer_start_ns"
 echo "buffer_ring = $&buffer_ring"
 echo "buffer_vpp = $&buffer_vpp"
 echo "buffer_ma = $&buffer_ma"
+echo "buffer_ua = $&stage_p_ua"
+echo "buffer_ua = $&stage_n_ua"
 .endc
 .end

@@ -14,12 +14,12 @@ iref 0 iref 100u
 rref iref 0 1meg
 cref iref 0 1p
 
-* Enabled from the start, so the operating point holds a settled bias
+* Enabled throughout
 ven en_source 0 {vdd}
 ren en_source en 50
 
-* Coarse 63 with fine 127 first, then coarse 0 with fine 0; every code line
-* follows vcode
+* Coarse 63 with fine 127 first, then coarse 0 with fine 0. Every code line
+* follows vcode and holds still, so each point is a DC solution.
 vcode code 0 {vdd}
 rcoarse0 code coarse0 50
 rcoarse1 code coarse1 50
@@ -170,79 +170,50 @@ xinductor tankp tankn inductor l={ltank}
 xloadp outp vddload 0 divider_load
 xloadn outn vddload 0 divider_load
 
-* Tank kick at 1 ns, and a unit current for the tank admittance
-ikick 0 tankp pulse(0 100u 1n 10p 10p 100p 1)
+* Unit current into the tank for its admittance
 iac tankn tankp dc 0 ac 1
-
-.option method=gear reltol=1e-4
 
 .control
 set num_threads=1
-save v(tankp) v(tankn) v(outp) v(outn) @n.xdco.xcore.xmn1.nsg13_lv_nmos[gm] @n.xdco.xcore.xmp1.nsg13_lv_pmos[gm]
-+ @n.xdco.xcore.xmt.nsg13_lv_nmos[vds] @n.xdco.xcore.xmt.nsg13_lv_nmos[vdss]
-let codes = vector(2)
-let codes[0] = 63
-let codes[1] = 0
-let pass = 0
-while pass < 2
-  let code = codes[pass]
+foreach code 63 0
 
-  * tank conductance at resonance with the core biased: the real part of
-  * the admittance is the tank's loss less the pair's (gmn + gmp) / 2
-  ac lin 201 4g 8g
+  * DC point: pair transconductance, tail headroom and core current. They are
+  * kept as variables, because the ac run below makes a new current plot.
+  op
+  let gm_sum = @n.xdco.xcore.xmn1.nsg13_lv_nmos[gm]
+  set gmn = "$&gm_sum"
+  let gm_sum = @n.xdco.xcore.xmp1.nsg13_lv_pmos[gm]
+  set gmp = "$&gm_sum"
+  let headroom = @n.xdco.xcore.xmt.nsg13_lv_nmos[vds] - @n.xdco.xcore.xmt.nsg13_lv_nmos[vdss]
+  let tail_ma = @n.xdco.xcore.xmt.nsg13_lv_nmos[ids] * 1e3
+  echo "tail_headroom_v_c$code = $&headroom"
+  echo "tail_ma_c$code = $&tail_ma"
+  echo "gate_v_c$code = $&v(xdco.xcore.gtp)"
+  echo "tail_v_c$code = $&v(xdco.xcore.tail)"
+  echo "tank_v_c$code = $&v(tankp)"
+
+  * Loaded tank at the same point. At resonance the real part of the
+  * admittance is the tank's loss, core output conductance and gate bias
+  * included, less the pair's negative conductance (k gmn + gmp) / 2, where
+  * k is the coupling of the tank onto the NMOS gates.
+  ac lin 401 4g 8g
   let ydiff = 1 / (v(tankp) - v(tankn))
   let yim = imag(ydiff)
   let yre = real(ydiff)
+  let kgate = real((v(xdco.xcore.gtp) - v(xdco.xcore.gtn)) / (v(tankp) - v(tankn)))
   meas ac f_res when yim=0 cross=1
   meas ac y_res find yre at=f_res
-  set y_kept = "$&y_res"
-
-  * quiet bias before the kick, then the settled oscillation
-  tran 3p 20n 0 3p
-  let gmn = @n.xdco.xcore.xmn1.nsg13_lv_nmos[gm]
-  let gmp = @n.xdco.xcore.xmp1.nsg13_lv_pmos[gm]
-  let vds = @n.xdco.xcore.xmt.nsg13_lv_nmos[vds]
-  let vdsat = @n.xdco.xcore.xmt.nsg13_lv_nmos[vdss]
-  meas tran gmn_quiet find gmn at=0.9n
-  meas tran gmp_quiet find gmp at=0.9n
-  meas tran vds_osc avg vds from=16n to=20n
-  meas tran vdsat_osc avg vdsat from=16n to=20n
-  let vtank = v(tankp) - v(tankn)
-  meas tran tank_max max vtank from=16n to=20n
-  meas tran tank_min min vtank from=16n to=20n
-  let vout = v(outp) - v(outn)
-  meas tran out_max max vout from=16n to=20n
-  meas tran out_min min vout from=16n to=20n
-  meas tran first_rise when vtank=0 rise=1 from=16n
-  meas tran last_rise when vtank=0 rise=15 from=16n
-
-  * margin against the loss without the pair
-  let gneg = (gmn_quiet + gmp_quiet) / 2
-  let rp = 1 / ($y_kept + gneg)
+  meas ac k_res find kgate at=f_res
+  let gneg = (k_res * $gmn + $gmp) / 2
+  let rp = 1 / (y_res + gneg)
   let margin = gneg * rp
-  let headroom = vds_osc - vdsat_osc
-  let tank_vpp = tank_max - tank_min
-  let out_vpp = out_max - out_min
-  let f_ghz = 14 / (last_rise - first_rise) / 1e9
-  let rp_ohm = rp
-  if code > 0
-    echo "startup_margin_c63 = $&margin"
-    echo "tail_headroom_v_c63 = $&headroom"
-    echo "tank_rp_ohm_c63 = $&rp_ohm"
-    echo "tank_vpp_c63 = $&tank_vpp"
-    echo "swing_vpp_c63 = $&out_vpp"
-    echo "fmin_ghz = $&f_ghz"
-  else
-    echo "startup_margin_c0 = $&margin"
-    echo "tail_headroom_v_c0 = $&headroom"
-    echo "tank_rp_ohm_c0 = $&rp_ohm"
-    echo "tank_vpp_c0 = $&tank_vpp"
-    echo "swing_vpp_c0 = $&out_vpp"
-    echo "fmax_ghz = $&f_ghz"
-  end
+  let f_ghz = f_res / 1e9
+  echo "startup_margin_c$code = $&margin"
+  echo "tank_rp_ohm_c$code = $&rp"
+  echo "coupling_c$code = $&k_res"
+  echo "fres_ghz_c$code = $&f_ghz"
 
   alter vcode dc=0
-  let pass = pass + 1
 end
 .endc
 .end

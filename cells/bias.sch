@@ -11,8 +11,8 @@ C {devices/iopin.sym} -560 0 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} -560 40 0 0 {name=p5 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -220 60 0 0 {name=MD
 l=0.5u
-w=4u
-ng=1
+w=16u
+ng=4
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
@@ -32,7 +32,7 @@ N -140 -60 -140 -90 {}
 C {devices/lab_pin.sym} -140 -90 1 0 {name=l3 sig_type=std_logic lab=iref}
 C {sg13g2_pr/rppd.sym} -80 -20 0 0 {name=R1
 w=0.5u
-l=2u
+l=1u
 model=rppd
 body=vss
 spiceprefix=X
@@ -109,11 +109,12 @@ C {devices/lab_pin.sym} 440 140 3 0 {name=l13 sig_type=std_logic lab=vss}
 N 440 80 510 80 {}
 C {devices/lab_pin.sym} 510 80 2 0 {name=l14 sig_type=std_logic lab=vss}
 T {bias: tail mirror reference with RC filter} -560 -300 0 0 0.45 0.45 {}
-T {R1 about 1.1 kOhm, C1 about 0.22 pF. With the diode and the tail gate
-the corner is near 65 MHz (tau 2.3 to 2.7 ns over the corners), so the
-tail gate recovers from the kick of a swing change within the 20 ns
-settling budget. The filter only has to suppress noise near 2 f0.} -60 -170 0 0 0.3 0.3 {}
-T {MD 4u / 0.5u, mirrored 15 times by the core tail} -380 200 0 0 0.3 0.3 {}
+T {R1 about 0.65 kOhm, C1 about 0.22 pF. The tail gate itself adds
+about 1.8 pF, so R1 is kept short for the tail gate to recover from
+the kick of a swing change within the 20 ns settling budget.
+The filter only has to suppress noise near 2 f0.} -60 -170 0 0 0.3 0.3 {}
+T {MD 16u / 0.5u in 4u fingers, mirrored 15 times by the core tail
+and by 4u / 0.5u legs in the buffers} -380 200 0 0 0.3 0.3 {}
 T {MOFF holds nbias at 0 V while en is low} 40 240 0 0 0.3 0.3 {}
 T {Every device carries its own format without m=,
 because the kit symbol prints m=1 on a subcircuit call.

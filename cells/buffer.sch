@@ -67,9 +67,9 @@ C {devices/lab_pin.sym} -300 -60 1 0 {name=l7 sig_type=std_logic lab=pbias}
 N -300 30 -300 60 {}
 C {devices/lab_pin.sym} -300 60 3 0 {name=l8 sig_type=std_logic lab=gp}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=MP
-l=0.13u
-w=4u
-ng=2
+l=0.26u
+w=7.8u
+ng=4
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
@@ -101,8 +101,8 @@ C {devices/lab_pin.sym} -50 100 0 0 {name=l15 sig_type=std_logic lab=gn}
 N 20 100 60 100 {}
 C {devices/lab_pin.sym} 60 100 2 0 {name=l16 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 250 -100 0 0 {name=MD
-l=0.13u
-w=1u
+l=0.26u
+w=2u
 ng=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -119,7 +119,7 @@ N 270 -100 310 -100 {}
 C {devices/lab_pin.sym} 310 -100 2 0 {name=l20 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 250 100 0 0 {name=ML
 l=0.5u
-w=1u
+w=4u
 ng=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -189,8 +189,9 @@ T {buffer: inverter with its PMOS current mirrored from iref} -900 -400 0 0 0.45
 T {Separate couplings bias the gates apart: gn by RN from out,
 gp from the mirror diode MD, so the stage current
 is iref-set and not the threshold sum} -900 300 0 0 0.3 0.3 {}
-T {ML 1u / 0.5u against bias MD 4u / 0.5u: 25 uA;
-MP is 4 times MD: 100 uA} 150 220 0 0 0.3 0.3 {}
+T {ML 4u / 0.5u against the 16u / 0.5u bias diode: 25 uA.
+MP is 3.9 times MD: about 100 uA. MP's drain sits at the NMOS
+gate level, not at MD's, so both take L = 0.26u to stay within 20%} 150 220 0 0 0.3 0.3 {}
 T {rppd 20 kOhm with 54 fF: 1 ns bias time constant} -500 -150 0 0 0.3 0.3 {}
 T {MOFF holds gn at 0 V while en is low} 450 220 0 0 0.3 0.3 {}
 T {Every device carries its own format without m=,

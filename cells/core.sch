@@ -4,43 +4,48 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -520 -200 0 0 {name=p1 lab=tankp}
-C {devices/iopin.sym} -520 -160 0 0 {name=p2 lab=tankn}
-C {devices/ipin.sym} -520 -120 0 0 {name=p3 lab=nbias}
-C {devices/iopin.sym} -520 -80 0 0 {name=p4 lab=vdd}
-C {devices/iopin.sym} -520 -40 0 0 {name=p5 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -180 -180 0 0 {name=MP1
-l=0.25u
-w=64u
-ng=16
+C {devices/iopin.sym} -900 -300 0 0 {name=p1 lab=tankp}
+C {devices/iopin.sym} -900 -260 0 0 {name=p2 lab=tankn}
+C {devices/ipin.sym} -900 -220 0 0 {name=p3 lab=nbias}
+C {devices/ipin.sym} -900 -180 0 0 {name=p4 lab=en}
+C {devices/iopin.sym} -900 -140 0 0 {name=p5 lab=vdd}
+C {devices/iopin.sym} -900 -100 0 0 {name=p6 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 -300 0 0 {name=MP1
+l=0.2u
+w=96u
+ng=24
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
 lvs_format="M@name @pinlist @model w=@w l=@l ng=@ng"
 }
-C {sg13g2_pr/sg13_lv_pmos.sym} 180 -180 0 1 {name=MP2
-l=0.25u
-w=64u
-ng=16
+N -280 -270 -280 -240 {}
+C {devices/lab_pin.sym} -280 -240 3 0 {name=l7 sig_type=std_logic lab=tankp}
+N -320 -300 -350 -300 {}
+C {devices/lab_pin.sym} -350 -300 0 0 {name=l8 sig_type=std_logic lab=tankn}
+N -280 -330 -280 -360 {}
+C {devices/lab_pin.sym} -280 -360 1 0 {name=l9 sig_type=std_logic lab=vdd}
+N -280 -300 -240 -300 {}
+C {devices/lab_pin.sym} -240 -300 2 0 {name=l10 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MP2
+l=0.2u
+w=96u
+ng=24
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
 lvs_format="M@name @pinlist @model w=@w l=@l ng=@ng"
 }
-N -160 -210 -160 -240 {}
-C {devices/lab_pin.sym} -160 -240 1 0 {name=l1 sig_type=std_logic lab=vdd}
-N -160 -180 -90 -180 {}
-C {devices/lab_pin.sym} -90 -180 2 0 {name=l2 sig_type=std_logic lab=vdd}
-N 160 -210 160 -240 {}
-C {devices/lab_pin.sym} 160 -240 1 0 {name=l3 sig_type=std_logic lab=vdd}
-N 160 -180 90 -180 {}
-C {devices/lab_pin.sym} 90 -180 0 0 {name=l4 sig_type=std_logic lab=vdd}
-N -200 -180 -230 -180 {}
-C {devices/lab_pin.sym} -230 -180 0 0 {name=l5 sig_type=std_logic lab=tankn}
-N 200 -180 230 -180 {}
-C {devices/lab_pin.sym} 230 -180 2 0 {name=l6 sig_type=std_logic lab=tankp}
-C {sg13g2_pr/sg13_lv_nmos.sym} -180 -20 0 0 {name=MN1
-l=0.35u
+N 20 -270 20 -240 {}
+C {devices/lab_pin.sym} 20 -240 3 0 {name=l11 sig_type=std_logic lab=tankn}
+N -20 -300 -50 -300 {}
+C {devices/lab_pin.sym} -50 -300 0 0 {name=l12 sig_type=std_logic lab=tankp}
+N 20 -330 20 -360 {}
+C {devices/lab_pin.sym} 20 -360 1 0 {name=l13 sig_type=std_logic lab=vdd}
+N 20 -300 60 -300 {}
+C {devices/lab_pin.sym} 60 -300 2 0 {name=l14 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 -100 0 0 {name=MN1
+l=0.13u
 w=32u
 ng=8
 model=sg13_lv_nmos
@@ -48,8 +53,16 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
 lvs_format="M@name @pinlist @model w=@w l=@l ng=@ng"
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 -20 0 1 {name=MN2
-l=0.35u
+N -280 -130 -280 -160 {}
+C {devices/lab_pin.sym} -280 -160 1 0 {name=l15 sig_type=std_logic lab=tankp}
+N -320 -100 -350 -100 {}
+C {devices/lab_pin.sym} -350 -100 0 0 {name=l16 sig_type=std_logic lab=gtn}
+N -280 -70 -280 -40 {}
+C {devices/lab_pin.sym} -280 -40 3 0 {name=l17 sig_type=std_logic lab=tail}
+N -280 -100 -240 -100 {}
+C {devices/lab_pin.sym} -240 -100 2 0 {name=l18 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=MN2
+l=0.13u
 w=32u
 ng=8
 model=sg13_lv_nmos
@@ -57,48 +70,258 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
 lvs_format="M@name @pinlist @model w=@w l=@l ng=@ng"
 }
-N -160 -20 -90 -20 {}
-C {devices/lab_pin.sym} -90 -20 2 0 {name=l7 sig_type=std_logic lab=vss}
-N 160 -20 90 -20 {}
-C {devices/lab_pin.sym} 90 -20 0 0 {name=l8 sig_type=std_logic lab=vss}
-N -200 -20 -230 -20 {}
-C {devices/lab_pin.sym} -230 -20 0 0 {name=l9 sig_type=std_logic lab=tankn}
-N 200 -20 230 -20 {}
-C {devices/lab_pin.sym} 230 -20 2 0 {name=l10 sig_type=std_logic lab=tankp}
-N -160 -150 -160 -100 {}
-N -160 -100 -160 -50 {}
-N 160 -150 160 -100 {}
-N 160 -100 160 -50 {}
-N -160 -100 -240 -100 {}
-C {devices/lab_pin.sym} -240 -100 0 0 {name=l11 sig_type=std_logic lab=tankp}
-N 160 -100 240 -100 {}
-C {devices/lab_pin.sym} 240 -100 2 0 {name=l12 sig_type=std_logic lab=tankn}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 120 0 0 {name=MT
+N 20 -130 20 -160 {}
+C {devices/lab_pin.sym} 20 -160 1 0 {name=l19 sig_type=std_logic lab=tankn}
+N -20 -100 -50 -100 {}
+C {devices/lab_pin.sym} -50 -100 0 0 {name=l20 sig_type=std_logic lab=gtp}
+N 20 -70 20 -40 {}
+C {devices/lab_pin.sym} 20 -40 3 0 {name=l21 sig_type=std_logic lab=tail}
+N 20 -100 60 -100 {}
+C {devices/lab_pin.sym} 60 -100 2 0 {name=l22 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -150 100 0 0 {name=MT
 l=0.5u
-w=60u
-ng=12
+w=240u
+ng=60
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
 lvs_format="M@name @pinlist @model w=@w l=@l ng=@ng"
 }
-N -160 10 -160 50 {}
-N -160 50 0 50 {}
-N 0 50 160 50 {}
-N 160 50 160 10 {}
-N 0 50 0 90 {}
-N 0 50 0 30 {}
-C {devices/lab_pin.sym} 0 30 1 0 {name=l13 sig_type=std_logic lab=tail}
-N -40 120 -70 120 {}
-C {devices/lab_pin.sym} -70 120 0 0 {name=l14 sig_type=std_logic lab=nbias}
-N 0 150 0 180 {}
-C {devices/lab_pin.sym} 0 180 3 0 {name=l15 sig_type=std_logic lab=vss}
-N 0 120 70 120 {}
-C {devices/lab_pin.sym} 70 120 2 0 {name=l16 sig_type=std_logic lab=vss}
-T {core: complementary cross-coupled pair with NMOS tail} -520 -400 0 0 0.45 0.45 {}
-T {L = 0.25u PMOS: threshold sum under 0.9 V at slow_cold} 300 -230 0 0 0.3 0.3 {}
-T {L = 0.35u: lower threshold for headroom at slow_cold} 300 -70 0 0 0.3 0.3 {}
-T {Tail is 15 times bias MD (60u / 4u, both L = 0.5u):
-1.5 mA from 100 uA iref} 120 100 0 0 0.3 0.3 {}
+N -130 70 -130 40 {}
+C {devices/lab_pin.sym} -130 40 1 0 {name=l23 sig_type=std_logic lab=tail}
+N -170 100 -200 100 {}
+C {devices/lab_pin.sym} -200 100 0 0 {name=l24 sig_type=std_logic lab=nbias}
+N -130 130 -130 160 {}
+C {devices/lab_pin.sym} -130 160 3 0 {name=l25 sig_type=std_logic lab=vss}
+N -130 100 -90 100 {}
+C {devices/lab_pin.sym} -90 100 2 0 {name=l26 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 300 -300 0 0 {name=CCN
+model=cap_cmim
+w=25u
+l=25u
+m=1
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l"
+lvs_format="C@name @pinlist @model w=@w l=@l"
+}
+N 300 -330 300 -360 {}
+C {devices/lab_pin.sym} 300 -360 1 0 {name=l27 sig_type=std_logic lab=gtn}
+N 300 -270 300 -240 {}
+C {devices/lab_pin.sym} 300 -240 3 0 {name=l28 sig_type=std_logic lab=tankn}
+C {sg13g2_pr/cap_cmim.sym} 400 -300 0 0 {name=CCP
+model=cap_cmim
+w=25u
+l=25u
+m=1
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l"
+lvs_format="C@name @pinlist @model w=@w l=@l"
+}
+N 400 -330 400 -360 {}
+C {devices/lab_pin.sym} 400 -360 1 0 {name=l29 sig_type=std_logic lab=gtp}
+N 400 -270 400 -240 {}
+C {devices/lab_pin.sym} 400 -240 3 0 {name=l30 sig_type=std_logic lab=tankp}
+C {sg13g2_pr/rppd.sym} 300 -100 0 0 {name=RGN
+w=0.5u
+l=9.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"
+lvs_format="R@name @pinlist @value \\$SUB=@body \\$[@model\\\\] w=@w l=@l b=@b"
+}
+N 300 -130 300 -160 {}
+C {devices/lab_pin.sym} 300 -160 1 0 {name=l31 sig_type=std_logic lab=vgate}
+N 300 -70 300 -40 {}
+C {devices/lab_pin.sym} 300 -40 3 0 {name=l32 sig_type=std_logic lab=gtn}
+C {sg13g2_pr/rppd.sym} 400 -100 0 0 {name=RGP
+w=0.5u
+l=9.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"
+lvs_format="R@name @pinlist @value \\$SUB=@body \\$[@model\\\\] w=@w l=@l b=@b"
+}
+N 400 -130 400 -160 {}
+C {devices/lab_pin.sym} 400 -160 1 0 {name=l33 sig_type=std_logic lab=vgate}
+N 400 -70 400 -40 {}
+C {devices/lab_pin.sym} 400 -40 3 0 {name=l34 sig_type=std_logic lab=gtp}
+C {devices/capa.sym} 500 -100 0 0 {name=CWGN
+m=1
+value=10f
+footprint=1206
+device="ceramic capacitor"
+}
+N 500 -130 500 -160 {}
+C {devices/lab_pin.sym} 500 -160 1 0 {name=l35 sig_type=std_logic lab=gtn}
+N 500 -70 500 -40 {}
+C {devices/lab_pin.sym} 500 -40 3 0 {name=l36 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 600 -100 0 0 {name=CWGP
+m=1
+value=10f
+footprint=1206
+device="ceramic capacitor"
+}
+N 600 -130 600 -160 {}
+C {devices/lab_pin.sym} 600 -160 1 0 {name=l37 sig_type=std_logic lab=gtp}
+N 600 -70 600 -40 {}
+C {devices/lab_pin.sym} 600 -40 3 0 {name=l38 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -400 0 0 {name=MS
+l=0.13u
+w=20u
+ng=4
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
+lvs_format="M@name @pinlist @model w=@w l=@l ng=@ng"
+}
+N 820 -370 820 -340 {}
+C {devices/lab_pin.sym} 820 -340 3 0 {name=l39 sig_type=std_logic lab=dtop}
+N 780 -400 750 -400 {}
+C {devices/lab_pin.sym} 750 -400 0 0 {name=l40 sig_type=std_logic lab=enb}
+N 820 -430 820 -460 {}
+C {devices/lab_pin.sym} 820 -460 1 0 {name=l41 sig_type=std_logic lab=vdd}
+N 820 -400 860 -400 {}
+C {devices/lab_pin.sym} 860 -400 2 0 {name=l42 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/rppd.sym} 820 -250 0 0 {name=RD1
+w=1u
+l=5.67u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"
+lvs_format="R@name @pinlist @value \\$SUB=@body \\$[@model\\\\] w=@w l=@l b=@b"
+}
+N 820 -280 820 -310 {}
+C {devices/lab_pin.sym} 820 -310 1 0 {name=l43 sig_type=std_logic lab=dtop}
+N 820 -220 820 -190 {}
+C {devices/lab_pin.sym} 820 -190 3 0 {name=l44 sig_type=std_logic lab=vgate}
+C {sg13g2_pr/rppd.sym} 820 -50 0 0 {name=RD2
+w=1u
+l=5.67u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"
+lvs_format="R@name @pinlist @value \\$SUB=@body \\$[@model\\\\] w=@w l=@l b=@b"
+}
+N 820 -80 820 -110 {}
+C {devices/lab_pin.sym} 820 -110 1 0 {name=l45 sig_type=std_logic lab=vgate}
+N 820 -20 820 10 {}
+C {devices/lab_pin.sym} 820 10 3 0 {name=l46 sig_type=std_logic lab=d2}
+C {sg13g2_pr/rppd.sym} 940 -50 0 0 {name=RD3
+w=1u
+l=5.67u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"
+lvs_format="R@name @pinlist @value \\$SUB=@body \\$[@model\\\\] w=@w l=@l b=@b"
+}
+N 940 -80 940 -110 {}
+C {devices/lab_pin.sym} 940 -110 1 0 {name=l47 sig_type=std_logic lab=d2}
+N 940 -20 940 10 {}
+C {devices/lab_pin.sym} 940 10 3 0 {name=l48 sig_type=std_logic lab=d3}
+C {sg13g2_pr/rppd.sym} 1060 -50 0 0 {name=RD4
+w=1u
+l=5.67u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"
+lvs_format="R@name @pinlist @value \\$SUB=@body \\$[@model\\\\] w=@w l=@l b=@b"
+}
+N 1060 -80 1060 -110 {}
+C {devices/lab_pin.sym} 1060 -110 1 0 {name=l49 sig_type=std_logic lab=d3}
+N 1060 -20 1060 10 {}
+C {devices/lab_pin.sym} 1060 10 3 0 {name=l50 sig_type=std_logic lab=d4}
+C {sg13g2_pr/rppd.sym} 1180 -50 0 0 {name=RD5
+w=1u
+l=5.67u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"
+lvs_format="R@name @pinlist @value \\$SUB=@body \\$[@model\\\\] w=@w l=@l b=@b"
+}
+N 1180 -80 1180 -110 {}
+C {devices/lab_pin.sym} 1180 -110 1 0 {name=l51 sig_type=std_logic lab=d4}
+N 1180 -20 1180 10 {}
+C {devices/lab_pin.sym} 1180 10 3 0 {name=l52 sig_type=std_logic lab=d5}
+C {sg13g2_pr/rppd.sym} 1300 -50 0 0 {name=RD6
+w=1u
+l=5.67u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"
+lvs_format="R@name @pinlist @value \\$SUB=@body \\$[@model\\\\] w=@w l=@l b=@b"
+}
+N 1300 -80 1300 -110 {}
+C {devices/lab_pin.sym} 1300 -110 1 0 {name=l53 sig_type=std_logic lab=d5}
+N 1300 -20 1300 10 {}
+C {devices/lab_pin.sym} 1300 10 3 0 {name=l54 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -300 0 0 {name=MEP
+l=0.13u
+w=0.6u
+ng=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
+lvs_format="M@name @pinlist @model w=@w l=@l ng=@ng"
+}
+N 1520 -270 1520 -240 {}
+C {devices/lab_pin.sym} 1520 -240 3 0 {name=l55 sig_type=std_logic lab=enb}
+N 1480 -300 1450 -300 {}
+C {devices/lab_pin.sym} 1450 -300 0 0 {name=l56 sig_type=std_logic lab=en}
+N 1520 -330 1520 -360 {}
+C {devices/lab_pin.sym} 1520 -360 1 0 {name=l57 sig_type=std_logic lab=vdd}
+N 1520 -300 1560 -300 {}
+C {devices/lab_pin.sym} 1560 -300 2 0 {name=l58 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -150 0 0 {name=MEN
+l=0.13u
+w=0.3u
+ng=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
+lvs_format="M@name @pinlist @model w=@w l=@l ng=@ng"
+}
+N 1520 -180 1520 -210 {}
+C {devices/lab_pin.sym} 1520 -210 1 0 {name=l59 sig_type=std_logic lab=enb}
+N 1480 -150 1450 -150 {}
+C {devices/lab_pin.sym} 1450 -150 0 0 {name=l60 sig_type=std_logic lab=en}
+N 1520 -120 1520 -90 {}
+C {devices/lab_pin.sym} 1520 -90 3 0 {name=l61 sig_type=std_logic lab=vss}
+N 1520 -150 1560 -150 {}
+C {devices/lab_pin.sym} 1560 -150 2 0 {name=l62 sig_type=std_logic lab=vss}
+T {core: complementary cross-coupled pair, NMOS gates coupled to the tank} -900 -560 0 0 0.45 0.45 {}
+T {PMOS 96u / 0.2u: lower |Vt| than 0.13u at slow_cold, gmp for a margin of 2 at coarse 63} -300 -480 0 0 0.3 0.3 {}
+T {Tail 240u / 0.5u is 15 times the 16u / 0.5u bias diode: 1.5 mA} -300 180 0 0 0.3 0.3 {}
+T {MIM coupling of 0.9 or more at 5.8 GHz. The bottom plate sits on the tank,
+so its parasitic lands where the bank already holds 500 fF} 300 -520 0 0 0.3 0.3 {}
+T {Gate resistors are 10 Rp or more, under a tenth of the tank's loss.
+They and the MIMs set the gates' common-mode recovery} 300 40 0 0 0.3 0.3 {}
+T {estimate: 10 fF of wiring on each gate} 300 160 0 0 0.3 0.3 {}
+T {Six equal rppd segments: 5/6 of vdd at every sheet corner.
+MS opens the divider while en is low, so the gates fall to vss} 800 -560 0 0 0.3 0.3 {}
 T {Every device carries its own format without m=,
-because the kit symbol prints m=1 on a subcircuit call.} -520 260 0 0 0.3 0.3 {}
+because the kit symbol prints m=1 on a subcircuit call.
+R and C keep an m=1 attribute for the kit's value expressions.} -900 300 0 0 0.3 0.3 {}

@@ -76,7 +76,7 @@ DCO = """\
 
 * tail bias and core
 XBIAS iref en nbias vdd vss bias
-XCORE tankp tankn nbias vdd vss core
+XCORE tankp tankn nbias en vdd vss core
 
 * tuning
 XCOARSE tankp tankn {coarse} vdd vss coarse_bank

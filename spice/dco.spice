@@ -13,7 +13,7 @@
 
 * tail bias and core
 XBIAS iref en nbias vdd vss bias
-XCORE tankp tankn nbias vdd vss core
+XCORE tankp tankn nbias en vdd vss core
 
 * tuning
 XCOARSE tankp tankn coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 vdd vss coarse_bank

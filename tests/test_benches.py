@@ -50,6 +50,7 @@ def test_startup_takes_the_slower_of_tank_and_divider():
     assert figures["freq_ghz"] == pytest.approx(5.8, rel=1e-4)
     assert figures["tank_vpp"] == pytest.approx(1.6, rel=0.01)
     assert figures["first_line_ns"] == pytest.approx(25.0, abs=0.1)
+    assert figures["idle_ua"] == pytest.approx(1.0, rel=1e-6)
 
 
 def test_startup_takes_the_divider_when_it_is_later():
@@ -94,6 +95,23 @@ def test_startup_current_is_a_time_weighted_mean():
     print(f"supply current {figures['idd_ma']:.4f} mA, sample mean over the window "
           f"{record['idd'][grid >= final_start].mean() * 1e3:.4f} mA")
     assert figures["idd_ma"] == pytest.approx(2.0, rel=0.01)
+
+
+def test_startup_idle_current_is_read_before_enable():
+    # 0.4 uA for the first 2 ns with en low, then 1.6 uA: 0.88 uA over 1 to 4.9 ns
+    print("startup: idle current stepping from 0.4 to 1.6 uA at 3 ns, en at 5 ns")
+    record = startup_record()
+    time = record["time"]
+    record["idd"] = np.where(time < 3e-9, 0.4e-6, np.where(time < 5e-9, 1.6e-6, 1.5e-3))
+    figures = startup.figures(record, VDD)
+    print(f"idle current {figures['idle_ua']:.4f} uA")
+    assert figures["idle_ua"] == pytest.approx((2.0 * 0.4 + 1.9 * 1.6) / 3.9, rel=0.01)
+
+
+def test_startup_refuses_an_idle_window_too_short():
+    # en at 2.5 ns leaves 1.4 ns with en low after the first nanosecond
+    with pytest.raises(ValueError, match="en low"):
+        startup.figures(startup_record(enable=2.5e-9), VDD)
 
 
 def test_startup_refuses_an_envelope_still_growing():

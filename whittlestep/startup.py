@@ -14,6 +14,9 @@ FINE = 64
 FINAL_NS = 10.0
 FREQUENCY_NS = 6.0
 EARLY_NS = 10.0
+IDLE_START_NS = 1.0
+IDLE_GAP_NS = 0.1
+IDLE_MIN_NS = 2.0
 
 
 def figures(record, vdd):
@@ -24,6 +27,14 @@ def figures(record, vdd):
         raise ValueError(f"expected one enable edge, found {enable.size}")
     enable = float(enable[0])
     final_start = time[-1] - FINAL_NS * 1e-9
+
+    # Supply current with en low, taken from the transient before the edge,
+    # because a failed operating point silently becomes a transient one
+    idle_start = time[0] + IDLE_START_NS * 1e-9
+    idle_stop = enable - IDLE_GAP_NS * 1e-9
+    if idle_stop - idle_start < IDLE_MIN_NS * 1e-9:
+        raise ValueError(f"only {(idle_stop - idle_start) * 1e9:.2f} ns with en low before the edge")
+    idle = measure.time_mean(time, record["idd"], idle_start, idle_stop)
 
     # Refuse a final window that still moves or does not hold fine 64
     lines = {index: record["vth0" if index == 0 else f"th{index}"] for index in LINES}
@@ -59,6 +70,7 @@ def figures(record, vdd):
         "tank_vpp": tank_swing,
         "tank_vpp_10ns": float(early),
         "idd_ma": idd * 1e3,
+        "idle_ua": idle * 1e6,
         "freq_ghz": frequency * 1e-9,
         "first_line_ns": float(first_line[0] - enable) * 1e9,
     }
