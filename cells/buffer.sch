@@ -68,7 +68,7 @@ N -300 30 -300 60 {}
 C {devices/lab_pin.sym} -300 60 3 0 {name=l8 sig_type=std_logic lab=gp}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=MP
 l=0.26u
-w=7.8u
+w=8.2u
 ng=4
 model=sg13_lv_pmos
 spiceprefix=X
@@ -127,7 +127,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
 lvs_format="M@name @pinlist @model w=@w l=@l ng=@ng"
 }
 N 270 70 270 40 {}
-C {devices/lab_pin.sym} 270 40 1 0 {name=l21 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 270 40 1 0 {name=l21 sig_type=std_logic lab=legd}
 N 270 130 270 160 {}
 C {devices/lab_pin.sym} 270 160 3 0 {name=l22 sig_type=std_logic lab=vss}
 N 230 100 200 100 {}
@@ -190,10 +190,46 @@ T {Separate couplings bias the gates apart: gn by RN from out,
 gp from the mirror diode MD, so the stage current
 is iref-set and not the threshold sum} -900 300 0 0 0.3 0.3 {}
 T {ML 4u / 0.5u against the 16u / 0.5u bias diode: 25 uA.
-MP is 3.9 times MD: about 100 uA. MP's drain sits at the NMOS
+MP is 4.1 times MD: about 100 uA. MP's drain sits at the NMOS
 gate level, not at MD's, so both take L = 0.26u to stay within 20%} 150 220 0 0 0.3 0.3 {}
 T {rppd 20 kOhm with 54 fF: 1 ns bias time constant} -500 -150 0 0 0.3 0.3 {}
 T {MOFF holds gn at 0 V while en is low} 450 220 0 0 0.3 0.3 {}
 T {Every device carries its own format without m=,
 because the kit symbol prints m=1 on a subcircuit call.
 R and C keep an m=1 attribute for the kit's value expressions.} -900 420 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 250 -300 0 0 {name=MPOFF
+l=0.13u
+w=0.3u
+ng=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
+lvs_format="M@name @pinlist @model w=@w l=@l ng=@ng"
+}
+N 270 -270 270 -240 {}
+C {devices/lab_pin.sym} 270 -240 3 0 {name=l101 sig_type=std_logic lab=pbias}
+N 230 -300 200 -300 {}
+C {devices/lab_pin.sym} 200 -300 0 0 {name=l102 sig_type=std_logic lab=en}
+N 270 -330 270 -360 {}
+C {devices/lab_pin.sym} 270 -360 1 0 {name=l103 sig_type=std_logic lab=vdd}
+N 270 -300 310 -300 {}
+C {devices/lab_pin.sym} 310 -300 2 0 {name=l104 sig_type=std_logic lab=vdd}
+T {MSW opens the mirror leg while en is low, when nbias stays up,
+and MPOFF then lifts pbias to vdd so that MP is off} 150 -420 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 -20 0 0 {name=MSW
+l=0.13u
+w=1u
+ng=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
+lvs_format="M@name @pinlist @model w=@w l=@l ng=@ng"
+}
+N 400 -50 400 -80 {}
+C {devices/lab_pin.sym} 400 -80 1 0 {name=l201 sig_type=std_logic lab=pbias}
+N 360 -20 330 -20 {}
+C {devices/lab_pin.sym} 330 -20 0 0 {name=l202 sig_type=std_logic lab=en}
+N 400 10 400 40 {}
+C {devices/lab_pin.sym} 400 40 3 0 {name=l203 sig_type=std_logic lab=legd}
+N 400 -20 440 -20 {}
+C {devices/lab_pin.sym} 440 -20 2 0 {name=l204 sig_type=std_logic lab=vss}
