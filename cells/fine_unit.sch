@@ -79,7 +79,7 @@ N -340 60 -310 60 {lab=vss}
 C {devices/lab_pin.sym} -310 60 2 0 {name=l12 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=MAP
 l=0.13u
-w=0.3u
+w=0.35u
 ng=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -94,7 +94,7 @@ N 20 -60 60 -60 {lab=thd}
 C {devices/lab_pin.sym} 60 -60 2 0 {name=l14 sig_type=std_logic lab=thd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 80 0 0 {name=MBP
 l=0.13u
-w=0.3u
+w=0.35u
 ng=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -109,7 +109,7 @@ N 20 80 60 80 {lab=pairp}
 C {devices/lab_pin.sym} 60 80 2 0 {name=l16 sig_type=std_logic lab=pairp}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -60 0 0 {name=MAN
 l=0.13u
-w=0.3u
+w=0.35u
 ng=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -124,7 +124,7 @@ N 320 -60 360 -60 {lab=thd}
 C {devices/lab_pin.sym} 360 -60 2 0 {name=l18 sig_type=std_logic lab=thd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 80 0 0 {name=MBN
 l=0.13u
-w=0.3u
+w=0.35u
 ng=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -145,12 +145,13 @@ shows C_inv above C_acc at 5.8 GHz and tank swing.
 th = 1: thd = vdd, thb = 0. A is in depletion and B in inversion.
 th = 0: A is in accumulation and B in depletion.
 The pair-node capacitance rises with th by C_inv - C_acc
-with the node biased at 0.775 vdd (see doc/unit_map.rst).} -820 270 0 0 0.3 0.3 {}
-T {A and B identical, W 0.3u L 0.13u ng 1 (twice the minimum width):
-the step grows faster than W (37 aF at 0.15u, 118 aF at 0.3u)
-while its mismatch grows with sqrt(W L), so sigma/mean falls
-from 10.8% to 6.1%. 0.15u/0.26u has the same area, 8.7% and
-twice the bias slope.} -60 180 0 0 0.3 0.3 {}
+with the node biased at 5/9 of vdd (see doc/unit_map.rst).} -820 270 0 0 0.3 0.3 {}
+T {A and B identical, W 0.35u L 0.13u ng 1: extraction drops the
+bias-dependent overlap that the schematic model carries, so the
+drawn step needs more width than the 0.3u of the schematic map.
+The step grows faster than W while its mismatch grows with
+sqrt(W L), so sigma/mean falls with width (10.8% at 0.15u,
+6.1% at 0.3u).} -60 180 0 0 0.3 0.3 {}
 T {Every MOS instance carries its own format without m=,
 because the kit symbol prints m=1 on a subcircuit call.} -820 450 0 0 0.3 0.3 {}
 T {pairp pair} -20 -160 0 0 0.35 0.35 {}

@@ -37,7 +37,7 @@ set x_free 3.87
 set x_a $x_free
 
 # B block row pitch
-set b_pitch 0.8
+set b_pitch 0.85
 
 # Common-centroid order. Grid positions are sorted by their distance from
 # the array centre, and each position is followed by its point mirror, so
@@ -122,10 +122,13 @@ proc generate {args} {
 set common {l 0.13 nf 1 guard 0 viasrc 0 viadrn 0}
 set nmos [eval generate sg13g2::sg13_lv_nmos n0 w 0.15 $common viagate 0 topc 1 botc 0]
 set pmos [eval generate sg13g2::sg13_lv_pmos p0 w 0.3 $common viagate 0 topc 0 botc 1]
-set pmos_up [eval generate sg13g2::sg13_lv_pmos p1 w 0.3 $common viagate 100 topc 1 botc 0]
-set pmos_down [eval generate sg13g2::sg13_lv_pmos p2 w 0.3 $common viagate 100 topc 0 botc 1]
-set pmos_up_plain [eval generate sg13g2::sg13_lv_pmos p3 w 0.3 $common viagate 0 topc 1 botc 0]
-set pmos_down_plain $pmos
+
+# varactor pair devices, A and B alike
+set varactor_width 0.35
+set pmos_up [eval generate sg13g2::sg13_lv_pmos p1 w $varactor_width $common viagate 100 topc 1 botc 0]
+set pmos_down [eval generate sg13g2::sg13_lv_pmos p2 w $varactor_width $common viagate 100 topc 0 botc 1]
+set pmos_up_plain [eval generate sg13g2::sg13_lv_pmos p3 w $varactor_width $common viagate 0 topc 1 botc 0]
+set pmos_down_plain [eval generate sg13g2::sg13_lv_pmos p4 w $varactor_width $common viagate 0 topc 0 botc 1]
 
 load fine_core
 select top cell
@@ -192,6 +195,7 @@ proc unit_devices {x y {a_down pmos_down} {a_up pmos_up}} {
         rect metal1 [expr {min($x1, $x2)}] [expr {$y + $y_an - 0.08}] [expr {max($x1, $x2)}] [expr {$y + $y_ap + 0.08}]
     }
     rect metal1 [expr {$x + $x_a - 0.65}] [expr {$y + $y_an - 0.08}] [expr {$x + $x_a - 0.105}] [expr {$y + $y_an + 0.08}]
+    rect metal1 [expr {$x + $x_a - 0.65}] [expr {$y + $y_an - 0.18}] [expr {$x + $x_a - 0.38}] [expr {$y + $y_an + 0.08}]
     rect metal1 [expr {$x + $x_a - 0.65}] [expr {$y + $y_jog - 0.15}] [expr {$x + $x_a - 0.45}] [expr {$y + $y_an + 0.08}]
     rect metal1 [expr {$x + $x_a - 0.65}] [expr {$y + $y_jog - 0.15}] [expr {$x + $::x_thd + 0.15}] [expr {$y + $y_jog + 0.15}]
     cut via1 [expr {$x + $::x_thd}] [expr {$y + $y_jog}]
@@ -240,14 +244,9 @@ proc unit_active {x y r} {
     }
     rect metal2 [expr {$x + $x_thd - 0.1}] [expr {$y + $y_nmos - 0.15}] [expr {$x + $x_thd + 0.1}] [expr {$y + $y_jog + 0.15}]
 
-    # A gates straight up to the pair-node lines
+    # A gates onto the Metal2 pair-node lines
     foreach yg [list [expr {$y_an - 0.37}] [expr {$y_ap + 0.37}]] {
         rect metal2 [expr {$x + $x_free - 0.19}] [expr {$y + $yg - 0.19}] [expr {$x + $x_free + 0.19}] [expr {$y + $yg + 0.19}]
-        cut via2 [expr {$x + $x_free}] [expr {$y + $yg}]
-        rect metal3 [expr {$x + $x_free - 0.1}] [expr {$y + $yg - 0.37}] [expr {$x + $x_free + 0.1}] [expr {$y + $yg + 0.37}]
-        cut via3 [expr {$x + $x_free}] [expr {$y + $yg}]
-        rect metal4 [expr {$x + $x_free - 0.1}] [expr {$y + $yg - 0.37}] [expr {$x + $x_free + 0.1}] [expr {$y + $yg + 0.37}]
-        cut via4 [expr {$x + $x_free}] [expr {$y + $yg}]
     }
 }
 
@@ -297,12 +296,11 @@ for {set r -1} {$r <= $rows} {incr r} {
     if {$r >= 0 && $r < $rows} {
         set yn [expr {$y + $y_an - 0.37}]
         set yp [expr {$y + $y_ap + 0.37}]
-        rect metal5 [expr {$pairp_x - 0.2}] [expr {$yp - 0.1}] [expr {[unit_x $columns] + 0.3}] [expr {$yp + 0.1}]
-        rect metal5 [expr {[unit_x 0] - 0.3}] [expr {$yn - 0.1}] [expr {$pairn_x + 0.2}] [expr {$yn + 0.1}]
+        rect metal2 [expr {$pairp_x - 0.2}] [expr {$yp - 0.1}] [expr {[unit_x $columns] + 0.3}] [expr {$yp + 0.1}]
+        rect metal2 [expr {[unit_x 0] - 0.3}] [expr {$yn - 0.1}] [expr {$pairn_x + 0.2}] [expr {$yn + 0.1}]
         foreach {xs ys} [list $pairp_x $yp $pairn_x $yn] {
-            cut via3 $xs $ys
-            rect metal4 [expr {$xs - 0.2}] [expr {$ys - 0.2}] [expr {$xs + 0.2}] [expr {$ys + 0.2}]
-            cut via4 $xs $ys
+            rect metal2 [expr {$xs - 0.2}] [expr {$ys - 0.2}] [expr {$xs + 0.2}] [expr {$ys + 0.2}]
+            cut via2 $xs $ys
         }
     }
 }
@@ -350,6 +348,12 @@ proc b_block {block strap_x y_outer} {
                 rect metal1 [expr {$x - 0.385}] [expr {$y - 0.14}] [expr {$x + 0.215}] [expr {$y + 0.475}]
             }
             rect metal1 [expr {min($x - 0.385, $gap - 0.1)}] [expr {$y - 0.14}] [expr {max($x + 0.385, $gap + 0.1)}] [expr {$y + 0.08}]
+
+            # fill the notch between an outer device's contact strip and its gap run
+            if {abs($gap - $x) < 0.7} {
+                rect metal1 [expr {min($x + 0.3 * ($gap > $x ? 1 : -1), $gap)}] [expr {$y - 0.14}] \
+                    [expr {max($x + 0.3 * ($gap > $x ? 1 : -1), $gap)}] [expr {$y + 0.105}]
+            }
         }
 
         # well taps in the gaps, on rows whose devices keep clear of them
