@@ -17,44 +17,50 @@ FINE_HEAD = """\
 
 * ngspice disconnects a port named like a parameter (vdd) when it comes
 * after about the hundredth port, so the supplies come first.
-.subckt fine_array vdd vss tankp tankn\n+ {ports}
+.subckt fine_array vdd vss en tankp tankn\n+ {ports}
 
-* coupling to the tank, 10 times the 150 fF of a schematic pair node
-XCCP tankp pairp cap_cmim w=31.6u l=31.6u
-XCCN tankn pairn cap_cmim w=31.6u l=31.6u
+* coupling to the tank, 8 times or more the drawn pair node with its well
+XCCP tankp pairp cap_cmim w=40u l=40u
+XCCN tankn pairn cap_cmim w=40u l=40u
 
-* pair-node bias at 7/9 of vdd, where the schematic unit step sits inside
-* its budget at every corner, from a string of nine equal rppd segments of
-* 0.65 kOhm. The string is stiff and unbypassed; the pair nodes recover from
-* a common-mode step with about 8 to 9 ns through 3 kOhm.
-XRD1 vdd tap1 vss rppd w=1u l=2.2u b=0
-XRD2 tap1 vbias vss rppd w=1u l=2.2u b=0
-XRD3 vbias tap3 vss rppd w=1u l=2.2u b=0
-XRD4 tap3 tap4 vss rppd w=1u l=2.2u b=0
-XRD5 tap4 tap5 vss rppd w=1u l=2.2u b=0
-XRD6 tap5 tap6 vss rppd w=1u l=2.2u b=0
-XRD7 tap6 tap7 vss rppd w=1u l=2.2u b=0
-XRD8 tap7 tap8 vss rppd w=1u l=2.2u b=0
-XRD9 tap8 vss vss rppd w=1u l=2.2u b=0
+* Pair-node bias at 5/9 of vdd, where the extracted step meets its budget
+* at every corner. The string is cut at its foot while en is low.
+XRD1 vdd tap1 vss rppd w=2u l=1.2u b=0
+XRD2 tap1 tap2 vss rppd w=2u l=1.2u b=0
+XRD3 tap2 tap3 vss rppd w=2u l=1.2u b=0
+XRD4 tap3 vbias vss rppd w=2u l=1.2u b=0
+XRD5 vbias tap5 vss rppd w=2u l=1.2u b=0
+XRD6 tap5 tap6 vss rppd w=2u l=1.2u b=0
+XRD7 tap6 tap7 vss rppd w=2u l=1.2u b=0
+XRD8 tap7 tap8 vss rppd w=2u l=1.2u b=0
+XRD9 tap8 foot vss rppd w=2u l=0.65u b=0
+XSW foot en vss vss sg13_lv_nmos w=8u l=0.13u ng=4
 
-* 3 kOhm to each pair node: 5 ns with the coupling MIM, and about 7 kOhm
-* of differential loss across the tank
-XRBP vbias pairp vss rppd w=0.5u l=5.6u b=0
-XRBN vbias pairn vss rppd w=0.5u l=5.6u b=0
+* Bias resistor of each pair node. Its common-mode time constant with the
+* divider and the coupling MIM sets the recovery after a kick, and twice its
+* value loads the tank differentially.
+XRBP vbias pairp vss rppd w=0.5u l=2.6u b=0
+XRBN vbias pairn vss rppd w=0.5u l=2.6u b=0
 
-* estimate: one compact 13 x 13 um well holds the 127 B devices of a pair
-* node; its junction is the kit's n-well diode, its substrate path 1 kOhm
-XWELLP pairp subp ddnwpsub w=13u l=13u
+* Estimate: the junction of each drawn B-device well (layout/fine_core.tcl
+* prints its area and perimeter), which PSP and the capacitance extraction
+* leave out, with a substrate path of 1 kOhm
+XWELLP pairp subp ddnwpsub w=70.16u l=8.57u ab={well_area}p pb={well_perimeter}u
 RSUBP subp vss 1k
-XWELLN pairn subn ddnwpsub w=13u l=13u
+XWELLN pairn subn ddnwpsub w=70.16u l=8.57u ab={well_area}p pb={well_perimeter}u
 RSUBN subn vss 1k
 
-* estimate: coupling-MIM bottom plate and pair-node wiring
-CWIREP pairp vss 15f
-CWIREN pairn vss 15f
+* Estimate: bottom plate of the coupling MIM to the substrate, outside the
+* drawn core. The pair-node wiring inside it comes from the extraction.
+CPLATEP pairp vss 10f
+CPLATEN pairn vss 10f
 
 * thermometer units
 """
+
+# Drawn B-device well of each pair node, as layout/fine_core.tcl prints it
+WELL_AREA_UM2 = 601.3
+WELL_PERIMETER_UM = 157.5
 
 COARSE_HEAD = """\
 * coarse_bank
@@ -80,7 +86,7 @@ XCORE tankp tankn nbias vdd vss core
 
 * tuning
 XCOARSE tankp tankn {coarse} vdd vss coarse_bank
-XFINE vdd vss tankp tankn
+XFINE vdd vss en tankp tankn
 + {th}
 + fine_array
 
@@ -106,7 +112,7 @@ FINE_CORE_HEAD = """\
 
 def fine_array():
     ports = wrapped([f"th{k}" for k in range(UNITS)])
-    lines = [FINE_HEAD.format(ports=ports)]
+    lines = [FINE_HEAD.format(ports=ports, well_area=WELL_AREA_UM2, well_perimeter=WELL_PERIMETER_UM)]
     lines.append(f"XCORE vdd vss pairp pairn\n+ {ports}\n+ fine_core\n")
     lines.append(".ends fine_array\n")
     return "".join(lines)

@@ -35,7 +35,7 @@ def switched_capacitor(name, node, size):
 
 def ideal_array(path, unit, wide_code=None, base=30e-15):
     """Write a fine_array of 127 ideal switched capacitors, the unit of wide_code at 1.5 units."""
-    lines = [".subckt fine_array supply vss tankp tankn " + " ".join(f"th{k}" for k in range(127)),
+    lines = [".subckt fine_array supply vss en tankp tankn " + " ".join(f"th{k}" for k in range(127)),
              f"cbase tankp tankn {base:g}"]
     for k in range(127):
         size = unit * (1.5 if wide_code is not None and k + 1 == wide_code else 1.0)

@@ -65,7 +65,7 @@ def deck(title, header, netlist, frequency, swing, common, codes, vdd,
     lines.append(f"vtick tick 0 pwl({' '.join(points)})\n")
     lines.append("rtick tick 0 1k\n")
 
-    lines.append("xarray vdd 0 tankp tankn " + " ".join(f"th{unit}" for unit in range(UNITS)) + " fine_array\n")
+    lines.append("xarray vdd 0 vdd tankp tankn " + " ".join(f"th{unit}" for unit in range(UNITS)) + " fine_array\n")
     lines.append(f".option reltol={RELTOL:g} trtol={TRTOL:g} chgtol=1e-18\n")
     # Run one step past the last slot, because the run's final step is cut to
     # land on its stop time and would put a short step in the last window

@@ -89,7 +89,7 @@ def deck(title, header, netlist, frequency, swing, common, vdd, array_codes, ban
             lines.append(f"v{node} {node}_source 0 {vdd if unit < code else 0:g}\nr{node} {node}_source {node} "
                          "{rdrive}\n")
             pins.append(node)
-        lines.append(f"xa{index} vdd 0 pa{index} na{index} {' '.join(pins)} fine_array\n")
+        lines.append(f"xa{index} vdd 0 vdd pa{index} na{index} {' '.join(pins)} fine_array\n")
 
     currents = " ".join(f"i(vp{name}) i(vn{name})" for name in copies)
     lets = "".join(f"let i{name} = -(i(vp{name}) - i(vn{name})) / 2\n" for name in copies)
