@@ -234,6 +234,8 @@ proc unit_active {x y r} {
     cut via1 $xt [expr {$y + 1.7}]
     rect metal2 [expr {$xt - 0.1}] [expr {$y + 1.33}] [expr {$xt + 0.1}] [expr {$y + 2.07}]
     cut via2 $xt [expr {$y + 1.7}]
+    rect metal3 [expr {$xt - 0.1}] [expr {$y + 1.33}] [expr {$xt + 0.1}] [expr {$y + 2.07}]
+    cut via3 $xt [expr {$y + 1.7}]
 
     # thd: second drains up the Metal2 riser to the A well
     foreach yd [list $y_nmos $y_pmos] {
@@ -244,10 +246,6 @@ proc unit_active {x y r} {
     }
     rect metal2 [expr {$x + $x_thd - 0.1}] [expr {$y + $y_nmos - 0.15}] [expr {$x + $x_thd + 0.1}] [expr {$y + $y_jog + 0.15}]
 
-    # A gates onto the Metal2 pair-node lines
-    foreach yg [list [expr {$y_an - 0.37}] [expr {$y_ap + 0.37}]] {
-        rect metal2 [expr {$x + $x_free - 0.19}] [expr {$y + $yg - 0.19}] [expr {$x + $x_free + 0.19}] [expr {$y + $yg + 0.19}]
-    }
 }
 
 # Dummy unit: every device shorted to a supply
@@ -311,15 +309,18 @@ foreach xs [list $vss_left $vdd_left $vdd_right $vss_right] {
 }
 
 # B blocks: a device per grid position, thb devices under their own track
-proc b_block {block strap_x y_outer} {
+proc b_block {block strap_x y_outer side facing} {
     global rows columns pmos_up pmos_up_plain b_pitch code_at units x_free
     set x_first [expr {[unit_x 0] + [track_x 0] - 1.36}]
     set x_last [expr {[unit_x [expr {$columns - 1}]] + [track_x 7] + 1.36}]
     set y_low [b_row_y $block -1]
     set y_high [b_row_y $block $rows]
 
-    # The pair node runs down the gap between track bundles, and each device
-    # reaches the nearer gap, so few pair-node wires pass under a track.
+    # The pair node runs down the gap between track bundles. Each device
+    # reaches the gap on the side where the tracks of its bundle end short of
+    # its row, so no pair-node wire of an active row passes under a track.
+    # The dummy row that faces the array lies under every track, and its
+    # wire spans the whole bundle, so each track crosses it exactly once.
     set gaps {}
     for {set c -1} {$c < $columns} {incr c} {
         lappend gaps [expr {[unit_x $c] + $x_free}]
@@ -334,7 +335,12 @@ proc b_block {block strap_x y_outer} {
         for {set c 0} {$c < $columns} {incr c} {
             set x [expr {[unit_x $c] + [track_x $offset]}]
             set active [expr {[info exists code_at($r,$c)] && $code_at($r,$c) < $units}]
-            set gap [lindex $gaps [expr {$offset < 4 ? $c : $c + 1}]]
+            set gap [lindex $gaps [expr {$side eq "left" ? $c : $c + 1}]]
+            if {$r == $facing} {
+                set gap [list [lindex $gaps $c] [lindex $gaps [expr {$c + 1}]]]
+            } elseif {$r < 0 || $r >= $rows} {
+                set gap [lindex $gaps [expr {$offset < 4 ? $c : $c + 1}]]
+            }
             lappend devices [list $x $active $gap]
         }
         lappend devices [list $x_first 0 [lindex $gaps 0]] [list $x_last 0 [lindex $gaps end]]
@@ -347,12 +353,17 @@ proc b_block {block strap_x y_outer} {
                 place $pmos_up_plain $x $y
                 rect metal1 [expr {$x - 0.385}] [expr {$y - 0.14}] [expr {$x + 0.215}] [expr {$y + 0.475}]
             }
-            rect metal1 [expr {min($x - 0.385, $gap - 0.1)}] [expr {$y - 0.14}] [expr {max($x + 0.385, $gap + 0.1)}] [expr {$y + 0.08}]
+            set ends [concat $x $gap]
+            rect metal1 [expr {min($x - 0.385, [tcl::mathfunc::min {*}$ends] - 0.1)}] [expr {$y - 0.14}] \
+                [expr {max($x + 0.385, [tcl::mathfunc::max {*}$ends] + 0.1)}] [expr {$y + 0.08}]
+            if {[llength $gap] > 1} { continue }
 
-            # fill the notch between an outer device's contact strip and its gap run
-            if {abs($gap - $x) < 0.7} {
-                rect metal1 [expr {min($x + 0.3 * ($gap > $x ? 1 : -1), $gap)}] [expr {$y - 0.14}] \
-                    [expr {max($x + 0.3 * ($gap > $x ? 1 : -1), $gap)}] [expr {$y + 0.105}]
+            # fill the notch between an outer device's contact strip and the gap run beside it
+            foreach near $gaps {
+                if {abs($near - $x) < 0.7} {
+                    rect metal1 [expr {min($x + 0.3 * ($near > $x ? 1 : -1), $near)}] [expr {$y - 0.14}] \
+                        [expr {max($x + 0.3 * ($near > $x ? 1 : -1), $near)}] [expr {$y + 0.105}]
+                }
             }
         }
 
@@ -383,8 +394,8 @@ proc b_block {block strap_x y_outer} {
 }
 set top_outer [expr {[b_row_y $top_block $rows] + 0.81}]
 set bottom_outer [expr {[b_row_y $bottom_block -1] - 0.5}]
-b_block $top_block $pairp_x $top_outer
-b_block $bottom_block $pairn_x $bottom_outer
+b_block $top_block $pairp_x $top_outer left -1
+b_block $bottom_block $pairn_x $bottom_outer right $rows
 
 # pair-node straps from each block across the array
 rect metal3 [expr {$pairp_x - 0.2}] [expr {[unit_y 0] + $y_ap}] [expr {$pairp_x + 0.2}] [expr {$top_outer + 0.2}]
@@ -397,9 +408,12 @@ for {set r 0} {$r < $rows} {incr r} {
         set x [expr {[unit_x $c] + [track_x $r]}]
         set y1 [expr {[b_row_y $bottom_block $r] + 0.37}]
         set y2 [expr {[b_row_y $top_block $r] + 0.37}]
-        cut via2 $x $y1
-        cut via2 $x $y2
-        rect metal3 [expr {$x - 0.1}] [expr {$y1 - 0.15}] [expr {$x + 0.1}] [expr {$y2 + 0.15}]
+        foreach yv [list $y1 $y2] {
+            cut via2 $x $yv
+            rect metal3 [expr {$x - 0.1}] [expr {$yv - 0.37}] [expr {$x + 0.1}] [expr {$yv + 0.37}]
+            cut via3 $x $yv
+        }
+        rect metal4 [expr {$x - 0.1}] [expr {$y1 - 0.15}] [expr {$x + 0.1}] [expr {$y2 + 0.15}]
     }
 }
 
