@@ -36,6 +36,24 @@ set x_free 3.87
 # gates rise straight to the pair-node lines, clear of the thb tracks.
 set x_a $x_free
 
+# Lengths of the thd balance wires under the pairp and pairn lines, by row
+# for column 0, the inner columns and column 15. They were fitted to the
+# extraction (python3 -m whittlestep.pair_coupling) so that every unit's
+# thd pull matches its thb pull, which depends on its track and its place
+# at the edge of the array.
+set balance_p {
+    {1.582 1.297 1.328} {1.246 1.155 1.181} {1.254 1.164 1.185} {1.272 1.185 1.203}
+    {1.284 1.198 1.211} {1.250 1.155 1.164} {1.625 1.177 1.181} {1.315 1.315 1.319}
+}
+set balance_n {
+    {0.799 0.869 0.869} {0.512 0.516 0.516} {0.493 0.493 0.536} {0.485 0.477 0.520}
+    {0.465 0.454 0.497} {0.442 0.426 0.469} {0.477 0.312 0.359} {0.583 0.583 0.846}
+}
+proc balance_length {table r c} {
+    set place [expr {$c == 0 ? 0 : ($c == $::columns - 1 ? 2 : 1)}]
+    return [lindex [set ::$table] $r $place]
+}
+
 # B block row pitch
 set b_pitch 0.85
 
@@ -202,7 +220,7 @@ proc unit_devices {x y {a_down pmos_down} {a_up pmos_up}} {
 }
 
 # Active unit: th -> thb -> thd, thb tapped onto track r
-proc unit_active {x y r} {
+proc unit_active {x y r c} {
     global y_nmos y_pmos y_vdd y_jog y_an y_ap x_inv1 x_inv2 x_a x_thd x_free
     unit_devices $x $y
 
@@ -246,6 +264,20 @@ proc unit_active {x y r} {
     }
     rect metal2 [expr {$x + $x_thd - 0.1}] [expr {$y + $y_nmos - 0.15}] [expr {$x + $x_thd + 0.1}] [expr {$y + $y_jog + 0.15}]
 
+    # Balance the thb tracks' pull on each pair node with a thd wire beside
+    # its line, so that a code change leaves the pair node where it was.
+    # The wires widen away from the line where they are short, to keep
+    # the least Metal2 area.
+    rect metal1 [expr {$x + $x_a - 0.75}] [expr {$y + $y_jog}] [expr {$x + $x_a - 0.40}] [expr {$y + $y_ap + 0.06}]
+    set end [expr {$x_a - 0.57}]
+    foreach {yb length} [list [expr {$y_an - 0.78}] [balance_length balance_n $r $c] \
+                             [expr {$y_ap - 0.04}] [balance_length balance_p $r $c]] {
+        set width [expr {max(0.2, 0.15 / $length)}]
+        rect metal1 [expr {$x + $x_a - 0.87}] [expr {$y + $yb - 0.12}] [expr {$x + $x_a - 0.40}] [expr {$y + $yb + 0.12}]
+        rect metal2 [expr {$x + $end - $length}] [expr {$y + $yb + 0.1 - $width}] [expr {$x + $end}] [expr {$y + $yb + 0.1}]
+        cut via1 [expr {$x + $x_a - 0.72}] [expr {$y + $yb}]
+    }
+
 }
 
 # Dummy unit: every device shorted to a supply
@@ -270,7 +302,7 @@ for {set r -1} {$r <= $rows} {incr r} {
     for {set c -1} {$c <= $columns} {incr c} {
         set x [unit_x $c]
         if {[info exists code_at($r,$c)] && $code_at($r,$c) < $units} {
-            unit_active $x $y $r
+            unit_active $x $y $r $c
             set input($code_at($r,$c)) [list [expr {$x + $x_inv1}] [expr {$y + $y_nmos + 0.37}]]
         } else {
             unit_dummy $x $y
