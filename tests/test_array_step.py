@@ -31,3 +31,15 @@ def test_array_step_reads_an_ideal_array(tmp_path):
     print(capacitance)
     assert capacitance[0] == pytest.approx(30e-15, rel=0.01)
     assert array_step.unit_step(capacitance) == pytest.approx(50e-18, rel=0.01)
+
+
+def test_array_step_holds_every_code_from_time_zero(tmp_path):
+    header, netlist = empty_corner(tmp_path)
+    text, period, window, copies = array_step.deck("Array step", header, netlist, VDD)
+    lines = [line for line in text.splitlines() if line.startswith("va")]
+    print(f"array_step: {len(lines)} line sources in {len(copies)} copies")
+    assert copies == ["a0", "a1"] and len(lines) == 2 * 127
+    assert all("pwl" not in line.lower() for line in lines)
+    assert sum(line.endswith(f" {VDD:g}") for line in lines if line.startswith("va1")) == 127
+    assert not any(line.endswith(f" {VDD:g}") for line in lines if line.startswith("va0"))
+    assert window[0] >= array_step.RUN_IN - 1e-12

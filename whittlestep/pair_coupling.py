@@ -160,7 +160,8 @@ def failures(figure):
     return missed
 
 
-def report(figure, result, out=sys.stdout):
+def report(figure, result, out=None):
+    out = out or sys.stdout
     print("unit  pairp thb  pairp thd  pairp net  pairn thb  pairn thd  pairn net   (fF)", file=out)
     units = len(result["pairp"]["thb"])
     for k in range(units):
