@@ -486,3 +486,33 @@ still fails unless the code of its last run B is the nearest with the blocks
 at that run's swing. ``prediction_miss`` prints how far
 the prediction was off. The model's prediction of the same code will need
 the core's capacitance over swing.
+
+Pair nodes kicked by the thermometer lines
+------------------------------------------
+
+On the first drawn array every ``thb`` track coupled about 0.45 fF onto each
+pair node and every ``thd`` wire about 0.2 fF. When the units switched, the
+difference pulled both pair nodes down by 30 to 40 mV for 127 codes, and the
+units on the outer tracks of a bundle (rows 0 and 7), which ran 0.63 um from
+the pair-node via stacks, pulled three times harder. A sweep of two-period
+slots read the kick of each switch as a DNL of -0.77 LSB and a four-code
+pattern (extracted, tt). The pair-node lines are now on Metal2 with no via
+stack beside the tracks, the tracks on Metal4, and the B-block wires of the
+active rows clear of every track. A ``thd`` wire beside each pair-node line in
+every unit then matches the remaining ``thb`` pull, with its length fitted
+per row and edge column to the extraction. The kick is now 0.1 mV or less and
+every unit's net coupling within 0.02 fF of the others
+(``python3 -m whittlestep.pair_coupling`` on the extraction of
+``signoff run -j 2 signoff/fine_array.toml``). The balance wires add about
+30 fF to each pair node, so the wiring stays near 160 to 175 fF, twice its
+budget.
+
+Array step read in slots after a code change
+--------------------------------------------
+
+The ``array_step`` bench switched one array from code 0 to code 127 in
+six-period slots, so its code-127 reading came a few periods after all 127
+units had kicked the pair nodes, and read about 4% high on the first drawn
+array. The bench now holds one copy of the array at each code from time zero
+on one grid, as the tuning bench's block run does, and reads after a 12 ns
+run-in.

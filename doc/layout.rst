@@ -19,8 +19,9 @@ The drivers and the A devices of each unit sit in a unit cell. The cells form
 8 rows of 16 with a ring of dummy cells around them. The B devices of each pair
 node sit in one n-well of their own, which is the pair node: the ``pairp``
 block above the unit array and the ``pairn`` block below it. Both blocks hold
-one device for every grid position, on the column pitch of the unit cells,
-with a ring of dummy devices.
+one device for every grid position, on the column pitch of the unit cells and
+a row pitch of 0.85 um, with a ring of dummy devices. Every A and B device is
+0.35/0.13 um, as in ``cells/fine_unit.sch``.
 
 .. list-table::
    :header-rows: 1
@@ -34,9 +35,9 @@ with a ring of dummy devices.
    * - Unit cell n-wells: drivers (one per row, on ``vdd``), A devices (one per unit, on ``thd``)
      - 76.2 x 1.95 um, 1.5 x 2.5 um
    * - B block well (each of ``pairp`` and ``pairn``)
-     - 70.16 x 8.12 um, 569.7 um2, perimeter 156.6 um
+     - 70.16 x 8.57 um, 601.3 um2, perimeter 157.5 um
    * - Whole cell
-     - 81.7 x 103.5 um
+     - 81.7 x 104.4 um
 
 Inside a unit cell the two inverters sit at the bottom, with the ``vss`` rail
 below them and the ``vdd`` rail and driver well above. The A devices and the
@@ -67,19 +68,35 @@ The script prints this map each time it runs.
 Wiring
 ------
 
-Each column carries eight Metal3 tracks, one per row. The ``thb`` of the unit
+Each column carries eight Metal4 tracks, one per row. The ``thb`` of the unit
 in row r is tapped onto track r and runs straight from its B device in row r of
 the ``pairn`` block to its B device in row r of the ``pairp`` block. The
 distance from the array to row r is r + 1 rows in one block and 8 - r rows in
-the other, so every unit carries the same length of ``thb`` wire.
+the other, so every unit carries the same length of ``thb`` wire. The tracks
+sit on Metal4, two layers above the pair-node wiring, which cut their
+coupling to the pair nodes by about a sixth against Metal3.
 
-Every A gate rises on a via stack under the free column to a Metal5 line along
-its row (``pairp`` and ``pairn``). The lines meet Metal3 straps at the left
-(``pairp``) and right (``pairn``) edges, which run to the B blocks. In a B
-block the sources and drains of each device join the nearer gap between track
-bundles, where the pair node runs down the column, and an outer bar joins the
-gaps. The supply rails are Metal1 along the rows, joined by Metal2 straps at
-both edges.
+Every A gate lands on a Metal2 line along its row (``pairp`` and ``pairn``),
+with no via stack beside the outer tracks. The lines meet Metal3 straps at the
+left (``pairp``) and right (``pairn``) edges, which run to the B blocks. In a
+B block the sources and drains of each device join the gap between track
+bundles on the side where the other tracks of the bundle stop short of its
+row (left in the ``pairp`` block, right in the ``pairn`` block), so no
+pair-node wire of an active row passes under a track. The dummy row that
+faces the array lies under every track, and its wire spans the whole bundle,
+so every track crosses it once. An outer bar joins the gaps. The supply rails
+are Metal1 along the rows, joined by Metal2 straps at both edges.
+
+When a unit switches, its ``thb`` falls and its ``thd`` rises, and the two pull
+the pair node in opposite directions through their wiring capacitance. The
+``thb`` tracks alone would pull each pair node down by about 20 mV for
+127 codes. Each unit therefore carries a short Metal2 wire on ``thd`` beside
+each pair-node line, 0.21 um from it, whose length sets the ``thd`` pull. The
+lengths (``balance_p`` and ``balance_n`` in the script) are given per row for
+column 0, the inner columns and column 15, because the outer tracks of a
+bundle and the edge columns couple a little more. They were fitted to the
+extraction of the same layout with ``python3 -m whittlestep.pair_coupling``,
+which you rerun after any change to the unit cell, the tracks or the B blocks.
 
 Every dummy has all its terminals on one net. The dummy unit's inverters are
 tied to ``vss`` and ``vdd``, its A devices and their well to ``vdd``, and the
@@ -112,64 +129,92 @@ Sign-off
 ``signoff/fine_array.toml`` checks the drawn block with capacitance-only
 extraction. Its row ``array_unit_step`` drives the array alone
 (``whittlestep.array_step``) at 5.8 GHz and 1.6 Vpp differential at the tank,
-at codes 0 and 127, and takes the unit step at the tank. The lower bound of
-32.8 aF is 215 kHz with 443 fF of tank at 5.8 GHz, and the upper bound of
-65.9 aF is 450 kHz with the 425 fF that 1.77 nH resonates at 5.8 GHz.
+with one copy of the array held at code 0 and one at code 127 from time zero
+on one 4 ps grid, and reads the unit step at the tank after a run-in of
+12 ns. The lower bound of 32.8 aF is 215 kHz with 443 fF of tank at 5.8 GHz,
+and the upper bound of 65.9 aF is 450 kHz with the 425 fF that 1.77 nH
+resonates at 5.8 GHz.
 
 The full run (``signoff run -j 2 signoff/fine_array.toml``) passes DRC with no
-error and LVS, and catches the planted fault. It takes 5 min 40 s on two
-cores and 525 s of CPU. The row fails at every corner:
+error, LVS and the row at every corner, and catches the planted fault. It took
+about 9 minutes on two cores.
 
-.. list-table::
+.. list-table:: Array alone, extracted (``signoff run -j 2 signoff/fine_array.toml``)
    :header-rows: 1
 
    * - Corner
      - Code 0 (fF)
      - Code 127 (fF)
-     - Unit step, extracted (aF)
-     - Unit step, schematic (aF)
+     - Unit step (aF)
+     - 127 steps over the coarse LSB
    * - tt
-     - 114.57
-     - 117.85
-     - 25.83
-     - 49.38
+     - 119.05
+     - 125.03
+     - 47.08
+     - 2.89 (2.07 fF)
    * - slow_cold
-     - 115.46
-     - 118.20
-     - 21.52
-     - 41.43
+     - 119.16
+     - 123.55
+     - 34.54
+     - 1.89 (2.32 fF)
    * - fast_hot
-     - 113.31
-     - 117.13
-     - 30.07
-     - 57.11
+     - 118.92
+     - 125.83
+     - 54.42
+     - 3.80 (1.82 fF)
 
-Capacitances are differential at the tank. The schematic column comes from
-``signoff sim signoff/fine_array.toml array_step --schematic`` (slow_cold with
-24-period slots, which reads 49.29 aF at tt against 49.38 aF with the usual 6).
-On the extracted array at tt, 24-period slots read 25.83 aF after 6 periods
-and 25.55 aF after 24, so the loss is no settling error of the bench.
+Capacitances are differential at the tank. The coarse LSB in the last column
+is the coarse cell's at its own corner, as the cell bench read it for the first
+array (cap_wcs at slow_cold, cap_bcs at fast_hot), so the ratio must be read
+again when the coarse bank changes.
 
-The extraction puts 158 fF of wiring on ``pairp`` and 161 fF on ``pairn``:
-80 fF to the ``thb`` lines, most of it at the gate contacts of the B devices,
-30 fF to ``vss``, 20 to 28 fF to the ``thd`` lines and 22 fF between the two
-pair nodes. The schematic carries 15 fF. With that load the pair node swings
-0.68 Vpp for 0.8 Vpp at its tank node, and switching all 127 units moves the
-pair nodes from 0.93 V to 0.89 and 0.90 V (extracted run at tt). On the
-schematic the pair node swings 0.74 Vpp and stays within 2 mV of 0.93 V. In
-the schematic the charge that ``thb`` and ``thd`` couple into the pair node
-through the B and A gates nearly cancels. In the layout, ``thb`` couples about
-four times as much wiring capacitance as ``thd``, so a code change pulls the
-pair node down by about 1.2 V x 59 fF / 1.8 pF, or 40 mV.
+Pair-node wiring
+----------------
 
-Short runs of the array alone at tt split the loss further. The extra
-wiring and the lower pair-node swing cost about 8 aF (the schematic with
-159 fF on each pair node reads 40.97 aF). The larger share, about 16 aF,
-comes from ``pre_layout=0`` on the extracted devices, with which the kit's
-model leaves out a bias-dependent part of the gate overlap that the
-extraction does not replace (the extracted netlist with ``pre_layout=1``
-reads 41.01 aF). The attempt that brought the row back into its bounds, and
-why it was not taken, is in :doc:`failures`.
+``python3 -m whittlestep.pair_coupling`` reads the extraction that
+``signoff run`` writes (``build/signoff/fine_array/netlists/fine_core.spice``)
+and prints, for every unit, the ``thb`` and ``thd`` capacitance onto each pair
+node and their difference, then each node's totals. The kick of all codes is
+the supply times the sum of the differences over the coupling MIM plus the
+wiring, at 1.32 V with the MIM at its smallest corner. The command fails when a
+budget below is missed.
+
+.. list-table:: Extracted pair-node wiring (``signoff run -j 2 signoff/fine_array.toml``, then ``python3 -m whittlestep.pair_coupling``)
+   :header-rows: 1
+
+   * - Quantity
+     - Budget
+     - ``pairp``
+     - ``pairn``
+   * - Wiring, total
+     - 80 fF or less, within 2% of each other
+     - **174.6 fF**
+     - **158.9 fF**
+   * - To ``thb`` / ``thd``
+     -
+     - 57.6 / 57.4 fF
+     - 52.7 / 52.7 fF
+   * - To ``vss`` / ``vdd`` / the other pair node
+     -
+     - 42.0 / 6.2 / 11.1 fF
+     - 34.4 / 7.8 / 11.1 fF
+   * - Kick of all 127 codes
+     - 3 mV or less
+     - -0.10 mV
+     - +0.01 mV
+   * - Net coupling of one unit (``thb`` minus ``thd``)
+     - within 0.1 fF of the others
+     - -0.002 to 0.016 fF
+     - -0.005 to 0.012 fF
+
+The first drawn array read 157.7 and 160.8 fF, a kick of 30 to 40 mV and
+units in rows 0 and 7 three times the rest. The balance wires add about
+35 fF of ``thd`` wiring to ``pairp`` and 22 fF to ``pairn``, so the totals stay
+about twice the budget and differ by 9.4%. Most of the rest is the
+``vss`` coupling of the long Metal2 lines and straps and the gate and contact
+wiring of the B devices, which the floorplan of today cannot shed. ``pairp``
+carries more ``vss`` coupling because its line runs 0.53 um from the next row's
+``vss`` rail.
 
 The planted fault ``tests/faults/layout_unit_on_neighbour_line.patch`` labels
 the input of the unit of code 40 as line 41. LVS fails on it. A swap of
