@@ -36,8 +36,26 @@ set x_free 3.87
 # gates rise straight to the pair-node lines, clear of the thb tracks.
 set x_a $x_free
 
+# Lengths of the thd balance wires under the pairp and pairn lines, by row
+# for column 0, the inner columns and column 15. They were fitted to the
+# extraction (python3 -m whittlestep.pair_coupling) so that every unit's
+# thd pull matches its thb pull, which depends on its track and its place
+# at the edge of the array.
+set balance_p {
+    {1.582 1.297 1.328} {1.246 1.155 1.181} {1.254 1.164 1.185} {1.272 1.185 1.203}
+    {1.284 1.198 1.211} {1.250 1.155 1.164} {1.625 1.177 1.181} {1.315 1.315 1.319}
+}
+set balance_n {
+    {0.799 0.869 0.869} {0.512 0.516 0.516} {0.493 0.493 0.536} {0.485 0.477 0.520}
+    {0.465 0.454 0.497} {0.442 0.426 0.469} {0.477 0.312 0.359} {0.583 0.583 0.846}
+}
+proc balance_length {table r c} {
+    set place [expr {$c == 0 ? 0 : ($c == $::columns - 1 ? 2 : 1)}]
+    return [lindex [set ::$table] $r $place]
+}
+
 # B block row pitch
-set b_pitch 0.8
+set b_pitch 0.85
 
 # Common-centroid order. Grid positions are sorted by their distance from
 # the array centre, and each position is followed by its point mirror, so
@@ -122,10 +140,13 @@ proc generate {args} {
 set common {l 0.13 nf 1 guard 0 viasrc 0 viadrn 0}
 set nmos [eval generate sg13g2::sg13_lv_nmos n0 w 0.15 $common viagate 0 topc 1 botc 0]
 set pmos [eval generate sg13g2::sg13_lv_pmos p0 w 0.3 $common viagate 0 topc 0 botc 1]
-set pmos_up [eval generate sg13g2::sg13_lv_pmos p1 w 0.3 $common viagate 100 topc 1 botc 0]
-set pmos_down [eval generate sg13g2::sg13_lv_pmos p2 w 0.3 $common viagate 100 topc 0 botc 1]
-set pmos_up_plain [eval generate sg13g2::sg13_lv_pmos p3 w 0.3 $common viagate 0 topc 1 botc 0]
-set pmos_down_plain $pmos
+
+# varactor pair devices, A and B alike
+set varactor_width 0.35
+set pmos_up [eval generate sg13g2::sg13_lv_pmos p1 w $varactor_width $common viagate 100 topc 1 botc 0]
+set pmos_down [eval generate sg13g2::sg13_lv_pmos p2 w $varactor_width $common viagate 100 topc 0 botc 1]
+set pmos_up_plain [eval generate sg13g2::sg13_lv_pmos p3 w $varactor_width $common viagate 0 topc 1 botc 0]
+set pmos_down_plain [eval generate sg13g2::sg13_lv_pmos p4 w $varactor_width $common viagate 0 topc 0 botc 1]
 
 load fine_core
 select top cell
@@ -192,13 +213,14 @@ proc unit_devices {x y {a_down pmos_down} {a_up pmos_up}} {
         rect metal1 [expr {min($x1, $x2)}] [expr {$y + $y_an - 0.08}] [expr {max($x1, $x2)}] [expr {$y + $y_ap + 0.08}]
     }
     rect metal1 [expr {$x + $x_a - 0.65}] [expr {$y + $y_an - 0.08}] [expr {$x + $x_a - 0.105}] [expr {$y + $y_an + 0.08}]
+    rect metal1 [expr {$x + $x_a - 0.65}] [expr {$y + $y_an - 0.18}] [expr {$x + $x_a - 0.38}] [expr {$y + $y_an + 0.08}]
     rect metal1 [expr {$x + $x_a - 0.65}] [expr {$y + $y_jog - 0.15}] [expr {$x + $x_a - 0.45}] [expr {$y + $y_an + 0.08}]
     rect metal1 [expr {$x + $x_a - 0.65}] [expr {$y + $y_jog - 0.15}] [expr {$x + $::x_thd + 0.15}] [expr {$y + $y_jog + 0.15}]
     cut via1 [expr {$x + $::x_thd}] [expr {$y + $y_jog}]
 }
 
 # Active unit: th -> thb -> thd, thb tapped onto track r
-proc unit_active {x y r} {
+proc unit_active {x y r c} {
     global y_nmos y_pmos y_vdd y_jog y_an y_ap x_inv1 x_inv2 x_a x_thd x_free
     unit_devices $x $y
 
@@ -230,6 +252,8 @@ proc unit_active {x y r} {
     cut via1 $xt [expr {$y + 1.7}]
     rect metal2 [expr {$xt - 0.1}] [expr {$y + 1.33}] [expr {$xt + 0.1}] [expr {$y + 2.07}]
     cut via2 $xt [expr {$y + 1.7}]
+    rect metal3 [expr {$xt - 0.1}] [expr {$y + 1.33}] [expr {$xt + 0.1}] [expr {$y + 2.07}]
+    cut via3 $xt [expr {$y + 1.7}]
 
     # thd: second drains up the Metal2 riser to the A well
     foreach yd [list $y_nmos $y_pmos] {
@@ -240,15 +264,20 @@ proc unit_active {x y r} {
     }
     rect metal2 [expr {$x + $x_thd - 0.1}] [expr {$y + $y_nmos - 0.15}] [expr {$x + $x_thd + 0.1}] [expr {$y + $y_jog + 0.15}]
 
-    # A gates straight up to the pair-node lines
-    foreach yg [list [expr {$y_an - 0.37}] [expr {$y_ap + 0.37}]] {
-        rect metal2 [expr {$x + $x_free - 0.19}] [expr {$y + $yg - 0.19}] [expr {$x + $x_free + 0.19}] [expr {$y + $yg + 0.19}]
-        cut via2 [expr {$x + $x_free}] [expr {$y + $yg}]
-        rect metal3 [expr {$x + $x_free - 0.1}] [expr {$y + $yg - 0.37}] [expr {$x + $x_free + 0.1}] [expr {$y + $yg + 0.37}]
-        cut via3 [expr {$x + $x_free}] [expr {$y + $yg}]
-        rect metal4 [expr {$x + $x_free - 0.1}] [expr {$y + $yg - 0.37}] [expr {$x + $x_free + 0.1}] [expr {$y + $yg + 0.37}]
-        cut via4 [expr {$x + $x_free}] [expr {$y + $yg}]
+    # Balance the thb tracks' pull on each pair node with a thd wire beside
+    # its line, so that a code change leaves the pair node where it was.
+    # The wires widen away from the line where they are short, to keep
+    # the least Metal2 area.
+    rect metal1 [expr {$x + $x_a - 0.75}] [expr {$y + $y_jog}] [expr {$x + $x_a - 0.40}] [expr {$y + $y_ap + 0.06}]
+    set end [expr {$x_a - 0.57}]
+    foreach {yb length} [list [expr {$y_an - 0.78}] [balance_length balance_n $r $c] \
+                             [expr {$y_ap - 0.04}] [balance_length balance_p $r $c]] {
+        set width [expr {max(0.2, 0.15 / $length)}]
+        rect metal1 [expr {$x + $x_a - 0.87}] [expr {$y + $yb - 0.12}] [expr {$x + $x_a - 0.40}] [expr {$y + $yb + 0.12}]
+        rect metal2 [expr {$x + $end - $length}] [expr {$y + $yb + 0.1 - $width}] [expr {$x + $end}] [expr {$y + $yb + 0.1}]
+        cut via1 [expr {$x + $x_a - 0.72}] [expr {$y + $yb}]
     }
+
 }
 
 # Dummy unit: every device shorted to a supply
@@ -273,7 +302,7 @@ for {set r -1} {$r <= $rows} {incr r} {
     for {set c -1} {$c <= $columns} {incr c} {
         set x [unit_x $c]
         if {[info exists code_at($r,$c)] && $code_at($r,$c) < $units} {
-            unit_active $x $y $r
+            unit_active $x $y $r $c
             set input($code_at($r,$c)) [list [expr {$x + $x_inv1}] [expr {$y + $y_nmos + 0.37}]]
         } else {
             unit_dummy $x $y
@@ -297,12 +326,11 @@ for {set r -1} {$r <= $rows} {incr r} {
     if {$r >= 0 && $r < $rows} {
         set yn [expr {$y + $y_an - 0.37}]
         set yp [expr {$y + $y_ap + 0.37}]
-        rect metal5 [expr {$pairp_x - 0.2}] [expr {$yp - 0.1}] [expr {[unit_x $columns] + 0.3}] [expr {$yp + 0.1}]
-        rect metal5 [expr {[unit_x 0] - 0.3}] [expr {$yn - 0.1}] [expr {$pairn_x + 0.2}] [expr {$yn + 0.1}]
+        rect metal2 [expr {$pairp_x - 0.2}] [expr {$yp - 0.1}] [expr {[unit_x $columns] + 0.3}] [expr {$yp + 0.1}]
+        rect metal2 [expr {[unit_x 0] - 0.3}] [expr {$yn - 0.1}] [expr {$pairn_x + 0.2}] [expr {$yn + 0.1}]
         foreach {xs ys} [list $pairp_x $yp $pairn_x $yn] {
-            cut via3 $xs $ys
-            rect metal4 [expr {$xs - 0.2}] [expr {$ys - 0.2}] [expr {$xs + 0.2}] [expr {$ys + 0.2}]
-            cut via4 $xs $ys
+            rect metal2 [expr {$xs - 0.2}] [expr {$ys - 0.2}] [expr {$xs + 0.2}] [expr {$ys + 0.2}]
+            cut via2 $xs $ys
         }
     }
 }
@@ -313,15 +341,18 @@ foreach xs [list $vss_left $vdd_left $vdd_right $vss_right] {
 }
 
 # B blocks: a device per grid position, thb devices under their own track
-proc b_block {block strap_x y_outer} {
+proc b_block {block strap_x y_outer side facing} {
     global rows columns pmos_up pmos_up_plain b_pitch code_at units x_free
     set x_first [expr {[unit_x 0] + [track_x 0] - 1.36}]
     set x_last [expr {[unit_x [expr {$columns - 1}]] + [track_x 7] + 1.36}]
     set y_low [b_row_y $block -1]
     set y_high [b_row_y $block $rows]
 
-    # The pair node runs down the gap between track bundles, and each device
-    # reaches the nearer gap, so few pair-node wires pass under a track.
+    # The pair node runs down the gap between track bundles. Each device
+    # reaches the gap on the side where the tracks of its bundle end short of
+    # its row, so no pair-node wire of an active row passes under a track.
+    # The dummy row that faces the array lies under every track, and its
+    # wire spans the whole bundle, so each track crosses it exactly once.
     set gaps {}
     for {set c -1} {$c < $columns} {incr c} {
         lappend gaps [expr {[unit_x $c] + $x_free}]
@@ -336,7 +367,12 @@ proc b_block {block strap_x y_outer} {
         for {set c 0} {$c < $columns} {incr c} {
             set x [expr {[unit_x $c] + [track_x $offset]}]
             set active [expr {[info exists code_at($r,$c)] && $code_at($r,$c) < $units}]
-            set gap [lindex $gaps [expr {$offset < 4 ? $c : $c + 1}]]
+            set gap [lindex $gaps [expr {$side eq "left" ? $c : $c + 1}]]
+            if {$r == $facing} {
+                set gap [list [lindex $gaps $c] [lindex $gaps [expr {$c + 1}]]]
+            } elseif {$r < 0 || $r >= $rows} {
+                set gap [lindex $gaps [expr {$offset < 4 ? $c : $c + 1}]]
+            }
             lappend devices [list $x $active $gap]
         }
         lappend devices [list $x_first 0 [lindex $gaps 0]] [list $x_last 0 [lindex $gaps end]]
@@ -349,7 +385,18 @@ proc b_block {block strap_x y_outer} {
                 place $pmos_up_plain $x $y
                 rect metal1 [expr {$x - 0.385}] [expr {$y - 0.14}] [expr {$x + 0.215}] [expr {$y + 0.475}]
             }
-            rect metal1 [expr {min($x - 0.385, $gap - 0.1)}] [expr {$y - 0.14}] [expr {max($x + 0.385, $gap + 0.1)}] [expr {$y + 0.08}]
+            set ends [concat $x $gap]
+            rect metal1 [expr {min($x - 0.385, [tcl::mathfunc::min {*}$ends] - 0.1)}] [expr {$y - 0.14}] \
+                [expr {max($x + 0.385, [tcl::mathfunc::max {*}$ends] + 0.1)}] [expr {$y + 0.08}]
+            if {[llength $gap] > 1} { continue }
+
+            # fill the notch between an outer device's contact strip and the gap run beside it
+            foreach near $gaps {
+                if {abs($near - $x) < 0.7} {
+                    rect metal1 [expr {min($x + 0.3 * ($near > $x ? 1 : -1), $near)}] [expr {$y - 0.14}] \
+                        [expr {max($x + 0.3 * ($near > $x ? 1 : -1), $near)}] [expr {$y + 0.105}]
+                }
+            }
         }
 
         # well taps in the gaps, on rows whose devices keep clear of them
@@ -379,8 +426,8 @@ proc b_block {block strap_x y_outer} {
 }
 set top_outer [expr {[b_row_y $top_block $rows] + 0.81}]
 set bottom_outer [expr {[b_row_y $bottom_block -1] - 0.5}]
-b_block $top_block $pairp_x $top_outer
-b_block $bottom_block $pairn_x $bottom_outer
+b_block $top_block $pairp_x $top_outer left -1
+b_block $bottom_block $pairn_x $bottom_outer right $rows
 
 # pair-node straps from each block across the array
 rect metal3 [expr {$pairp_x - 0.2}] [expr {[unit_y 0] + $y_ap}] [expr {$pairp_x + 0.2}] [expr {$top_outer + 0.2}]
@@ -393,9 +440,12 @@ for {set r 0} {$r < $rows} {incr r} {
         set x [expr {[unit_x $c] + [track_x $r]}]
         set y1 [expr {[b_row_y $bottom_block $r] + 0.37}]
         set y2 [expr {[b_row_y $top_block $r] + 0.37}]
-        cut via2 $x $y1
-        cut via2 $x $y2
-        rect metal3 [expr {$x - 0.1}] [expr {$y1 - 0.15}] [expr {$x + 0.1}] [expr {$y2 + 0.15}]
+        foreach yv [list $y1 $y2] {
+            cut via2 $x $yv
+            rect metal3 [expr {$x - 0.1}] [expr {$yv - 0.37}] [expr {$x + 0.1}] [expr {$yv + 0.37}]
+            cut via3 $x $yv
+        }
+        rect metal4 [expr {$x - 0.1}] [expr {$y1 - 0.15}] [expr {$x + 0.1}] [expr {$y2 + 0.15}]
     }
 }
 
