@@ -9,10 +9,12 @@ vtn tank_sourcen 0 dc 0.55 sin(0.55 0.35 5.8g 0 0 180)
 rtp tank_sourcep tankp 50
 rtn tank_sourcen tankn 50
 
-* Cell on (sel low) from 5 ns, off again from 20 ns, with driver-like edges
-vsel sel_source 0 pwl(0 {vdd} 5n {vdd} 5.05n 0 20n 0 20.05n {vdd})
-rsel sel_source sel 500
-xcell tankp tankn sel vdd 0 coarse_cell
+* Cell on from 5 ns and off again from 20 ns, through the bank's bit driver
+.include ../spice/coarse_bank.spice
+vcoarse coarse_source 0 pwl(0 0 5n 0 5.05n {vdd} 20n {vdd} 20.05n 0)
+rcoarse coarse_source coarse 50
+xdriver coarse sel pullup vdd 0 coarse_driver width=0.3
+xcell tankp tankn sel pullup vdd 0 coarse_cell
 
 .option method=gear reltol=1e-4
 .tran 1p 35n 0 2p

@@ -7,9 +7,10 @@ E {}
 C {devices/iopin.sym} -900 -200 0 0 {name=p1 lab=tankp}
 C {devices/iopin.sym} -900 -160 0 0 {name=p2 lab=tankn}
 C {devices/ipin.sym} -900 -120 0 0 {name=p3 lab=sel}
+C {devices/ipin.sym} -900 -100 0 0 {name=p6 lab=pullup}
 C {devices/iopin.sym} -900 -80 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} -900 -40 0 0 {name=p5 lab=vss}
-T {sel is active low} -840 -92 0 0 0.3 0.3 {}
+T {sel and pullup are active low} -840 -132 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} -600 -100 0 0 {name=CP
 model=cap_cmim
 w=2.0u
@@ -89,7 +90,7 @@ N 220 100 260 100 {}
 C {devices/lab_pin.sym} 260 100 2 0 {name=l16 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rhigh.sym} -600 150 0 0 {name=RP
 w=0.5u
-l=40u
+l=25u
 model=rhigh
 body=vss
 spiceprefix=X
@@ -104,7 +105,7 @@ N -600 180 -600 210 {}
 C {devices/lab_pin.sym} -600 210 3 0 {name=l18 sig_type=std_logic lab=sel}
 C {sg13g2_pr/rhigh.sym} -500 150 0 0 {name=RN
 w=0.5u
-l=40u
+l=25u
 model=rhigh
 body=vss
 spiceprefix=X
@@ -151,9 +152,47 @@ N 480 100 450 100 {}
 C {devices/lab_pin.sym} 450 100 0 0 {name=l27 sig_type=std_logic lab=sel}
 N 520 100 560 100 {}
 C {devices/lab_pin.sym} 560 100 2 0 {name=l28 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -100 0 0 {name=MUP
+l=0.13u
+w=0.15u
+ng=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
+lvs_format="M@name @pinlist @model w=@w l=@l ng=@ng"
+}
+N 820 -130 820 -160 {}
+C {devices/lab_pin.sym} 820 -160 1 0 {name=l29 sig_type=std_logic lab=vdd}
+N 820 -70 820 -40 {}
+C {devices/lab_pin.sym} 820 -40 3 0 {name=l30 sig_type=std_logic lab=platep}
+N 780 -100 750 -100 {}
+C {devices/lab_pin.sym} 750 -100 0 0 {name=l31 sig_type=std_logic lab=pullup}
+N 820 -100 860 -100 {}
+C {devices/lab_pin.sym} 860 -100 2 0 {name=l32 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -100 0 0 {name=MUN
+l=0.13u
+w=0.15u
+ng=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
+lvs_format="M@name @pinlist @model w=@w l=@l ng=@ng"
+}
+N 1020 -130 1020 -160 {}
+C {devices/lab_pin.sym} 1020 -160 1 0 {name=l33 sig_type=std_logic lab=vdd}
+N 1020 -70 1020 -40 {}
+C {devices/lab_pin.sym} 1020 -40 3 0 {name=l34 sig_type=std_logic lab=platen}
+N 980 -100 950 -100 {}
+C {devices/lab_pin.sym} 950 -100 0 0 {name=l35 sig_type=std_logic lab=pullup}
+N 1020 -100 1060 -100 {}
+C {devices/lab_pin.sym} 1060 -100 2 0 {name=l36 sig_type=std_logic lab=vdd}
+T {MUP and MUN lift the off plates to vdd while pullup pulses low
+after turn-off, far faster than the keepers. Minimum size keeps
+their drain junction off the plates.} 700 60 0 0 0.3 0.3 {}
 T {coarse_cell: switched MIM pair across the tank} -840 -400 0 0 0.45 0.45 {}
-T {rhigh about 120 kOhm pull-ups to sel: off plates at vdd,
-no static current when on} -700 260 0 0 0.3 0.3 {}
+T {rhigh keepers of about 75 kOhm to sel hold off plates at vdd
+with no static current when on. Their parasitic sets the off-state,
+so they are kept short and the pullup pulse does the fast lift.} -700 260 0 0 0.3 0.3 {}
 T {MDP and MDN pull the plates low with the switch gate,
 so the switch is fully on within one tank period.
 Minimum width keeps their junction off the off plates.} -100 220 0 0 0.3 0.3 {}

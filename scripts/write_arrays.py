@@ -56,10 +56,40 @@ CWIREN pairn vss 15f
 * thermometer units
 """
 
-COARSE_HEAD = """\
+COARSE_HEAD = """
+.subckt coarse_bank tankp tankn {ports} vdd vss
+"""
+
+COARSE_DRIVER = """\
 * coarse_bank
 * Written by scripts/write_arrays.py; edit the script, not this file.
-.subckt coarse_bank tankp tankn {ports} vdd vss
+
+* Bit driver. sel and pullup are active low. pullup pulses low from the
+* rise of sel until its delayed copy arrives, about 1 ns at tt, and lifts
+* the plates of the cells that turn off.
+.subckt coarse_driver coarse sel pullup vdd vss width=0.3
+XDN sel coarse vss vss sg13_lv_nmos w={width*1e-6} l=0.13u ng=1
+XDP sel coarse vdd vdd sg13_lv_pmos w={2*width*1e-6} l=0.13u ng=1
+
+* delayed copy of sel
+XRL sel slow vss rhigh w=0.5u l=6u b=0
+XCL slow vss cap_cmim w=4.5u l=4.5u
+
+* square the RC edge, because a late line that follows the RC tail holds
+* the cells' pull-ups weakly on for nanoseconds
+XLN0 edge slow vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1
+XLP0 edge slow vdd vdd sg13_lv_pmos w=0.60u l=0.13u ng=1
+XLN1 edgeb edge vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1
+XLP1 edgeb edge vdd vdd sg13_lv_pmos w=0.60u l=0.13u ng=1
+XLN2 late edgeb vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1
+XLP2 late edgeb vdd vdd sg13_lv_pmos w=0.60u l=0.13u ng=1
+
+* pullup = not (sel and late)
+XPNA pullup sel stack vss sg13_lv_nmos w={2*width*1e-6} l=0.13u ng=1
+XPNB stack late vss vss sg13_lv_nmos w={2*width*1e-6} l=0.13u ng=1
+XPPA pullup sel vdd vdd sg13_lv_pmos w={width*1e-6} l=0.13u ng=1
+XPPB pullup late vdd vdd sg13_lv_pmos w={width*1e-6} l=0.13u ng=1
+.ends coarse_driver
 """
 
 
@@ -123,16 +153,15 @@ def fine_core():
 
 def coarse_bank():
     ports = " ".join(f"coarse{b}" for b in range(BITS))
-    lines = [COARSE_HEAD.format(ports=ports)]
+    lines = [COARSE_DRIVER, COARSE_HEAD.format(ports=ports)]
     for b in range(BITS):
         cells = 2 ** b
-        # driver: sel is active low, one inverter per bit sized to its cells
+        # driver sized to its cells
         width = 0.3 * max(1, cells // 4)
         lines.append(f"\n* bit {b}: {cells} cell{'s' if cells > 1 else ''}\n")
-        lines.append(f"XDN{b} sel{b} coarse{b} vss vss sg13_lv_nmos w={width:.2f}u l=0.13u ng=1\n")
-        lines.append(f"XDP{b} sel{b} coarse{b} vdd vdd sg13_lv_pmos w={2 * width:.2f}u l=0.13u ng=1\n")
+        lines.append(f"XD{b} coarse{b} sel{b} pullup{b} vdd vss coarse_driver width={width:.2f}\n")
         for k in range(cells):
-            lines.append(f"XB{b}C{k} tankp tankn sel{b} vdd vss coarse_cell\n")
+            lines.append(f"XB{b}C{k} tankp tankn sel{b} pullup{b} vdd vss coarse_cell\n")
     lines.append(".ends coarse_bank\n")
     return "".join(lines)
 
