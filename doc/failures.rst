@@ -486,3 +486,42 @@ still fails unless the code of its last run B is the nearest with the blocks
 at that run's swing. ``prediction_miss`` prints how far
 the prediction was off. The model's prediction of the same code will need
 the core's capacitance over swing.
+
+Coarse turn-off tail
+--------------------
+
+In the whole oscillator the cells that turn off at the MSB step left the
+frequency 5.3 MHz from its final value 2.5 ns after the step and needed
+about 12 ns to come within 0.3 MHz, while the cell bench read 0.17 ns. The
+off plates start at 0 V and rise to ``vdd`` through the 120 kOhm keepers,
+a time constant of about 1.5 ns with the MIM and the plate's junctions, and
+the cell bench judges only 10% of one cell's step. The bank bench, with the
+31 and 32 cells of the MSB step switching together, read the capacitance
+2.9 and 3.3 aF from its final value 10 ns after the edge (tt, schematic),
+at the bound of 3 aF. Each bit's driver now sends a short pulse on
+``pullup`` when its cells turn off, and a minimum PMOS in each cell lifts
+its plate to ``vdd`` within the pulse. The same bench now reads 0.01 aF at
+tt and 0.34 aF at slow_cold.
+
+Pull-up pulse that ended on an RC tail
+--------------------------------------
+
+The first pulse generator fed the RC-delayed ``sel`` to one inverter and
+then to the NAND gate. As the RC node crept on towards its rail, the NAND
+output crept up behind it, so the cells' pull-up PMOS devices stayed weakly
+on for nanoseconds. The bank still sat 2.3 aF from its final value 10 ns
+after the edge, and the error fell with 2.7 ns, the time constant of the
+delay (tt, schematic). Three inverters now square the delayed edge, and the
+pulse was shortened to about 1 ns at tt.
+
+Off-state held up by the keepers
+--------------------------------
+
+The on/off ratio of a cell was 2.92 at tt against 3. The 0.5 x 40 um rhigh
+keeper puts about 2 fF of parasitic capacitance on each plate, against
+1.3 fF from the switch and the pull-down together, and an ideal 120 kOhm
+resistor in its place read 1.10 fF off instead of 2.16 fF from one tank
+node. Because the pulse now lifts the plates, the keepers only have to hold
+them, and they are 0.5 x 25 um (about 75 kOhm). The ratio is 3.21 at tt on
+the bank bench, at the cost of more loss at code 0 (5.3 kOhm across the
+tank at tt against 8.8 kOhm).
