@@ -143,3 +143,139 @@ Departures from the plan
      - 8 to 12 CPU seconds per ns for the whole oscillator with trap at
        reltol 1e-3
      - Measured; the benches were shortened (see :doc:`cpu`)
+
+Core, bias and buffer
+---------------------
+
+The core is a complementary cross-coupled pair whose NMOS gates are not on
+the tank. Each NMOS gate is coupled to the opposite tank node through a
+25 x 25 um MIM (0.94 pF) and biased through 5 kOhm of rppd from a tap at
+5/6 of ``vdd``, so the tail node sits one NMOS Vgs below that tap instead of
+below the PMOS Vsg and the NMOS Vgs in series. The inductor shorts ``tankp``
+to ``tankn`` at DC, so the PMOS pair cannot latch. The tail mirrors the
+bias diode 15 times (1.5 mA from the 100 uA of ``iref``), and the buffers
+mirror the same ``nbias``.
+
+.. list-table:: Core, bias and buffer devices
+   :header-rows: 1
+
+   * - Cell
+     - Device
+     - Size
+     - Reason
+   * - ``core``
+     - ``MP1``, ``MP2``
+     - 96/0.2 um
+     - gmp for a start-up margin of 2 at coarse 63, slow_cold
+   * - ``core``
+     - ``MN1``, ``MN2``
+     - 32/0.13 um
+     - gmn with the least gate capacitance on the coupling MIM
+   * - ``core``
+     - ``CCN``, ``CCP``
+     - cap_cmim 25 x 25 um
+     - coupling of 0.92 to 0.94 at resonance; the bottom plate is on the tank
+   * - ``core``
+     - ``RGN``, ``RGP``
+     - rppd 0.5/9.5 um, about 5 kOhm
+     - 11 times the largest loaded-tank Rp (444 Ohm), about 3% of the tank's loss
+   * - ``core``
+     - ``RD1`` to ``RD6``, ``MS``
+     - six rppd segments of about 1.5 kOhm, PMOS switch 20/0.13 um
+     - 5/6 of ``vdd`` at every sheet corner; ``MS`` opens the divider while ``en`` is low
+   * - ``core``
+     - ``MT``
+     - 240/0.5 um
+     - 15 times the bias diode
+   * - ``bias``
+     - ``MD``, ``R1``, ``C1``
+     - 16/0.5 um, rppd 0.5/1 um, cap_cmim 12 x 12 um
+     - the tail gate itself holds about 1.8 pF, so ``R1`` is short
+   * - ``buffer``
+     - ``ML``, ``MD``, ``MP``
+     - 4/0.5 um, PMOS 2/0.26 um and 8.2/0.26 um
+     - a quarter of the diode's fingers, and a PMOS mirror of 4.1 that puts the stage near 100 uA
+   * - ``buffer``
+     - ``MSW``, ``MPOFF``
+     - 1/0.13 um, 0.3/0.13 um
+     - open the mirror leg and lift ``pbias`` while ``en`` is low
+
+The gates' common mode recovers through the gate resistors and the
+divider's Thevenin resistance into the MIMs, with about 8 ns. That is the
+longest time constant of the core and counts in the settling budget.
+
+Enable
+~~~~~~
+
+While ``en`` is low, no bias path of these cells draws current from
+``vdd``. The divider of the NMOS gates is open, so the gates fall to
+``vss`` and the NMOS pair and the tail are off in series. ``nbias`` stays
+up, because ``iref`` alone would need more than 15 ns to charge the 3 pF
+on the tail gate and the bench's reference node again after enable. Each
+buffer opens its mirror leg (``MSW``) and lifts ``pbias`` to ``vdd``, and
+holds its NMOS gate at ``vss`` as before. The pair-node divider of the fine
+array is switched by the array itself.
+
+Operating point
+~~~~~~~~~~~~~~~
+
+The bench ``oppoint`` solves the DC point of the whole oscillator at
+coarse 0 fine 0 and at coarse 63 fine 127, with every code held still, and
+then runs ``.ac`` of the loaded tank at the same point. The real part of the
+tank's admittance at resonance is its loss less the pair's negative
+conductance (k gmn + gmp) / 2, where k is the coupling onto the NMOS gates,
+read from the same ``.ac``. The bench adds that conductance back to get Rp,
+so Rp holds the inductor, both banks, the buffers, the core's output
+conductance and the gate resistors. The start-up margin is
+(k gmn + gmp) Rp / 2, which is a little below (gmn + gmp) Rp / 2. Its log
+check (``whittlestep/oppoint.py``) fails the run if ngspice found any point
+by its transient fallback or did not converge. A corner takes about 12 s.
+
+.. list-table:: Operating point of the whole oscillator (``signoff sim signoff/whittlestep.toml oppoint``, core schematic, extracted array, 1.77 nH)
+   :header-rows: 1
+
+   * - Corner
+     - Start-up margin, coarse 0 / 63
+     - Tail headroom (V)
+     - Tail current (mA)
+     - Rp, coarse 0 / 63 (Ohm)
+     - Coupling
+     - Resonance at the DC point, coarse 0 / 63 (GHz)
+   * - tt
+     - 2.81 / 2.34
+     - 0.174
+     - 1.44
+     - 426 / 355
+     - 0.932
+     - 5.823 / 5.072
+   * - slow_cold
+     - 2.86 / 2.24
+     - 0.051
+     - 1.24
+     - 444 / 348
+     - 0.938
+     - 5.819 / 4.997
+   * - fast_hot
+     - 2.71 / 2.38
+     - 0.304
+     - 1.62
+     - 411 / 360
+     - 0.924
+     - 5.826 / 5.146
+
+The tail headroom is the same at both codes, because the codes do not move
+the DC point. At 1.5 nH, in a copy of the same runs with only the
+inductance changed, the margin at coarse 63 is 2.30, 2.19 and 2.33 at tt,
+slow_cold and fast_hot, and at coarse 0 it is 2.79, 2.84 and 2.69. The
+resonance at the DC point is not the oscillation frequency, which the
+``coarse`` bench reads.
+
+Buffer current
+~~~~~~~~~~~~~~
+
+The buffer bench reads the first-stage current of each buffer with the
+bias settled and the tank still: 100.7, 82.9 and 116.9 uA at tt, slow_cold
+and fast_hot (``signoff sim signoff/whittlestep.toml buffer``, schematic),
+against 80 to 120 uA. The same runs give a divider swing of 1.06, 1.21 and
+1.05 Vpp, a self-bias start of 4.6, 5.9 and 3.6 ns and a loop ring of 0.12,
+0.07 and 0.15.
