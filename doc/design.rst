@@ -279,3 +279,48 @@ and fast_hot (``signoff sim signoff/whittlestep.toml buffer``, schematic),
 against 80 to 120 uA. The same runs give a divider swing of 1.06, 1.21 and
 1.05 Vpp, a self-bias start of 4.6, 5.9 and 3.6 ns and a loop ring of 0.12,
 0.07 and 0.15.
+
+Start-up and standby
+~~~~~~~~~~~~~~~~~~~~
+
+.. list-table:: Start-up bench, coarse 32 fine 64, enable at 5 ns (``signoff sim signoff/whittlestep.toml startup``, core schematic, extracted array, 1.77 nH)
+   :header-rows: 1
+
+   * - Corner
+     - Settling (ns)
+     - Divider swing (Vpp)
+     - Supply current (mA)
+     - Supply current with ``en`` low, whole oscillator (uA)
+     - The same, bias, core and buffers alone (uA)
+   * - tt
+     - 16.9
+     - 1.45
+     - 2.12
+     - 210
+     - 0.0036
+   * - slow_cold
+     - 30.2
+     - 1.38
+     - 1.83
+     - 174
+     - 0.00003
+   * - fast_hot
+     - not run
+     -
+     -
+     -
+     - 0.25
+
+The whole oscillator's current with ``en`` low is the pair-node divider of
+the fine array, which these runs still hold unswitched. The share of bias,
+core and buffers comes from a transient of those cells alone with both
+divider loads. The tank starts to grow about 14 ns after enable at tt and
+27 ns at slow_cold, because the coupling MIMs must recharge through the
+gate resistors (:doc:`failures`), so the bench runs 60 ns.
+
+After a kick the frequency of this core drifts for longer than the 20 ns of
+the settling budget, because the swing pumps the NMOS gates' common mode up
+by about 70 mV and the gates recover with about 8 ns (:doc:`failures`). The
+``coarse``, ``tuning``, ``finedac``, ``noise`` and ``settling`` benches
+were not run on it beyond one ``coarse`` run at tt, which refused its first
+window.

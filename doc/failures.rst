@@ -486,3 +486,66 @@ still fails unless the code of its last run B is the nearest with the blocks
 at that run's swing. ``prediction_miss`` prints how far
 the prediction was off. The model's prediction of the same code will need
 the core's capacitance over swing.
+
+Buffer current after the bias diode grew
+----------------------------------------
+
+With the bias diode at 16/0.5 um and the buffers' mirror leg at 4/0.5 um,
+so that leg and diode share a finger width, the first stage drew 98.6, 74.8
+and 121.3 uA at tt, slow_cold and fast_hot against 80 to 120 uA
+(``signoff sim ... buffer``, schematic). The drain of ``MP`` sits at the
+NMOS gate level and the drain of its reference ``MD`` at ``pbias``, and the
+difference changes sign over the corners. Both PMOS devices were lengthened
+to 0.26 um at the same W/L, which gave 83.4 to 115.5 uA; a longer channel of
+0.5 um gained nothing more. The leg's enable switch then cost about 4%, and
+a PMOS ratio of 4.1 puts the stage at 100.7, 82.9 and 116.9 uA.
+
+Standby current through the bias pull-downs
+-------------------------------------------
+
+With the enable pull-down of ``bias`` on ``nbias`` alone, ``iref`` still
+flowed through ``R1`` into that pull-down, which held ``nbias`` near 14 mV.
+The tail and the buffers' mirror legs then conducted, and each buffer's
+PMOS mirrored its leg's leakage about five times into its NMOS gate
+pull-down. Bias, core and buffers drew 4.4 uA from ``vdd`` at fast_hot with
+``en`` low (a transient of these cells alone). A second pull-down on the
+diode brought ``nbias`` to the millivolt range, but then ``iref`` alone had
+to charge 3 pF of tail gate and reference node after enable. The bias now
+leaves ``nbias`` up, the core's NMOS gates fall to ``vss`` with their
+divider open, and each buffer opens its mirror leg and lifts ``pbias``. The
+same cells draw 0.0036, 0.00003 and 0.25 uA at tt, slow_cold and fast_hot.
+
+Later start at slow_cold
+------------------------
+
+With the NMOS gates at ``vss`` while ``en`` is low, the tank sits near
+``vdd`` and each coupling MIM holds about 1.1 V. After enable the MIMs must
+move to about -0.4 V through the 5 kOhm gate resistors, while the tank's
+common mode can fall only through an NMOS pair that is barely on. The tank
+starts to grow about 14 ns after enable at tt and 27 ns at slow_cold, and
+the start-up bench of 45 ns refused its final window at slow_cold, whose
+envelope still fell by 1.3%. The bench now runs 60 ns and reads 16.9 and
+30.2 ns of settling at tt and slow_cold (``signoff sim ... startup``,
+schematic core, extracted array). Gates held at ``vdd`` instead started
+about 6 ns sooner on a linear stand-in tank, but then the tail alone blocks
+the pair, and it leaked 3.8 uA at fast_hot. A short pulse after enable
+that ties the gates to a stiff tap is the fix not yet tried.
+
+Kicked frequency drift from the NMOS gates
+------------------------------------------
+
+Kicked from its operating point at tt, coarse 0, the oscillator with the
+coupled-gate core drifted from 5.7614 GHz at 4 ns to 5.7747 GHz at 19 ns,
+still rising by about 0.4 MHz per ns, and the ``coarse`` bench refused its
+first window (+810 kHz over 14 to 17 ns). A 20 ns copy of that run with the
+core's nodes saved shows the cause: the swing pumps the common mode of the
+NMOS gates up by about 70 mV through their nonlinear gate capacitance, and
+the gates and the divider tap recover through the gate resistors with
+about 8 ns, at about 0.26 MHz per mV. The tank's common mode and ``nbias``
+hold still. A 2 pF MIM on the tap with 4.5 kOhm gate resistors and 0.73 pF
+MIMs (coupling 0.90 at fast_hot) did not shorten it, because the tap itself
+then charged from the pumped gates. The core is kept with 5 kOhm and
+0.94 pF, and the drift stands against the 20 ns settling budget and the
+windows of the kicked benches. A gate bias that settles within a few
+nanoseconds, or a pumped shift that the bias already holds at the
+operating point, must come before the kicked benches can read this core.
