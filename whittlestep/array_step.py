@@ -25,12 +25,12 @@ def unit_step(capacitance):
     return (high - low) / (CODES[1] - CODES[0])
 
 
-def deck(title, header, netlist, vdd, array=None, run_in=RUN_IN, step=STEP):
+def deck(title, header, netlist, vdd, array=None, run_in=RUN_IN, step=STEP, codes=CODES):
     """Return a deck of one fine_array copy per code on one grid, its period, window and copy names."""
     array = array or ngspice.ROOT / "spice" / "fine_array.spice"
     period, window = blocks.timing(FREQUENCY, run_in, step)
     common = vdd / 2
-    copies = [f"a{index}" for index in range(len(CODES))]
+    copies = [f"a{index}" for index in range(len(codes))]
     lines = [ngspice.deck_head(title, header, netlist),
              f".include {array}\n",
              f".include {ngspice.ROOT / 'benches' / 'include' / 'line_drive.inc'}\n",
@@ -42,7 +42,7 @@ def deck(title, header, netlist, vdd, array=None, run_in=RUN_IN, step=STEP):
         lines.append(f"vn{name} n{name} 0 sin({common:.5g} {-SWING / 4:.5g} {1 / period:.10e})\n")
 
     # Hold the thermometer lines through the driver resistance
-    for name, code in zip(copies, CODES):
+    for name, code in zip(copies, codes):
         pins = []
         for unit in range(UNITS):
             node = f"{name}t{unit}"
