@@ -516,3 +516,16 @@ units had kicked the pair nodes, and read about 4% high on the first drawn
 array. The bench now holds one copy of the array at each code from time zero
 on one grid, as the tuning bench's block run does, and reads after a 12 ns
 run-in.
+
+Swept DNL that is no settled error
+----------------------------------
+
+With the pair-node kick balanced to 0.1 mV, the finedac sweep of the
+extracted array at tt still reads a DNL of 1.00 LSB at its first step and
+0.45 to 0.49 LSB on the units of row 3 right of the centre, the same
+spatial pattern as the first drawn array. One copy per code held from time
+zero reads the steps of codes 0 to 8 within 0.04 aF of each other, so the
+sweep's two-period slots read a transient. Each ``thb`` line carries about
+45 fF of extracted wiring behind a minimum inverter, a time constant near a
+third of a nanosecond, which is one candidate. The cause is not found yet,
+and the row ``fine_dnl`` fails on the extracted array.

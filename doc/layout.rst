@@ -216,6 +216,60 @@ wiring of the B devices, which the floorplan of today cannot shed. ``pairp``
 carries more ``vss`` coupling because its line runs 0.53 um from the next row's
 ``vss`` rail.
 
+Pair-node bias
+--------------
+
+``spice/fine_array.spice`` couples each pair node to its tank node through a
+40 x 40 um ``cap_cmim`` and biases it at 5/9 of ``vdd`` through 1.5 kOhm of
+rppd from a divider of about 1.8 kOhm. An NMOS at the foot of the divider,
+gated by ``en``, cuts its current while ``en`` is low. The level above the
+drawn core also carries what the extraction cannot see: the junction of each
+drawn B well (``ddnwpsub`` with the drawn area and perimeter) and 10 fF for
+the bottom plate of each coupling MIM.
+
+.. list-table:: Pair node with the extracted core (small signal at 5.8 GHz, and ``benches/pairbias.sp``, extracted)
+   :header-rows: 1
+
+   * - Corner
+     - Pair node, code 0 / 127 (fF)
+     - Coupling MIM (fF)
+     - MIM over node
+     - Common-mode time constant (ns)
+   * - tt
+     - 251 / 268
+     - 2406
+     - 9.0 to 9.6
+     - 6.5
+   * - slow_cold
+     - 246 / 255
+     - 2646
+     - 10.4 to 10.8
+     - 7.6
+   * - fast_hot
+     - 256 / 274
+     - 2167
+     - **7.9** to 8.5
+     - 5.4
+
+The divider draws 0.69 mA at tt and 0.83 mA at fast_hot with ``en`` high,
+and 3 nA at tt and 0.29 uA at fast_hot with ``en`` low (operating point,
+schematic core). The two bias resistors load the tank with 3 kOhm
+differential.
+
+Swept DNL
+---------
+
+The finedac bench (``signoff sim -j 2 signoff/whittlestep.toml finedac
+--corner tt``, extracted core) reads a step of 48.2 aF and a DNL of
+**1.00 LSB** at the first step, one reversal, and a pattern in which the
+units of row 3 right of the centre read 0.45 to 0.49 LSB high and those left
+of it 0.1 to 0.3 LSB low, with smaller groups in rows 5 to 7. Its first
+mismatch sample read 0.98 LSB. The same extraction held at codes 0 to 8, one
+copy each from time zero with a 12 ns run-in, reads every step within
+0.04 aF of 47.28 aF. The pattern is therefore no settled error of the
+units. With the pair-node kick now under 0.1 mV, it comes from another slow
+node that a two-period slot does not let settle.
+
 The planted fault ``tests/faults/layout_unit_on_neighbour_line.patch`` labels
 the input of the unit of code 40 as line 41. LVS fails on it. A swap of
 ``pairp`` and ``pairn`` inside one unit is symmetric and would pass, so it is
