@@ -527,5 +527,12 @@ spatial pattern as the first drawn array. One copy per code held from time
 zero reads the steps of codes 0 to 8 within 0.04 aF of each other, so the
 sweep's two-period slots read a transient. Each ``thb`` line carries about
 45 fF of extracted wiring behind a minimum inverter, a time constant near a
-third of a nanosecond, which is one candidate. The cause is not found yet,
-and the row ``fine_dnl`` fails on the extracted array.
+third of a nanosecond, most of it to the neighbouring tracks of other
+units. Codes 0 to 12 swept on the same grid read steps of -0.1 to 71 aF with
+two-period slots and 47.5 to 49.6 aF with eight-period slots (extracted, tt,
+1.438 Vpp at 5.459 GHz), so the transient lasts well under a nanosecond and
+is no pair-node recovery (6.5 ns). A switching track couples a glitch onto
+its neighbours, whose B devices respond by their own state, which fits a
+pattern that follows both place and code. Wider track spacing or a stronger
+first inverter would shorten it. The row ``fine_dnl`` fails on the extracted
+array until then.

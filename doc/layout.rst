@@ -267,8 +267,10 @@ of it 0.1 to 0.3 LSB low, with smaller groups in rows 5 to 7. Its first
 mismatch sample read 0.98 LSB. The same extraction held at codes 0 to 8, one
 copy each from time zero with a 12 ns run-in, reads every step within
 0.04 aF of 47.28 aF. The pattern is therefore no settled error of the
-units. With the pair-node kick now under 0.1 mV, it comes from another slow
-node that a two-period slot does not let settle.
+units. Codes 0 to 12 swept with eight-period slots read within 0.03 LSB of
+each other, so the transient lasts well under a nanosecond. Each ``thb``
+track carries about 45 fF behind a minimum inverter, most of it to the
+neighbouring tracks, and :doc:`failures` gives the evidence.
 
 The planted fault ``tests/faults/layout_unit_on_neighbour_line.patch`` labels
 the input of the unit of code 40 as line 41. LVS fails on it. A swap of
