@@ -13,8 +13,8 @@ C {devices/iopin.sym} -900 -40 0 0 {name=p5 lab=vss}
 T {sel and pullup are active low} -840 -132 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} -600 -100 0 0 {name=CP
 model=cap_cmim
-w=2.0u
-l=2.0u
+w=1.98u
+l=1.98u
 m=1
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"
@@ -26,8 +26,8 @@ N -600 -70 -600 -40 {}
 C {devices/lab_pin.sym} -600 -40 3 0 {name=l2 sig_type=std_logic lab=platep}
 C {sg13g2_pr/cap_cmim.sym} -500 -100 0 0 {name=CN
 model=cap_cmim
-w=2.0u
-l=2.0u
+w=1.98u
+l=1.98u
 m=1
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"
@@ -90,7 +90,7 @@ N 220 100 260 100 {}
 C {devices/lab_pin.sym} 260 100 2 0 {name=l16 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rhigh.sym} -600 150 0 0 {name=RP
 w=0.5u
-l=25u
+l=20u
 model=rhigh
 body=vss
 spiceprefix=X
@@ -105,7 +105,7 @@ N -600 180 -600 210 {}
 C {devices/lab_pin.sym} -600 210 3 0 {name=l18 sig_type=std_logic lab=sel}
 C {sg13g2_pr/rhigh.sym} -500 150 0 0 {name=RN
 w=0.5u
-l=25u
+l=20u
 model=rhigh
 body=vss
 spiceprefix=X
@@ -190,7 +190,7 @@ T {MUP and MUN lift the off plates to vdd while pullup pulses low
 after turn-off, far faster than the keepers. Minimum size keeps
 their drain junction off the plates.} 700 60 0 0 0.3 0.3 {}
 T {coarse_cell: switched MIM pair across the tank} -840 -400 0 0 0.45 0.45 {}
-T {rhigh keepers of about 75 kOhm to sel hold off plates at vdd
+T {rhigh keepers of about 60 kOhm to sel hold off plates at vdd
 with no static current when on. Their parasitic sets the off-state,
 so they are kept short and the pullup pulse does the fast lift.} -700 260 0 0 0.3 0.3 {}
 T {MDP and MDN pull the plates low with the switch gate,

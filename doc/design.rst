@@ -36,11 +36,13 @@ Blocks
    * - ``coarse_cell``
      - ``cells/coarse_cell.sch``
      - A 2 x 2 um MIM on each tank node, an NMOS switch of 2/0.13 um between the
-       plates, rhigh pull-ups of about 120 kOhm from each plate to ``sel``, and
-       a 0.15/0.13 um pull-down on each plate gated with the switch
+       plates, rhigh keepers of about 75 kOhm from each plate to ``sel``, a
+       0.15/0.13 um pull-down on each plate gated with the switch, and a
+       0.15/0.13 um PMOS pull-up on each plate gated by ``pullup``
    * - ``coarse_bank``
      - ``spice/coarse_bank.spice``
-     - Bit b is 2^b cells behind one inverter driver
+     - Bit b is 2^b cells behind one driver, which also sends the
+       ``pullup`` pulse when the bit turns off
    * - ``core``
      - ``cells/core.sch``
      - NMOS pair 32/0.35 um, PMOS pair 64/0.25 um, NMOS tail 60/0.5 um
@@ -107,6 +109,107 @@ about 2.8% of margin at both ends of the range at every corner
 of wiring to each pair node, so the plan must be chosen again once the
 benches simulate its extraction (:doc:`layout`).
 
+Coarse bank
+-----------
+
+Each coarse cell is a MIM on each tank node whose bottom plates an NMOS
+switch joins when ``sel`` is low. While the cell is on, two minimum NMOS
+devices hold the plates at 0 V so that the switch sees its full gate drive.
+While it is off, the plates sit at ``vdd``, because a plate at 0 V is pulled
+below ground by the coupled swing. The off-state is the MIM in series with
+the plate's own capacitance, so every device on the plate lowers the on/off
+ratio.
+
+A plate that must rise from 0 V to ``vdd`` through a keeper weak enough not
+to load the tank takes nanoseconds (:doc:`failures`). Each bit's driver
+therefore sends an active-low pulse on ``pullup`` from the rise of ``sel``
+until an RC-delayed copy of it arrives, and a minimum PMOS in each cell lifts
+its plate to ``vdd`` within the pulse. The keepers (rhigh, about 75 kOhm to
+``sel``) then only hold the plates and absorb the charge that the PMOS
+injects as it turns off. The pulse lasts about 1 ns at tt.
+
+.. list-table:: Bit driver ports (``coarse_driver`` in ``spice/coarse_bank.spice``)
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - ``coarse``
+     - in
+     - Coarse bit, high for the cells on
+   * - ``sel``
+     - out
+     - Active-low cell enable, the inverse of ``coarse``
+   * - ``pullup``
+     - out
+     - Active-low pulse after ``sel`` rises, to every cell of the bit
+   * - ``vdd``, ``vss``
+     - supply
+     -
+
+The bank bench (``benches/bank.sp``) drives the bank alone at the tank swing
+(0.8 V differential peak at tt, 0.6 V at slow_cold, 0.85 V at fast_hot,
+55 mV above ``vdd``/2, 5.814 GHz) on a fixed 4 ps grid. One copy steps from
+coarse 31 to 32 and one from 32 to 31, so 63 cells switch at once, and each
+is read against a copy held at its final code from time zero on the same
+grid. Copies at codes 0 and 63 give the LSB, the off-state, the ratio and
+the loss. The row ``bank_settling`` holds the difference one reference
+period after the edge to 3 aF, a tenth of a 30 aF fine step.
+
+.. list-table:: Coarse bank at the tank swing (schematic, ``signoff sim signoff/whittlestep.toml bank --corner C``)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Error 10 ns after 31 to 32 / 32 to 31 (aF)
+     - 0.010 / 0.003
+     - 0.34 / 0.17
+     - 0.005 / 0.005
+   * - Last period outside 3 aF, after the edge (ns)
+     - 4.5 / 4.0
+     - 6.9 / 5.8
+     - 2.4 / 1.4
+   * - LSB, differential (fF)
+     - 2.173
+     - 2.428
+     - 1.912
+   * - Off-state, code 0 (fF)
+     - 62.1
+     - 64.5
+     - 59.7
+   * - On/off ratio, code 63 over code 0
+     - 3.21
+     - 3.37
+     - 3.02
+   * - MSB step against the LSB (DNL)
+     - 0.000
+     - 0.000
+     - 0.000
+   * - Parallel resistance across the tank, code 0 (kOhm)
+     - 5.28
+     - 6.92
+     - 3.61
+   * - Parallel resistance across the tank, code 63 (kOhm)
+     - 3.61
+     - 2.45
+     - 4.44
+
+The MIM is at its own corner in each column (wcs at slow_cold, bcs at
+fast_hot), so the LSB moves with it. The two resistances are the bank's
+entries in the tank resistance table. At code 0 the keepers set the loss,
+and at code 63 the on-resistance of the switches does. The keepers of
+0.5 x 25 um replace the 0.5 x 40 um ones of the first bank, which read
+8.8 kOhm at code 0 at tt, because their parasitic capacitance held the
+on/off ratio at 2.84 on the same bench.
+
+After the pulse the bank's error falls with about 1 ns at tt and 1.7 ns at
+slow_cold, from 20 to 35 aF, so the bound is met with a margin of about
+ten at slow_cold. The cell bench (``benches/coarse_cell.sp``) drives one
+cell through the bit-0 driver, so ``coarse_off_settling`` includes the
+pulse.
+
 Departures from the plan
 ------------------------
 
@@ -127,8 +230,10 @@ Departures from the plan
      - ngspice disconnects a port named like a parameter (``vdd``) after about
        the hundredth port
    * - Coarse plates pulled to ``vdd`` through 100 kOhm or more
-     - Plates pulled to ``sel`` (active low) through about 120 kOhm
-     - The pull-up then carries no current while the bit is on
+     - Plates held at ``sel`` (active low) through about 75 kOhm, and lifted
+       by a pulsed PMOS when the bit turns off
+     - The keeper carries no current while the bit is on, and the pulse
+       settles the bank within a reference period (see Coarse bank)
    * - Pair-node bias time constant of 10 ns from a bypassed divider
      - Unbypassed stiff divider, 8.2 ns at tt (``tests/test_pairbias.py``)
      - The bypassed divider recovered with 23 ns after enable

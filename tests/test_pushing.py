@@ -9,8 +9,8 @@ from whittlestep import pushing
 
 VDD = 1.2
 STEP = 1e-12
-STOP = 19.5e-9
-CODE_EDGE = 13.6e-9
+STOP = 13.5e-9
+CODE_EDGE = 9.1e-9
 
 
 def oscillator(time, frequency):
@@ -22,7 +22,7 @@ def oscillator(time, frequency):
 def record(low=5.8e9, push_hz=-8e6, fine_range_hz=34e6, drift_hz_per_s=0.5e15, other_drift=0.0):
     """Return a pushing record: A at fine 0 then 127, B on the higher supply at fine 0, both drifting alike."""
     time = np.arange(round(STOP / STEP) + 1) * STEP
-    drift = drift_hz_per_s * (time - 10e-9)
+    drift = drift_hz_per_s * (time - 6.5e-9)
     stepped = np.where(time > CODE_EDGE, -fine_range_hz, 0.0)
     line = np.where(time > CODE_EDGE, VDD, 0.0)
     return {
@@ -50,9 +50,9 @@ def test_rising_frequency_reads_positive_pushing():
 
 
 def test_difference_that_still_moves_is_refused():
-    print("pushing: B drifts twice as fast as A")
+    print("pushing: B drifts 2.5 times as fast as A")
     with pytest.raises(ValueError, match="difference of A and B"):
-        pushing.figures(record(drift_hz_per_s=0.3e15, other_drift=1.0), VDD)
+        pushing.figures(record(drift_hz_per_s=0.3e15, other_drift=1.5), VDD)
 
 
 def test_fine_range_with_the_wrong_sign_fails():

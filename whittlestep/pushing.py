@@ -10,8 +10,8 @@ LINES = (0, 63, 126)
 VECTORS = ("vtank", "vtankb") + tuple(f"th{index}" for index in LINES)
 
 # Windows of benches/pushing.sp in s, supply step in V and fine change of A
-FIRST_WINDOW = (10.0e-9, 13.0e-9)
-SECOND_WINDOW = (16.5e-9, 19.5e-9)
+FIRST_WINDOW = (6.5e-9, 8.5e-9)
+SECOND_WINDOW = (11.5e-9, 13.5e-9)
 SUPPLY_STEP = 0.02
 FINE_CODES = 127
 
