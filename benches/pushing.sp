@@ -195,9 +195,12 @@ rbth124 0 bth124 {rdrive}
 rbth125 0 bth125 {rdrive}
 rbth126 0 bth126 {rdrive}
 
-* Kick both tanks, 100 uA for 100 ps
-ikick tankp tankn pwl(0 0 10p 100u 110p 100u 120p 0)
-ikickb tankbp tankbn pwl(0 0 10p 100u 110p 100u 120p 0)
+* Kick both tanks, 3 mA for 100 ps
+* The kick starts the tanks near half their swing. From the 100 uA kick of
+* the other benches the swing builds for 9 ns at slow_cold, and faster on
+* the higher supply, so the two would not drift alike in the first window.
+ikick tankp tankn pwl(0 0 10p 3m 110p 3m 120p 0)
+ikickb tankbp tankbn pwl(0 0 10p 3m 110p 3m 120p 0)
 
 .option method=trap reltol=1e-3
 .tran 3p 13.5n 0 3p

@@ -35,8 +35,8 @@ Blocks
        ``vdd`` through 3 kOhm each, and estimated well junctions and wiring
    * - ``coarse_cell``
      - ``cells/coarse_cell.sch``
-     - A 2 x 2 um MIM on each tank node, an NMOS switch of 2/0.13 um between the
-       plates, rhigh keepers of about 75 kOhm from each plate to ``sel``, a
+     - A 1.98 x 1.98 um MIM on each tank node, an NMOS switch of 2/0.13 um
+       between the plates, rhigh keepers of about 60 kOhm from each plate to ``sel``, a
        0.15/0.13 um pull-down on each plate gated with the switch, and a
        0.15/0.13 um PMOS pull-up on each plate gated by ``pullup``
    * - ``coarse_bank``
@@ -124,7 +124,7 @@ A plate that must rise from 0 V to ``vdd`` through a keeper weak enough not
 to load the tank takes nanoseconds (:doc:`failures`). Each bit's driver
 therefore sends an active-low pulse on ``pullup`` from the rise of ``sel``
 until an RC-delayed copy of it arrives, and a minimum PMOS in each cell lifts
-its plate to ``vdd`` within the pulse. The keepers (rhigh, about 75 kOhm to
+its plate to ``vdd`` within the pulse. The keepers (rhigh, about 60 kOhm to
 ``sel``) then only hold the plates and absorb the charge that the PMOS
 injects as it turns off. The pulse lasts about 1 ns at tt.
 
@@ -230,7 +230,7 @@ Departures from the plan
      - ngspice disconnects a port named like a parameter (``vdd``) after about
        the hundredth port
    * - Coarse plates pulled to ``vdd`` through 100 kOhm or more
-     - Plates held at ``sel`` (active low) through about 75 kOhm, and lifted
+     - Plates held at ``sel`` (active low) through about 60 kOhm, and lifted
        by a pulsed PMOS when the bit turns off
      - The keeper carries no current while the bit is on, and the pulse
        settles the bank within a reference period (see Coarse bank)

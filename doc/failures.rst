@@ -522,6 +522,16 @@ keeper puts about 2 fF of parasitic capacitance on each plate, against
 1.3 fF from the switch and the pull-down together, and an ideal 120 kOhm
 resistor in its place read 1.10 fF off instead of 2.16 fF from one tank
 node. Because the pulse now lifts the plates, the keepers only have to hold
-them, and they are 0.5 x 25 um (about 75 kOhm). The ratio is 3.21 at tt on
-the bank bench, at the cost of more loss at code 0 (5.3 kOhm across the
-tank at tt against 8.8 kOhm).
+them, and they were cut to 0.5 x 25 um (about 75 kOhm), which read a ratio
+of 3.21 at tt on the bank bench.
+
+On/off ratio at the slow-bcs crossing
+-------------------------------------
+
+With 0.5 x 25 um keepers the bank read an on/off ratio of 2.96 at ss,
+1.08 V, -20 C with bcs passives, and 3.02 at fast_hot, because the bcs MIM
+shrinks against the plate's junctions (bank bench at the crossing,
+schematic). The keepers are now 0.5 x 20 um (about 60 kOhm) and the MIMs
+1.98 x 1.98 um, which keep the LSB at 2.17 fF at tt and raise the ratio to
+3.35 at tt. The cost is more loss at code 0: 4.1 kOhm across the tank at
+tt, against 8.8 kOhm with the first keepers.

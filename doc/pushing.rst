@@ -2,67 +2,103 @@ Supply pushing
 ==============
 
 The oscillator's frequency falls as ``vdd`` rises. The testbench
-``benches/pushing.sp`` runs three oscillators on one time grid at coarse 32:
-fine 0 at ``vdd`` - 10 mV and ``vdd`` + 10 mV for the pushing, and fine 127 at
-``vdd`` + 10 mV for the mean fine step. Each frequency is read over 20 periods
-from 26 ns, with the bias settled from the operating point and the tank
-kicked. Run it with ``make pushing`` or with
-``signoff sim signoff/whittlestep.toml pushing --corner C``.
+``benches/pushing.sp`` runs in CI at every corner and prints the pushing in
+MHz/V and in fine LSB per mV, with the fine step that it reads itself. Run
+it alone with ``signoff sim signoff/whittlestep.toml pushing --corner C``.
 
-Pushing per corner
-------------------
+Testbench
+---------
 
-.. list-table:: Whole oscillator, coarse 32, fine 0 (schematic, ``benches/pushing.sp``)
+Two whole oscillators run on one time grid at coarse 32, both enabled from
+the operating point and kicked at the start. Oscillator A runs on ``vdd``
+and B on ``vdd`` + 20 mV, with their own reference current, enable and
+coarse sources on their own supply. The divider loads stay on ``vddload``.
+A's fine word goes through the co-simulated decoder, which loads fine 127
+at 9 ns. B's thermometer lines are held low through the line drivers'
+resistance.
+
+.. list-table:: Windows
+   :header-rows: 1
+
+   * - Window
+     - A
+     - B
+     - Figure
+   * - 6.5 to 8.5 ns
+     - fine 0
+     - fine 0
+     - ``pushing_mhz_per_v`` = (f_B - f_A) / 20 mV
+   * - 11.5 to 13.5 ns
+     - fine 127
+     - fine 0
+     - ``fine_lsb_khz`` = change of f_A - f_B between the windows, over 127
+
+``pushing_lsb_per_mv`` is the pushing over the fine step (1 MHz/V is
+1 kHz/mV). The kicked oscillators still drift in these windows, so each
+oscillator's own window is held only to the 1 MHz of a drive reading and
+1% of envelope change, while the difference of the two, which every figure
+uses, is held to the 0.3 MHz of a settled reading. At tt the difference
+held within 0.03 MHz from 6 ns after the kick and within 2 ns of the fine
+change, while A alone drifted by 2 MHz over the same time. The tanks are
+kicked with 3 mA for 100 ps, so that they start near half their swing:
+from the 100 uA kick of the other benches the swing built for 9 ns at
+slow_cold, and faster on the higher supply, and the first window read a
+35% envelope change.
+
+The fine step assumes that the pushing is the same at fine 0 and 127. The
+unit map (:doc:`unit_map`) shows the array's share of the pushing turning
+sign between these codes, so the step carries an error of a few percent.
+On the drawn array the first thermometer change also kicks the pair nodes,
+which recover with 5 to 9 ns, so a step read 2 ns after it is taken early.
+The figures are printed by the stretch rows ``supply_pushing`` and
+``supply_pushing_lsb``, whose bounds only catch a broken reading.
+
+Results
+-------
+
+.. list-table:: Whole oscillator, coarse 32 (``signoff sim signoff/whittlestep.toml pushing --corner C``, schematic cells, extracted fine array core, 1.77 nH)
    :header-rows: 1
 
    * - Corner
-     - Frequency at vdd + 10 mV (GHz)
+     - Frequency of A at fine 0 (GHz)
      - Pushing (MHz/V)
-     - Mean fine step (kHz)
+     - Fine step (kHz)
      - Pushing (fine LSB per mV)
-     - Swing drift into the window
+     - CPU time (min)
    * - tt
-     - 5.830
-     - -414
-     - 330.4
-     - -1.25
-     - -0.05%
+     - TT_F
+     - TT_P
+     - TT_L
+     - TT_Q
+     - TT_C
    * - slow_cold
-     - 5.967
-     - -1003
-     - 307.1
-     - -3.27
-     - -0.16%
+     - SC_F
+     - SC_P
+     - SC_L
+     - SC_Q
+     - SC_C
    * - fast_hot
-     - 5.749
-     - -144
-     - 364.8
-     - -0.39
-     - -0.02%
+     - FH_F
+     - FH_P
+     - FH_L
+     - FH_Q
+     - FH_C
 
-These figures and the shares below were read with a stiffer pair-node bias
-than the one in the circuit (0.2 kOhm divider segments and 2 kOhm to each pair
-node, against 0.65 kOhm and 3 kOhm), which was tried and not taken
-(:doc:`failures`). The pushing was the same within 0.5% (-1008 MHz/V at
-slow_cold with the circuit's bias), because the divider's impedance sets how
-fast the bias recovers, not where it settles.
+The frequency lies below 5.8 GHz because the extracted array adds its
+wiring to the tank, and the inductance is chosen again at integration.
 
 Share of each source
 --------------------
 
-The share decks are development runs and are not yet in the project as a
-bench or make target, so the table below cannot be rerun from it
-(``signoff/pending``, ``pushing_reduction``). Each share comes from a deck
-built from the tt run of ``benches/pushing.sp``,
-in which the ``dco`` has one supply port per part. A reference oscillator has
-every part at ``vdd`` + 10 mV, and each other oscillator holds one part at
-``vdd`` while the rest move. The share is the reference's frequency minus the
-other's, over 10 mV. An oscillator with every part held gives the whole
-one-sided pushing of the same deck. The decks read from 18 ns, since the
-pair-node drift is common to every oscillator of a deck and drops out of the
-differences.
+The shares below were read on the earlier circuit (schematic fine array,
+1.77 nH) with three oscillators and a stiffer pair-node bias than the one
+built, by development decks that are not part of the project, so they
+cannot be rerun from it. That circuit pushed -414, -1003 and -144 MHz/V at
+tt, slow_cold and fast_hot. In each share deck the ``dco`` had one supply
+port per part, a reference oscillator had every part at ``vdd`` + 10 mV,
+and each other oscillator held one part at ``vdd``.
 
-.. list-table:: Shares at tt, coarse 32, fine 0 (schematic, share decks from ``benches/pushing.sp``)
+.. list-table:: Shares at tt, coarse 32, fine 0 (earlier circuit, schematic)
    :header-rows: 1
 
    * - Part held at vdd
@@ -74,7 +110,7 @@ differences.
    * - Pair-node divider (``XRD1`` to ``XRD9``)
      - -37
      - 9%
-   * - Coarse bank drivers and off-plate pull-ups
+   * - Coarse bank drivers and off-plate keepers
      - -15
      - 4%
    * - Thermometer drivers of the 127 units
@@ -83,46 +119,10 @@ differences.
    * - Buffers
      - +9
      - -2%
-   * - Sum of the parts
-     - -405
-     - 98%
-   * - Every part held (same deck)
-     - -408
-     - 99%
-
-The shares are relative to the -414 MHz/V of the bench. The reference
-oscillator reads 5.829410 GHz in one deck and 5.829360 GHz in the other, so a
-share carries about 5 MHz/V of uncertainty from the time grid.
-
-The unit map (:doc:`unit_map`) predicts the divider's share from the unit's
-capacitance slope at fine 0: 10.5 aF per 100 mV at tt and 0.4 V swing gives
--28 MHz/V over 127 units, against -37 MHz/V measured in the oscillator. At
-fine 127 the sign turns, because the step itself falls by 25 aF per 100 mV.
 
 The core dominates. Its cross-coupled devices make about half of the tank
 capacitance, and their capacitance follows the swing and the common mode,
-which follow ``vdd`` while the core runs limited by the supply rather than by
-its tail.
-
-Changes considered
-------------------
-
-No cheap change in the array cuts the pushing by a clear factor. Holding the
-divider, the thermometer drivers and the coarse bank on a supply that does not
-move at all would remove 59 MHz/V of 414 MHz/V at tt (14%). Feeding the
-divider alone from a quiet node would remove 9%, and it would leave the unit
-step and the pair-node recovery (set by the resistors to the pair nodes and
-the tap's resistance) where they are.
-
-The pushing must be cut at the core. The swing must be set by the tail at
-every corner, or the core devices must see a supply that does not follow
-``vdd``. Both move the start-up margin and the operating point
-(``signoff/pending``, ``core_operating_point_rows``), so neither is a cheap
-change, and neither is proposed here with numbers.
-
-Limitations
------------
-
-The shares were run at tt only. At slow_cold the pushing is 2.4 times that of
-tt, and its split is not measured. All figures come from the schematic with
-the estimated array well and wiring, not from the extracted array.
+which follow ``vdd`` while the core is limited by the supply rather than by
+its tail. No change in the array cuts the pushing by a
+clear factor. The swing must be set by the tail at every corner, or the
+core must see a supply that does not follow ``vdd``.
