@@ -169,3 +169,28 @@ range itself must grow to close this crossing.
 The start-up margin is under 2 and the tail runs in triode wherever the
 transistors are slow or the supply is 1.08 V. These are the limits of the
 core described in the design review and are not mended yet.
+
+Coarse bank at the crossings
+----------------------------
+
+The coarse columns of the first table predate the pulsed pull-ups. The
+coarse cell and the bank bench (:doc:`design`, Coarse bank) were run again
+at the crossings with the cell of 0.5 x 20 um keepers and 1.98 um MIMs, the
+bank through ``scripts/crossings.py`` and its post-processor
+(``python3 -m whittlestep.bank FOLDER``). The bank is driven at 0.6 V
+differential peak where the supply is 1.08 V and at 0.85 V where it is
+1.32 V.
+
+.. list-table:: Coarse cell and bank at the crossings (schematic)
+   :header-rows: 1
+
+   * - Crossing
+     - ``coarse_on_ns`` / ``coarse_off_ns``
+     - Bank error 10 ns after 31 to 32 / 32 to 31 (aF)
+     - Bank LSB (fF)
+     - Bank on/off ratio
+     - Bank loss at code 0 / 63 (kOhm)
+XTABLE
+With the 0.5 x 25 um keepers of the first pulsed bank the ratio at
+``ss_cold_bcs`` was 2.96, under the 3 of the row ``bank_on_off_ratio``
+(:doc:`failures`).

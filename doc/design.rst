@@ -126,7 +126,11 @@ therefore sends an active-low pulse on ``pullup`` from the rise of ``sel``
 until an RC-delayed copy of it arrives, and a minimum PMOS in each cell lifts
 its plate to ``vdd`` within the pulse. The keepers (rhigh, about 60 kOhm to
 ``sel``) then only hold the plates and absorb the charge that the PMOS
-injects as it turns off. The pulse lasts about 1 ns at tt.
+injects as it turns off. The pulse lasts 0.9, 1.5 and 0.5 ns at tt,
+slow_cold and fast_hot (bank alone at 0.8 V differential peak, schematic).
+The driver's PMOS is three times the usual ratio, because ``sel`` must
+rise against the keepers of every cell of the bit while the pull-downs
+still hold the plates at 0 V (:doc:`failures`).
 
 .. list-table:: Bit driver ports (``coarse_driver`` in ``spice/coarse_bank.spice``)
    :header-rows: 1
@@ -164,45 +168,49 @@ period after the edge to 3 aF, a tenth of a 30 aF fine step.
      - slow_cold
      - fast_hot
    * - Error 10 ns after 31 to 32 / 32 to 31 (aF)
-     - 0.010 / 0.003
-     - 0.34 / 0.17
-     - 0.005 / 0.005
+     - 0.000 / -0.002
+     - 0.21 / 0.07
+     - 0.007 / 0.007
    * - Last period outside 3 aF, after the edge (ns)
-     - 4.5 / 4.0
-     - 6.9 / 5.8
-     - 2.4 / 1.4
+     - 4.1 / 3.8
+     - 6.5 / 5.5
+     - 2.1 / 1.7
    * - LSB, differential (fF)
-     - 2.173
-     - 2.428
-     - 1.912
+     - 2.174
+     - 2.427
+     - 1.913
    * - Off-state, code 0 (fF)
-     - 62.1
-     - 64.5
-     - 59.7
+     - 58.2
+     - 60.4
+     - 56.2
    * - On/off ratio, code 63 over code 0
-     - 3.21
-     - 3.37
-     - 3.02
+     - 3.35
+     - 3.53
+     - 3.14
    * - MSB step against the LSB (DNL)
      - 0.000
      - 0.000
      - 0.000
    * - Parallel resistance across the tank, code 0 (kOhm)
-     - 5.28
-     - 6.92
-     - 3.61
+     - 4.11
+     - 5.44
+     - 2.80
    * - Parallel resistance across the tank, code 63 (kOhm)
-     - 3.61
-     - 2.45
-     - 4.44
+     - 3.76
+     - 2.55
+     - 4.62
 
+The table was read before the driver's PMOS was widened, which changes
+only how fast ``sel`` rises, and has not been run again at these corners.
 The MIM is at its own corner in each column (wcs at slow_cold, bcs at
 fast_hot), so the LSB moves with it. The two resistances are the bank's
 entries in the tank resistance table. At code 0 the keepers set the loss,
 and at code 63 the on-resistance of the switches does. The keepers of
-0.5 x 25 um replace the 0.5 x 40 um ones of the first bank, which read
+0.5 x 20 um replace the 0.5 x 40 um ones of the first bank, which read
 8.8 kOhm at code 0 at tt, because their parasitic capacitance held the
-on/off ratio at 2.84 on the same bench.
+on/off ratio at 2.84 on the same bench. Note that the code-0 loss at
+fast_hot (2.8 kOhm) is a quarter of the conductance of a 700 Ohm tank, so
+the start-up margin at coarse 0 must be read with this bank.
 
 After the pulse the bank's error falls with about 1 ns at tt and 1.7 ns at
 slow_cold, from 20 to 35 aF, so the bound is met with a margin of about

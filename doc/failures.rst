@@ -535,3 +535,16 @@ schematic). The keepers are now 0.5 x 20 um (about 60 kOhm) and the MIMs
 1.98 x 1.98 um, which keep the LSB at 2.17 fF at tt and raise the ratio to
 3.35 at tt. The cost is more loss at code 0: 4.1 kOhm across the tank at
 tt, against 8.8 kOhm with the first keepers.
+
+Bit driver held low by the keepers
+----------------------------------
+
+At ss, 1.08 V, -20 C with bcs resistors every bank copy that turned bits
+off read the capacitance of code 63 from 1.4 ns on (bank bench at the
+crossing, schematic). When a bit turns off, its driver raises ``sel``
+through the keepers of all its cells into plates that the pull-downs hold
+at 0 V until ``sel`` crosses the cells' own inverters. With 60 kOhm keepers
+the driver's PMOS lost that contest and ``sel`` stopped at 0.46 V, so the
+pull-downs stayed on and the ``pullup`` pulse never ended. The driver's PMOS
+is now three times the usual ratio, and ``sel`` reaches ``vdd`` there with
+a pulse of 1.0 ns.

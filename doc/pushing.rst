@@ -66,26 +66,31 @@ Results
      - Pushing (fine LSB per mV)
      - CPU time (min)
    * - tt
-     - TT_F
-     - TT_P
-     - TT_L
-     - TT_Q
-     - TT_C
+     - 5.518
+     - -299
+     - 137.2
+     - -2.18
+     - 8.3
    * - slow_cold
-     - SC_F
-     - SC_P
-     - SC_L
-     - SC_Q
-     - SC_C
+     - 5.626
+     - -777
+     - 127.7
+     - -6.08
+     - 7.7
    * - fast_hot
-     - FH_F
-     - FH_P
-     - FH_L
-     - FH_Q
-     - FH_C
+     - 5.460
+     - -88
+     - 153.5
+     - -0.57
+     - 8.2
 
 The frequency lies below 5.8 GHz because the extracted array adds its
-wiring to the tank, and the inductance is chosen again at integration.
+wiring to the tank, and the inductance is chosen again at integration. The
+fine step is about half that of the schematic array, as the drawn array's
+unit step is (:doc:`layout`). The CPU times were taken with other runs on
+the machine and lie above the 6 minutes a corner that the bench aims at.
+Two oscillators cost 15 to 17 CPU-s per simulated ns together with the
+extracted array, so the aim needs the run to end near 11 ns.
 
 Share of each source
 --------------------

@@ -69,7 +69,11 @@ COARSE_DRIVER = """\
 * the plates of the cells that turn off.
 .subckt coarse_driver coarse sel pullup vdd vss width=0.3
 XDN sel coarse vss vss sg13_lv_nmos w={width*1e-6} l=0.13u ng=1
-XDP sel coarse vdd vdd sg13_lv_pmos w={2*width*1e-6} l=0.13u ng=1
+* The PMOS is three times the usual ratio, because the cells' keepers
+* load sel into plates that the pull-downs hold at 0 V until sel rises.
+* At the usual ratio sel stuck at 0.46 V at ss, 1.08 V, -20 C with bcs
+* resistors, and every cell of the bit stayed lifted.
+XDP sel coarse vdd vdd sg13_lv_pmos w={6*width*1e-6} l=0.13u ng=1
 
 * delayed copy of sel
 XRL sel slow vss rhigh w=0.5u l=6u b=0
