@@ -190,7 +190,14 @@ differential peak where the supply is 1.08 V and at 0.85 V where it is
      - Bank LSB (fF)
      - Bank on/off ratio
      - Bank loss at code 0 / 63 (kOhm)
-XTABLE
+   * - ``ss_cold_bcs``
+     - not run again
+     - -0.0003 / -0.0003
+     - 1.892
+     - 3.08
+     - 3.71 / 3.73
+
+The other three crossings were not run with this cell yet.
 With the 0.5 x 25 um keepers of the first pulsed bank the ratio at
 ``ss_cold_bcs`` was 2.96, under the 3 of the row ``bank_on_off_ratio``
 (:doc:`failures`).
