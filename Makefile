@@ -119,8 +119,8 @@ layout-image: build/gds/fine_core.gds
 crossings: netlists
 	python3 scripts/crossings.py
 
-# Supply pushing of the whole oscillator at every corner. It takes about
-# 20 minutes a corner and stays outside CI.
+# Supply pushing of the whole oscillator at every corner, as CI runs it,
+# about 8 CPU-minutes a corner
 .PHONY: pushing
 
 pushing: all
@@ -128,8 +128,8 @@ pushing: all
 	    signoff sim signoff/whittlestep.toml pushing --corner $$corner --out build/signoff/pushing_$$corner || exit 1; \
 	done
 
-# Operating point of the core at coarse 0 and 63 at every corner. It takes
-# about 15 minutes a corner and stays outside CI.
+# Operating point of the core at coarse 0 and 63 at every corner, as CI
+# runs it, about 25 s a corner
 .PHONY: oppoint
 
 oppoint: all

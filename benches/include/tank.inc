@@ -1,6 +1,7 @@
 * Tank inductance
 * It puts the middle coarse codes near 5.8 GHz with the fixed capacitance of
-* the schematic array, and keeps both ends of the coarse range with margin
-* at every corner. Every whole-oscillator bench and whittlestep.stimulus
-* read it from here.
-.param ltank=1.77n
+* the extracted array and the coupled-gate core: coarse 0 fine 0 runs at
+* 6.27, 6.35 and 6.19 GHz and coarse 63 fine 127 at 5.42, 5.40 and 5.43 GHz
+* at tt, slow_cold and fast_hot (coarse bench, extracted array). Every
+* whole-oscillator bench and whittlestep.stimulus read it from here.
+.param ltank=1.56n
