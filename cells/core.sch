@@ -80,8 +80,8 @@ N 20 -100 60 -100 {}
 C {devices/lab_pin.sym} 60 -100 2 0 {name=l22 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -150 100 0 0 {name=MT
 l=0.5u
-w=240u
-ng=60
+w=256u
+ng=64
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
@@ -202,7 +202,7 @@ lvs_format="R@name @pinlist @value \\$SUB=@body \\$[@model\\\\] w=@w l=@l b=@b"
 N 820 -280 820 -310 {}
 C {devices/lab_pin.sym} 820 -310 1 0 {name=l43 sig_type=std_logic lab=dtop}
 N 820 -220 820 -190 {}
-C {devices/lab_pin.sym} 820 -190 3 0 {name=l44 sig_type=std_logic lab=vgate}
+C {devices/lab_pin.sym} 820 -190 3 0 {name=l44 sig_type=std_logic lab=vref}
 C {sg13g2_pr/rppd.sym} 820 -50 0 0 {name=RD2
 w=1u
 l=5.67u
@@ -215,7 +215,7 @@ format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"
 lvs_format="R@name @pinlist @value \\$SUB=@body \\$[@model\\\\] w=@w l=@l b=@b"
 }
 N 820 -80 820 -110 {}
-C {devices/lab_pin.sym} 820 -110 1 0 {name=l45 sig_type=std_logic lab=vgate}
+C {devices/lab_pin.sym} 820 -110 1 0 {name=l45 sig_type=std_logic lab=vref}
 N 820 -20 820 10 {}
 C {devices/lab_pin.sym} 820 10 3 0 {name=l46 sig_type=std_logic lab=d2}
 C {sg13g2_pr/rppd.sym} 940 -50 0 0 {name=RD3
@@ -314,14 +314,169 @@ N 1520 -150 1560 -150 {}
 C {devices/lab_pin.sym} 1560 -150 2 0 {name=l62 sig_type=std_logic lab=vss}
 T {core: complementary cross-coupled pair, NMOS gates coupled to the tank} -900 -560 0 0 0.45 0.45 {}
 T {PMOS 96u / 0.2u: lower |Vt| than 0.13u at slow_cold, gmp for a margin of 2 at coarse 63} -300 -480 0 0 0.3 0.3 {}
-T {Tail 240u / 0.5u is 15 times the 16u / 0.5u bias diode: 1.5 mA} -300 180 0 0 0.3 0.3 {}
+T {Tail 256u / 0.5u is 16 times the 16u / 0.5u bias diode: 1.6 mA, for a margin of 2 at slow_cold, coarse 63} -300 180 0 0 0.3 0.3 {}
 T {MIM coupling of 0.9 or more at 5.8 GHz. The bottom plate sits on the tank,
 so its parasitic lands where the bank already holds 500 fF} 300 -520 0 0 0.3 0.3 {}
-T {Gate resistors are 10 Rp or more, under a tenth of the tank's loss.
-They and the MIMs set the gates' common-mode recovery} 300 40 0 0 0.3 0.3 {}
+T {Gate resistors are 10 Rp or more, under a tenth of the tank's loss} 300 40 0 0 0.3 0.3 {}
 T {estimate: 10 fF of wiring on each gate} 300 160 0 0 0.3 0.3 {}
 T {Six equal rppd segments: 5/6 of vdd at every sheet corner.
-MS opens the divider while en is low, so the gates fall to vss} 800 -560 0 0 0.3 0.3 {}
+MS opens the divider while en is low} 800 -560 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 300 400 0 0 {name=RSN
+w=0.5u
+l=86u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"
+lvs_format="R@name @pinlist @value \\$SUB=@body \\$[@model\\\\] w=@w l=@l b=@b"
+}
+N 300 370 300 340 {}
+C {devices/lab_pin.sym} 300 340 1 0 {name=lRSNa sig_type=std_logic lab=sense}
+N 300 430 300 460 {}
+C {devices/lab_pin.sym} 300 460 3 0 {name=lRSNb sig_type=std_logic lab=gtn}
+C {sg13g2_pr/rppd.sym} 400 400 0 0 {name=RSP
+w=0.5u
+l=86u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"
+lvs_format="R@name @pinlist @value \\$SUB=@body \\$[@model\\\\] w=@w l=@l b=@b"
+}
+N 400 370 400 340 {}
+C {devices/lab_pin.sym} 400 340 1 0 {name=lRSPa sig_type=std_logic lab=sense}
+N 400 430 400 460 {}
+C {devices/lab_pin.sym} 400 460 3 0 {name=lRSPb sig_type=std_logic lab=gtp}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=MA
+l=0.26u
+w=20u
+ng=4
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
+lvs_format="M@name @pinlist @model w=@w l=@l ng=@ng"
+}
+N 820 370 820 340 {}
+C {devices/lab_pin.sym} 820 340 1 0 {name=lMAd sig_type=std_logic lab=vgate}
+N 780 400 750 400 {}
+C {devices/lab_pin.sym} 750 400 0 0 {name=lMAg sig_type=std_logic lab=sense}
+N 820 430 820 460 {}
+C {devices/lab_pin.sym} 820 460 3 0 {name=lMAs sig_type=std_logic lab=ota}
+N 820 400 860 400 {}
+C {devices/lab_pin.sym} 860 400 2 0 {name=lMAb sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 400 0 0 {name=MB
+l=0.26u
+w=20u
+ng=4
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
+lvs_format="M@name @pinlist @model w=@w l=@l ng=@ng"
+}
+N 1020 370 1020 340 {}
+C {devices/lab_pin.sym} 1020 340 1 0 {name=lMBd sig_type=std_logic lab=mirror}
+N 980 400 950 400 {}
+C {devices/lab_pin.sym} 950 400 0 0 {name=lMBg sig_type=std_logic lab=vref}
+N 1020 430 1020 460 {}
+C {devices/lab_pin.sym} 1020 460 3 0 {name=lMBs sig_type=std_logic lab=ota}
+N 1020 400 1060 400 {}
+C {devices/lab_pin.sym} 1060 400 2 0 {name=lMBb sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 200 0 0 {name=MPD
+l=0.5u
+w=64u
+ng=16
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
+lvs_format="M@name @pinlist @model w=@w l=@l ng=@ng"
+}
+N 1020 170 1020 140 {}
+C {devices/lab_pin.sym} 1020 140 1 0 {name=lMPDd sig_type=std_logic lab=vdd}
+N 980 200 950 200 {}
+C {devices/lab_pin.sym} 950 200 0 0 {name=lMPDg sig_type=std_logic lab=mirror}
+N 1020 230 1020 260 {}
+C {devices/lab_pin.sym} 1020 260 3 0 {name=lMPDs sig_type=std_logic lab=mirror}
+N 1020 200 1060 200 {}
+C {devices/lab_pin.sym} 1060 200 2 0 {name=lMPDb sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 200 0 0 {name=MPO
+l=0.5u
+w=64u
+ng=16
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
+lvs_format="M@name @pinlist @model w=@w l=@l ng=@ng"
+}
+N 820 170 820 140 {}
+C {devices/lab_pin.sym} 820 140 1 0 {name=lMPOd sig_type=std_logic lab=vdd}
+N 780 200 750 200 {}
+C {devices/lab_pin.sym} 750 200 0 0 {name=lMPOg sig_type=std_logic lab=mirror}
+N 820 230 820 260 {}
+C {devices/lab_pin.sym} 820 260 3 0 {name=lMPOs sig_type=std_logic lab=vgate}
+N 820 200 860 200 {}
+C {devices/lab_pin.sym} 860 200 2 0 {name=lMPOb sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 600 0 0 {name=MOT
+l=0.5u
+w=32u
+ng=8
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
+lvs_format="M@name @pinlist @model w=@w l=@l ng=@ng"
+}
+N 920 570 920 540 {}
+C {devices/lab_pin.sym} 920 540 1 0 {name=lMOTd sig_type=std_logic lab=ota}
+N 880 600 850 600 {}
+C {devices/lab_pin.sym} 850 600 0 0 {name=lMOTg sig_type=std_logic lab=nbias}
+N 920 630 920 660 {}
+C {devices/lab_pin.sym} 920 660 3 0 {name=lMOTs sig_type=std_logic lab=otas}
+N 920 600 960 600 {}
+C {devices/lab_pin.sym} 960 600 2 0 {name=lMOTb sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 760 0 0 {name=MOE
+l=0.13u
+w=20u
+ng=4
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
+lvs_format="M@name @pinlist @model w=@w l=@l ng=@ng"
+}
+N 920 730 920 700 {}
+C {devices/lab_pin.sym} 920 700 1 0 {name=lMOEd sig_type=std_logic lab=otas}
+N 880 760 850 760 {}
+C {devices/lab_pin.sym} 850 760 0 0 {name=lMOEg sig_type=std_logic lab=en}
+N 920 790 920 820 {}
+C {devices/lab_pin.sym} 920 820 3 0 {name=lMOEs sig_type=std_logic lab=vss}
+N 920 760 960 760 {}
+C {devices/lab_pin.sym} 960 760 2 0 {name=lMOEb sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=MOFF
+l=0.13u
+w=1u
+ng=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
+lvs_format="M@name @pinlist @model w=@w l=@l ng=@ng"
+}
+N 1220 370 1220 340 {}
+C {devices/lab_pin.sym} 1220 340 1 0 {name=lMOFFd sig_type=std_logic lab=vgate}
+N 1180 400 1150 400 {}
+C {devices/lab_pin.sym} 1150 400 0 0 {name=lMOFFg sig_type=std_logic lab=enb}
+N 1220 430 1220 460 {}
+C {devices/lab_pin.sym} 1220 460 3 0 {name=lMOFFs sig_type=std_logic lab=vss}
+N 1220 400 1260 400 {}
+C {devices/lab_pin.sym} 1260 400 2 0 {name=lMOFFb sig_type=std_logic lab=vss}
+T {Sense resistors, about 45 kOhm each: their loss in parallel with the
+gate resistors stays above 10 Rp} 300 520 0 0 0.3 0.3 {}
+T {Common-mode amplifier: the gates' mean (sense) against the 5/6 tap (vref).
+It drives vgate like a current source, so the gates recover with about
+C / gm instead of through the gate resistors. Tail twice the bias diode} 800 100 0 0 0.3 0.3 {}
+T {PMOS mirror 64u / 0.5u: vgate leaves it only vdd / 6 of Vsd} 1000 130 0 0 0.3 0.3 {}
+T {MOFF holds vgate at vss while en is low} 1200 300 0 0 0.3 0.3 {}
 T {Every device carries its own format without m=,
 because the kit symbol prints m=1 on a subcircuit call.
 R and C keep an m=1 attribute for the kit's value expressions.} -900 300 0 0 0.3 0.3 {}
