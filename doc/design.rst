@@ -149,12 +149,13 @@ Core, bias and buffer
 
 The core is a complementary cross-coupled pair whose NMOS gates are not on
 the tank. Each NMOS gate is coupled to the opposite tank node through a
-25 x 25 um MIM (0.94 pF) and biased through 5 kOhm of rppd from a tap at
-5/6 of ``vdd``, so the tail node sits one NMOS Vgs below that tap instead of
-below the PMOS Vsg and the NMOS Vgs in series. The inductor shorts ``tankp``
+25 x 25 um MIM (0.94 pF) and biased through 5 kOhm of rppd from ``vgate``,
+which a common-mode amplifier holds so that the mean of the two gates
+equals a tap at 5/6 of ``vdd``. The tail node therefore sits one NMOS Vgs
+below that tap instead of below the PMOS Vsg and the NMOS Vgs in series. The inductor shorts ``tankp``
 to ``tankn`` at DC, so the PMOS pair cannot latch. The tail mirrors the
-bias diode 15 times (1.5 mA from the 100 uA of ``iref``), and the buffers
-mirror the same ``nbias``.
+bias diode 16 times (1.6 mA from the 100 uA of ``iref``), and the buffers
+and the gate amplifier mirror the same ``nbias``.
 
 .. list-table:: Core, bias and buffer devices
    :header-rows: 1
@@ -178,15 +179,27 @@ mirror the same ``nbias``.
    * - ``core``
      - ``RGN``, ``RGP``
      - rppd 0.5/9.5 um, about 5 kOhm
-     - 11 times the largest loaded-tank Rp (444 Ohm), about 3% of the tank's loss
+     - 4.5 kOhm with the sense resistors in parallel, 10 times the largest loaded-tank Rp
+   * - ``core``
+     - ``RSN``, ``RSP``
+     - rppd 0.5/86 um, about 45 kOhm
+     - sense the gates' mean at ``sense`` with little added loss
+   * - ``core``
+     - ``MA``, ``MB``, ``MPD``, ``MPO``
+     - NMOS 20/0.26 um, PMOS 64/0.5 um
+     - the gate amplifier; the wide, long mirror keeps its offset near 25 mV with ``vdd`` / 6 of Vsd on ``MPO``
+   * - ``core``
+     - ``MOT``, ``MOE``, ``MOFF``
+     - 32/0.5 um, 20/0.13 um, 1/0.13 um
+     - amplifier tail of twice the bias diode (200 uA), its ``en`` switch, and the hold of ``vgate`` at ``vss`` while ``en`` is low
    * - ``core``
      - ``RD1`` to ``RD6``, ``MS``
      - six rppd segments of about 1.5 kOhm, PMOS switch 20/0.13 um
-     - 5/6 of ``vdd`` at every sheet corner; ``MS`` opens the divider while ``en`` is low
+     - ``vref`` at 5/6 of ``vdd`` at every sheet corner; ``MS`` opens the divider while ``en`` is low
    * - ``core``
      - ``MT``
-     - 240/0.5 um
-     - 15 times the bias diode
+     - 256/0.5 um
+     - 16 times the bias diode, for a start-up margin of 2 at slow_cold, coarse 63
    * - ``bias``
      - ``MD``, ``R1``, ``C1``
      - 16/0.5 um, rppd 0.5/1 um, cap_cmim 12 x 12 um
@@ -200,16 +213,26 @@ mirror the same ``nbias``.
      - 1/0.13 um, 0.3/0.13 um
      - open the mirror leg and lift ``pbias`` while ``en`` is low
 
-The gates' common mode recovers through the gate resistors and the
-divider's Thevenin resistance into the MIMs, with about 8 ns. That is the
-longest time constant of the core and counts in the settling budget.
+The growing swing pumps the gates' common mode through their nonlinear
+capacitance, and the tank's common mode, which rises by about 90 mV as the
+swing builds, pushes it through the MIMs. Behind passive resistors the
+gates recovered with (Rg / 2 + Rtap) x 2 (Cmim + Cgate), about 8 ns, and
+the frequency follows them at about 0.26 MHz per mV (:doc:`failures`).
+The amplifier therefore senses the gates' mean through ``RSN`` and ``RSP``
+and drives ``vgate`` like a current source, so the gates recover with
+about 2 (Cmim + Cgate) / gm, near 2 ns, whatever the gate resistors. In a
+30 ns kicked run at tt (coarse 32, fine 64, core schematic, extracted
+array) the gates' mean stood within 0.1 mV of its final value from 10 ns,
+where the passive bias still left 12 mV. Because the amplifier follows the
+gates' mean and not ``vgate``, it does not load the differential signal.
 
 Enable
 ~~~~~~
 
 While ``en`` is low, no bias path of these cells draws current from
-``vdd``. The divider of the NMOS gates is open, so the gates fall to
-``vss`` and the NMOS pair and the tail are off in series. ``nbias`` stays
+``vdd``. The divider of the NMOS gates is open, the amplifier's tail is
+opened by ``MOE`` and ``MOFF`` holds ``vgate`` at ``vss``, so the gates fall
+to ``vss`` and the NMOS pair and the tail are off in series. ``nbias`` stays
 up, because ``iref`` alone would need more than 15 ns to charge the 3 pF
 on the tail gate and the bench's reference node again after enable. Each
 buffer opens its mirror leg (``MSW``) and lifts ``pbias`` to ``vdd``, and
@@ -242,31 +265,31 @@ by its transient fallback or did not converge. A corner takes about 12 s.
      - Coupling
      - Resonance at the DC point, coarse 0 / 63 (GHz)
    * - tt
-     - 2.81 / 2.34
-     - 0.174
-     - 1.44
-     - 426 / 355
-     - 0.932
-     - 5.823 / 5.072
+     - 2.46 / 2.13
+     - 0.150
+     - 1.51
+     - 363 / 313
+     - 0.928
+     - 5.837 / 5.023
    * - slow_cold
-     - 2.86 / 2.24
-     - 0.051
-     - 1.24
-     - 444 / 348
-     - 0.938
-     - 5.819 / 4.997
+     - 2.52 / 2.04
+     - 0.026
+     - 1.29
+     - 381 / 309
+     - 0.935
+     - 5.844 / 4.967
    * - fast_hot
-     - 2.71 / 2.38
-     - 0.304
-     - 1.62
-     - 411 / 360
-     - 0.924
-     - 5.826 / 5.146
+     - 2.35 / 2.15
+     - 0.283
+     - 1.71
+     - 344 / 315
+     - 0.920
+     - 5.826 / 5.090
 
 The tail headroom is the same at both codes, because the codes do not move
-the DC point. At 1.5 nH, in a copy of the same runs with only the
-inductance changed, the margin at coarse 63 is 2.30, 2.19 and 2.33 at tt,
-slow_cold and fast_hot, and at coarse 0 it is 2.79, 2.84 and 2.69. The
+the DC point. The gate amplifier's offset holds the gates about 25 mV
+below the tap at slow_cold, which leaves the tail 26 mV there. The margin
+at 1.5 nH was read only on the earlier core with the schematic array. The
 resonance at the DC point is not the oscillation frequency, which the
 ``coarse`` bench reads.
 

@@ -638,3 +638,59 @@ its neighbours, whose B devices respond by their own state, which fits a
 pattern that follows both place and code. Wider track spacing or a stronger
 first inverter would shorten it. The row ``fine_dnl`` fails on the extracted
 array until then.
+
+Gate bias from a stiff tap
+--------------------------
+
+The first attempt on the kicked drift of the coupled NMOS gates kept the
+bias passive and made it as fast as the budgets allow: 4.4 kOhm gate
+resistors, 22 x 22 um MIMs and a tap of about 250 Ohm from six 300 Ohm
+segments (0.67 mA). In a 30 ns kicked run at tt, coarse 32 fine 64 (a copy
+of the settling deck with the gate nodes saved, core schematic, extracted
+array) the swing still pumped the gates' common mode up by 58 mV at 2 ns,
+and it recovered with about 4 to 5 ns. At 9 ns it stood 12 mV high and the
+frequency 4.9 MHz low, and the frequency came within 0.3 MHz of its value
+at 29 ns only from 23 ns. The smaller MIM also lowers the coupling and the
+start-up margin, which was already 1.994 at slow_cold, coarse 63, with the
+0.94 pF MIMs (``signoff sim ... oppoint``, core schematic, extracted array).
+A passive bias stays near (Rg / 2 + Rtap) x 2 (Cmim + Cgate), and no tap can
+take it below Rg Cmim. The gates are now held by a common-mode amplifier
+(:doc:`design`, "Core, bias and buffer").
+
+Offset of the gate common-mode amplifier
+----------------------------------------
+
+The first cut of the amplifier had a PMOS mirror of 16/0.26 um. Its output
+device sees only ``vdd`` / 6 of Vsd, against a Vsg on the diode side, and
+the mirror's channel-length modulation held the gates 35 mV below the tap
+at tt and 34 mV below it at slow_cold, which cost the tail more than half
+of its 51 mV of headroom there. A mirror of 64/0.5 um leaves
+25 mV at slow_cold (gates at 0.863 V against 0.888 V with the passive bias)
+and a tail headroom of 26 mV. A cascoded mirror would remove the rest.
+
+Start-up margin at slow_cold, coarse 63
+---------------------------------------
+
+With the extracted array the margin at slow_cold, coarse 63 read 1.994
+against 2 (``signoff sim ... oppoint``, core schematic), because the
+array's loss lowers Rp at coarse 63 to 309 Ohm. Gate resistors of 8 kOhm
+with 80 kOhm sense resistors gained only 0.015, and a PMOS mirror that
+moved the gate bias gained nothing. The tail now mirrors the bias diode 16
+times (256/0.5 um), which gives 2.042 at slow_cold, coarse 63 with a tail
+headroom of 26 mV.
+
+Kicked drift at slow_cold from the pair nodes
+---------------------------------------------
+
+With the gate amplifier the kicked frequency comes within 0.3 MHz of its
+final value after 16 ns at fast_hot but only after 30 ns at slow_cold
+(``signoff sim ... settling``, core schematic, extracted array). At
+slow_cold the drift after the fine word has loaded is -1.3 MHz at 10 ns,
+-2.3 MHz at 14 ns and -1.0 MHz at 20 ns, and it then falls with about
+7.5 ns, the time constant of the fine array's pair nodes (peak +78 mV) and
+their divider tap (peak +29 mV), which the tank's common-mode rise kicks
+through the array's coupling MIMs. ``nbias`` and the tail node hold within
+a few millivolts. The core holds no lever on the pair nodes' recovery
+except the size of the tank's common-mode rise, about 90 mV at tt, which
+the PMOS pair sets as the swing grows. The pair-node bias of the array must
+settle faster before this row can be met at slow_cold.
