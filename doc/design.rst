@@ -341,9 +341,12 @@ divider loads. The tank starts to grow about 14 ns after enable at tt and
 27 ns at slow_cold, because the coupling MIMs must recharge through the
 gate resistors (:doc:`failures`), so the bench runs 60 ns.
 
-After a kick the frequency of this core drifts for longer than the 20 ns of
-the settling budget, because the swing pumps the NMOS gates' common mode up
-by about 70 mV and the gates recover with about 8 ns (:doc:`failures`). The
-``coarse``, ``tuning``, ``finedac``, ``noise`` and ``settling`` benches
-were not run on it beyond one ``coarse`` run at tt, which refused its first
-window.
+After a kick the frequency comes within 0.3 MHz of its final value after
+24, 30 and 16 ns at tt, slow_cold and fast_hot, and within 1 MHz after 16,
+22 and 10 ns (``signoff sim signoff/whittlestep.toml settling``, core
+schematic, extracted array). The gates no longer hold it. What remains
+follows the fine array's pair nodes and their divider tap, which recover
+with 6.6, 7.4 and 5.6 ns from a kick of 56, 78 and 31 mV (:doc:`failures`),
+so the 20 ns of the settling budget are met only at fast_hot. The
+``coarse``, ``tuning``, ``finedac`` and ``noise`` benches were not run on
+this core.

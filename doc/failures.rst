@@ -679,12 +679,14 @@ moved the gate bias gained nothing. The tail now mirrors the bias diode 16
 times (256/0.5 um), which gives 2.042 at slow_cold, coarse 63 with a tail
 headroom of 26 mV.
 
-Kicked drift at slow_cold from the pair nodes
----------------------------------------------
+Kicked drift from the pair nodes
+-------------------------------
 
 With the gate amplifier the kicked frequency comes within 0.3 MHz of its
-final value after 16 ns at fast_hot but only after 30 ns at slow_cold
-(``signoff sim ... settling``, core schematic, extracted array). At
+final value after 16 ns at fast_hot but only after 24 ns at tt and 30 ns
+at slow_cold (``signoff sim ... settling``, core schematic, extracted
+array). At tt the drift is -1.4 MHz at 12 ns and falls with the pair
+nodes' 6.6 ns. At
 slow_cold the drift after the fine word has loaded is -1.3 MHz at 10 ns,
 -2.3 MHz at 14 ns and -1.0 MHz at 20 ns, and it then falls with about
 7.5 ns, the time constant of the fine array's pair nodes (peak +78 mV) and
