@@ -321,12 +321,12 @@ Start-up and standby
      - 2.12
      - 210
      - 0.0036
-   * - slow_cold
-     - 30.2
-     - 1.38
-     - 1.83
-     - 174
-     - 0.00003
+   * - slow_cold, gate amplifier
+     - 21.7
+     - 1.32
+     - 2.46
+     - 0.00044
+     - 
    * - fast_hot
      - not run
      -
@@ -339,7 +339,12 @@ the fine array, which these runs still hold unswitched. The share of bias,
 core and buffers comes from a transient of those cells alone with both
 divider loads. The tank starts to grow about 14 ns after enable at tt and
 27 ns at slow_cold, because the coupling MIMs must recharge through the
-gate resistors (:doc:`failures`), so the bench runs 60 ns.
+gate resistors (:doc:`failures`), so the bench runs 60 ns. The tt row is
+from the core with the passive gate bias. With the gate amplifier, which
+drives the gates up faster, slow_cold settles after 21.7 ns, and the
+whole oscillator draws 0.00044 uA with ``en`` low, the array's divider now
+switched. signoff reports that idle figure as not measured, because it
+doubts the unit at so small a value.
 
 After a kick the frequency comes within 0.3 MHz of its final value after
 24, 30 and 16 ns at tt, slow_cold and fast_hot, and within 1 MHz after 16,
