@@ -11,8 +11,8 @@ C {devices/iopin.sym} -820 0 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} -820 40 0 0 {name=p5 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -560 -60 0 0 {name=MP1
 l=0.13u
-w=0.3u
-ng=1
+w=1.6u
+ng=2
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
@@ -20,8 +20,8 @@ lvs_format="M@name @pinlist @model w=@w l=@l ng=@ng"
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} -560 60 0 0 {name=MN1
 l=0.13u
-w=0.15u
-ng=1
+w=1.1u
+ng=2
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
@@ -45,7 +45,7 @@ N -540 60 -510 60 {lab=vss}
 C {devices/lab_pin.sym} -510 60 2 0 {name=l6 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -360 -60 0 0 {name=MP2
 l=0.13u
-w=0.3u
+w=0.6u
 ng=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -54,7 +54,7 @@ lvs_format="M@name @pinlist @model w=@w l=@l ng=@ng"
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} -360 60 0 0 {name=MN2
 l=0.13u
-w=0.15u
+w=0.3u
 ng=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -138,8 +138,11 @@ N 320 80 320 110 {lab=pairn}
 N 320 80 360 80 {lab=pairn}
 C {devices/lab_pin.sym} 360 80 2 0 {name=l20 sig_type=std_logic lab=pairn}
 T {fine_unit: opposed PMOS varactor pair on each pair node} -820 -300 0 0 0.45 0.45 {}
-T {Drivers th -> thb -> thd. Minimum inverters (PMOS 0.3u, NMOS 0.15u, L 0.13u)
-because they drive only the two small wells and two gates of the pairs.} -820 180 0 0 0.3 0.3 {}
+T {Drivers th -> thb -> thd. The first inverter (PMOS 2 x 0.8u, NMOS 2 x 0.55u)
+drives about 45 fF of drawn thb track, most of it to the next tracks,
+and must settle both its own edge and the glitch that a neighbour's
+edge couples onto it within a fraction of a 5.8 GHz period. The second
+inverter (PMOS 0.6u, NMOS 0.3u) drives only thd.} -820 180 0 0 0.3 0.3 {}
 T {Polarity: A's well is on thd and B's gate on thb, because the map
 shows C_inv above C_acc at 5.8 GHz and tank swing.
 th = 1: thd = vdd, thb = 0. A is in depletion and B in inversion.

@@ -32,6 +32,14 @@ set x_inv2 2.9
 set x_thd 3.66
 set x_free 3.87
 
+# First inverter of an active unit: two fingers each side, with the drain
+# between them, and its gates joined in poly to one input contact at the left
+set x_drive 1.2
+set y_drive_n 0.875
+set y_drive_p 2.45
+set x_input [expr {$x_drive - 0.95}]
+set y_input 1.27
+
 # The A devices sit under the free column between track bundles, so their
 # gates rise straight to the pair-node lines, clear of the thb tracks.
 set x_a $x_free
@@ -141,6 +149,16 @@ set common {l 0.13 nf 1 guard 0 viasrc 0 viadrn 0}
 set nmos [eval generate sg13g2::sg13_lv_nmos n0 w 0.15 $common viagate 0 topc 1 botc 0]
 set pmos [eval generate sg13g2::sg13_lv_pmos p0 w 0.3 $common viagate 0 topc 0 botc 1]
 
+# Drivers of the active units. The first inverter drives about 45 fF of thb
+# track, most of it to the neighbouring tracks, so it is wide enough to
+# settle a code change and its neighbours' glitch within a fraction of a
+# 5.8 GHz period. The second inverter drives only thd.
+set drive_common {l 0.13 nf 2 guard 0 viasrc 0 viadrn 0 viagate 0 topc 0 botc 0}
+set drive_nmos [eval generate sg13g2::sg13_lv_nmos n5 w 0.55 $drive_common]
+set drive_pmos [eval generate sg13g2::sg13_lv_pmos p5 w 0.8 $drive_common]
+set second_nmos [eval generate sg13g2::sg13_lv_nmos n6 w 0.3 $common viagate 0 topc 1 botc 0]
+set second_pmos [eval generate sg13g2::sg13_lv_pmos p6 w 0.6 $common viagate 0 topc 0 botc 1]
+
 # varactor pair devices, A and B alike
 set varactor_width 0.35
 set pmos_up [eval generate sg13g2::sg13_lv_pmos p1 w $varactor_width $common viagate 100 topc 1 botc 0]
@@ -191,11 +209,7 @@ proc b_row_y {block r} { return [expr {$block + ($r + 1) * $::b_pitch}] }
 
 # Draw one unit cell's devices and local wiring
 proc unit_devices {x y {a_down pmos_down} {a_up pmos_up}} {
-    global nmos pmos $a_up $a_down y_nmos y_pmos y_vdd y_jog y_an y_ap x_inv1 x_inv2 x_a
-    place $nmos [expr {$x + $x_inv1}] [expr {$y + $y_nmos}]
-    place $nmos [expr {$x + $x_inv2}] [expr {$y + $y_nmos}]
-    place $pmos [expr {$x + $x_inv1}] [expr {$y + $y_pmos}]
-    place $pmos [expr {$x + $x_inv2}] [expr {$y + $y_pmos}]
+    global $a_up $a_down y_vdd y_jog y_an y_ap x_a
     place [set $a_down] [expr {$x + $x_a}] [expr {$y + $y_an}]
     place [set $a_up] [expr {$x + $x_a}] [expr {$y + $y_ap}]
 
@@ -221,30 +235,42 @@ proc unit_devices {x y {a_down pmos_down} {a_up pmos_up}} {
 
 # Active unit: th -> thb -> thd, thb tapped onto track r
 proc unit_active {x y r c} {
-    global y_nmos y_pmos y_vdd y_jog y_an y_ap x_inv1 x_inv2 x_a x_thd x_free
+    global y_nmos y_pmos y_vdd y_jog y_an y_ap x_inv2 x_a x_thd x_free
+    global drive_nmos drive_pmos second_nmos second_pmos x_drive y_drive_n y_drive_p x_input y_input
     unit_devices $x $y
+    place $drive_nmos [expr {$x + $x_drive}] [expr {$y + $y_drive_n}]
+    place $drive_pmos [expr {$x + $x_drive}] [expr {$y + $y_drive_p}]
+    place $second_nmos [expr {$x + $x_inv2}] [expr {$y + $y_nmos}]
+    place $second_pmos [expr {$x + $x_inv2}] [expr {$y + $y_pmos}]
 
-    # join the gates of each inverter in poly
-    foreach xg [list $x_inv1 $x_inv2] {
-        rect poly [expr {$x + $xg - 0.065}] [expr {$y + $y_nmos + 0.5}] \
-            [expr {$x + $xg + 0.065}] [expr {$y + $y_pmos - 0.5}]
+    # first inverter: both fingers in poly from the NMOS to the PMOS, a bar
+    # below the thb band to the input contact
+    foreach side {-1 1} {
+        set xg [expr {$x + $x_drive + $side * 0.255}]
+        rect poly [expr {$xg - 0.065}] [expr {$y + $y_drive_n}] [expr {$xg + 0.065}] [expr {$y + $y_drive_p}]
     }
+    rect poly [expr {$x + $x_input - 0.15}] [expr {$y + 1.22}] [expr {$x + $x_drive + 0.32}] [expr {$y + 1.36}]
+    rect poly [expr {$x + $x_input - 0.15}] [expr {$y + $y_input - 0.15}] [expr {$x + $x_input + 0.15}] [expr {$y + $y_input + 0.15}]
+    contact polycont [expr {$x + $x_input}] [expr {$y + $y_input}]
+    rect metal1 [expr {$x + $x_input - 0.13}] [expr {$y + $y_input - 0.13}] [expr {$x + $x_input + 0.13}] [expr {$y + $y_input + 0.13}]
 
-    # sources to the rails
-    rect metal1 [expr {$x + $x_inv1 - 0.435}] [expr {$y + 0.3}] [expr {$x + $x_inv1 - 0.135}] [expr {$y + $y_nmos}]
+    # first inverter: outer fingers to the rails, the shared drain up across the thb band
+    foreach side {-1 1} {
+        set x1 [expr {$x + $x_drive + $side * 0.38}]
+        set x2 [expr {$x + $x_drive + $side * 0.64}]
+        rect metal1 [expr {min($x1, $x2)}] [expr {$y + 0.3}] [expr {max($x1, $x2)}] [expr {$y + $y_drive_n}]
+        rect metal1 [expr {min($x1, $x2)}] [expr {$y + $y_drive_p}] [expr {max($x1, $x2)}] [expr {$y + $y_vdd - 0.15}]
+    }
+    rect metal1 [expr {$x + $x_drive - 0.13}] [expr {$y + $y_drive_n}] [expr {$x + $x_drive + 0.13}] [expr {$y + $y_drive_p}]
+
+    # second inverter: gates in poly, sources to the rails
+    rect poly [expr {$x + $x_inv2 - 0.065}] [expr {$y + $y_nmos + 0.5}] \
+        [expr {$x + $x_inv2 + 0.065}] [expr {$y + $y_pmos - 0.5}]
     rect metal1 [expr {$x + $x_inv2 - 0.435}] [expr {$y + 0.3}] [expr {$x + $x_inv2 - 0.135}] [expr {$y + $y_nmos}]
-    rect metal1 [expr {$x + $x_inv1 - 0.405}] [expr {$y + $y_pmos}] [expr {$x + $x_inv1 - 0.105}] [expr {$y + $y_vdd - 0.15}]
     rect metal1 [expr {$x + $x_inv2 - 0.405}] [expr {$y + $y_pmos}] [expr {$x + $x_inv2 - 0.105}] [expr {$y + $y_vdd - 0.15}]
 
-    # input pad under the th label
-    rect metal1 [expr {$x + $x_inv1 - 0.25}] [expr {$y + $y_nmos + 0.265}] [expr {$x + $x_inv1 + 0.25}] [expr {$y + $y_nmos + 0.475}]
-    rect metal1 [expr {$x + $x_inv1 - 0.25}] [expr {$y + $y_pmos - 0.475}] [expr {$x + $x_inv1 + 0.25}] [expr {$y + $y_pmos - 0.265}]
-
-    # thb band, first drains and second gates
+    # thb band from the first drain to the second gates
     rect metal1 [expr {$x + 0.15}] [expr {$y + 1.59}] [expr {$x + 3.45}] [expr {$y + 1.81}]
-    rect metal1 [expr {$x + $x_inv1 + 0.135}] [expr {$y + $y_nmos - 0.08}] [expr {$x + $x_inv1 + 0.65}] [expr {$y + $y_nmos + 0.08}]
-    rect metal1 [expr {$x + $x_inv1 + 0.105}] [expr {$y + $y_pmos - 0.08}] [expr {$x + $x_inv1 + 0.65}] [expr {$y + $y_pmos + 0.08}]
-    rect metal1 [expr {$x + $x_inv1 + 0.45}] [expr {$y + $y_nmos - 0.08}] [expr {$x + $x_inv1 + 0.65}] [expr {$y + $y_pmos + 0.08}]
     rect metal1 [expr {$x + $x_inv2 - 0.215}] [expr {$y + $y_nmos + 0.265}] [expr {$x + $x_inv2 + 0.215}] [expr {$y + $y_pmos - 0.265}]
 
     # thb onto its track
@@ -282,8 +308,12 @@ proc unit_active {x y r c} {
 
 # Dummy unit: every device shorted to a supply
 proc unit_dummy {x y} {
-    global y_nmos y_pmos y_vdd y_jog y_an y_ap x_inv1 x_inv2 x_a x_thd
+    global nmos pmos y_nmos y_pmos y_vdd y_jog y_an y_ap x_inv1 x_inv2 x_a x_thd
     unit_devices $x $y pmos_down_plain pmos_up_plain
+    foreach xg [list $x_inv1 $x_inv2] {
+        place $nmos [expr {$x + $xg}] [expr {$y + $y_nmos}]
+        place $pmos [expr {$x + $xg}] [expr {$y + $y_pmos}]
+    }
     foreach xg [list $x_inv1 $x_inv2] {
         rect metal1 [expr {$x + $xg - 0.435}] [expr {$y + 0.3}] [expr {$x + $xg + 0.435}] [expr {$y + $y_nmos + 0.475}]
         rect metal1 [expr {$x + $xg - 0.405}] [expr {$y + $y_pmos - 0.475}] [expr {$x + $xg + 0.405}] [expr {$y + $y_vdd - 0.15}]
@@ -303,7 +333,7 @@ for {set r -1} {$r <= $rows} {incr r} {
         set x [unit_x $c]
         if {[info exists code_at($r,$c)] && $code_at($r,$c) < $units} {
             unit_active $x $y $r $c
-            set input($code_at($r,$c)) [list [expr {$x + $x_inv1}] [expr {$y + $y_nmos + 0.37}]]
+            set input($code_at($r,$c)) [list [expr {$x + $x_input}] [expr {$y + $y_input}]]
         } else {
             unit_dummy $x $y
         }
