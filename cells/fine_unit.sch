@@ -11,7 +11,7 @@ C {devices/iopin.sym} -820 0 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} -820 40 0 0 {name=p5 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -560 -60 0 0 {name=MP1
 l=0.13u
-w=1.6u
+w=1.4u
 ng=2
 model=sg13_lv_pmos
 spiceprefix=X
@@ -20,7 +20,7 @@ lvs_format="M@name @pinlist @model w=@w l=@l ng=@ng"
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} -560 60 0 0 {name=MN1
 l=0.13u
-w=1.1u
+w=1.2u
 ng=2
 model=sg13_lv_nmos
 spiceprefix=X
@@ -138,7 +138,7 @@ N 320 80 320 110 {lab=pairn}
 N 320 80 360 80 {lab=pairn}
 C {devices/lab_pin.sym} 360 80 2 0 {name=l20 sig_type=std_logic lab=pairn}
 T {fine_unit: opposed PMOS varactor pair on each pair node} -820 -300 0 0 0.45 0.45 {}
-T {Drivers th -> thb -> thd. The first inverter (PMOS 2 x 0.8u, NMOS 2 x 0.55u)
+T {Drivers th -> thb -> thd. The first inverter (PMOS 2 x 0.7u, NMOS 2 x 0.6u)
 drives about 45 fF of drawn thb track, most of it to the next tracks,
 and must settle both its own edge and the glitch that a neighbour's
 edge couples onto it within a fraction of a 5.8 GHz period. The second

@@ -35,8 +35,9 @@ set x_free 3.87
 # First inverter of an active unit: two fingers each side, with the drain
 # between them, and its gates joined in poly to one input contact at the left
 set x_drive 1.2
-set y_drive_n 0.875
-set y_drive_p 2.45
+set y_drive_n 0.98
+set y_drive_p 2.3
+set y_second_p 2.35
 set x_input [expr {$x_drive - 0.95}]
 set y_input 1.27
 
@@ -154,8 +155,8 @@ set pmos [eval generate sg13g2::sg13_lv_pmos p0 w 0.3 $common viagate 0 topc 0 b
 # settle a code change and its neighbours' glitch within a fraction of a
 # 5.8 GHz period. The second inverter drives only thd.
 set drive_common {l 0.13 nf 2 guard 0 viasrc 0 viadrn 0 viagate 0 topc 0 botc 0}
-set drive_nmos [eval generate sg13g2::sg13_lv_nmos n5 w 0.55 $drive_common]
-set drive_pmos [eval generate sg13g2::sg13_lv_pmos p5 w 0.8 $drive_common]
+set drive_nmos [eval generate sg13g2::sg13_lv_nmos n5 w 0.6 $drive_common]
+set drive_pmos [eval generate sg13g2::sg13_lv_pmos p5 w 0.7 $drive_common]
 set second_nmos [eval generate sg13g2::sg13_lv_nmos n6 w 0.3 $common viagate 0 topc 1 botc 0]
 set second_pmos [eval generate sg13g2::sg13_lv_pmos p6 w 0.6 $common viagate 0 topc 0 botc 1]
 
@@ -236,12 +237,12 @@ proc unit_devices {x y {a_down pmos_down} {a_up pmos_up}} {
 # Active unit: th -> thb -> thd, thb tapped onto track r
 proc unit_active {x y r c} {
     global y_nmos y_pmos y_vdd y_jog y_an y_ap x_inv2 x_a x_thd x_free
-    global drive_nmos drive_pmos second_nmos second_pmos x_drive y_drive_n y_drive_p x_input y_input
+    global drive_nmos drive_pmos second_nmos second_pmos x_drive y_drive_n y_drive_p y_second_p x_input y_input
     unit_devices $x $y
     place $drive_nmos [expr {$x + $x_drive}] [expr {$y + $y_drive_n}]
     place $drive_pmos [expr {$x + $x_drive}] [expr {$y + $y_drive_p}]
     place $second_nmos [expr {$x + $x_inv2}] [expr {$y + $y_nmos}]
-    place $second_pmos [expr {$x + $x_inv2}] [expr {$y + $y_pmos}]
+    place $second_pmos [expr {$x + $x_inv2}] [expr {$y + $y_second_p}]
 
     # first inverter: both fingers in poly from the NMOS to the PMOS, a bar
     # below the thb band to the input contact
@@ -249,10 +250,10 @@ proc unit_active {x y r c} {
         set xg [expr {$x + $x_drive + $side * 0.255}]
         rect poly [expr {$xg - 0.065}] [expr {$y + $y_drive_n}] [expr {$xg + 0.065}] [expr {$y + $y_drive_p}]
     }
-    rect poly [expr {$x + $x_input - 0.15}] [expr {$y + 1.22}] [expr {$x + $x_drive + 0.32}] [expr {$y + 1.36}]
+    rect poly [expr {$x + $x_input - 0.15}] [expr {$y + 1.36}] [expr {$x + $x_drive + 0.32}] [expr {$y + 1.5}]
     rect poly [expr {$x + $x_input - 0.15}] [expr {$y + $y_input - 0.15}] [expr {$x + $x_input + 0.15}] [expr {$y + $y_input + 0.15}]
     contact polycont [expr {$x + $x_input}] [expr {$y + $y_input}]
-    rect metal1 [expr {$x + $x_input - 0.13}] [expr {$y + $y_input - 0.13}] [expr {$x + $x_input + 0.13}] [expr {$y + $y_input + 0.13}]
+    rect metal1 [expr {$x + $x_input - 0.23}] [expr {$y + $y_input - 0.13}] [expr {$x + $x_input + 0.13}] [expr {$y + $y_input + 0.13}]
 
     # first inverter: outer fingers to the rails, the shared drain up across the thb band
     foreach side {-1 1} {
@@ -265,13 +266,13 @@ proc unit_active {x y r c} {
 
     # second inverter: gates in poly, sources to the rails
     rect poly [expr {$x + $x_inv2 - 0.065}] [expr {$y + $y_nmos + 0.5}] \
-        [expr {$x + $x_inv2 + 0.065}] [expr {$y + $y_pmos - 0.5}]
+        [expr {$x + $x_inv2 + 0.065}] [expr {$y + $y_second_p - 0.5}]
     rect metal1 [expr {$x + $x_inv2 - 0.435}] [expr {$y + 0.3}] [expr {$x + $x_inv2 - 0.135}] [expr {$y + $y_nmos}]
-    rect metal1 [expr {$x + $x_inv2 - 0.405}] [expr {$y + $y_pmos}] [expr {$x + $x_inv2 - 0.105}] [expr {$y + $y_vdd - 0.15}]
+    rect metal1 [expr {$x + $x_inv2 - 0.405}] [expr {$y + $y_second_p}] [expr {$x + $x_inv2 - 0.105}] [expr {$y + $y_vdd - 0.15}]
 
     # thb band from the first drain to the second gates
     rect metal1 [expr {$x + 0.15}] [expr {$y + 1.59}] [expr {$x + 3.45}] [expr {$y + 1.81}]
-    rect metal1 [expr {$x + $x_inv2 - 0.215}] [expr {$y + $y_nmos + 0.265}] [expr {$x + $x_inv2 + 0.215}] [expr {$y + $y_pmos - 0.265}]
+    rect metal1 [expr {$x + $x_inv2 - 0.215}] [expr {$y + $y_nmos + 0.265}] [expr {$x + $x_inv2 + 0.215}] [expr {$y + $y_second_p - 0.44}]
 
     # thb onto its track
     set xt [expr {$x + [track_x $r]}]
@@ -282,7 +283,7 @@ proc unit_active {x y r c} {
     cut via3 $xt [expr {$y + 1.7}]
 
     # thd: second drains up the Metal2 riser to the A well
-    foreach yd [list $y_nmos $y_pmos] {
+    foreach yd [list $y_nmos $y_second_p] {
         set x1 [expr {$x + $x_inv2 + ($yd == $y_nmos ? 0.135 : 0.105)}]
         rect metal1 $x1 [expr {$y + $yd - 0.08}] [expr {$x + $x_thd + 0.15}] [expr {$y + $yd + 0.08}]
         rect metal1 [expr {$x + $x_thd - 0.15}] [expr {$y + $yd - 0.15}] [expr {$x + $x_thd + 0.15}] [expr {$y + $yd + 0.15}]
@@ -344,7 +345,7 @@ for {set r -1} {$r <= $rows} {incr r} {
     rect metal1 [expr {$vdd_left - 0.25}] [expr {$y + $y_vdd - 0.15}] [expr {$vdd_right + 0.25}] [expr {$y + $y_vdd + 0.15}]
     tap_strip psd psc [expr {$array_left + 0.1}] [expr {$array_right - 0.1}] [expr {$y + 0.15}]
     tap_strip nsd nsc [expr {$array_left + 0.1}] [expr {$array_right - 0.1}] [expr {$y + $y_vdd}]
-    rect nwell [expr {$array_left - 0.3}] [expr {$y + 1.7}] [expr {$array_right + 0.3}] [expr {$y + $y_vdd + 0.4}]
+    rect nwell [expr {$array_left - 0.3}] [expr {$y + 1.62}] [expr {$array_right + 0.3}] [expr {$y + $y_vdd + 0.4}]
     foreach xs [list $vss_left $vss_right] {
         cut via1 $xs [expr {$y + 0.15}]
     }
