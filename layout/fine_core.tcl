@@ -55,13 +55,17 @@ set balance_p {
     {1.284 1.198 1.211} {1.250 1.155 1.164} {1.625 1.177 1.181} {1.315 1.315 1.319}
 }
 set balance_n {
-    {0.799 0.869 0.869} {0.512 0.516 0.516} {0.493 0.493 0.536} {0.485 0.477 0.520}
-    {0.465 0.454 0.497} {0.442 0.426 0.469} {0.477 0.312 0.359} {0.583 0.583 0.846}
+    {0.599 0.652 0.652} {0.384 0.387 0.387} {0.370 0.370 0.402} {0.364 0.358 0.390}
+    {0.349 0.341 0.373} {0.332 0.320 0.352} {0.358 0.234 0.269} {0.437 0.437 0.634}
 }
 proc balance_length {table r c} {
     set place [expr {$c == 0 ? 0 : ($c == $::columns - 1 ? 2 : 1)}]
     return [lindex [set ::$table] $r $place]
 }
+
+# Half width of the Metal3 strip over each pairn line, and the place of its vdd ties
+set shield_half 0.5
+set x_tie 2.1
 
 # B block row pitch
 set b_pitch 0.85
@@ -362,6 +366,18 @@ for {set r -1} {$r <= $rows} {incr r} {
         foreach {xs ys} [list $pairp_x $yp $pairn_x $yn] {
             rect metal2 [expr {$xs - 0.2}] [expr {$ys - 0.2}] [expr {$xs + 0.2}] [expr {$ys + 0.2}]
             cut via2 $xs $ys
+        }
+
+        # Cover each pairn line with a Metal3 strip on vdd, tied down in
+        # every column, so that pairn carries as much wiring as pairp, whose
+        # line runs beside the next row's vss rail.
+        rect metal3 [expr {[unit_x 0] - 0.6}] [expr {$yn - $shield_half}] [expr {[unit_x $columns] + 0.6}] [expr {$yn + $shield_half}]
+        for {set c 0} {$c < $columns} {incr c} {
+            set xs [expr {[unit_x $c] + $x_tie}]
+            rect metal3 [expr {$xs - 0.15}] [expr {$y + $y_vdd - 0.15}] [expr {$xs + 0.15}] $yn
+            rect metal2 [expr {$xs - 0.15}] [expr {$y + $y_vdd - 0.15}] [expr {$xs + 0.15}] [expr {$y + $y_vdd + 0.15}]
+            cut via1 $xs [expr {$y + $y_vdd}]
+            cut via2 $xs [expr {$y + $y_vdd}]
         }
     }
 }
