@@ -56,7 +56,7 @@ set balance_p {
 }
 set balance_n {
     {0.599 0.652 0.652} {0.384 0.387 0.387} {0.370 0.370 0.402} {0.364 0.358 0.390}
-    {0.349 0.341 0.373} {0.332 0.320 0.352} {0.358 0.234 0.269} {0.437 0.437 0.634}
+    {0.349 0.341 0.373} {0.332 0.320 0.352} {0.358 0.305 0.305} {0.437 0.437 0.634}
 }
 proc balance_length {table r c} {
     set place [expr {$c == 0 ? 0 : ($c == $::columns - 1 ? 2 : 1)}]
@@ -300,6 +300,7 @@ proc unit_active {x y r c} {
     # The wires widen away from the line where they are short, to keep
     # the least Metal2 area.
     rect metal1 [expr {$x + $x_a - 0.75}] [expr {$y + $y_jog}] [expr {$x + $x_a - 0.40}] [expr {$y + $y_ap + 0.06}]
+    # A wire shorter than 0.305 um would not enclose its via.
     set end [expr {$x_a - 0.57}]
     foreach {yb length} [list [expr {$y_an - 0.78}] [balance_length balance_n $r $c] \
                              [expr {$y_ap - 0.04}] [balance_length balance_p $r $c]] {
@@ -375,7 +376,7 @@ for {set r -1} {$r <= $rows} {incr r} {
         for {set c 0} {$c < $columns} {incr c} {
             set xs [expr {[unit_x $c] + $x_tie}]
             rect metal3 [expr {$xs - 0.15}] [expr {$y + $y_vdd - 0.15}] [expr {$xs + 0.15}] $yn
-            rect metal2 [expr {$xs - 0.15}] [expr {$y + $y_vdd - 0.15}] [expr {$xs + 0.15}] [expr {$y + $y_vdd + 0.15}]
+            rect metal2 [expr {$xs - 0.2}] [expr {$y + $y_vdd - 0.2}] [expr {$xs + 0.2}] [expr {$y + $y_vdd + 0.2}]
             cut via1 $xs [expr {$y + $y_vdd}]
             cut via2 $xs [expr {$y + $y_vdd}]
         }
