@@ -148,7 +148,7 @@ shows C_inv above C_acc at 5.8 GHz and tank swing.
 th = 1: thd = vdd, thb = 0. A is in depletion and B in inversion.
 th = 0: A is in accumulation and B in depletion.
 The pair-node capacitance rises with th by C_inv - C_acc
-with the node biased at 5/9 of vdd (see doc/unit_map.rst).} -820 270 0 0 0.3 0.3 {}
+with the node biased at 5/9 of vdd (see doc/unit_map.rst).} -820 330 0 0 0.3 0.3 {}
 T {A and B identical, W 0.35u L 0.13u ng 1: extraction drops the
 bias-dependent overlap that the schematic model carries, so the
 drawn step needs more width than the 0.3u of the schematic map.
@@ -156,6 +156,6 @@ The step grows faster than W while its mismatch grows with
 sqrt(W L), so sigma/mean falls with width (10.8% at 0.15u,
 6.1% at 0.3u).} -60 180 0 0 0.3 0.3 {}
 T {Every MOS instance carries its own format without m=,
-because the kit symbol prints m=1 on a subcircuit call.} -820 450 0 0 0.3 0.3 {}
+because the kit symbol prints m=1 on a subcircuit call.} -820 510 0 0 0.3 0.3 {}
 T {pairp pair} -20 -160 0 0 0.35 0.35 {}
 T {pairn pair} 280 -160 0 0 0.35 0.35 {}
