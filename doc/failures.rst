@@ -638,3 +638,55 @@ its neighbours, whose B devices respond by their own state, which fits a
 pattern that follows both place and code. Wider track spacing or a stronger
 first inverter would shorten it. The row ``fine_dnl`` fails on the extracted
 array until then.
+
+Thermometer drive slower than a sweep slot
+------------------------------------------
+
+The transient behind the swept DNL above was the ``thb`` tracks. Each one
+carries about 45 fF, of which about 42 fF go to the two tracks beside it in
+its bundle, and the first inverter was a minimum one (NMOS 0.15 um, PMOS
+0.3 um). A switching track pulled both neighbours by a large part of the
+supply, and their own minimum inverters restored them with about a third of
+a nanosecond, so the measured period of a two-period slot still saw the
+neighbours' B gates and ``thd`` moving. Codes 0 to 12 swept on the
+extracted array with the driver widths scaled in the netlist (development
+runs, tt, 1.438 Vpp at 5.459 GHz, two-period slots) read the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - First inverter (NMOS / PMOS)
+     - Second inverter
+     - First step (LSB)
+     - Largest DNL, codes 0 to 12 (LSB)
+   * - 1x / 1x (as drawn)
+     - 1x
+     - -1.00
+     - 1.00
+   * - 8x / 8x
+     - 1x
+     - -0.09
+     - 0.09
+   * - 8x / 8x
+     - 2x
+     - 0.00
+     - 0.03
+   * - 8x / 4x
+     - 2x
+     - +0.01
+     - 0.04
+
+The first inverter is now drawn with two fingers on each side (NMOS
+2 x 0.6 um, PMOS 2 x 0.7 um) and the second inverter at twice the minimum
+(0.3 and 0.6 um). The drawn array reads codes 0 to 12 within 0.044 LSB on
+the same run, and its ``th`` input adds an estimated 5 fF of gate, about 9 ps behind the
+1.74 kOhm of a decoder line.
+
+The finedac bench itself (``signoff sim -j 1 signoff/whittlestep.toml finedac
+--corner tt --samples 0``) stops before its sweep, because its swing window
+moves by +1.72 MHz across 11 to 14 ns, more than its 1 MHz bound. The
+previous drawn array reads +1.71 MHz in the same deck, so the drift belongs
+to the kicked core (see the kicked frequency drift above), not to the
+drivers. The DNL figures in :doc:`layout` therefore come from the bench's
+own sweep code run on the swing, frequency and common mode of its refused
+window.

@@ -44,6 +44,28 @@ below them and the ``vdd`` rail and driver well above. The A devices and the
 tap of their own ``thd`` well sit above that, 1.8 um from the driver well
 (NW.b1), under the free column at the right of the cell.
 
+The first inverter has two fingers on each side (NMOS 2 x 0.6 um, PMOS
+2 x 0.7 um), with the shared drain between them and both gates joined in poly
+to one input contact at the left of the cell, where ``th`` is labelled. It
+drives about 45 fF of ``thb`` track, nearly all of it to the two tracks beside
+it, so it must settle its own edge and the glitch that a neighbour's edge
+couples onto it within a fraction of a 5.8 GHz period. The second inverter
+(NMOS 0.3 um, PMOS 0.6 um) drives only ``thd``, about 2 fF of wire and the A
+well. The dummy units keep minimum inverters.
+
+.. list-table:: Drivers of one active unit (``cells/fine_unit.sch``)
+   :header-rows: 1
+
+   * - Device
+     - Size (um)
+     - Load
+   * - First inverter, NMOS / PMOS
+     - 2 x 0.6 / 2 x 0.7, L 0.13
+     - ``thb``: its track, two B gates, the second inverter
+   * - Second inverter, NMOS / PMOS
+     - 0.3 / 0.6, L 0.13
+     - ``thd``: two A wells and the balance wires
+
 Code order
 ----------
 
@@ -97,6 +119,17 @@ column 0, the inner columns and column 15, because the outer tracks of a
 bundle and the edge columns couple a little more. They were fitted to the
 extraction of the same layout with ``python3 -m whittlestep.pair_coupling``,
 which you rerun after any change to the unit cell, the tracks or the B blocks.
+A balance wire must be at least 0.305 um long to enclose its via.
+
+Most of the ``thb`` pull does not come from the track crossings. A Metal3
+strip on ``vss`` over every pair-node line, tried on this layout, cut the
+``thb`` coupling by only 3 to 5%, so the pull sits in the B devices' own
+gate and contact wiring and cannot be shielded. Each ``pairn`` line does carry
+a Metal3 strip on ``vdd``, 1 um wide and tied to the row's ``vdd`` rail in
+every column. It adds the load that the ``pairp`` line gets from the next
+row's ``vss`` rail 0.53 um away, so the two nodes carry the same wiring, and
+it takes about 3.7 fF of ``thb`` pull from ``pairn``, which the ``pairn``
+balance wires give back by being a quarter shorter.
 
 Every dummy has all its terminals on one net. The dummy unit's inverters are
 tied to ``vss`` and ``vdd``, its A devices and their well to ``vdd``, and the
@@ -121,7 +154,7 @@ schematic (``spice/fine_core.spice``, written by ``make arrays``) holds only the
      - strap at the right edge
    * - ``th0`` to ``th126``
      - Metal1
-     - gate contact of the first inverter of each unit
+     - input contact of the first inverter of each unit
 
 Sign-off
 --------
@@ -188,33 +221,35 @@ budget below is missed.
      - ``pairn``
    * - Wiring, total
      - 80 fF or less, within 2% of each other
-     - **174.6 fF**
-     - **158.9 fF**
+     - **176.0 fF**
+     - **173.9 fF** (1.3% below ``pairp``)
    * - To ``thb`` / ``thd``
      -
-     - 57.6 / 57.4 fF
-     - 52.7 / 52.7 fF
+     - 57.4 / 57.4 fF
+     - 49.0 / 49.2 fF
    * - To ``vss`` / ``vdd`` / the other pair node
      -
-     - 42.0 / 6.2 / 11.1 fF
-     - 34.4 / 7.8 / 11.1 fF
+     - 41.4 / 8.4 / 10.9 fF
+     - 33.9 / 30.5 / 10.9 fF
    * - Kick of all 127 codes
      - 3 mV or less
-     - -0.10 mV
      - +0.01 mV
+     - +0.10 mV
    * - Net coupling of one unit (``thb`` minus ``thd``)
      - within 0.1 fF of the others
-     - -0.002 to 0.016 fF
-     - -0.005 to 0.012 fF
+     - -0.006 to 0.017 fF
+     - -0.022 to 0.016 fF
 
 The first drawn array read 157.7 and 160.8 fF, a kick of 30 to 40 mV and
-units in rows 0 and 7 three times the rest. The balance wires add about
-35 fF of ``thd`` wiring to ``pairp`` and 22 fF to ``pairn``, so the totals stay
-about twice the budget and differ by 9.4%. Most of the rest is the
-``vss`` coupling of the long Metal2 lines and straps and the gate and contact
-wiring of the B devices, which the floorplan of today cannot shed. ``pairp``
-carries more ``vss`` coupling because its line runs 0.53 um from the next row's
-``vss`` rail.
+units in rows 0 and 7 three times the rest. The two nodes now match within
+2%, but each carries more than twice the budget of 80 fF. About 57 and 49 fF
+of it is the ``thb`` pull of the B devices' own gate and contact wiring,
+which no shield reaches, and as much again is the ``thd`` wiring that
+balances it. Most of the rest is the ``vss`` coupling of the long Metal2
+lines and straps and, on ``pairn``, about 22 fF of its ``vdd`` strip. A node
+well under the budget needs a unit whose ``thb`` and ``thd`` pulls cancel
+without added wire, for example B gates that see equal ``thd`` metal by
+construction, which the floorplan of today does not have.
 
 Pair-node bias
 --------------
