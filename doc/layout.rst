@@ -170,7 +170,7 @@ resonates at 5.8 GHz.
 
 The full run (``signoff run -j 2 signoff/fine_array.toml``) passes DRC with no
 error, LVS and the row at every corner, and catches the planted fault. It took
-about 9 minutes on two cores.
+about 15 minutes on one core.
 
 .. list-table:: Array alone, extracted (``signoff run -j 2 signoff/fine_array.toml``)
    :header-rows: 1
@@ -181,20 +181,20 @@ about 9 minutes on two cores.
      - Unit step (aF)
      - 127 steps over the coarse LSB
    * - tt
-     - 119.05
-     - 125.03
-     - 47.08
-     - 2.89 (2.07 fF)
+     - 122.31
+     - 128.26
+     - 46.87
+     - 2.88 (2.07 fF)
    * - slow_cold
-     - 119.16
-     - 123.55
-     - 34.54
-     - 1.89 (2.32 fF)
+     - 122.49
+     - 126.86
+     - 34.42
+     - 1.88 (2.32 fF)
    * - fast_hot
-     - 118.92
-     - 125.83
-     - 54.42
-     - 3.80 (1.82 fF)
+     - 122.10
+     - 128.97
+     - 54.11
+     - 3.78 (1.82 fF)
 
 Capacitances are differential at the tank. The coarse LSB in the last column
 is the coarse cell's at its own corner, as the cell bench read it for the first
@@ -294,18 +294,42 @@ differential.
 Swept DNL
 ---------
 
-The finedac bench (``signoff sim -j 2 signoff/whittlestep.toml finedac
---corner tt``, extracted core) reads a step of 48.2 aF and a DNL of
-**1.00 LSB** at the first step, one reversal, and a pattern in which the
-units of row 3 right of the centre read 0.45 to 0.49 LSB high and those left
-of it 0.1 to 0.3 LSB low, with smaller groups in rows 5 to 7. Its first
-mismatch sample read 0.98 LSB. The same extraction held at codes 0 to 8, one
-copy each from time zero with a 12 ns run-in, reads every step within
-0.04 aF of 47.28 aF. The pattern is therefore no settled error of the
-units. Codes 0 to 12 swept with eight-period slots read within 0.03 LSB of
-each other, so the transient lasts well under a nanosecond. Each ``thb``
-track carries about 45 fF behind a minimum inverter, most of it to the
-neighbouring tracks, and :doc:`failures` gives the evidence.
+The finedac sweep steps one unit per two-period slot, so every ``thb`` and
+``thd`` edge, and the glitch that it couples onto the neighbouring tracks,
+must settle within about one period. With minimum drivers the extracted
+array read a DNL of 1.00 LSB at its first step and one reversal, while one
+copy per code held from time zero read every step within 0.04 aF of the
+others (:doc:`failures`). With the drivers of today the same sweep reads the
+following.
+
+.. list-table:: Array sweep over 128 codes, extracted core, tt
+   :header-rows: 1
+
+   * - Run
+     - Step (aF)
+     - DNL (LSB)
+     - Reversals
+   * - Minimum drivers (finedac bench)
+     - 48.2
+     - 1.00
+     - 1
+   * - Wider drivers, before the ``pairn`` strip
+     - 47.97
+     - 0.158
+     - 0
+   * - Layout of today
+     - 47.72
+     - 0.181
+     - 0
+
+The two lower rows are the bench's own sweep (``whittlestep.finedac``,
+4 ps grid, two-period slots) run on the swing, frequency and common mode of
+the bench's swing window at tt (1.504 Vpp, 5.4034 GHz, 0.713 V). The bench
+itself stops before its sweep, because its swing window moves by 1.72 MHz
+between 11 and 14 ns, more than its 1 MHz bound, and the array of the first
+row reads the same drift in the same deck. The largest errors, 0.15 to
+0.18 LSB, sit on the units of row 0, whose track is the outer one of its
+bundle, and on those at the ends of rows 1 to 3.
 
 The planted fault ``tests/faults/layout_unit_on_neighbour_line.patch`` labels
 the input of the unit of code 40 as line 41. LVS fails on it. A swap of
