@@ -327,9 +327,10 @@ The two lower rows are the bench's own sweep (``whittlestep.finedac``,
 the bench's swing window at tt (1.504 Vpp, 5.4034 GHz, 0.713 V). The bench
 itself stops before its sweep, because its swing window moves by 1.72 MHz
 between 11 and 14 ns, more than its 1 MHz bound, and the array of the first
-row reads the same drift in the same deck. The largest errors, 0.15 to
-0.18 LSB, sit on the units of row 0, whose track is the outer one of its
-bundle, and on those at the ends of rows 1 to 3.
+row reads the same drift in the same deck. The largest errors sit on the
+units of row 0, whose track is the outer one of its bundle (0.16 to 0.18 LSB
+high), and on the units in column 0 of rows 1 to 3 (0.15 to 0.17 LSB low).
+Whether they settle away in longer slots was not run.
 
 The planted fault ``tests/faults/layout_unit_on_neighbour_line.patch`` labels
 the input of the unit of code 40 as line 41. LVS fails on it. A swap of
