@@ -1,13 +1,6 @@
 # Fine array core layout
 
-# Lengths are in um. Unit cells sit on a grid of 8 rows of 16 with a ring of
-# dummy units (grid rows and columns -1 and 8 or 16). The B devices of each
-# pair node sit in one well of their own, above the array for pairp and below
-# it for pairn, on the same column pitch. Each unit's thb is one straight
-# Metal3 track from its B device in the pairn block to its B device in the
-# pairp block, so every unit carries the same length of thb wire. The
-# pair-node lines cross the tracks on Metal5, which keeps their coupling to
-# thb low.
+# Lengths are in um. doc/layout.rst describes the floorplan.
 
 set rows 8
 set columns 16
