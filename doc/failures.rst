@@ -690,3 +690,19 @@ to the kicked core (see the kicked frequency drift above), not to the
 drivers. The DNL figures in :doc:`layout` therefore come from the bench's
 own sweep code run on the swing, frequency and common mode of its refused
 window.
+
+Pair nodes with unequal wiring
+------------------------------
+
+With the kick balanced, ``pairp`` carried 174.6 fF of wiring and ``pairn``
+158.9 fF, 9.4% apart. The ``pairp`` line runs 0.53 um from the next row's
+``vss`` rail (7.6 fF more to ``vss``), and its tracks and balance wires
+couple about 5 fF more each way. A Metal3 strip on ``vss`` over every
+pair-node line was tried first, to take the ``thb`` pull off both nodes and
+the balance wires with it, but the ``thb`` coupling fell by only about 5%,
+because it sits in the B devices' own gate and contact wiring. Each
+``pairn`` line now carries a 1 um Metal3 strip on ``vdd`` instead, and its
+balance wires are a quarter shorter. The nodes read 176.0 and 173.9 fF
+(``signoff run -j 1 signoff/fine_array.toml``, then ``python3 -m
+whittlestep.pair_coupling``), within 1.3% of each other, with a kick of
+0.1 mV or less. Both remain over twice the 80 fF budget.
