@@ -121,10 +121,9 @@ extraction of the same layout with ``python3 -m whittlestep.pair_coupling``,
 which you rerun after any change to the unit cell, the tracks or the B blocks.
 A balance wire must be at least 0.305 um long to enclose its via.
 
-Most of the ``thb`` pull does not come from the track crossings. A Metal3
-strip on ``vss`` over every pair-node line, tried on this layout, cut the
-``thb`` coupling by only 3 to 5%, so the pull sits in the B devices' own
-gate and contact wiring and cannot be shielded. Each ``pairn`` line does carry
+Most of the ``thb`` pull sits in the B devices' own gate and contact wiring,
+not in the track crossings, so a shield over the lines does not remove it
+(:doc:`failures`). Each ``pairn`` line carries
 a Metal3 strip on ``vdd``, 1 um wide and tied to the row's ``vdd`` rail in
 every column. It adds the load that the ``pairp`` line gets from the next
 row's ``vss`` rail 0.53 um away, so the two nodes carry the same wiring, and
