@@ -331,6 +331,26 @@ units of row 0, whose track is the outer one of its bundle (0.16 to 0.18 LSB
 high), and on the units in column 0 of rows 1 to 3 (0.15 to 0.17 LSB low).
 Whether they settle away in longer slots was not run.
 
+The same sweep with the kit's ``mos_tt_mismatch`` models and fixed seeds,
+at the nominal run's swing, reads the following. These are development runs,
+not the ten samples of the bench.
+
+.. list-table:: Array sweep with mismatch, layout of today, tt
+   :header-rows: 1
+
+   * - Seed
+     - Step (aF)
+     - DNL (LSB)
+     - Reversals
+   * - 1
+     - 47.57
+     - 0.179
+     - 0
+   * - 2
+     - 47.56
+     - 0.199
+     - 0
+
 The planted fault ``tests/faults/layout_unit_on_neighbour_line.patch`` labels
 the input of the unit of code 40 as line 41. LVS fails on it. A swap of
 ``pairp`` and ``pairn`` inside one unit is symmetric and would pass, so it is
