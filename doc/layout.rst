@@ -350,6 +350,14 @@ not the ten samples of the bench.
      - 47.56
      - 0.199
      - 0
+   * - 3
+     - 47.64
+     - 0.213
+     - 0
+   * - 4
+     - 47.64
+     - 0.209
+     - 0
 
 The planted fault ``tests/faults/layout_unit_on_neighbour_line.patch`` labels
 the input of the unit of code 40 as line 41. LVS fails on it. A swap of
