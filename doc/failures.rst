@@ -723,3 +723,71 @@ a few millivolts. The core holds no lever on the pair nodes' recovery
 except the size of the tank's common-mode rise, about 90 mV at tt, which
 the PMOS pair sets as the swing grows. The pair-node bias of the array must
 settle faster before this row can be met at slow_cold.
+
+Thermometer drive slower than a sweep slot
+------------------------------------------
+
+The transient behind the swept DNL above was the ``thb`` tracks. Each one
+carries about 45 fF, of which about 42 fF go to the two tracks beside it in
+its bundle, and the first inverter was a minimum one (NMOS 0.15 um, PMOS
+0.3 um). A switching track pulled both neighbours by a large part of the
+supply, and their own minimum inverters restored them with about a third of
+a nanosecond, so the measured period of a two-period slot still saw the
+neighbours' B gates and ``thd`` moving. Codes 0 to 12 swept on the
+extracted array with the driver widths scaled in the netlist (development
+runs, tt, 1.438 Vpp at 5.459 GHz, two-period slots) read the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - First inverter (NMOS / PMOS)
+     - Second inverter
+     - First step (LSB)
+     - Largest DNL, codes 0 to 12 (LSB)
+   * - 1x / 1x (as drawn)
+     - 1x
+     - -1.00
+     - 1.00
+   * - 8x / 8x
+     - 1x
+     - -0.09
+     - 0.09
+   * - 8x / 8x
+     - 2x
+     - 0.00
+     - 0.03
+   * - 8x / 4x
+     - 2x
+     - +0.01
+     - 0.04
+
+The first inverter is now drawn with two fingers on each side (NMOS
+2 x 0.6 um, PMOS 2 x 0.7 um) and the second inverter at twice the minimum
+(0.3 and 0.6 um). The drawn array reads codes 0 to 12 within 0.044 LSB on
+the same run, and its ``th`` input adds an estimated 5 fF of gate, about 9 ps behind the
+1.74 kOhm of a decoder line.
+
+The finedac bench itself (``signoff sim -j 1 signoff/whittlestep.toml finedac
+--corner tt --samples 0``) stops before its sweep, because its swing window
+moves by +1.72 MHz across 11 to 14 ns, more than its 1 MHz bound. The
+previous drawn array reads +1.71 MHz in the same deck, so the drift belongs
+to the kicked core (see the kicked frequency drift above), not to the
+drivers. The DNL figures in :doc:`layout` therefore come from the bench's
+own sweep code run on the swing, frequency and common mode of its refused
+window.
+
+Pair nodes with unequal wiring
+------------------------------
+
+With the kick balanced, ``pairp`` carried 174.6 fF of wiring and ``pairn``
+158.9 fF, 9.4% apart. The ``pairp`` line runs 0.53 um from the next row's
+``vss`` rail (7.6 fF more to ``vss``), and its tracks and balance wires
+couple about 5 fF more each way. A Metal3 strip on ``vss`` over every
+pair-node line was tried first, to take the ``thb`` pull off both nodes and
+the balance wires with it, but the ``thb`` coupling fell by only about 5%,
+because it sits in the B devices' own gate and contact wiring. Each
+``pairn`` line now carries a 1 um Metal3 strip on ``vdd`` instead, and its
+balance wires are a quarter shorter. The nodes read 176.0 and 173.9 fF
+(``signoff run -j 1 signoff/fine_array.toml``, then ``python3 -m
+whittlestep.pair_coupling``), within 1.3% of each other, with a kick of
+0.1 mV or less. Both remain over twice the 80 fF budget.

@@ -44,6 +44,28 @@ below them and the ``vdd`` rail and driver well above. The A devices and the
 tap of their own ``thd`` well sit above that, 1.8 um from the driver well
 (NW.b1), under the free column at the right of the cell.
 
+The first inverter has two fingers on each side (NMOS 2 x 0.6 um, PMOS
+2 x 0.7 um), with the shared drain between them and both gates joined in poly
+to one input contact at the left of the cell, where ``th`` is labelled. It
+drives about 45 fF of ``thb`` track, nearly all of it to the two tracks beside
+it, so it must settle its own edge and the glitch that a neighbour's edge
+couples onto it within a fraction of a 5.8 GHz period. The second inverter
+(NMOS 0.3 um, PMOS 0.6 um) drives only ``thd``, about 2 fF of wire and the A
+well. The dummy units keep minimum inverters.
+
+.. list-table:: Drivers of one active unit (``cells/fine_unit.sch``)
+   :header-rows: 1
+
+   * - Device
+     - Size (um)
+     - Load
+   * - First inverter, NMOS / PMOS
+     - 2 x 0.6 / 2 x 0.7, L 0.13
+     - ``thb``: its track, two B gates, the second inverter
+   * - Second inverter, NMOS / PMOS
+     - 0.3 / 0.6, L 0.13
+     - ``thd``: two A wells and the balance wires
+
 Code order
 ----------
 
@@ -97,6 +119,16 @@ column 0, the inner columns and column 15, because the outer tracks of a
 bundle and the edge columns couple a little more. They were fitted to the
 extraction of the same layout with ``python3 -m whittlestep.pair_coupling``,
 which you rerun after any change to the unit cell, the tracks or the B blocks.
+A balance wire must be at least 0.305 um long to enclose its via.
+
+Most of the ``thb`` pull sits in the B devices' own gate and contact wiring,
+not in the track crossings, so a shield over the lines does not remove it
+(:doc:`failures`). Each ``pairn`` line carries
+a Metal3 strip on ``vdd``, 1 um wide and tied to the row's ``vdd`` rail in
+every column. It adds the load that the ``pairp`` line gets from the next
+row's ``vss`` rail 0.53 um away, so the two nodes carry the same wiring, and
+it takes about 3.7 fF of ``thb`` pull from ``pairn``, which the ``pairn``
+balance wires give back by being a quarter shorter.
 
 Every dummy has all its terminals on one net. The dummy unit's inverters are
 tied to ``vss`` and ``vdd``, its A devices and their well to ``vdd``, and the
@@ -121,7 +153,7 @@ schematic (``spice/fine_core.spice``, written by ``make arrays``) holds only the
      - strap at the right edge
    * - ``th0`` to ``th126``
      - Metal1
-     - gate contact of the first inverter of each unit
+     - input contact of the first inverter of each unit
 
 Sign-off
 --------
@@ -137,7 +169,7 @@ resonates at 5.8 GHz.
 
 The full run (``signoff run -j 2 signoff/fine_array.toml``) passes DRC with no
 error, LVS and the row at every corner, and catches the planted fault. It took
-about 9 minutes on two cores.
+about 15 minutes on one core.
 
 .. list-table:: Array alone, extracted (``signoff run -j 2 signoff/fine_array.toml``)
    :header-rows: 1
@@ -148,20 +180,20 @@ about 9 minutes on two cores.
      - Unit step (aF)
      - 127 steps over the coarse LSB
    * - tt
-     - 119.05
-     - 125.03
-     - 47.08
-     - 2.89 (2.07 fF)
+     - 122.31
+     - 128.26
+     - 46.87
+     - 2.88 (2.07 fF)
    * - slow_cold
-     - 119.16
-     - 123.55
-     - 34.54
-     - 1.89 (2.32 fF)
+     - 122.49
+     - 126.86
+     - 34.42
+     - 1.88 (2.32 fF)
    * - fast_hot
-     - 118.92
-     - 125.83
-     - 54.42
-     - 3.80 (1.82 fF)
+     - 122.10
+     - 128.97
+     - 54.11
+     - 3.78 (1.82 fF)
 
 Capacitances are differential at the tank. The coarse LSB in the last column
 is the coarse cell's at its own corner, as the cell bench read it for the first
@@ -188,33 +220,35 @@ budget below is missed.
      - ``pairn``
    * - Wiring, total
      - 80 fF or less, within 2% of each other
-     - **174.6 fF**
-     - **158.9 fF**
+     - **176.0 fF**
+     - **173.9 fF** (1.3% below ``pairp``)
    * - To ``thb`` / ``thd``
      -
-     - 57.6 / 57.4 fF
-     - 52.7 / 52.7 fF
+     - 57.4 / 57.4 fF
+     - 49.0 / 49.2 fF
    * - To ``vss`` / ``vdd`` / the other pair node
      -
-     - 42.0 / 6.2 / 11.1 fF
-     - 34.4 / 7.8 / 11.1 fF
+     - 41.4 / 8.4 / 10.9 fF
+     - 33.9 / 30.5 / 10.9 fF
    * - Kick of all 127 codes
      - 3 mV or less
-     - -0.10 mV
      - +0.01 mV
+     - +0.10 mV
    * - Net coupling of one unit (``thb`` minus ``thd``)
      - within 0.1 fF of the others
-     - -0.002 to 0.016 fF
-     - -0.005 to 0.012 fF
+     - -0.006 to 0.017 fF
+     - -0.022 to 0.016 fF
 
 The first drawn array read 157.7 and 160.8 fF, a kick of 30 to 40 mV and
-units in rows 0 and 7 three times the rest. The balance wires add about
-35 fF of ``thd`` wiring to ``pairp`` and 22 fF to ``pairn``, so the totals stay
-about twice the budget and differ by 9.4%. Most of the rest is the
-``vss`` coupling of the long Metal2 lines and straps and the gate and contact
-wiring of the B devices, which the floorplan of today cannot shed. ``pairp``
-carries more ``vss`` coupling because its line runs 0.53 um from the next row's
-``vss`` rail.
+units in rows 0 and 7 three times the rest. The two nodes now match within
+2%, but each carries more than twice the budget of 80 fF. About 57 and 49 fF
+of it is the ``thb`` pull of the B devices' own gate and contact wiring,
+which no shield reaches, and as much again is the ``thd`` wiring that
+balances it. Most of the rest is the ``vss`` coupling of the long Metal2
+lines and straps and, on ``pairn``, about 22 fF of its ``vdd`` strip. A node
+well under the budget needs a unit whose ``thb`` and ``thd`` pulls cancel
+without added wire, for example B gates that see equal ``thd`` metal by
+construction, which the floorplan of today does not have.
 
 Pair-node bias
 --------------
@@ -259,18 +293,71 @@ differential.
 Swept DNL
 ---------
 
-The finedac bench (``signoff sim -j 2 signoff/whittlestep.toml finedac
---corner tt``, extracted core) reads a step of 48.2 aF and a DNL of
-**1.00 LSB** at the first step, one reversal, and a pattern in which the
-units of row 3 right of the centre read 0.45 to 0.49 LSB high and those left
-of it 0.1 to 0.3 LSB low, with smaller groups in rows 5 to 7. Its first
-mismatch sample read 0.98 LSB. The same extraction held at codes 0 to 8, one
-copy each from time zero with a 12 ns run-in, reads every step within
-0.04 aF of 47.28 aF. The pattern is therefore no settled error of the
-units. Codes 0 to 12 swept with eight-period slots read within 0.03 LSB of
-each other, so the transient lasts well under a nanosecond. Each ``thb``
-track carries about 45 fF behind a minimum inverter, most of it to the
-neighbouring tracks, and :doc:`failures` gives the evidence.
+The finedac sweep steps one unit per two-period slot, so every ``thb`` and
+``thd`` edge, and the glitch that it couples onto the neighbouring tracks,
+must settle within about one period. With minimum drivers the extracted
+array read a DNL of 1.00 LSB at its first step and one reversal, while one
+copy per code held from time zero read every step within 0.04 aF of the
+others (:doc:`failures`). With the drivers of today the same sweep reads the
+following.
+
+.. list-table:: Array sweep over 128 codes, extracted core, tt
+   :header-rows: 1
+
+   * - Run
+     - Step (aF)
+     - DNL (LSB)
+     - Reversals
+   * - Minimum drivers (finedac bench)
+     - 48.2
+     - 1.00
+     - 1
+   * - Wider drivers, before the ``pairn`` strip
+     - 47.97
+     - 0.158
+     - 0
+   * - Layout of today
+     - 47.72
+     - 0.181
+     - 0
+
+The two lower rows are the bench's own sweep (``whittlestep.finedac``,
+4 ps grid, two-period slots) run on the swing, frequency and common mode of
+the bench's swing window at tt (1.504 Vpp, 5.4034 GHz, 0.713 V). The bench
+itself stops before its sweep, because its swing window moves by 1.72 MHz
+between 11 and 14 ns, more than its 1 MHz bound, and the array of the first
+row reads the same drift in the same deck. The largest errors sit on the
+units of row 0, whose track is the outer one of its bundle (0.16 to 0.18 LSB
+high), and on the units in column 0 of rows 1 to 3 (0.15 to 0.17 LSB low).
+Whether they settle away in longer slots was not run.
+
+The same sweep with the kit's ``mos_tt_mismatch`` models and fixed seeds,
+at the nominal run's swing, reads the following. These are development runs,
+not the ten samples of the bench.
+
+.. list-table:: Array sweep with mismatch, layout of today, tt
+   :header-rows: 1
+
+   * - Seed
+     - Step (aF)
+     - DNL (LSB)
+     - Reversals
+   * - 1
+     - 47.57
+     - 0.179
+     - 0
+   * - 2
+     - 47.56
+     - 0.199
+     - 0
+   * - 3
+     - 47.64
+     - 0.213
+     - 0
+   * - 4
+     - 47.64
+     - 0.209
+     - 0
 
 The planted fault ``tests/faults/layout_unit_on_neighbour_line.patch`` labels
 the input of the unit of code 40 as line 41. LVS fails on it. A swap of

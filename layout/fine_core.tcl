@@ -1,13 +1,6 @@
 # Fine array core layout
 
-# Lengths are in um. Unit cells sit on a grid of 8 rows of 16 with a ring of
-# dummy units (grid rows and columns -1 and 8 or 16). The B devices of each
-# pair node sit in one well of their own, above the array for pairp and below
-# it for pairn, on the same column pitch. Each unit's thb is one straight
-# Metal3 track from its B device in the pairn block to its B device in the
-# pairp block, so every unit carries the same length of thb wire. The
-# pair-node lines cross the tracks on Metal5, which keeps their coupling to
-# thb low.
+# Lengths are in um. doc/layout.rst describes the floorplan.
 
 set rows 8
 set columns 16
@@ -32,6 +25,15 @@ set x_inv2 2.9
 set x_thd 3.66
 set x_free 3.87
 
+# First inverter of an active unit: two fingers each side, with the drain
+# between them, and its gates joined in poly to one input contact at the left
+set x_drive 1.2
+set y_drive_n 0.98
+set y_drive_p 2.3
+set y_second_p 2.35
+set x_input [expr {$x_drive - 0.95}]
+set y_input 1.27
+
 # The A devices sit under the free column between track bundles, so their
 # gates rise straight to the pair-node lines, clear of the thb tracks.
 set x_a $x_free
@@ -46,13 +48,17 @@ set balance_p {
     {1.284 1.198 1.211} {1.250 1.155 1.164} {1.625 1.177 1.181} {1.315 1.315 1.319}
 }
 set balance_n {
-    {0.799 0.869 0.869} {0.512 0.516 0.516} {0.493 0.493 0.536} {0.485 0.477 0.520}
-    {0.465 0.454 0.497} {0.442 0.426 0.469} {0.477 0.312 0.359} {0.583 0.583 0.846}
+    {0.599 0.652 0.652} {0.384 0.387 0.387} {0.370 0.370 0.402} {0.364 0.358 0.390}
+    {0.349 0.341 0.373} {0.332 0.320 0.352} {0.358 0.305 0.305} {0.437 0.437 0.634}
 }
 proc balance_length {table r c} {
     set place [expr {$c == 0 ? 0 : ($c == $::columns - 1 ? 2 : 1)}]
     return [lindex [set ::$table] $r $place]
 }
+
+# Half width of the Metal3 strip over each pairn line, and the place of its vdd ties
+set shield_half 0.5
+set x_tie 2.1
 
 # B block row pitch
 set b_pitch 0.85
@@ -141,6 +147,16 @@ set common {l 0.13 nf 1 guard 0 viasrc 0 viadrn 0}
 set nmos [eval generate sg13g2::sg13_lv_nmos n0 w 0.15 $common viagate 0 topc 1 botc 0]
 set pmos [eval generate sg13g2::sg13_lv_pmos p0 w 0.3 $common viagate 0 topc 0 botc 1]
 
+# Drivers of the active units. The first inverter drives about 45 fF of thb
+# track, most of it to the neighbouring tracks, so it is wide enough to
+# settle a code change and its neighbours' glitch within a fraction of a
+# 5.8 GHz period. The second inverter drives only thd.
+set drive_common {l 0.13 nf 2 guard 0 viasrc 0 viadrn 0 viagate 0 topc 0 botc 0}
+set drive_nmos [eval generate sg13g2::sg13_lv_nmos n5 w 0.6 $drive_common]
+set drive_pmos [eval generate sg13g2::sg13_lv_pmos p5 w 0.7 $drive_common]
+set second_nmos [eval generate sg13g2::sg13_lv_nmos n6 w 0.3 $common viagate 0 topc 1 botc 0]
+set second_pmos [eval generate sg13g2::sg13_lv_pmos p6 w 0.6 $common viagate 0 topc 0 botc 1]
+
 # varactor pair devices, A and B alike
 set varactor_width 0.35
 set pmos_up [eval generate sg13g2::sg13_lv_pmos p1 w $varactor_width $common viagate 100 topc 1 botc 0]
@@ -191,11 +207,7 @@ proc b_row_y {block r} { return [expr {$block + ($r + 1) * $::b_pitch}] }
 
 # Draw one unit cell's devices and local wiring
 proc unit_devices {x y {a_down pmos_down} {a_up pmos_up}} {
-    global nmos pmos $a_up $a_down y_nmos y_pmos y_vdd y_jog y_an y_ap x_inv1 x_inv2 x_a
-    place $nmos [expr {$x + $x_inv1}] [expr {$y + $y_nmos}]
-    place $nmos [expr {$x + $x_inv2}] [expr {$y + $y_nmos}]
-    place $pmos [expr {$x + $x_inv1}] [expr {$y + $y_pmos}]
-    place $pmos [expr {$x + $x_inv2}] [expr {$y + $y_pmos}]
+    global $a_up $a_down y_vdd y_jog y_an y_ap x_a
     place [set $a_down] [expr {$x + $x_a}] [expr {$y + $y_an}]
     place [set $a_up] [expr {$x + $x_a}] [expr {$y + $y_ap}]
 
@@ -221,31 +233,43 @@ proc unit_devices {x y {a_down pmos_down} {a_up pmos_up}} {
 
 # Active unit: th -> thb -> thd, thb tapped onto track r
 proc unit_active {x y r c} {
-    global y_nmos y_pmos y_vdd y_jog y_an y_ap x_inv1 x_inv2 x_a x_thd x_free
+    global y_nmos y_pmos y_vdd y_jog y_an y_ap x_inv2 x_a x_thd x_free
+    global drive_nmos drive_pmos second_nmos second_pmos x_drive y_drive_n y_drive_p y_second_p x_input y_input
     unit_devices $x $y
+    place $drive_nmos [expr {$x + $x_drive}] [expr {$y + $y_drive_n}]
+    place $drive_pmos [expr {$x + $x_drive}] [expr {$y + $y_drive_p}]
+    place $second_nmos [expr {$x + $x_inv2}] [expr {$y + $y_nmos}]
+    place $second_pmos [expr {$x + $x_inv2}] [expr {$y + $y_second_p}]
 
-    # join the gates of each inverter in poly
-    foreach xg [list $x_inv1 $x_inv2] {
-        rect poly [expr {$x + $xg - 0.065}] [expr {$y + $y_nmos + 0.5}] \
-            [expr {$x + $xg + 0.065}] [expr {$y + $y_pmos - 0.5}]
+    # first inverter: both fingers in poly from the NMOS to the PMOS, a bar
+    # below the thb band to the input contact
+    foreach side {-1 1} {
+        set xg [expr {$x + $x_drive + $side * 0.255}]
+        rect poly [expr {$xg - 0.065}] [expr {$y + $y_drive_n}] [expr {$xg + 0.065}] [expr {$y + $y_drive_p}]
     }
+    rect poly [expr {$x + $x_input - 0.15}] [expr {$y + 1.36}] [expr {$x + $x_drive + 0.32}] [expr {$y + 1.5}]
+    rect poly [expr {$x + $x_input - 0.15}] [expr {$y + $y_input - 0.15}] [expr {$x + $x_input + 0.15}] [expr {$y + $y_input + 0.15}]
+    contact polycont [expr {$x + $x_input}] [expr {$y + $y_input}]
+    rect metal1 [expr {$x + $x_input - 0.23}] [expr {$y + $y_input - 0.13}] [expr {$x + $x_input + 0.13}] [expr {$y + $y_input + 0.13}]
 
-    # sources to the rails
-    rect metal1 [expr {$x + $x_inv1 - 0.435}] [expr {$y + 0.3}] [expr {$x + $x_inv1 - 0.135}] [expr {$y + $y_nmos}]
+    # first inverter: outer fingers to the rails, the shared drain up across the thb band
+    foreach side {-1 1} {
+        set x1 [expr {$x + $x_drive + $side * 0.38}]
+        set x2 [expr {$x + $x_drive + $side * 0.64}]
+        rect metal1 [expr {min($x1, $x2)}] [expr {$y + 0.3}] [expr {max($x1, $x2)}] [expr {$y + $y_drive_n}]
+        rect metal1 [expr {min($x1, $x2)}] [expr {$y + $y_drive_p}] [expr {max($x1, $x2)}] [expr {$y + $y_vdd - 0.15}]
+    }
+    rect metal1 [expr {$x + $x_drive - 0.13}] [expr {$y + $y_drive_n}] [expr {$x + $x_drive + 0.13}] [expr {$y + $y_drive_p}]
+
+    # second inverter: gates in poly, sources to the rails
+    rect poly [expr {$x + $x_inv2 - 0.065}] [expr {$y + $y_nmos + 0.5}] \
+        [expr {$x + $x_inv2 + 0.065}] [expr {$y + $y_second_p - 0.5}]
     rect metal1 [expr {$x + $x_inv2 - 0.435}] [expr {$y + 0.3}] [expr {$x + $x_inv2 - 0.135}] [expr {$y + $y_nmos}]
-    rect metal1 [expr {$x + $x_inv1 - 0.405}] [expr {$y + $y_pmos}] [expr {$x + $x_inv1 - 0.105}] [expr {$y + $y_vdd - 0.15}]
-    rect metal1 [expr {$x + $x_inv2 - 0.405}] [expr {$y + $y_pmos}] [expr {$x + $x_inv2 - 0.105}] [expr {$y + $y_vdd - 0.15}]
+    rect metal1 [expr {$x + $x_inv2 - 0.405}] [expr {$y + $y_second_p}] [expr {$x + $x_inv2 - 0.105}] [expr {$y + $y_vdd - 0.15}]
 
-    # input pad under the th label
-    rect metal1 [expr {$x + $x_inv1 - 0.25}] [expr {$y + $y_nmos + 0.265}] [expr {$x + $x_inv1 + 0.25}] [expr {$y + $y_nmos + 0.475}]
-    rect metal1 [expr {$x + $x_inv1 - 0.25}] [expr {$y + $y_pmos - 0.475}] [expr {$x + $x_inv1 + 0.25}] [expr {$y + $y_pmos - 0.265}]
-
-    # thb band, first drains and second gates
+    # thb band from the first drain to the second gates
     rect metal1 [expr {$x + 0.15}] [expr {$y + 1.59}] [expr {$x + 3.45}] [expr {$y + 1.81}]
-    rect metal1 [expr {$x + $x_inv1 + 0.135}] [expr {$y + $y_nmos - 0.08}] [expr {$x + $x_inv1 + 0.65}] [expr {$y + $y_nmos + 0.08}]
-    rect metal1 [expr {$x + $x_inv1 + 0.105}] [expr {$y + $y_pmos - 0.08}] [expr {$x + $x_inv1 + 0.65}] [expr {$y + $y_pmos + 0.08}]
-    rect metal1 [expr {$x + $x_inv1 + 0.45}] [expr {$y + $y_nmos - 0.08}] [expr {$x + $x_inv1 + 0.65}] [expr {$y + $y_pmos + 0.08}]
-    rect metal1 [expr {$x + $x_inv2 - 0.215}] [expr {$y + $y_nmos + 0.265}] [expr {$x + $x_inv2 + 0.215}] [expr {$y + $y_pmos - 0.265}]
+    rect metal1 [expr {$x + $x_inv2 - 0.215}] [expr {$y + $y_nmos + 0.265}] [expr {$x + $x_inv2 + 0.215}] [expr {$y + $y_second_p - 0.44}]
 
     # thb onto its track
     set xt [expr {$x + [track_x $r]}]
@@ -256,7 +280,7 @@ proc unit_active {x y r c} {
     cut via3 $xt [expr {$y + 1.7}]
 
     # thd: second drains up the Metal2 riser to the A well
-    foreach yd [list $y_nmos $y_pmos] {
+    foreach yd [list $y_nmos $y_second_p] {
         set x1 [expr {$x + $x_inv2 + ($yd == $y_nmos ? 0.135 : 0.105)}]
         rect metal1 $x1 [expr {$y + $yd - 0.08}] [expr {$x + $x_thd + 0.15}] [expr {$y + $yd + 0.08}]
         rect metal1 [expr {$x + $x_thd - 0.15}] [expr {$y + $yd - 0.15}] [expr {$x + $x_thd + 0.15}] [expr {$y + $yd + 0.15}]
@@ -269,6 +293,7 @@ proc unit_active {x y r c} {
     # The wires widen away from the line where they are short, to keep
     # the least Metal2 area.
     rect metal1 [expr {$x + $x_a - 0.75}] [expr {$y + $y_jog}] [expr {$x + $x_a - 0.40}] [expr {$y + $y_ap + 0.06}]
+    # A wire shorter than 0.305 um would not enclose its via.
     set end [expr {$x_a - 0.57}]
     foreach {yb length} [list [expr {$y_an - 0.78}] [balance_length balance_n $r $c] \
                              [expr {$y_ap - 0.04}] [balance_length balance_p $r $c]] {
@@ -282,8 +307,12 @@ proc unit_active {x y r c} {
 
 # Dummy unit: every device shorted to a supply
 proc unit_dummy {x y} {
-    global y_nmos y_pmos y_vdd y_jog y_an y_ap x_inv1 x_inv2 x_a x_thd
+    global nmos pmos y_nmos y_pmos y_vdd y_jog y_an y_ap x_inv1 x_inv2 x_a x_thd
     unit_devices $x $y pmos_down_plain pmos_up_plain
+    foreach xg [list $x_inv1 $x_inv2] {
+        place $nmos [expr {$x + $xg}] [expr {$y + $y_nmos}]
+        place $pmos [expr {$x + $xg}] [expr {$y + $y_pmos}]
+    }
     foreach xg [list $x_inv1 $x_inv2] {
         rect metal1 [expr {$x + $xg - 0.435}] [expr {$y + 0.3}] [expr {$x + $xg + 0.435}] [expr {$y + $y_nmos + 0.475}]
         rect metal1 [expr {$x + $xg - 0.405}] [expr {$y + $y_pmos - 0.475}] [expr {$x + $xg + 0.405}] [expr {$y + $y_vdd - 0.15}]
@@ -303,7 +332,7 @@ for {set r -1} {$r <= $rows} {incr r} {
         set x [unit_x $c]
         if {[info exists code_at($r,$c)] && $code_at($r,$c) < $units} {
             unit_active $x $y $r $c
-            set input($code_at($r,$c)) [list [expr {$x + $x_inv1}] [expr {$y + $y_nmos + 0.37}]]
+            set input($code_at($r,$c)) [list [expr {$x + $x_input}] [expr {$y + $y_input}]]
         } else {
             unit_dummy $x $y
         }
@@ -314,7 +343,7 @@ for {set r -1} {$r <= $rows} {incr r} {
     rect metal1 [expr {$vdd_left - 0.25}] [expr {$y + $y_vdd - 0.15}] [expr {$vdd_right + 0.25}] [expr {$y + $y_vdd + 0.15}]
     tap_strip psd psc [expr {$array_left + 0.1}] [expr {$array_right - 0.1}] [expr {$y + 0.15}]
     tap_strip nsd nsc [expr {$array_left + 0.1}] [expr {$array_right - 0.1}] [expr {$y + $y_vdd}]
-    rect nwell [expr {$array_left - 0.3}] [expr {$y + 1.7}] [expr {$array_right + 0.3}] [expr {$y + $y_vdd + 0.4}]
+    rect nwell [expr {$array_left - 0.3}] [expr {$y + 1.62}] [expr {$array_right + 0.3}] [expr {$y + $y_vdd + 0.4}]
     foreach xs [list $vss_left $vss_right] {
         cut via1 $xs [expr {$y + 0.15}]
     }
@@ -331,6 +360,18 @@ for {set r -1} {$r <= $rows} {incr r} {
         foreach {xs ys} [list $pairp_x $yp $pairn_x $yn] {
             rect metal2 [expr {$xs - 0.2}] [expr {$ys - 0.2}] [expr {$xs + 0.2}] [expr {$ys + 0.2}]
             cut via2 $xs $ys
+        }
+
+        # Cover each pairn line with a Metal3 strip on vdd, tied down in
+        # every column, so that pairn carries as much wiring as pairp, whose
+        # line runs beside the next row's vss rail.
+        rect metal3 [expr {[unit_x 0] - 0.6}] [expr {$yn - $shield_half}] [expr {[unit_x $columns] + 0.6}] [expr {$yn + $shield_half}]
+        for {set c 0} {$c < $columns} {incr c} {
+            set xs [expr {[unit_x $c] + $x_tie}]
+            rect metal3 [expr {$xs - 0.15}] [expr {$y + $y_vdd - 0.15}] [expr {$xs + 0.15}] $yn
+            rect metal2 [expr {$xs - 0.2}] [expr {$y + $y_vdd - 0.2}] [expr {$xs + 0.2}] [expr {$y + $y_vdd + 0.2}]
+            cut via1 $xs [expr {$y + $y_vdd}]
+            cut via2 $xs [expr {$y + $y_vdd}]
         }
     }
 }
