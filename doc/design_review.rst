@@ -395,10 +395,10 @@ The landing of the corners work was read and run again: the netlists at
 slow_cold, the drawn array's extraction unit by unit, the tuning records and
 the CPU cost of the array sweep against a converged control. The changed
 plan was then read by a reviewer who had only the specification, the plan
-and the records. G5, G6, G7, G10 and G12 are closed by the benches as they
-are now. The others change the fine unit, the frequency plan and the core,
-and they are closed with the drawn array in every bench, so they stand in
-``signoff/pending``.
+and the records. G5, G6, G7, G10 and G12 were closed by the benches first.
+The others changed the fine unit, the frequency plan and the core, and they
+were closed with the drawn array in every bench: every bench that holds the
+array now simulates its capacitance-only extraction.
 
 .. list-table::
    :header-rows: 1
@@ -413,32 +413,39 @@ and they are closed with the drawn array in every bench, so they stand in
      - The drawn array spans only 1.18 coarse steps at slow_cold (25.8,
        21.5 and 30.1 aF extracted against a 2.07 to 2.32 fF coarse LSB)
      - fatal
-     - Open. The frequency plan is held on the extracted step, with the unit,
-       its bias and the coupling MIM chosen again from the drawn node
-     - ``signoff/pending``: ``extracted_array_in_benches``,
-       ``fine_array:spec:array_unit_step``
+     - The unit is 0.35/0.13 um at 5/9 of ``vdd`` with a 40 um coupling MIM.
+       The extracted step reads 46.9, 34.4 and 54.1 aF, so 127 steps span
+       2.74, 1.80 and 3.59 coarse LSB of the bank bench's 2.17, 2.43 and
+       1.91 fF, and the inductance is 1.56 nH
+     - ``array_unit_step`` in ``signoff/fine_array.toml``; ``overlap_mid``
+       and ``overlap_msb`` on the extracted array at every corner in CI
    * - G2
      - Drawn units see unequal ``thb`` and ``thd`` wiring, and pairp carries
        3 fF less than pairn
      - serious
-     - Open. Outer tracks spaced or shielded, each unit's coupling balanced,
-       and the layout script prints each unit's coupling
-     - ``signoff/pending``: ``extracted_array_in_benches``
+     - The thb tracks run on Metal4 clear of the B blocks, and a thd balance
+       wire beside each pair-node line is fitted per row and edge column.
+       pairp and pairn carry 176.0 and 173.9 fF; the 80 fF budget is not
+       met (``signoff/pending``: ``pair_node_wiring``)
+     - ``python3 -m whittlestep.pair_coupling`` on the extraction
+       (``tests/test_pair_coupling.py``); ``fine_dnl`` in CI
    * - G3
      - The 32 cells that turn off at the MSB step leave the frequency 5.3 MHz
        off 2.5 ns later, while the cell's own row passes
      - serious
-     - Open. The tuning bench holds 10 ns after the MSB step and reads the
-       bank held from time zero, so no figure rests on the tail. A bank
-       bench row and a switched pull-up path come with the next circuit
-     - ``signoff/pending``: ``coarse_off_tail``
+     - The coarse driver sends a pull-up pulse to the plates of the cells that
+       turn off, and the keepers are 60 kOhm. The bank alone settles within
+       0.21 aF of final 10 ns after the MSB step at every corner
+     - ``bank_settling`` on the bank bench in CI (``tests/test_bank.py``)
    * - G4
      - The core's tail is in triode at slow_cold, coarse 63, and its
        start-up margin is 1.13
      - serious
-     - Open. The coupled-gate core with its buffer mirror scaled, and the
-       headroom and margin as rows of the project's own
-     - ``signoff/pending``: ``core_operating_point_rows``
+     - The NMOS gates are coupled through 0.94 pF MIMs and held at 5/6 of
+       ``vdd`` by a common-mode amplifier, with a tail ratio of 16 and the
+       buffer mirror scaled to the 16/0.5 um diode
+     - ``tail_headroom_top``, ``tail_headroom_bottom``, ``buffer_current``
+       and ``idle_current`` in CI (``tests/test_oppoint.py``)
    * - G5
      - Oscillator readings were held to a tenth of a fine step, below the
        simulator's own 8 to 10 kHz scatter, and a kicked run drifted for
@@ -482,16 +489,18 @@ and they are closed with the drawn array in every bench, so they stand in
      - The coupled-gate core's margin lands near 2 at slow_cold, coarse 63,
        on the extracted array at 1.5 nH (hand calculation)
      - serious
-     - Open. The margin is read on the extracted array at the chosen
-       inductance before the unit and core are frozen
-     - ``signoff/pending``: ``core_operating_point_rows``
+     - The margin is read on the extracted array at 1.56 nH: 2.13, 2.04 and
+       2.15 at coarse 63 at tt, slow_cold and fast_hot (oppoint)
+     - ``startup_margin_top`` and ``startup_margin_bottom`` in CI
    * - G9
      - A 2.0 fF coarse LSB does not reach both range ends at 1.5 nH with a
        3% corner shift
      - serious
-     - Open. The LSB is sized from a measured 2% bound on the middle code's
-       shift
-     - ``signoff/pending``: ``coarse_range_crossing``
+     - The coarse LSB is 2.17 fF at tt (1.98 um MIMs) with an on/off ratio of
+       3.35, and 1.56 nH puts coarse 0 and 63 at 6.27 and 5.42 GHz at tt
+     - ``bank_lsb`` and ``bank_on_off_ratio`` in CI; ``coarse_top`` and
+       ``coarse_bottom`` at every corner; the crossing stays in
+       ``signoff/pending``: ``coarse_range_crossing``
    * - G10
      - A bank read in two-period slots reads the cells that turn off before
        they settle, so a real gap could pass
@@ -505,9 +514,10 @@ and they are closed with the drawn array in every bench, so they stand in
    * - G11
      - A change of 127 fine codes kicks the drawn pair nodes by 30 to 40 mV
      - serious
-     - Open. The net ``thb`` and ``thd`` coupling of each pair node is
-       bounded to 3 mV for 127 codes
-     - ``signoff/pending``: ``extracted_array_in_benches``
+     - The balance wires bring the kick of 127 codes to 0.10 mV or less on
+       each pair node, with every unit within 0.04 fF of the others
+     - ``python3 -m whittlestep.pair_coupling``; ``fine_code_settling`` in the
+       tuning bench
    * - G12
      - The changed plan's first CPU budget did not close at its own rates
      - serious
@@ -518,6 +528,8 @@ and they are closed with the drawn array in every bench, so they stand in
      - The drawn array reads a DNL of -0.77 LSB with mismatch off, because
        each unit's switch kicks the pair node by its own amount
      - fatal after extraction
-     - Open. The layout balances each unit's net coupling, so that a sweep
-       of two-period slots reads the settled step
-     - ``signoff/pending``: ``extracted_array_in_benches``
+     - Balanced coupling, and first inverters of 2 x 0.6 / 2 x 0.7 um so that
+       the thb tracks recover within a period from their neighbours'
+       glitches
+     - ``fine_dnl`` and ``fine_monotonic`` on the extracted array at every
+       corner and over the ten samples in CI
