@@ -245,3 +245,40 @@ node and 0.2 kOhm segments recovered with 4.4 ns in the pairbias bench, see
 way. The pair-node bias is chosen again with the drawn array, and until then
 the oscillator benches open their first window where the settling bench
 reads 0.3 MHz at every corner.
+
+Extracted array and coupled-gate core
+-------------------------------------
+
+With the drawn array extracted, the core's NMOS gates coupled through MIMs
+and the pair nodes biased at 5/9 of ``vdd``, the gates first held the drift:
+the swing pumps their common mode up by about 70 mV, and through 5 kOhm they
+recovered with about 8 ns. A common-mode amplifier that holds the mean of the
+gates at the 5/6 tap now brings them back within about 2 ns. The tank's
+common mode then rises by about 94 mV as the swing builds, and kicks the pair
+nodes by 56, 78 and 31 mV at tt, slow_cold and fast_hot, which recover with
+6.6, 7.4 and 5.6 ns and now set the settling time.
+
+.. list-table:: Settling after a kick with the gate amplifier (``signoff sim signoff/whittlestep.toml settling --corner C`` at commit cffe5a4, extracted array, 1.77 nH)
+   :header-rows: 1
+
+   * - Corner
+     - 1 MHz (ns)
+     - 0.3 MHz (ns)
+     - 0.1 MHz (ns)
+   * - tt
+     - 16
+     - 24
+     - 32
+   * - slow_cold
+     - 22
+     - 30
+     - 38
+   * - fast_hot
+     - 10
+     - 16
+     - 22
+
+The settling budget of 20 ns is met at fast_hot only. The tuning bench
+prints the offset of a window 20 ns after the kick as ``kick_offset_mhz``
+(row ``kick_settling``), and the offset 5 ns after a change of 127 fine codes
+as ``fine_offset_mhz`` (row ``fine_code_settling``).
