@@ -489,8 +489,9 @@ array now simulates its capacitance-only extraction.
      - The coupled-gate core's margin lands near 2 at slow_cold, coarse 63,
        on the extracted array at 1.5 nH (hand calculation)
      - serious
-     - The margin is read on the extracted array at 1.56 nH: 2.13, 2.04 and
-       2.15 at coarse 63 at tt, slow_cold and fast_hot (oppoint)
+     - The margin is read on the extracted array at 1.56 nH with a tail
+       ratio of 16: 2.11, 2.03 and 2.14 at coarse 63 at tt, slow_cold and
+       fast_hot (oppoint, CI run of 87bd10a)
      - ``startup_margin_top`` and ``startup_margin_bottom`` in CI
    * - G9
      - A 2.0 fF coarse LSB does not reach both range ends at 1.5 nH with a
