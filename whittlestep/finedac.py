@@ -6,6 +6,11 @@ from whittlestep import array, measure, ngspice, oscillator
 
 STEP = 3e-12          # swing and frequency only; the array runs on its own grid
 WINDOW = 3.0e-9
+
+# Array grid for the DNL sweep. Against the 4 ps grid of the block runs it
+# moves no step of the extracted array by more than 0.03 LSB at tt, and it
+# halves the run.
+ARRAY_STEP = 8e-12
 CODES = list(range(128))
 SLOT_PERIODS = 2      # the lines switch early in the first period
 MEASURED_PERIODS = 1
@@ -30,11 +35,11 @@ def code_capacitance(header, netlist, folder, frequency, swing, common, vdd, fix
     processes than cores on the machine.
     """
     deck, period, slot = array.deck("Fine DAC array", header, netlist, frequency, swing, common, CODES, vdd,
-                                    slot_periods=SLOT_PERIODS, array=fixture)
+                                    slot_periods=SLOT_PERIODS, array=fixture, step=ARRAY_STEP)
     log = ngspice.run(deck, folder / "array", "array")
     record = array.read(folder / "array")
     array.check_swing(record, swing)
-    points = array.check_grid(log, record, period, slot, len(CODES), MEASURED_PERIODS)
+    points = array.check_grid(log, record, period, slot, len(CODES), MEASURED_PERIODS, step=ARRAY_STEP)
     print(f"finedac: {record['time'].size} time points, none rejected, {points} in every slot "
           f"of {slot * 1e12:.0f} ps", file=sys.stderr)
     return array.capacitance(record, period, slot, len(CODES), measured_periods=MEASURED_PERIODS)
