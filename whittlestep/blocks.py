@@ -1,6 +1,8 @@
 # Coarse bank and fine array held at their codes from time zero
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
@@ -48,18 +50,20 @@ def timing(frequency, run_in=RUN_IN, step=STEP):
 
 
 def deck(title, header, netlist, frequency, swing, common, vdd, array_codes, bank=None, fine=None,
-         run_in=RUN_IN, step=STEP):
+         run_in=RUN_IN, step=STEP, bank_copies=True):
     """Return a deck of seven coarse_bank copies and one fine_array copy per code, and its timing.
 
     Every copy has its own tank sources, so its current is read alone. Codes
     and lines are DC from the operating point on, and only the swing starts
-    at time zero.
+    at time zero. With bank_copies false the deck holds the array copies
+    alone, and array_codes may then be empty only if the bank is there.
     """
     bank = bank or ngspice.ROOT / "spice" / "coarse_bank.spice"
     fine = fine or ngspice.ROOT / "spice" / "fine_array.spice"
-    codes = _codes(array_codes)
+    codes = _codes(array_codes) if array_codes or not bank_copies else []
     period, window = timing(frequency, run_in, step)
-    copies = [f"b{copy}" for copy in range(BANK_COPIES)] + [f"a{index}" for index in range(len(codes))]
+    bank_range = range(BANK_COPIES) if bank_copies else range(0)
+    copies = [f"b{copy}" for copy in bank_range] + [f"a{index}" for index in range(len(codes))]
     lines = [ngspice.deck_head(title, header, netlist),
              f".include {bank}\n",
              f".include {fine}\n",
@@ -72,7 +76,7 @@ def deck(title, header, netlist, frequency, swing, common, vdd, array_codes, ban
         lines.append(f"vn{name} n{name} 0 sin({common:.5g} {-swing / 4:.5g} {1 / period:.10e})\n")
 
     # Hold the coarse bits through the source resistance
-    for copy in range(BANK_COPIES):
+    for copy in bank_range:
         pins = []
         for bit, level in enumerate(bank_levels(copy)):
             node = f"b{copy}c{bit}"
@@ -96,8 +100,9 @@ def deck(title, header, netlist, frequency, swing, common, vdd, array_codes, ban
     names = " ".join(f"i{name}" for name in copies)
     lines.append(f".option reltol={RELTOL:g} trtol={TRTOL:g} chgtol=1e-18\n")
     lines.append(f".tran {step:g} {window[1] + step:.6e} 0 {step:g}\n")
-    lines.append(f".control\nsave v(pb0) v(nb0) {currents}\nrun\nrusage accept rejected\n"
-                 f"let vd = v(pb0) - v(nb0)\n{lets}"
+    first = copies[0]
+    lines.append(f".control\nsave v(p{first}) v(n{first}) {currents}\nrun\nrusage accept rejected\n"
+                 f"let vd = v(p{first}) - v(n{first})\n{lets}"
                  f"set wr_singlescale\nset wr_vecnames\nwrdata blocks.txt vd {names}\n.endc\n.end\n")
     return "".join(lines), period, window, copies
 
@@ -116,6 +121,19 @@ def capacitances(record, period, window, copies):
                                                       1 / period, *window) for name in copies])
 
 
+def _run_part(title, header, netlist, folder, frequency, swing, common, vdd, codes, bank, array, run_in,
+              bank_copies):
+    text, period, window, copies = deck(title, header, netlist, frequency, swing, common, vdd, codes, bank, array,
+                                        run_in, bank_copies=bank_copies)
+    log = ngspice.run(text, folder, "blocks")
+    record = waves.read_wrdata(folder / "blocks.txt", ["vd"] + [f"i{name}" for name in copies])
+    check_swing(record, swing)
+    points = check_grid(log, record, window)
+    print(f"blocks: {folder.name}: {points} time points, none rejected, window {window[0] * 1e9:.3f} to "
+          f"{window[1] * 1e9:.3f} ns", file=sys.stderr)
+    return capacitances(record, period, window, copies)
+
+
 def run(header, netlist, folder, frequency, swing, common, vdd, array_codes=(0, 64, 127), bank=None, array=None,
         run_in=RUN_IN):
     """Return the seven bank copies and the array at each code, differential capacitances in F.
@@ -123,21 +141,23 @@ def run(header, netlist, folder, frequency, swing, common, vdd, array_codes=(0, 
     The bank copies are every bit off, then bits 0 to 5 each on alone. swing
     is the differential peak-to-peak tank swing. bank and array replace the
     coarse_bank and fine_array netlists.
+
+    The bank and each array code run as their own process side by side,
+    because the tuning bench waits for them between its oscillator runs.
     """
     for name, value in (("frequency", frequency), ("swing", swing)):
         if not isinstance(value, (int, float)) or not value > 0:
             raise ValueError(f"{name} must be a positive number, got {value!r}")
     codes = _codes(array_codes)
-    text, period, window, copies = deck("Coarse bank and fine array at their codes", header, netlist, frequency,
-                                        swing, common, vdd, codes, bank, array, run_in)
-    log = ngspice.run(text, folder, "blocks")
-    record = waves.read_wrdata(folder / "blocks.txt", ["vd"] + [f"i{name}" for name in copies])
-    check_swing(record, swing)
-    points = check_grid(log, record, window)
-    values = capacitances(record, period, window, copies)
-    print(f"blocks: {points} time points, none rejected, window {window[0] * 1e9:.3f} to {window[1] * 1e9:.3f} ns",
-          file=sys.stderr)
-    return values[:BANK_COPIES], values[BANK_COPIES:]
+    folder = Path(folder)
+    parts = [("bank", [], True)] + [(f"array_{code}", [code], False) for code in codes]
+    with ThreadPoolExecutor(max_workers=len(parts)) as pool:
+        futures = [pool.submit(_run_part, "Coarse bank and fine array at their codes", header, netlist,
+                               folder / name, frequency, swing, common, vdd, part_codes, bank, array, run_in,
+                               bank_copies)
+                   for name, part_codes, bank_copies in parts]
+        values = [future.result() for future in futures]
+    return values[0], np.concatenate(values[1:])
 
 
 def bank_codes(copies):
