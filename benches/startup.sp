@@ -30,11 +30,13 @@ rfine6 fine6_source fine6 50
 
 * Tank noise from enable onward
 * A seeded gaussian current at the thermal density of the loaded tank, about
-* 5.5 pA/rtHz for 550 Ohm: sigma = density / sqrt(2 * 10 ps).
-inoise tankp tankn dc 0 trrandom(2 10p 5n 1.23u 0)
+* 5.5 pA/rtHz for 550 Ohm: sigma = density / sqrt(2 * 30 ps). Each new
+* sample is a breakpoint, so 30 ps keeps the noise well above 5.8 GHz with a
+* third of the extra time points of 10 ps.
+inoise tankp tankn dc 0 trrandom(2 30p 5n 0.71u 0)
 
 .option method=trap reltol=1e-3
-.tran 3p 60n 0 3p
+.tran 3p 45n 0 3p
 
 .control
 set num_threads=1
@@ -48,34 +50,25 @@ stop when time = 25n
 stop when time = 30n
 stop when time = 35n
 stop when time = 40n
-stop when time = 45n
-stop when time = 50n
-stop when time = 55n
-echo "startup: 0 ns of 60 simulated, solving the operating point with en low"
+echo "startup: 0 ns of 45 simulated, solving the operating point with en low"
 run
-echo "startup: 5 ns of 60 simulated, en rises, waiting for the bias and the tank noise to start the oscillation"
+echo "startup: 5 ns of 45 simulated, en rises, waiting for the bias and the tank noise to start the oscillation"
 resume
-echo "startup: 10 ns of 60 simulated, waiting for the tank to grow to full swing"
+echo "startup: 10 ns of 45 simulated, waiting for the tank to grow to full swing"
 resume
-echo "startup: 15 ns of 60 simulated, waiting for the tank to grow to full swing"
+echo "startup: 15 ns of 45 simulated, waiting for the tank to grow to full swing"
 resume
-echo "startup: 20 ns of 60 simulated, waiting for the tank to grow to full swing"
+echo "startup: 20 ns of 45 simulated, waiting for the tank to grow to full swing"
 resume
-echo "startup: 25 ns of 60 simulated, waiting for the tank to grow to full swing"
+echo "startup: 25 ns of 45 simulated, waiting for the tank to grow to full swing"
 resume
-echo "startup: 30 ns of 60 simulated, waiting for the envelope to settle"
+echo "startup: 30 ns of 45 simulated, waiting for the envelope to settle"
 resume
-echo "startup: 35 ns of 60 simulated, waiting for the envelope to settle"
+echo "startup: 35 ns of 45 simulated, in the final window, 35 to 45 ns"
 resume
-echo "startup: 40 ns of 60 simulated, waiting for the envelope to settle"
+echo "startup: 40 ns of 45 simulated, in the final window, 35 to 45 ns"
 resume
-echo "startup: 45 ns of 60 simulated, waiting for the final window from 50 ns"
-resume
-echo "startup: 50 ns of 60 simulated, in the final window, 50 to 60 ns"
-resume
-echo "startup: 55 ns of 60 simulated, in the final window, 50 to 60 ns"
-resume
-echo "startup: 60 ns of 60 simulated, writing the record"
+echo "startup: 45 ns of 45 simulated, writing the record"
 let vtank = v(tankp) - v(tankn)
 let vout = v(outp) - v(outn)
 let idd = -i(vdd)

@@ -386,65 +386,103 @@ def test_run_refuses_a_record_without_a_line():
 
 # Settling checks of run A
 
-def settling_record(profile, stop):
-    """A run A record whose frequency follows profile(time) and whose lines load fine 127 after 42.5 ns."""
+def settling_record(profile, stop, load=None):
+    """A record whose frequency follows profile(time) and whose lines load fine 127 after load."""
     time = np.arange(0, stop, GRID)
     frequency = profile(time)
     phase = 2 * np.pi * np.cumsum(frequency) * GRID
     record = {"time": time, "vtank": 0.75 * np.sin(phase), "vcm": np.full(time.size, 0.6)}
-    code = np.where(time >= 42.6e-9, 127, 0)
+    code = np.where(time >= load, 127, 0) if load is not None else np.zeros(time.size, dtype=int)
     for line in oscillator.LINES:
         record[f"th{line}"] = np.where(code > line, VDD, 0.0)
     return record
 
 
-def settling_profile(kick, fine):
-    """5.83 GHz until the change and 5.80 GHz after it, off by kick in 20 to 22 ns and by fine in 47.5 to 49.5 ns."""
-    def profile(time):
-        frequency = np.where(time < 42.5e-9, 5.83e9, 5.80e9)
-        frequency[(time >= 20e-9) & (time < 22e-9)] += kick
-        frequency[(time >= 47.5e-9) & (time < 49.5e-9)] += fine
-        return frequency
-    return profile
+def exponential(final, offset, start, tau):
+    """A frequency that is final + offset at start and decays with tau."""
+    return lambda time: final + offset * np.exp(-(time - start) / tau)
 
 
 def test_settling_windows_of_run_a():
-    _, _, edges, windows = tuning.schedule(tuning.RUN_A)
-    checks = tuning.settling_windows(tuning.RUN_A, windows, edges)
-    print(f"tuning: settling windows {checks}")
-    assert checks["kick"][0] == pytest.approx((20e-9, 22e-9))
-    assert checks["kick"][1] == windows[0]
-    assert checks["fine"][0] == pytest.approx((47.5e-9, 49.5e-9))
-    assert checks["fine"][1] == pytest.approx((54.5e-9, 56.5e-9))
+    _, _, edges, windows = tuning.schedule(tuning.KICK_RUN)
+    kick = tuning.settling_windows("kick", tuning.KICK_RUN, windows, edges)
+    _, _, edges, windows = tuning.schedule(tuning.RANGE_RUN)
+    fine = tuning.settling_windows("fine", tuning.RANGE_RUN, windows, edges)
+    print(f"tuning: kick windows {kick}, fine windows {fine}")
+    assert np.ravel(kick) == pytest.approx([20e-9, 22e-9, 24e-9, 26e-9, 28e-9, 30e-9])
+    load = max(edge for edge in edges if edge < windows[-1][0])
+    assert np.ravel(fine) == pytest.approx(load + np.array([5e-9, 7e-9, 8.5e-9, 10.5e-9, 12e-9, 14e-9]))
 
 
 def test_settling_windows_need_a_change_of_127_codes():
     visits = tuning.run_b_visits(39)
     _, _, edges, windows = tuning.schedule(visits)
     with pytest.raises(ValueError, match="127"):
-        tuning.settling_windows(visits, windows, edges)
-
-
-@pytest.mark.parametrize("kick, fine", [(0.4e6, -0.2e6), (-0.2e6, 0.4e6)])
-def test_settling_offsets_of_a_known_run(kick, fine):
-    _, _, edges, windows = tuning.schedule(tuning.RUN_A)
-    checks = tuning.settling_windows(tuning.RUN_A, windows, edges)
-    record = settling_record(settling_profile(kick, fine), 57e-9)
-    offsets = tuning.settling_offsets(record, tuning.RUN_A, checks, VDD)
-    print(f"tuning: offsets {offsets}")
-    assert offsets["kick"] == pytest.approx(abs(kick), abs=5e3)
-    assert offsets["fine"] == pytest.approx(abs(fine), abs=5e3)
-
-
-def test_settling_offsets_fail_on_a_short_record_or_wrong_lines():
-    _, _, edges, windows = tuning.schedule(tuning.RUN_A)
-    checks = tuning.settling_windows(tuning.RUN_A, windows, edges)
+        tuning.settling_windows("fine", visits, windows, edges)
     with pytest.raises(ValueError):
-        tuning.settling_offsets(settling_record(settling_profile(0, 0), 52e-9), tuning.RUN_A, checks, VDD)
-    record = settling_record(settling_profile(0, 0), 57e-9)
-    record["th126"] = np.zeros_like(record["time"])
-    with pytest.raises(ValueError, match="th126"):
-        tuning.settling_offsets(record, tuning.RUN_A, checks, VDD)
+        tuning.settling_windows("drift", visits, windows, edges)
+
+
+@pytest.mark.parametrize("offset, tau", [(0.5e6, 8e-9), (-0.5e6, 8e-9), (0.2e6, 2e-9), (-0.35e6, 3e-9)])
+def test_settled_offset_of_an_exponential(offset, tau):
+    # Windows at 20, 24 and 28 ns: the offset at 20 ns, not its part that decays by 28 ns
+    values = [offset * math.exp(-(time - 20e-9) / tau) for time in (20e-9, 24e-9, 28e-9)]
+    result = tuning.settled_offset(*(5.8e9 + value for value in values))
+    print(f"tuning: offset {offset / 1e3:+.0f} kHz with {tau * 1e9:.0f} ns reads {result / 1e3:.1f} kHz")
+    assert result == pytest.approx(abs(offset), rel=0.12)
+
+
+def test_settled_offset_of_tau_8_ns_fails_the_row():
+    # 0.5 MHz at 20 ns with 8 ns: the last window still holds 0.18 MHz of it
+    values = [5.8e9 + 0.5e6 * math.exp(-(time - 20e-9) / 8e-9) for time in (20e-9, 24e-9, 28e-9)]
+    assert abs(values[0] - values[2]) < 0.35e6
+    assert tuning.settled_offset(*values) > 0.45e6
+
+
+@pytest.mark.parametrize("values", [(5.8e9 + 12e3, 5.8e9 - 10e3, 5.8e9 + 5e3), (5.8e9 - 12e3, 5.8e9 + 10e3, 5.8e9)])
+def test_settled_offset_within_the_scatter(values):
+    result = tuning.settled_offset(*values)
+    assert result == pytest.approx(max(abs(values[0] - values[1]), abs(values[0] - values[2]))
+                                   + abs(values[1] - values[2]))
+    assert result < 50e3
+
+
+@pytest.mark.parametrize("values", [(5.8e9, 5.8e9 + 200e3, 5.8e9), (5.8e9, 5.8e9 + 100e3, 5.8e9 + 300e3),
+                                    (5.8e9, math.nan, 5.8e9), ("x", 5.8e9, 5.8e9)])
+def test_settled_offset_refuses_no_settling_or_a_garbled_input(values):
+    with pytest.raises(ValueError):
+        tuning.settled_offset(*values)
+
+
+@pytest.mark.parametrize("kick, tau", [(0.4e6, 2e-9), (-0.6e6, 8e-9)])
+def test_settling_offset_of_a_known_kick(kick, tau):
+    _, _, edges, windows = tuning.schedule(tuning.KICK_RUN)
+    checks = tuning.settling_windows("kick", tuning.KICK_RUN, windows, edges)
+    record = settling_record(exponential(5.83e9, kick, 21e-9, tau), 31e-9)
+    offset = tuning.settling_offset(record, 0, checks, VDD)
+    # The window from 20 to 22 ns reads about the offset at its middle
+    print(f"tuning: kick {kick / 1e3:+.0f} kHz with {tau * 1e9:.0f} ns reads {offset / 1e3:.1f} kHz")
+    assert offset == pytest.approx(abs(kick), rel=0.15)
+
+
+def test_settling_offset_of_a_known_fine_change():
+    _, _, edges, windows = tuning.schedule(tuning.RANGE_RUN)
+    checks = tuning.settling_windows("fine", tuning.RANGE_RUN, windows, edges)
+    load = max(edge for edge in edges if edge < windows[-1][0])
+    middle = checks[0][0] + 1e-9
+    record = settling_record(exponential(5.80e9, -0.25e6, middle, 3e-9), checks[-1][1] + 0.5e-9, load + 0.1e-9)
+    offset = tuning.settling_offset(record, 127, checks, VDD)
+    assert offset == pytest.approx(0.25e6, rel=0.15)
+
+
+def test_settling_offset_fails_on_a_short_record_or_wrong_lines():
+    _, _, edges, windows = tuning.schedule(tuning.KICK_RUN)
+    checks = tuning.settling_windows("kick", tuning.KICK_RUN, windows, edges)
+    with pytest.raises(ValueError):
+        tuning.settling_offset(settling_record(lambda time: np.full(time.size, 5.8e9), 27e-9), 0, checks, VDD)
+    record = settling_record(lambda time: np.full(time.size, 5.8e9), 31e-9)
+    with pytest.raises(ValueError, match="th"):
+        tuning.settling_offset(record, 127, checks, VDD)
 
 
 # Whole bench with the simulations replaced by a hand-worked tank
@@ -464,10 +502,10 @@ def hand_tank(monkeypatch, tmp_path, core_per_code):
         return (348.8e-15 + bank_values[coarse] + fine_values[fine] - fine_values[0]
                 + core_per_code * (coarse - tuning.MSB))
 
-    def visit(name, header, netlist, folder, vdd, visits, settle=False):
+    def visit(name, header, netlist, folder, vdd, visits, settle=None):
         visited.append(visits[0][0])
         readings = {code: reading(tuning.resonance(tank(*code), INDUCTANCE)) for code in visits}
-        return (readings, {"kick": 0.12e6, "fine": 0.05e6}) if settle else readings
+        return (readings, {"kick": 0.12e6, "fine": 0.05e6}[settle]) if settle else readings
 
     monkeypatch.setattr(tuning.ngspice, "environment", lambda: (None, None, tmp_path, VDD))
     monkeypatch.setattr(tuning.stimulus, "tank_inductance", lambda: INDUCTANCE)
@@ -486,7 +524,7 @@ def test_main_makes_run_b_again_at_a_nearer_neighbour(monkeypatch, tmp_path, cap
     tuning.main()
     printed = capsys.readouterr().out
     print(printed)
-    assert visited == [32, "run A", 39, 38, "run B2"]
+    assert visited == [31, 32, "run A", 39, 38, "run B2"]
     assert "code = 38" in printed
     assert "prediction_miss = 1" in printed
     assert "wrong_steps = 0" in printed
@@ -497,13 +535,13 @@ def test_main_fails_when_the_second_run_b_is_not_the_nearest(monkeypatch, tmp_pa
     visited = hand_tank(monkeypatch, tmp_path, 0.6e-15)
     with pytest.raises(ValueError, match="nearer"):
         tuning.main()
-    assert visited == [32, "run A", 39, 38, "run B2"]
+    assert visited == [31, 32, "run A", 39, 38, "run B2"]
 
 
 def test_main_keeps_a_right_prediction(monkeypatch, tmp_path, capsys):
     visited = hand_tank(monkeypatch, tmp_path, 0.0)
     tuning.main()
-    assert visited == [32, "run A", 39, "run B"]
+    assert visited == [31, 32, "run A", 39, "run B"]
     printed = capsys.readouterr().out
     assert "prediction_miss = 0" in printed
     assert "kick_offset_mhz = 0.12" in printed and "fine_offset_mhz = 0.05" in printed

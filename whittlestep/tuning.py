@@ -2,6 +2,7 @@
 
 import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from typing import NamedTuple
 
 import numpy as np
@@ -27,14 +28,25 @@ HOLD_COARSE = 10e-9
 
 RUN_A = [(32, 0), (31, 0), (31, 127)]
 
-# Settling read in run A. The kicked frequency 20 ns after the kick is held
-# against the first visit's window, and the frequency 5 ns after the change
-# of 127 fine codes against a window 12 ns after it, which extends run A by
-# 10 ns. Neither window is refused for drift, because its offset is the
-# figure.
+# Run A is made as two oscillators side by side, so that the block runs and
+# run B can follow the first visit while the fine range at coarse 31 is
+# still being simulated. Both start from the kick with their codes held from
+# time zero, so each visit is read exactly as in one run.
+KICK_RUN = RUN_A[:1]
+RANGE_RUN = RUN_A[1:]
+
+# Settling read in run A. The kicked frequency 20 ns after the kick and the
+# frequency 5 ns after the change of 127 fine codes are each read in three
+# equally spaced windows, and their offset from the final frequency is
+# extrapolated from the two changes between them. Neither check window is
+# refused for drift, because its offset is the figure.
 KICK_CHECK = 20e-9
 FINE_CHECK = 5e-9
-FINE_FINAL = 12e-9
+FINE_SPACING = 3.5e-9
+
+# Changes between settling windows within this are the scatter of a 2 ns
+# window's frequency on the simulator's grid, about 10 kHz one sigma.
+SETTLE_FLOOR_HZ = 30e3
 FINE_CODES = (0, 64, 127)
 COARSE_CODES = 64
 MSB = 32
@@ -152,55 +164,81 @@ def read_run(name, record, visits, windows, vdd):
     return readings
 
 
-def settling_windows(visits, windows, edges):
-    """Return the check and final windows of the kick and of the last visit's change of 127 fine codes."""
-    if visits[-1][0] != visits[-2][0] or abs(visits[-1][1] - visits[-2][1]) != 127:
-        raise ValueError(f"the last visits {visits[-2]} and {visits[-1]} are no change of 127 fine codes")
-    if KICK_CHECK + WINDOW > windows[0][0]:
-        raise ValueError("the kick's check window overlaps the first visit's window")
+def settling_windows(kind, visits, windows, edges):
+    """Return the three windows of a settling check: after the kick, or after the last visit's change of 127 codes."""
+    if kind == "kick":
+        spacing = (windows[0][0] - KICK_CHECK) / 2
+        if spacing < WINDOW:
+            raise ValueError("the kick's check windows overlap the first visit's window")
+        return [(KICK_CHECK + index * spacing, KICK_CHECK + index * spacing + WINDOW) for index in range(2)] \
+            + [windows[0]]
+    if kind != "fine":
+        raise ValueError(f"no settling check is called {kind!r}")
+    if len(visits) < 2 or visits[-1][0] != visits[-2][0] or abs(visits[-1][1] - visits[-2][1]) != 127:
+        raise ValueError(f"the last visits {visits[-2:]} are no change of 127 fine codes")
     load = max(edge for edge in edges if edge < windows[-1][0])
-    kick = ((KICK_CHECK, KICK_CHECK + WINDOW), windows[0])
-    change = ((load + FINE_CHECK, load + FINE_CHECK + WINDOW), (load + FINE_FINAL, load + FINE_FINAL + WINDOW))
-    return {"kick": kick, "fine": change}
+    starts = [load + FINE_CHECK + index * FINE_SPACING for index in range(3)]
+    return [(start, start + WINDOW) for start in starts]
 
 
-def settling_offsets(record, visits, checks, vdd):
-    """Return each settling check's offset from its final window in Hz, as a magnitude.
+def settled_offset(first, middle, last, floor=SETTLE_FLOOR_HZ):
+    """Return how far the first of three equally spaced frequencies lies from where they settle, in Hz.
 
-    The check window of the kick holds the first visit's code and that of
-    the fine change the last visit's.
+    An exponential settling moves by a first change and then by ratio r of
+    it, so the first frequency lies first change / (1 - r) from the end.
+    Where the second change is within the floor, the frequencies have
+    settled to the scatter of a window, and the offset is the larger of the
+    two spans from the first plus that change. A second change beyond the
+    floor that turns back or does not shrink is no settling, and fails.
     """
+    values = [float(value) for value in (first, middle, last)]
+    if not all(math.isfinite(value) for value in values):
+        raise ValueError(f"settling frequencies {values} are not all finite")
+    near, far = values[0] - values[1], values[1] - values[2]
+    if abs(far) <= floor:
+        return max(abs(near), abs(values[0] - values[2])) + abs(far)
+    if near * far > 0 and abs(far) < abs(near):
+        return abs(near) / (1 - far / near)
+    raise ValueError(f"the frequency moves by {near / 1e3:+.1f} and then {far / 1e3:+.1f} kHz, which is no settling")
+
+
+def settling_offset(record, code, windows, vdd):
+    """Return the settling offset of a record over its three windows, which must hold the fine code."""
     time = record["time"]
-    codes = {"kick": visits[0][1], "fine": visits[-1][1]}
-    offsets = {}
-    for name, windows in checks.items():
-        values = []
-        for start, stop in windows:
-            measure.check_lines(time, {index: record[f"th{index}"] for index in oscillator.LINES}, codes[name],
-                                vdd, start, stop)
-            values.append(measure.frequency(time, record["vtank"], start, stop))
-        offsets[name] = abs(values[0] - values[1])
-    return offsets
+    values = []
+    for start, stop in windows:
+        measure.check_lines(time, {index: record[f"th{index}"] for index in oscillator.LINES}, code, vdd, start, stop)
+        values.append(measure.frequency(time, record["vtank"], start, stop))
+    print(f"tuning: settling windows from {windows[0][0] * 1e9:.1f} ns read "
+          f"{', '.join(f'{value / 1e9:.6f}' for value in values)} GHz", file=sys.stderr)
+    return settled_offset(*values)
 
 
-def visit(name, header, netlist, folder, vdd, visits, settle=False):
+def visit(name, header, netlist, folder, vdd, visits, settle=None):
     """Run the oscillator once through visits and return the reading of each.
 
-    With settle, the run goes on to the settling windows, and their offsets
-    are returned beside the readings.
+    With settle set to "kick" or "fine", the run goes on to that check's
+    windows, and its offset is returned beside the readings, or None where
+    the frequency shows no settling.
     """
     coarse, fine, edges, windows = schedule(visits)
     stop = windows[-1][1]
     if settle:
-        checks = settling_windows(visits, windows, edges)
-        stop = max(stop, checks["fine"][1][1])
+        checks = settling_windows(settle, visits, windows, edges)
+        stop = max(stop, checks[-1][1])
     deck = oscillator.deck(f"Tuning {name}", header, netlist, vdd, coarse, fine, stop, STEP, edges)
     ngspice.run(deck, folder, "tank")
     record = oscillator.read(folder)
     readings = read_run(name, record, visits, windows, vdd)
     if not settle:
         return readings
-    return readings, settling_offsets(record, visits, checks, vdd)
+    code = visits[0][1] if settle == "kick" else visits[-1][1]
+    try:
+        offset = settling_offset(record, code, checks, vdd)
+    except ValueError as error:
+        print(f"tuning: {name}: {error}, so its settling figure is not given", file=sys.stderr)
+        offset = None
+    return readings, offset
 
 
 def wrong_steps(runs):
@@ -388,51 +426,67 @@ def block_runs(name, header, netlist, folder, vdd, reading, code):
     return result
 
 
+def print_offset(name, offset):
+    if offset is not None:
+        print(f"{name} = {offset * 1e-6:.4g}")
+
+
 def main():
     header, netlist, folder, vdd = ngspice.environment()
     inductance = stimulus.tank_inductance()
 
-    # Run A: the MSB step and the fine range at coarse 31
-    run_a, offsets = visit("run A", header, netlist, folder / "run_a", vdd, RUN_A, settle=True)
-    print(f"kick_offset_mhz = {offsets['kick'] * 1e-6:.4g}")
-    print(f"fine_offset_mhz = {offsets['fine'] * 1e-6:.4g}")
-    runs = [(RUN_A, run_a)]
-    stopped = stops("run A", run_a)
-    if stopped:
-        print(f"wrong_steps = {wrong_steps(runs)}")
-        raise ValueError(f"tank stopped at {', '.join(stopped)}, so run B is not made")
-
-    # Predict the code nearest 5.8 GHz from the blocks at run A's swing
-    blocks_a = block_runs("run A", header, netlist, folder / "blocks_a", vdd, run_a[(32, 0)], MSB)
-    predicted = predict(run_a[(32, 0)].frequency, inductance, blocks_a)
-    code = nearest_code(predicted)
-    print(f"tuning: coarse {code - 1}, {code}, {code + 1} at fine 64 predicted at "
-          f"{', '.join(f'{value / 1e9:.5f}' for value in predicted[code - 1:code + 2])} GHz", file=sys.stderr)
-
-    # Run B: that code at fine 0, 64 and 127, and once more at a nearer neighbour
-    predicted_code = code
-    for attempt in range(1, RUN_B_LIMIT + 1):
-        name = "run B" if attempt == 1 else f"run B{attempt}"
-        label = name.replace(" ", "_").lower()
-        visits_b = run_b_visits(code)
-        run_b = visit(name, header, netlist, folder / label, vdd, visits_b)
-        runs.append((visits_b, run_b))
-        stopped = stops(name, run_b)
+    # Run A: the kick at coarse 32 beside the fine range at coarse 31
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        range_future = pool.submit(visit, "run A2", header, netlist, folder / "run_a2", vdd, RANGE_RUN, "fine")
+        kick_run, kick_offset = visit("run A1", header, netlist, folder / "run_a1", vdd, KICK_RUN, "kick")
+        print_offset("kick_offset_mhz", kick_offset)
+        stopped = stops("run A1", kick_run)
         if stopped:
-            print(f"wrong_steps = {wrong_steps(runs)}")
-            raise ValueError(f"tank stopped at {', '.join(stopped)}")
-        nearer = nearer_code(code, run_b[(code, 64)].frequency, inductance, blocks_a)
-        if nearer == code or attempt == RUN_B_LIMIT:
-            break
-        print(f"tuning: coarse {nearer} is nearer {TARGET_HZ / 1e9} GHz than the predicted {code}, "
-              f"so run B is made again there", file=sys.stderr)
-        code = nearer
+            print(f"wrong_steps = {wrong_steps([(KICK_RUN, kick_run)])}")
+            raise ValueError(f"tank stopped at {', '.join(stopped)}, so run B is not made")
+
+        # Predict the code nearest 5.8 GHz from the blocks at run A's swing
+        blocks_a = block_runs("run A", header, netlist, folder / "blocks_a", vdd, kick_run[(32, 0)], MSB)
+        predicted = predict(kick_run[(32, 0)].frequency, inductance, blocks_a)
+        code = nearest_code(predicted)
+        print(f"tuning: coarse {code - 1}, {code}, {code + 1} at fine 64 predicted at "
+              f"{', '.join(f'{value / 1e9:.5f}' for value in predicted[code - 1:code + 2])} GHz", file=sys.stderr)
+
+        # Run B: that code at fine 0, 64 and 127, and once more at a nearer neighbour
+        predicted_code = code
+        runs_b = []
+        for attempt in range(1, RUN_B_LIMIT + 1):
+            name = "run B" if attempt == 1 else f"run B{attempt}"
+            label = name.replace(" ", "_").lower()
+            visits_b = run_b_visits(code)
+            run_b = visit(name, header, netlist, folder / label, vdd, visits_b)
+            runs_b.append((visits_b, run_b))
+            stopped = stops(name, run_b)
+            if stopped:
+                range_run, _ = range_future.result()
+                print(f"wrong_steps = {wrong_steps([(RUN_A, {**kick_run, **range_run})] + runs_b)}")
+                raise ValueError(f"tank stopped at {', '.join(stopped)}")
+            nearer = nearer_code(code, run_b[(code, 64)].frequency, inductance, blocks_a)
+            if nearer == code or attempt == RUN_B_LIMIT:
+                break
+            print(f"tuning: coarse {nearer} is nearer {TARGET_HZ / 1e9} GHz than the predicted {code}, "
+                  f"so run B is made again there", file=sys.stderr)
+            code = nearer
+
+        # Check the code against its neighbours with the blocks at the last run B's swing
+        middle = run_b[(code, 64)]
+        blocks_b = block_runs(name, header, netlist, folder / "blocks_b", vdd, middle, code)
+        range_run, fine_offset = range_future.result()
+
+    print_offset("fine_offset_mhz", fine_offset)
+    run_a = {**kick_run, **range_run}
+    runs = [(RUN_A, run_a)] + runs_b
     print(f"wrong_steps = {wrong_steps(runs)}")
+    stopped = stops("run A2", range_run)
+    if stopped:
+        raise ValueError(f"tank stopped at {', '.join(stopped)}")
     print(f"prediction_miss = {abs(code - predicted_code)}")
 
-    # Check the code against its neighbours with the blocks at the last run B's swing
-    middle = run_b[(code, 64)]
-    blocks_b = block_runs(name, header, netlist, folder / "blocks_b", vdd, middle, code)
     below, above = neighbours(code, middle.frequency, inductance, blocks_b)
     print(f"tuning: coarse {code - 1} and {code + 1} at fine 64 placed at {below / 1e9:.5f} and "
           f"{above / 1e9:.5f} GHz", file=sys.stderr)
