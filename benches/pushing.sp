@@ -202,8 +202,10 @@ rbth126 0 bth126 {rdrive}
 ikick tankp tankn pwl(0 0 10p 3m 110p 3m 120p 0)
 ikickb tankbp tankbn pwl(0 0 10p 3m 110p 3m 120p 0)
 
+* Every figure is a difference of the two tanks, which share the step and so
+* the trap rule's small frequency bias, so a 5 ps step serves.
 .option method=trap reltol=1e-3
-.tran 3p 13.5n 0 3p
+.tran 5p 13.5n 0 5p
 
 .control
 set num_threads=1

@@ -4,7 +4,7 @@ import sys
 
 from whittlestep import array, measure, ngspice, oscillator
 
-STEP = 3e-12          # swing and frequency only; the array runs on its own grid
+STEP = 5e-12          # swing and drive frequency only; the array runs on its own grid
 WINDOW = 3.0e-9
 
 # Array grid for the DNL sweep. Against the 4 ps grid of the block runs it

@@ -5,7 +5,7 @@ import sys
 from whittlestep import measure, ngspice, oscillator, stimulus, waves
 
 OFFSET = 1e6
-STEP = 3e-12
+STEP = 5e-12          # swing and frequency of the operating point only
 WINDOW = 3.0e-9
 CODE = (32, 64)
 
