@@ -403,13 +403,20 @@ def exponential(final, offset, start, tau):
     return lambda time: final + offset * np.exp(-(time - start) / tau)
 
 
+def windows_kick_first(start):
+    return tuning.schedule(tuning.KICK_RUN, start)[3][0]
+
+
 def test_settling_windows_of_run_a():
-    _, _, edges, windows = tuning.schedule(tuning.KICK_RUN)
+    _, _, edges, windows = tuning.schedule(tuning.KICK_RUN, tuning.KICK_START)
     kick = tuning.settling_windows("kick", tuning.KICK_RUN, windows, edges)
     _, _, edges, windows = tuning.schedule(tuning.RANGE_RUN)
     fine = tuning.settling_windows("fine", tuning.RANGE_RUN, windows, edges)
     print(f"tuning: kick windows {kick}, fine windows {fine}")
-    assert np.ravel(kick) == pytest.approx([20e-9, 22e-9, 24e-9, 26e-9, 28e-9, 30e-9])
+    spacing = (tuning.KICK_START - 20e-9) / 2
+    assert np.ravel(kick) == pytest.approx(20e-9 + np.array([0, 2e-9, spacing, spacing + 2e-9, 2 * spacing,
+                                                             2 * spacing + 2e-9]))
+    assert kick[-1] == windows_kick_first(tuning.KICK_START)
     load = max(edge for edge in edges if edge < windows[-1][0])
     assert np.ravel(fine) == pytest.approx(load + np.array([5e-9, 7e-9, 8.5e-9, 10.5e-9, 12e-9, 14e-9]))
 
@@ -456,7 +463,7 @@ def test_settled_offset_refuses_no_settling_or_a_garbled_input(values):
 
 @pytest.mark.parametrize("kick, tau", [(0.4e6, 2e-9), (-0.6e6, 8e-9)])
 def test_settling_offset_of_a_known_kick(kick, tau):
-    _, _, edges, windows = tuning.schedule(tuning.KICK_RUN)
+    _, _, edges, windows = tuning.schedule(tuning.KICK_RUN, tuning.KICK_START)
     checks = tuning.settling_windows("kick", tuning.KICK_RUN, windows, edges)
     record = settling_record(exponential(5.83e9, kick, 21e-9, tau), 31e-9)
     offset = tuning.settling_offset(record, 0, checks, VDD)
@@ -476,7 +483,7 @@ def test_settling_offset_of_a_known_fine_change():
 
 
 def test_settling_offset_fails_on_a_short_record_or_wrong_lines():
-    _, _, edges, windows = tuning.schedule(tuning.KICK_RUN)
+    _, _, edges, windows = tuning.schedule(tuning.KICK_RUN, tuning.KICK_START)
     checks = tuning.settling_windows("kick", tuning.KICK_RUN, windows, edges)
     with pytest.raises(ValueError):
         tuning.settling_offset(settling_record(lambda time: np.full(time.size, 5.8e9), 27e-9), 0, checks, VDD)
@@ -502,7 +509,7 @@ def hand_tank(monkeypatch, tmp_path, core_per_code):
         return (348.8e-15 + bank_values[coarse] + fine_values[fine] - fine_values[0]
                 + core_per_code * (coarse - tuning.MSB))
 
-    def visit(name, header, netlist, folder, vdd, visits, settle=None):
+    def visit(name, header, netlist, folder, vdd, visits, settle=None, start=None):
         visited.append(visits[0][0])
         readings = {code: reading(tuning.resonance(tank(*code), INDUCTANCE)) for code in visits}
         return (readings, {"kick": 0.12e6, "fine": 0.05e6}[settle]) if settle else readings

@@ -41,6 +41,7 @@ RANGE_RUN = RUN_A[1:]
 # extrapolated from the two changes between them. Neither check window is
 # refused for drift, because its offset is the figure.
 KICK_CHECK = 20e-9
+KICK_START = 28e-9
 FINE_CHECK = 5e-9
 FINE_SPACING = 3.5e-9
 
@@ -214,14 +215,14 @@ def settling_offset(record, code, windows, vdd):
     return settled_offset(*values)
 
 
-def visit(name, header, netlist, folder, vdd, visits, settle=None):
+def visit(name, header, netlist, folder, vdd, visits, settle=None, start=START):
     """Run the oscillator once through visits and return the reading of each.
 
     With settle set to "kick" or "fine", the run goes on to that check's
     windows, and its offset is returned beside the readings, or None where
     the frequency shows no settling.
     """
-    coarse, fine, edges, windows = schedule(visits)
+    coarse, fine, edges, windows = schedule(visits, start)
     stop = windows[-1][1]
     if settle:
         checks = settling_windows(settle, visits, windows, edges)
@@ -438,7 +439,8 @@ def main():
     # Run A: the kick at coarse 32 beside the fine range at coarse 31
     with ThreadPoolExecutor(max_workers=1) as pool:
         range_future = pool.submit(visit, "run A2", header, netlist, folder / "run_a2", vdd, RANGE_RUN, "fine")
-        kick_run, kick_offset = visit("run A1", header, netlist, folder / "run_a1", vdd, KICK_RUN, "kick")
+        kick_run, kick_offset = visit("run A1", header, netlist, folder / "run_a1", vdd, KICK_RUN, "kick",
+                                      KICK_START)
         print_offset("kick_offset_mhz", kick_offset)
         stopped = stops("run A1", kick_run)
         if stopped:
