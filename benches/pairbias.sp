@@ -1,11 +1,13 @@
-Whittlestep pair-node bias recovery
+Whittlestep pair-node common-mode loop step
 
 .include ../spice/fine_array.spice
 
 vdd vdd 0 {vdd}
 
-* Tank common mode, stepped down by 0.4 V as at enable, through 50 Ohm
-vcm cm 0 pwl(0 {0.85*vdd} 2n {0.85*vdd} 2.05n {0.85*vdd-0.4})
+* Tank common mode, stepped up by 10 mV through 50 Ohm. The step is small
+* enough that the loop's output current never limits, so the response
+* shows the loop's own damping.
+vcm cm 0 pwl(0 {0.85*vdd} 2n {0.85*vdd} 2.05n {0.85*vdd+0.01})
 rcmp cm tankp 50
 rcmn cm tankn 50
 
@@ -150,16 +152,37 @@ xarray vdd 0 vdd tankp tankn
 + th112 th113 th114 th115 th116 th117 th118 th119 th120 th121 th122 th123 th124 th125 th126
 + fine_array
 
-.tran 10p 30n 0 10p
+.tran 10p 22n 0 10p
 
 .control
 set num_threads=1
 run
-let error = v(xarray.pairp) - v(xarray.vbias)
-meas tran first find error at=7n
-meas tran second find error at=17n
-let bias_tau_ns = 10 / ln(first / second)
-print first second
-echo "bias_tau_ns = $&bias_tau_ns"
+
+* Read the error of the pair nodes' mean against the reference
+let error = (v(xarray.pairp) + v(xarray.pairn)) / 2 - v(xarray.vbias)
+meas tran rest avg error from=1n to=2n
+meas tran peak max error from=2n to=5n
+let edge = rest + (peak - rest) / exp(1)
+meas tran crossing when error=edge fall=1 td=2.05n
+meas tran dip min error from=2.05n to=22n
+meas tran after avg error from=20n to=22n
+let pair_mean = (v(xarray.pairp) + v(xarray.pairn)) / 2
+meas tran pair_dc avg pair_mean from=1n to=2n
+meas tran reference avg v(xarray.vbias) from=1n to=2n
+
+* Report time to 1/e, overshoot past the rest value, and the DC offset
+let loop_tau_ns = (crossing - 2n) * 1e9
+let loop_overshoot = (rest - dip) / (peak - rest)
+let loop_offset_mv = rest * 1e3
+let loop_kick_mv = (peak - rest) * 1e3
+let loop_residue_mv = (after - rest) * 1e3
+meas tran supply avg v(vdd) from=1n to=2n
+let pair_ratio = pair_dc / supply
+echo "loop_tau_ns = $&loop_tau_ns"
+echo "loop_overshoot = $&loop_overshoot"
+echo "loop_offset_mv = $&loop_offset_mv"
+echo "loop_kick_mv = $&loop_kick_mv"
+echo "loop_residue_mv = $&loop_residue_mv"
+echo "pair_ratio = $&pair_ratio"
 .endc
 .end

@@ -17,8 +17,9 @@
 XCCP tankp pairp cap_cmim w=40u l=40u
 XCCN tankn pairn cap_cmim w=40u l=40u
 
-* Pair-node bias at 5/9 of vdd, where the extracted step meets its budget
-* at every corner. The string is cut at its foot while en is low.
+* Reference at 5/9 of vdd, where the extracted step meets its budget at
+* every corner. The string is cut at its foot while en is low. Only the
+* loop's input reads it, so it carries no kick.
 XRD1 vdd tap1 vss rppd w=2u l=1.2u b=0
 XRD2 tap1 tap2 vss rppd w=2u l=1.2u b=0
 XRD3 tap2 tap3 vss rppd w=2u l=1.2u b=0
@@ -30,11 +31,36 @@ XRD8 tap7 tap8 vss rppd w=2u l=1.2u b=0
 XRD9 tap8 foot vss rppd w=2u l=0.65u b=0
 XSW foot en vss vss sg13_lv_nmos w=8u l=0.13u ng=4
 
-* Bias resistor of each pair node. Its common-mode time constant with the
-* divider and the coupling MIM sets the recovery after a kick, and twice its
-* value loads the tank differentially.
-XRBP vbias pairp vss rppd w=0.5u l=2.6u b=0
-XRBN vbias pairn vss rppd w=0.5u l=2.6u b=0
+* Bias resistor of each pair node, from the loop's output. Twice its value,
+* in parallel with the two sense resistors, loads the tank differentially
+* as the former 1.48 kOhm to each node did, so it is 1.53 kOhm.
+XRBP pbias pairp vss rppd w=0.5u l=3.0u b=0
+XRBN pbias pairn vss rppd w=0.5u l=3.0u b=0
+
+* Sense of the pair nodes' mean, about 44 kOhm each, as on the core's gates
+XRSP pairp sense vss rppd w=0.5u l=22u b=0
+XRSN pairn sense vss rppd w=0.5u l=22u b=0
+
+* Common-mode amplifier: sense against vbias. It drives pbias like a
+* current source, so the pair nodes recover with their common-mode
+* capacitance over gm instead of through the bias resistors.
+XMA drainp sense ota vss sg13_lv_nmos w=40u l=0.26u ng=8
+XMB drainn vbias ota vss sg13_lv_nmos w=40u l=0.26u ng=8
+XMCA pbias tap2 drainp vss sg13_lv_nmos w=40u l=0.26u ng=8
+XMCB mirror tap2 drainn vss sg13_lv_nmos w=40u l=0.26u ng=8
+XMPD mirror mirror vdd vdd sg13_lv_pmos w=64u l=0.5u ng=16
+XMPO pbias mirror vdd vdd sg13_lv_pmos w=64u l=0.5u ng=16
+XMT ota ref otas vss sg13_lv_nmos w=48u l=0.5u ng=12
+XMTE otas en vss vss sg13_lv_nmos w=40u l=0.13u ng=8
+
+* Tail reference from vdd through rppd, switched off with en
+XRR vdd ref vss rppd w=0.5u l=29u b=0
+XMR ref ref refs vss sg13_lv_nmos w=4u l=0.5u ng=1
+XMRE refs en vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+
+* Lift pbias, and the pair nodes with it, to vdd while en is low, where the
+* open divider used to leave them
+XMUP pbias en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 
 * Estimate: the junction of each drawn B-device well (layout/fine_core.tcl
 * prints its area and perimeter), which PSP and the capacitance extraction

@@ -1,4 +1,4 @@
-# Pair-node bias recovery of the fine array, at the typical corner
+# Pair-node common-mode loop of the fine array, at the typical corner
 
 import math
 import os
@@ -14,7 +14,7 @@ TYPICAL = [("cornerMOSlv.lib", "mos_tt"), ("cornerRES.lib", "res_typ"),
            ("cornerCAP.lib", "cap_typ"), ("cornerDIO.lib", "dio_tt")]
 
 
-def test_pair_nodes_recover_within_10_ns(tmp_path):
+def test_pair_loop_settles_without_ringing(tmp_path):
     netlist = ROOT / "build" / "netlists" / "fine_core.spice"
     if not netlist.is_file():
         pytest.fail(f"{netlist} is missing; run make netlists")
@@ -26,8 +26,15 @@ def test_pair_nodes_recover_within_10_ns(tmp_path):
     deck = (ROOT / "benches" / "pairbias.sp").read_text()
     title, body = deck.split("\n", 1)
     body = body.replace(".include ../spice/", f".include {ROOT / 'spice'}/")
-    print("pairbias: tt, 0.4 V common-mode step")
+    print("pairbias: tt, 10 mV common-mode step")
     log = ngspice.run(ngspice.deck_head(title, header, netlist) + body, tmp_path, "pairbias")
-    tau = waves.read_prints(log, required=("bias_tau_ns",))["bias_tau_ns"]
-    print(f"pairbias: time constant {tau:.2f} ns")
-    assert math.isfinite(tau) and 0 < tau <= 10
+    names = ("loop_tau_ns", "loop_overshoot", "loop_offset_mv", "pair_ratio")
+    figures = waves.read_prints(log, required=names)
+    print("pairbias: " + ", ".join(f"{name} {figures[name]:.4g}" for name in names))
+    assert all(math.isfinite(figures[name]) for name in names)
+
+    # Check the loop against the kick budget and the 5/9 bias
+    assert 0 < figures["loop_tau_ns"] <= 3
+    assert figures["loop_overshoot"] < 0.3
+    assert abs(figures["loop_offset_mv"]) <= 3
+    assert figures["pair_ratio"] == pytest.approx(5 / 9, abs=0.01)

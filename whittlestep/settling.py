@@ -35,6 +35,7 @@ NODES = {
     "divider": "xdco.xfine.vbias",
     "pairp": "xdco.xfine.pairp",
     "pairn": "xdco.xfine.pairn",
+    "pair_bias": "xdco.xfine.pbias",
     "buffer_gn": "xdco.xbufp.gn",
     "buffer_gp": "xdco.xbufp.gp",
     "buffer_pbias": "xdco.xbufp.pbias",
@@ -254,16 +255,16 @@ def main():
               file=sys.stderr)
 
     # Split the drift after the fine word has loaded between the tail gate
-    # and the pair-node divider, by their own time constants
+    # and the pair nodes, by their own time constants
     later = (starts >= LOADED) & (starts < time[-1] - FINAL)
     centres = starts[later] + WINDOW / 2
-    taus = (report["nbias"][3], report["divider"][3])
+    taus = (report["nbias"][3], report["pairp"][3])
     try:
         amplitudes = shares(centres, drift[later], taus)
         for at in SHARE_TIMES:
             parts = amplitudes * np.exp(-at / np.array(taus))
             print(f"settling: at {at * 1e9:.0f} ns the fit gives {parts[0] / 1e6:+.3f} MHz from nbias "
-                  f"and {parts[1] / 1e6:+.3f} MHz from the divider", file=sys.stderr)
+                  f"and {parts[1] / 1e6:+.3f} MHz from the pair nodes", file=sys.stderr)
     except ValueError as error:
         print(f"settling: drift not split, {error}", file=sys.stderr)
 
