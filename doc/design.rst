@@ -30,9 +30,10 @@ Blocks
        B devices of each pair node in a well of their own (:doc:`layout`)
    * - ``fine_array``
      - ``spice/fine_array.spice``
-     - One ``fine_core``, a 1.5 pF coupling MIM per side, a nine-segment rppd
-       divider (5.9 kOhm, no bypass) that holds both pair nodes at 7/9 of
-       ``vdd`` through 3 kOhm each, and estimated well junctions and wiring
+     - One ``fine_core``, a 2.4 pF coupling MIM per side, a common-mode
+       loop that holds the mean of both pair nodes at a 5/9 tap of ``vdd``
+       through 1.68 kOhm to each node (:doc:`settling`), and estimated well
+       junctions and wiring
    * - ``coarse_cell``
      - ``cells/coarse_cell.sch``
      - A 1.98 x 1.98 um MIM on each tank node, an NMOS switch of 2/0.13 um

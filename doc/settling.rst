@@ -78,9 +78,11 @@ over the settled windows.
 Node voltages are averaged over whole tank cycles, so the swing that they
 carry does not leak into the mean. After 10 ns the frequency drift is fitted
 as the sum of two exponentials with the time constants of ``nbias`` and of
-the pair-node divider tap, which gives the share of each at 20 and 30 ns. The
-split fails when the two time constants are within 20% of each other, as
-they were with the former tail filter.
+``pairp``, which gives the share of each at 20 and 30 ns. The split fails
+when the two time constants are within 20% of each other, as they were with
+the former tail filter, and it is printed as not split when a node shows no
+decay. Runs before the pair-node loop took the second time constant from
+the divider tap, which then recovered with the pair nodes.
 
 Results
 -------

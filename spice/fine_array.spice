@@ -31,35 +31,49 @@ XRD8 tap7 tap8 vss rppd w=2u l=1.2u b=0
 XRD9 tap8 foot vss rppd w=2u l=0.65u b=0
 XSW foot en vss vss sg13_lv_nmos w=8u l=0.13u ng=4
 
-* Bias resistor of each pair node, from the loop's output. Twice its value,
-* in parallel with the two sense resistors, loads the tank differentially
-* as the former 1.48 kOhm to each node did, so it is 1.53 kOhm.
+* Bias resistor of each pair node, from the loop's output, 1.68 kOhm. With
+* the sense resistors in parallel the two load the tank differentially as
+* the former 1.48 kOhm to each node did (2.93 against 2.95 kOhm), so the
+* tank's loss and the start-up margin stay where they were.
 XRBP pbias pairp vss rppd w=0.5u l=3.0u b=0
 XRBN pbias pairn vss rppd w=0.5u l=3.0u b=0
 
-* Sense of the pair nodes' mean, about 44 kOhm each, as on the core's gates
+* Sense of the pair nodes' mean, 11.4 kOhm each. Half of it against the
+* input's gate makes a pole near 0.4 ns (estimate), well outside the loop.
 XRSP pairp sense vss rppd w=0.5u l=22u b=0
 XRSN pairn sense vss rppd w=0.5u l=22u b=0
 
 * Common-mode amplifier: sense against vbias. It drives pbias like a
 * current source, so the pair nodes recover with their common-mode
-* capacitance over gm instead of through the bias resistors.
+* capacitance (two 2.4 pF MIMs and the array) over gm, about 2 ns, instead
+* of through the bias resistors.
+* input pair wide enough for about 2 ns at tt (pairbias bench)
 XMA drainp sense ota vss sg13_lv_nmos w=40u l=0.26u ng=8
 XMB drainn vbias ota vss sg13_lv_nmos w=40u l=0.26u ng=8
+
+* Cascodes from the 7/9 tap hold both input drains at one voltage. pbias
+* sits at 5/9 of vdd and the mirror one PMOS Vsg below vdd, and without
+* them that difference read as an offset of up to -6.9 mV at slow_cold.
 XMCA pbias tap2 drainp vss sg13_lv_nmos w=40u l=0.26u ng=8
 XMCB mirror tap2 drainn vss sg13_lv_nmos w=40u l=0.26u ng=8
+
+* mirror wide enough to leave MCB saturated at slow_cold
 XMPD mirror mirror vdd vdd sg13_lv_pmos w=64u l=0.5u ng=16
 XMPO pbias mirror vdd vdd sg13_lv_pmos w=64u l=0.5u ng=16
+
+* tail of 12 reference diodes, about 0.4 to 0.8 mA over the corners
 XMT ota ref otas vss sg13_lv_nmos w=48u l=0.5u ng=12
 XMTE otas en vss vss sg13_lv_nmos w=40u l=0.13u ng=8
 
-* Tail reference from vdd through rppd, switched off with en
+* Tail reference, 35 to 64 uA through 15 kOhm from vdd. The array has no
+* nbias, and a diode from vdd keeps the loop inside the block that the
+* array benches drive alone.
 XRR vdd ref vss rppd w=0.5u l=29u b=0
 XMR ref ref refs vss sg13_lv_nmos w=4u l=0.5u ng=1
 XMRE refs en vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 
 * Lift pbias, and the pair nodes with it, to vdd while en is low, where the
-* open divider used to leave them
+* open divider used to leave them. No path draws current then.
 XMUP pbias en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 
 * Estimate: the junction of each drawn B-device well (layout/fine_core.tcl
