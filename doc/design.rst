@@ -32,7 +32,7 @@ Blocks
      - ``spice/fine_array.spice``
      - One ``fine_core``, a 2.4 pF coupling MIM per side, a common-mode
        loop that holds the mean of both pair nodes at a 5/9 tap of ``vdd``
-       through 1.68 kOhm to each node (:doc:`settling`), and estimated well
+       through 1.70 kOhm to each node (:doc:`settling`), and estimated well
        junctions and wiring
    * - ``coarse_cell``
      - ``cells/coarse_cell.sch``

@@ -31,12 +31,12 @@ XRD8 tap7 tap8 vss rppd w=2u l=1.2u b=0
 XRD9 tap8 foot vss rppd w=2u l=0.65u b=0
 XSW foot en vss vss sg13_lv_nmos w=8u l=0.13u ng=4
 
-* Bias resistor of each pair node, from the loop's output, 1.68 kOhm. With
+* Bias resistor of each pair node, from the loop's output, 1.70 kOhm. With
 * the sense resistors in parallel the two load the tank differentially as
-* the former 1.48 kOhm to each node did (2.93 against 2.95 kOhm), so the
+* the former 1.48 kOhm to each node did (2.96 against 2.95 kOhm), so the
 * tank's loss and the start-up margin stay where they were.
-XRBP pbias pairp vss rppd w=0.5u l=3.0u b=0
-XRBN pbias pairn vss rppd w=0.5u l=3.0u b=0
+XRBP pbias pairp vss rppd w=0.5u l=3.03u b=0
+XRBN pbias pairn vss rppd w=0.5u l=3.03u b=0
 
 * Sense of the pair nodes' mean, 11.4 kOhm each. Half of it against the
 * input's gate makes a pole near 0.4 ns (estimate), well outside the loop.
