@@ -791,3 +791,17 @@ balance wires are a quarter shorter. The nodes read 176.0 and 173.9 fF
 (``signoff run -j 1 signoff/fine_array.toml``, then ``python3 -m
 whittlestep.pair_coupling``), within 1.3% of each other, with a kick of
 0.1 mV or less. Both remain over twice the 80 fF budget.
+
+Pair-node loop offset
+---------------------
+
+The first pair-node loop was a plain NMOS pair with a PMOS mirror, as on the
+core's gates. It held the pair nodes' mean 3.4 mV below the 5/9 tap at tt
+and 6.9 mV below it at slow_cold (``benches/pairbias.sp``, extracted core).
+``pbias`` sits at 5/9 of ``vdd`` and the mirror one PMOS Vsg below ``vdd``,
+which is 0.11 V lower at slow_cold, and the 0.26 um input devices, biased
+near weak inversion, turn that drain difference into current through their
+drain-induced barrier lowering. Input devices of 0.5 um, or a 1 um mirror,
+cut the offset at slow_cold only to 6.3 and 5.7 mV. NMOS cascodes with their
+gates on the 7/9 tap now hold both input drains at one voltage, and the
+offset reads -0.8, -1.5 and +0.5 mV at tt, slow_cold and fast_hot.

@@ -162,6 +162,7 @@ def test_deck_saves_and_writes_the_nodes():
                            [(0.0, 32)], [(0.0, 64)], settling.STOP, settling.STEP)
     extended = settling.with_nodes(deck)
     assert "v(xdco.nbias)" in extended.split("run\n")[0]
+    assert "v(xdco.xfine.pbias)" in extended.split("run\n")[0]
     assert "wrdata nodes.txt nbias" in extended
     assert extended.index("wrdata nodes.txt") < extended.index(".endc")
     assert stimulus.tank_kick() in extended
