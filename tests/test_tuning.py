@@ -486,7 +486,8 @@ def test_settling_offset_fails_on_a_short_record_or_wrong_lines():
     _, _, edges, windows = tuning.schedule(tuning.KICK_RUN, tuning.KICK_START)
     checks = tuning.settling_windows("kick", tuning.KICK_RUN, windows, edges)
     with pytest.raises(ValueError):
-        tuning.settling_offset(settling_record(lambda time: np.full(time.size, 5.8e9), 27e-9), 0, checks, VDD)
+        short = settling_record(lambda time: np.full(time.size, 5.8e9), checks[-1][0] + 1e-9)
+        tuning.settling_offset(short, 0, checks, VDD)
     record = settling_record(lambda time: np.full(time.size, 5.8e9), 31e-9)
     with pytest.raises(ValueError, match="th"):
         tuning.settling_offset(record, 127, checks, VDD)

@@ -15,8 +15,8 @@ STOPPED_VPP = 0.1
 
 # Oscillator schedule. The first window opens where the settling bench reads
 # the kicked frequency within 0.3 MHz of its final value at every corner
-# (28 ns at slow_cold, held by the pair nodes' divider tap).
-START = 28e-9
+# (12 ns) and within 0.1 MHz at tt and fast_hot, with the pair-node loop.
+START = 16e-9
 WINDOW = 2e-9
 SETUP = 0.5e-9
 
@@ -41,7 +41,7 @@ RANGE_RUN = RUN_A[1:]
 # extrapolated from the two changes between them. Neither check window is
 # refused for drift, because its offset is the figure.
 KICK_CHECK = 20e-9
-KICK_START = 28e-9
+KICK_START = 24e-9
 FINE_CHECK = 5e-9
 FINE_SPACING = 3.5e-9
 
@@ -169,7 +169,7 @@ def settling_windows(kind, visits, windows, edges):
     """Return the three windows of a settling check: after the kick, or after the last visit's change of 127 codes."""
     if kind == "kick":
         spacing = (windows[0][0] - KICK_CHECK) / 2
-        if spacing < WINDOW:
+        if spacing < WINDOW * (1 - 1e-6):
             raise ValueError("the kick's check windows overlap the first visit's window")
         return [(KICK_CHECK + index * spacing, KICK_CHECK + index * spacing + WINDOW) for index in range(2)] \
             + [windows[0]]
