@@ -534,3 +534,93 @@ array now simulates its capacitance-only extraction.
        glitches
      - ``fine_dnl`` and ``fine_monotonic`` on the extracted array at every
        corner and over the ten samples in CI
+
+Review of the drawn array in the benches
+----------------------------------------
+
+The circuit that carries the extracted array (the coupled-gate core with its
+common-mode amplifier, the 0.35/0.13 um unit at 5/9 of ``vdd``, the coarse
+bank with pulsed pull-ups and 1.56 nH) was reviewed against the
+specification and the plan by a reading that had no part in it, with the
+records of one full CI run (commit 87bd10a) and short runs of single
+benches. The pair-node loop, the standby work and the bench schedules
+below answer it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - The start-up margin at slow_cold, coarse 63, read 1.98 with a tail
+       ratio of 12, under the row's 2
+     - serious
+     - Tail ratio 16. The CI run of 87bd10a reads 2.11, 2.03 and 2.14 at
+       coarse 63
+     - ``startup_margin_bottom`` at every corner in CI
+   * - H2
+     - The coarse bench's windows (14 to 17 ns at coarse 0, 27 to 30 ns at
+       coarse 63) were refused for drift at every corner (+333 kHz at tt
+       in the first, 0.4 to 1.0 MHz in the second), so ``coarse_top``,
+       ``coarse_bottom`` and ``swing_extremes`` gave no value
+     - fatal
+     - The pair-node common-mode loop in ``fine_array`` brings the kicked
+       frequency within 0.3 MHz in 12 ns at every corner (settling bench,
+       extracted array), where the pair nodes' bias took 24 to 30 ns
+     - ``coarse_top``, ``coarse_bottom``, ``swing_extremes`` at every
+       corner in CI; ``pair_loop_time``, ``pair_loop_ring``
+   * - H3
+     - At ss, 1.08 V, -20 C with bcs passives, the bank's LSB (1.892 fF)
+       puts coarse 63, fine 127 at about 5.613 GHz against 5.626 GHz, a
+       margin of 0.23% where the frequency plan asks for 1% (estimate from
+       the bank bench and the tt tank)
+     - serious
+     - Open. The whole oscillator has not been run at the crossings since
+       the bank, the core and the inductance changed
+     - ``coarse_range_crossing`` in ``signoff/pending``
+   * - H4
+     - The kick and fine-change settling checks compared a window with a
+       reference 8 or 7 ns later, which with 6 to 8 ns of recovery still
+       moves, so they read about 63% of the true offset
+     - serious
+     - Three equally spaced windows, and the offset extrapolated from the
+       two changes between them, which reads a pure exponential exactly;
+       a second change that does not shrink gives no figure
+     - ``test_settled_offset_of_tau_8_ns_fails_the_row``,
+       ``test_settled_offset_of_an_exponential``,
+       ``test_settled_offset_refuses_no_settling_or_a_garbled_input``;
+       ``kick_settling`` and ``fine_code_settling`` in CI
+   * - H5
+     - The pushing page's table came from the circuit before the extracted
+       array (a fine LSB of 137 kHz, where the array now gives about
+       280 kHz)
+     - minor
+     - The table is taken again from the pushing bench of the full CI run
+     - :doc:`pushing`; ``supply_pushing`` (printed)
+   * - H6
+     - ``tail_headroom_top`` and ``tail_headroom_bottom`` read the same DC
+       point, because neither code moves the DC point, so the second row
+       adds nothing. The tail's headroom under the swing, where the tank's
+       common mode rises by about 120 mV at slow_cold, is not read
+     - minor
+     - Open. The rows stay as the DC check that they are, and their
+       ``about`` says so
+     - ``tail_headroom_swing`` in ``signoff/pending``
+   * - H7
+     - The standby current leaves out the 100 uA of the bench's ``iref``,
+       which the bench feeds from ground
+     - minor
+     - With ``en`` low the bias diode is cut and ``iref`` has no path but
+       its source's own 1 MOhm, so the IP draws nothing from it. The
+       reference's owner switches it off with the DCO
+     - :doc:`design`, standby section
+   * - H8
+     - The coarse drivers' pull-up pulse and the ``en`` switching of every
+       divider were run for faults
+     - none found
+     - None needed
+     - ``bank`` bench rows; ``idle_current``

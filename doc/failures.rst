@@ -805,3 +805,31 @@ drain-induced barrier lowering. Input devices of 0.5 um, or a 1 um mirror,
 cut the offset at slow_cold only to 6.3 and 5.7 mV. NMOS cascodes with their
 gates on the 7/9 tap now hold both input drains at one voltage, and the
 offset reads -0.8, -1.5 and +0.5 mV at tt, slow_cold and fast_hot.
+
+Kicked frequency held by the pair nodes
+---------------------------------------
+
+With the extracted array in every bench, the CI run of 87bd10a refused the
+coarse bench's windows at every corner. At coarse 0 the frequency still
+moved by +333 kHz across 14 to 17 ns at tt, and after the step to coarse 63
+by 0.4 to 1.0 MHz across 27 to 30 ns, so ``coarse_top``, ``coarse_bottom``
+and ``swing_extremes`` gave no value. The tuning bench read the kicked
+frequency 0.36, 0.75 and 0.11 MHz from its window at 28 ns.
+
+The tank's common mode rises by about 120 mV within 2 ns of the kick, as
+the swing builds, and the 40 um coupling MIMs carry most of that step onto
+the pair nodes. Their bias resistors from the 5/9 tap then took 5.6 to
+7.4 ns to bring them back, and every coarse step kicked them again. The
+NMOS gates of the core had the same fault and were already mended by their
+common-mode amplifier.
+
+The pair nodes now have a loop of their own in ``fine_array``: a cascoded
+NMOS pair compares their mean, sensed through two 11.4 kOhm resistors, with
+the 5/9 tap and drives ``pbias``, the far end of both bias resistors, as a
+current source. The differential load across the tank is unchanged
+(2.93 kOhm against 2.95 kOhm). The settling bench now reads the pair nodes
+back with 1.9, 2.1 and 1.3 ns at tt, slow_cold and fast_hot, and the kicked
+frequency within 0.3 MHz of its final value after 12 ns at every corner
+(``signoff sim signoff/whittlestep.toml settling``, extracted array), where
+it took 24, 30 and 16 ns. The tuning windows open at 16 ns instead of
+28 ns.

@@ -262,26 +262,23 @@ def test_array_grid_check_finds_a_cut_slot(tmp_path):
             array.check_grid(wrong, record, period, slot, len(codes), 1)
 
 
-def coarse_record(top=(6.1e9, 1.8, 1.0), bottom=(5.4e9, 1.5, 0.8), change=20.6e-9, stop=30.5e-9, tau=0.2e-9):
-    """Coarse 0 fine 0 until change, then coarse 63 fine 127, each at its frequency, tank and divider swing.
-
-    After the change the frequency settles from 20 MHz above its final value with time constant tau.
-    """
+def coarse_end(frequency, tank, divider, fine, stop=17.5e-9, tau=0.2e-9, load=8.6e-9):
+    """One end's kicked oscillator: it settles from 20 MHz above its frequency with tau, and loads fine at load."""
     time = np.arange(0, stop, STEP)
-    after = time >= change
-    frequency = np.where(after, bottom[0] + 20e6 * np.exp(-np.clip(time - change, 0, None) / tau), top[0])
-    phase = 2 * np.pi * np.cumsum(frequency) * STEP
-    record = {"time": time,
-              "vtank": np.where(after, bottom[1], top[1]) / 2 * np.sin(phase),
-              "vout": np.where(after, bottom[2], top[2]) / 2 * np.sin(phase)}
-    line = np.clip((time - change - 100e-12) / 50e-12, 0, 1) * VDD
-    for index in coarse.LINES:
-        record[f"th{index}"] = line
+    phase = 2 * np.pi * np.cumsum(frequency + 20e6 * np.exp(-time / tau)) * STEP
+    record = {"time": time, "vtank": tank / 2 * np.sin(phase), "vout": divider / 2 * np.sin(phase)}
+    line = np.clip((time - load) / 50e-12, 0, 1) * VDD
+    for index in coarse.oscillator.LINES:
+        record[f"th{index}"] = line if index < fine else np.zeros(time.size)
     return record
 
 
-def test_coarse_figures_take_each_end_from_its_own_window():
-    figures = coarse.figures(coarse_record(), VDD)
+def coarse_records(top=(6.1e9, 1.8, 1.0), bottom=(5.4e9, 1.5, 0.8), tau=0.2e-9):
+    return {"top": coarse_end(*top, 0), "bottom": coarse_end(*bottom, 127, tau=tau)}
+
+
+def test_coarse_figures_take_each_end_from_its_own_record():
+    figures = coarse.figures(coarse_records(), VDD)
     print(figures)
     assert figures["fmax_ghz"] == pytest.approx(6.1, rel=1e-5)
     assert figures["fmin_ghz"] == pytest.approx(5.4, rel=1e-5)
@@ -293,17 +290,19 @@ def test_coarse_figures_take_each_end_from_its_own_window():
 
 def test_coarse_refuses_a_top_below_the_bottom_or_lines_that_never_load():
     with pytest.raises(ValueError):
-        coarse.figures(coarse_record(top=(5.4e9, 1.8, 1.0), bottom=(6.1e9, 1.5, 0.8)), VDD)
-    record = coarse_record()
-    record["th126"] = np.zeros_like(record["time"])
+        coarse.figures(coarse_records(top=(5.4e9, 1.8, 1.0), bottom=(6.1e9, 1.5, 0.8)), VDD)
+    records = coarse_records()
+    records["bottom"]["th126"] = np.zeros_like(records["bottom"]["time"])
     with pytest.raises(ValueError):
-        coarse.figures(record, VDD)
+        coarse.figures(records, VDD)
+    with pytest.raises(ValueError):
+        coarse.figures({"top": coarse_records()["top"]}, VDD)
 
 
 def test_coarse_refuses_a_bottom_window_still_settling():
-    # A 5 ns settling still moves 1.2 MHz between the halves of the bottom window
+    # An 8 ns settling still moves about 0.6 MHz between the halves of the window
     with pytest.raises(ValueError, match="frequency"):
-        coarse.figures(coarse_record(tau=5e-9), VDD)
+        coarse.figures(coarse_records(tau=8e-9), VDD)
 
 
 def test_noise_figures_of_a_hand_worked_case():

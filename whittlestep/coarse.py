@@ -1,36 +1,36 @@
-# Coarse range figures from the coarse deck
+# Coarse range bench: the two ends of the coarse range
 
-import os
 import sys
-from pathlib import Path
+from concurrent.futures import ThreadPoolExecutor
 
-from whittlestep import measure, waves
+from whittlestep import measure, ngspice, oscillator
 
-LINES = (0, 15, 16, 63, 64, 126)
-VECTORS = ("vtank", "vout") + tuple(f"th{index}" for index in LINES)
+STEP = 3e-12
 
-# Windows in ns: coarse 0 fine 0 before the code step, coarse 63 fine 127 after
-TOP_WINDOW = (14.0, 17.0)
-BOTTOM_WINDOW = (27.0, 30.0)
-
-
+# Each end is its own kicked oscillator with its codes held from time zero,
+# read in one window after the fine word's load at 8.5 ns. A step of every
+# coarse bit inside one run left the frequency moving by 1 MHz across 3 ns,
+# 6.5 ns after the step at slow_cold, so the ends are not stepped into.
+WINDOW = (14e-9, 17e-9)
+ENDS = {"top": (0, 0), "bottom": (63, 127)}
 
 
 def window(record, start, stop, fine, vdd):
     """Return frequency and divider swing of one settled window at the given fine code."""
     time = record["time"]
-    measure.check_lines(time, {index: record[f"th{index}"] for index in LINES}, fine, vdd, start, stop)
+    measure.check_lines(time, {index: record[f"th{index}"] for index in oscillator.LINES}, fine, vdd, start, stop)
     frequency, _ = measure.settled_window(time, record["vtank"], start, stop, "tank")
     swing = measure.settled_swing(time, record["vout"], start, stop)
     return frequency, swing
 
 
-def figures(record, vdd):
-    """Return the frequency and divider swing at both ends of the coarse range."""
+def figures(records, vdd):
+    """Return the frequency and divider swing at both ends of the coarse range from their records."""
     results = {}
-    for name, (start, stop), fine in (("top", TOP_WINDOW, 0), ("bottom", BOTTOM_WINDOW, 127)):
-        frequency, swing = window(record, start * 1e-9, stop * 1e-9, fine, vdd)
-        results[name] = (frequency, swing)
+    for name, (_, fine) in ENDS.items():
+        if name not in records:
+            raise ValueError(f"no record of the {name} end")
+        results[name] = window(records[name], *WINDOW, fine, vdd)
     if not results["top"][0] > results["bottom"][0]:
         raise ValueError(f"coarse 0 fine 0 reads {results['top'][0] / 1e9:.4f} GHz, not above "
                          f"coarse 63 fine 127 at {results['bottom'][0] / 1e9:.4f} GHz")
@@ -42,11 +42,23 @@ def figures(record, vdd):
     }
 
 
-def main(argv):
-    folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    print(f"coarse: reading {folder / 'coarse.txt'} at vdd {vdd} V", file=sys.stderr)
-    results = figures(waves.read_wrdata(folder / "coarse.txt", VECTORS), vdd)
+def run_end(name, header, netlist, folder, vdd):
+    """Run one end's oscillator and return its record."""
+    coarse, fine = ENDS[name]
+    deck = oscillator.deck(f"Coarse range {name}", header, netlist, vdd, [(0.0, coarse)], [(0.0, fine)], WINDOW[1],
+                           STEP)
+    ngspice.run(deck, folder / name, "tank")
+    return oscillator.read(folder / name)
+
+
+def main():
+    header, netlist, folder, vdd = ngspice.environment()
+
+    # Run both ends side by side
+    with ThreadPoolExecutor(max_workers=len(ENDS)) as pool:
+        futures = {name: pool.submit(run_end, name, header, netlist, folder, vdd) for name in ENDS}
+        records = {name: future.result() for name, future in futures.items()}
+    results = figures(records, vdd)
     print(f"fmax_ghz = {results['fmax_ghz']:.6g}")
     print(f"fmin_ghz = {results['fmin_ghz']:.6g}")
 
@@ -56,4 +68,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    main(sys.argv)
+    ngspice.command("coarse", main)

@@ -4,7 +4,7 @@ from whittlestep import measure, ngspice, stimulus, waves
 
 # Thermometer lines saved in every run, at the row boundaries and both ends
 LINES = (0, 15, 16, 63, 64, 126)
-VECTORS = ("vtank", "vcm") + tuple(f"th{index}" for index in LINES)
+VECTORS = ("vtank", "vcm", "vout") + tuple(f"th{index}" for index in LINES)
 
 # Integration of every oscillator run. Trap at reltol 1e-3 costs less than
 # half of gear at 1e-4 and moves a 64-code difference by 0.02%.
@@ -29,7 +29,8 @@ def deck(title, header, netlist, vdd, coarse, fine, stop, step, edges=None):
     coarse and fine are lists of (time, word), and edges the clock edges,
     by default those of start_edges. The tank is kicked at the start
     and carries no noise source. The deck writes the differential tank
-    voltage, the tank common mode and the saved lines to tank.txt.
+    voltage, the tank common mode, the divider input and the saved lines to
+    tank.txt.
     """
     saved = " ".join(f"v(th{index})" for index in LINES)
     lines = " ".join(f"th{index}" for index in LINES)
@@ -43,10 +44,10 @@ def deck(title, header, netlist, vdd, coarse, fine, stop, step, edges=None):
         + stimulus.tank_kick()
         + OPTIONS
         + f".tran {step:g} {stop:.4e} 0 {step:g}\n"
-        + f".control\nsave v(tankp) v(tankn) {saved}\nrun\n"
-        + "let vtank = v(tankp) - v(tankn)\nlet vcm = (v(tankp) + v(tankn)) / 2\n"
+        + f".control\nsave v(tankp) v(tankn) v(outp) v(outn) {saved}\nrun\n"
+        + "let vtank = v(tankp) - v(tankn)\nlet vcm = (v(tankp) + v(tankn)) / 2\nlet vout = v(outp) - v(outn)\n"
         + "".join(f"let th{index} = v(th{index})\n" for index in LINES)
-        + f"set wr_singlescale\nset wr_vecnames\nwrdata tank.txt vtank vcm {lines}\n.endc\n.end\n"
+        + f"set wr_singlescale\nset wr_vecnames\nwrdata tank.txt vtank vcm vout {lines}\n.endc\n.end\n"
     )
 
 

@@ -128,7 +128,7 @@ def read_window(record, start, stop, fine, vdd):
     A window that still moves, or whose lines do not hold the fine code,
     is refused.
     """
-    missing = [name for name in ("time",) + oscillator.VECTORS if name not in record]
+    missing = [name for name in ("time",) + oscillator.VECTORS if name not in record and name != "vout"]
     if missing:
         raise ValueError(f"the record has no {', '.join(missing)}")
     swing = late_swing(record, start, stop)
