@@ -477,6 +477,26 @@ It drives vgate like a current source, so the gates recover with about
 C / gm instead of through the gate resistors. Tail twice the bias diode} 800 100 0 0 0.3 0.3 {}
 T {PMOS mirror 64u / 0.5u: vgate leaves it only vdd / 6 of Vsd} 1000 130 0 0 0.3 0.3 {}
 T {MOFF holds vgate at vss while en is low} 1200 300 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 200 0 0 {name=MHOLD
+l=0.13u
+w=0.3u
+ng=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
+lvs_format="M@name @pinlist @model w=@w l=@l ng=@ng"
+}
+N 1420 170 1420 140 {}
+C {devices/lab_pin.sym} 1420 140 1 0 {name=lMHOLDs sig_type=std_logic lab=vdd}
+N 1380 200 1350 200 {}
+C {devices/lab_pin.sym} 1350 200 0 0 {name=lMHOLDg sig_type=std_logic lab=en}
+N 1420 230 1420 260 {}
+C {devices/lab_pin.sym} 1420 260 3 0 {name=lMHOLDd sig_type=std_logic lab=mirror}
+N 1420 200 1460 200 {}
+C {devices/lab_pin.sym} 1460 200 2 0 {name=lMHOLDb sig_type=std_logic lab=vdd}
+T {MHOLD holds the mirror at vdd while en is low. Left to itself the
+mirror settles a few tens of mV below vdd on the leakage of MB, and MPO
+copies that leakage into vgate (about 80 nA at fast_hot)} 1400 60 0 0 0.3 0.3 {}
 T {Every device carries its own format without m=,
 because the kit symbol prints m=1 on a subcircuit call.
 R and C keep an m=1 attribute for the kit's value expressions.} -900 300 0 0 0.3 0.3 {}
