@@ -55,16 +55,6 @@ RSUBN subn vss 1k
 CPLATEP pairp vss 10f
 CPLATEN pairn vss 10f
 
-* Driver supply, cut and held at vss while en is low. The drawn drivers
-* are minimum length and leak about 0.64 uA at fast_hot with vdd across
-* them. The switch is 0.26 um long, where a PMOS leaks least for its on
-* resistance (about 45 Ohm here), and the drivers draw no DC current
-* through it while en is high.
-XEP enb en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XEN enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XRAIL driver_vdd enb vdd vdd sg13_lv_pmos w=80u l=0.26u ng=16
-XRAILOFF driver_vdd enb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-
 * thermometer units
 """
 
@@ -157,7 +147,7 @@ FINE_CORE_HEAD = """\
 def fine_array():
     ports = wrapped([f"th{k}" for k in range(UNITS)])
     lines = [FINE_HEAD.format(ports=ports, well_area=WELL_AREA_UM2, well_perimeter=WELL_PERIMETER_UM)]
-    lines.append(f"XCORE driver_vdd vss pairp pairn\n+ {ports}\n+ fine_core\n")
+    lines.append(f"XCORE vdd vss pairp pairn\n+ {ports}\n+ fine_core\n")
     lines.append(".ends fine_array\n")
     return "".join(lines)
 
