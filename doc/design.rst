@@ -344,13 +344,17 @@ Enable
 
 While ``en`` is low, no bias path of these cells draws current from
 ``vdd``. The divider of the NMOS gates is open, the amplifier's tail is
-opened by ``MOE`` and ``MOFF`` holds ``vgate`` at ``vss``, so the gates fall
-to ``vss`` and the NMOS pair and the tail are off in series. ``nbias`` stays
-up, because ``iref`` alone would need more than 15 ns to charge the 3 pF
-on the tail gate and the bench's reference node again after enable. Each
-buffer opens its mirror leg (``MSW``) and lifts ``pbias`` to ``vdd``, and
-holds its NMOS gate at ``vss`` as before. The pair-node divider of the fine
-array is switched by the array itself.
+opened by ``MOE``, ``MOFF`` holds ``vgate`` at ``vss`` and ``MHOLD`` holds
+the amplifier's mirror at ``vdd``, so the gates fall to ``vss`` and the
+NMOS pair is off. ``nbias`` stays up, because ``iref`` alone would need
+more than 15 ns to charge the 3 pF on the tail gate and the bench's
+reference node again after enable. The tail therefore stays on, and the
+bias diode keeps sinking ``iref``, so the reference that feeds ``iref``
+must be switched off with ``en`` outside the block. Each buffer opens its
+mirror leg (``MSW``) and lifts ``pbias`` to ``vdd``, and holds its NMOS
+gate at ``vss`` as before. The pair-node divider of the fine array is
+switched by the array itself. What remains is subthreshold leakage, which
+is split by block in :doc:`failures`.
 
 Operating point
 ~~~~~~~~~~~~~~~

@@ -791,3 +791,122 @@ balance wires are a quarter shorter. The nodes read 176.0 and 173.9 fF
 (``signoff run -j 1 signoff/fine_array.toml``, then ``python3 -m
 whittlestep.pair_coupling``), within 1.3% of each other, with a kick of
 0.1 mV or less. Both remain over twice the 80 fF budget.
+
+Standby current at fast_hot
+---------------------------
+
+The startup bench read 1.336 uA from ``vdd`` with ``en`` low at fast_hot,
+over the 1 uA standby budget, where tt and slow_cold read 0.0219 and
+0.00086 uA. An operating point of the whole oscillator with ``en`` low and
+every block on a supply of its own splits it as in the table (development
+deck on the startup bench's netlists, ``.op`` at fast_hot, coarse 32, every
+thermometer line low, extracted ``fine_core``, the other cells schematic).
+It agrees with the bench to four digits. Every node sits at a rail, or at a
+level that ``en`` leaves on purpose (``nbias`` at 0.335 V, the tank at
+1.283 V on its PMOS pair), so no DC path is left. All of it is subthreshold
+leakage of devices that are off with the full supply across them.
+
+.. list-table:: Supply current with ``en`` low at fast_hot, by block (uA)
+   :header-rows: 1
+
+   * - Block
+     - Before
+     - After
+     - Where it flows
+   * - Fine array drivers (drawn ``fine_core``)
+     - 0.650
+     - 0.650
+     - In each of the 127 units, the off NMOS of the first inverter
+       (2.2 nA) and the off PMOS of the second (2.9 nA)
+   * - Fine array pair-node divider
+     - 0.017
+     - 0.017
+     - Its open foot switch ``XSW``
+   * - Coarse bank and drivers, code 32
+     - 0.278
+     - 0.278
+     - About 2.5 nA in each cell's minimum devices, the rest in the bit
+       drivers (0.244 uA at code 0, 0.316 uA at code 63)
+   * - Core
+     - 0.377
+     - 0.316
+     - NMOS pair 0.165, gate divider switch ``MS`` 0.068, gate amplifier
+       0.143 before and 0.081 after
+   * - Buffers, both
+     - 0.014
+     - 0.014
+     - Their NMOS gate pull-downs and output PMOS
+   * - Bias
+     - 0
+     - 0
+     - No device on ``vdd``
+   * - Decoder bridges
+     - 0
+     - 0
+     - Ideal XSPICE sources, lines held at 0 V
+   * - Total
+     - 1.336
+     - 1.275
+     -
+
+The gate amplifier's mirror was left to find its own level. ``MB`` leaks
+65 nA with its gate and source near 0 V, the diode ``MPD`` settled 63 mV
+below ``vdd`` to carry it, and ``MPO`` copied it into ``vgate`` a second
+time (78 nA), where ``MOFF`` sank it. ``MHOLD`` (0.3/0.13 um PMOS, gate on
+``en``) now holds the mirror at ``vdd`` while ``en`` is low, and ``MPO``
+leaks 16 nA. The operating point with ``en`` high is unchanged to every
+printed digit at fast_hot and slow_cold (``signoff sim
+signoff/whittlestep.toml oppoint``). The startup bench at fast_hot reads
+the figures below (``signoff sim signoff/whittlestep.toml startup --corner
+fast_hot``, schematic cells, extracted array).
+
+.. list-table:: Startup bench at fast_hot
+   :header-rows: 1
+
+   * - Figure
+     - Before (CI run)
+     - After
+   * - ``idle_ua``
+     - 1.336
+     - 1.275
+   * - ``settle_ns``
+     - 10.77
+     - 10.83
+   * - ``swing_vpp``
+     - 1.258
+     - 1.259
+   * - ``idd_ma``
+     - 3.276
+     - 3.276
+
+The rest is not cut, for these reasons:
+
+- The drivers of the drawn array are minimum length and draw 5.1 nA per
+  unit. Their supply was switched in ``fine_array`` by an 80/0.26 um PMOS
+  (45 Ohm, 0.040 uA when off) with the rail held at ``vss`` while ``en`` is
+  low, which took the array to 0.064 uA and the whole oscillator to
+  0.672 uA in the startup bench. With ``en`` high, however, every unit that
+  switches draws its charge through that switch. The rail dips and kicks
+  both pair nodes through the other units' ``thb`` and ``thd`` wiring and
+  the ``vdd`` strip over ``pairn``, so the finedac bench at slow_cold
+  (``--samples 0``) read a DNL of 1.35 LSB and one reversal against 0.20 LSB
+  and none on ``vdd``. The drivers are back on ``vdd``. Their leakage can
+  only be cut in the drawn array itself.
+- The core's NMOS pair is off with its gates at ``vss``, but the tail stays
+  on, because ``nbias`` stays up for start-up. A pull-down on ``nbias``
+  does not help either. In this kit a long NMOS leaks more than a short one
+  (18 nA/um at 0.5 um, 2.8 nA/um at 0.13 um, ff and 85 C), so the tail
+  (256/0.5 um) still passed 158 nA with ``nbias`` pulled to 33 mV.
+- ``MS`` at 48/0.26 um keeps its on resistance and leaks 0.024 uA
+  instead of 0.068 uA, because a PMOS at 0.26 um leaks 0.50 nA/um against
+  3.4 nA/um at 0.13 um for 2.4 times the resistance. Its on resistance
+  follows the corners differently, however, and moved the NMOS gate bias
+  by 2.9 mV at slow_cold, so it was left as drawn.
+- The coarse bank leaks in its 63 cells and six drivers, whose minimum
+  devices also set how fast a cell turns on and off.
+
+The bench's 100 uA into ``iref`` comes from ground and appears in no
+supply current. While ``en`` is low it still flows through the bias diode
+``MD`` into ``vss`` (99.66 uA, the rest in the bench's 1 MOhm), because
+``nbias`` stays up. The reference that feeds ``iref`` must therefore be
+switched off with ``en`` outside the block.
