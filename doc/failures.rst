@@ -801,10 +801,11 @@ over the 1 uA standby budget, where tt and slow_cold read 0.0219 and
 every block on a supply of its own splits it as in the table (development
 deck on the startup bench's netlists, ``.op`` at fast_hot, coarse 32, every
 thermometer line low, extracted ``fine_core``, the other cells schematic).
-It agrees with the bench to four digits. Every node sits at a rail, or at a
-level that ``en`` leaves on purpose (``nbias`` at 0.335 V, the tank at
-1.283 V on its PMOS pair), so no DC path is left. All of it is subthreshold
-leakage of devices that are off with the full supply across them.
+It agrees with the bench to four digits. Apart from the gate amplifier's
+mirror (below), every node sits at a rail or at a level that ``en`` leaves
+on purpose (``nbias`` at 0.335 V, the tank at 1.283 V on its PMOS pair), so
+no DC path is left. All of it is subthreshold leakage of devices that are
+off with the full supply across them.
 
 .. list-table:: Supply current with ``en`` low at fast_hot, by block (uA)
    :header-rows: 1
@@ -843,7 +844,8 @@ leakage of devices that are off with the full supply across them.
    * - Decoder bridges
      - 0
      - 0
-     - Ideal XSPICE sources, lines held at 0 V
+     - Ideal XSPICE sources off ``vdd``. The deck holds the lines at 0 V,
+       as the bridges do while ``en`` is low
    * - Total
      - 1.336
      - 1.275
