@@ -866,7 +866,7 @@ fast_hot``, schematic cells, extracted array).
    :header-rows: 1
 
    * - Figure
-     - Before (CI run)
+     - Before
      - After
    * - ``idle_ua``
      - 1.336
@@ -880,6 +880,13 @@ fast_hot``, schematic cells, extracted array).
    * - ``idd_ma``
      - 3.276
      - 3.276
+   * - ``tank_vpp_10ns``
+     - 0.158
+     - 0.124
+
+Both columns come from the same command on the commits before and after
+``MHOLD``. The mirror now starts from ``vdd`` at enable, and the tank is
+smaller 10 ns after enable and settles 0.06 ns later.
 
 The rest is not cut, for these reasons:
 
