@@ -614,10 +614,11 @@ below answer it.
      - The standby current leaves out the 100 uA of the bench's ``iref``,
        which the bench feeds from ground
      - minor
-     - With ``en`` low the bias diode is cut and ``iref`` has no path but
-       its source's own 1 MOhm, so the IP draws nothing from it. The
-       reference's owner switches it off with the DCO
-     - :doc:`design`, standby section
+     - With ``en`` low, 99.66 uA still flows through the bias diode to
+       ``vss`` at fast_hot, because ``nbias`` is kept up for start-up. The
+       reference that feeds ``iref`` must be switched off with ``en``
+       outside the IP, as the design page says
+     - :doc:`design`, the ``en`` paragraph; ``idle_current`` reads the rest
    * - H8
      - The coarse drivers' pull-up pulse and the ``en`` switching of every
        divider were run for faults
