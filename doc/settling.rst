@@ -328,7 +328,7 @@ extracted core and fine 64) steps the tank's common mode by 10 mV through
 50 Ohm and reads the loop's step response. The rows ``pair_loop_ring``,
 ``pair_loop_time`` and ``pair_loop_offset`` hold it at every corner.
 
-.. list-table:: Step response of the pair-node loop (``signoff sim signoff/whittlestep.toml pairbias --corner C``, extracted core)
+.. list-table:: Step response of the pair-node loop (``signoff sim signoff/whittlestep.toml pairbias --corner C`` at commit f7ad921, extracted core)
    :header-rows: 1
 
    * - Corner
@@ -338,25 +338,132 @@ extracted core and fine 64) steps the tank's common mode by 10 mV through
      - Offset from the tap (mV)
      - Mean over ``vdd``
    * - tt
-     - TT_KICK
-     - TT_TAU
-     - TT_RING
-     - TT_OFF
-     - TT_RATIO
+     - 8.32
+     - 2.00
+     - 0.000
+     - -0.82
+     - 0.5591
    * - slow_cold
-     - SC_KICK
-     - SC_TAU
-     - SC_RING
-     - SC_OFF
-     - SC_RATIO
+     - 8.49
+     - 2.52
+     - 0.000
+     - -1.52
+     - 0.5617
    * - fast_hot
-     - FH_KICK
-     - FH_TAU
-     - FH_RING
-     - FH_OFF
-     - FH_RATIO
+     - 8.16
+     - 1.75
+     - 0.003
+     - +0.48
+     - 0.5620
 
-The response has no overshoot to speak of at any corner, so the loop is
-well damped. Its pole sits at the nodes' common-mode capacitance, and the
-next poles (the sense node, the mirror and the cascodes' sources) lie far
-outside it.
+The response overshoots by 0.3% at most, so the loop is well damped. Its
+dominant pole is the nodes' common-mode capacitance, and the other poles
+(the sense node, the mirror and the cascodes' sources) lie well outside the
+loop's bandwidth.
+
+.. list-table:: Settling after a kick, coarse 32, fine 64, before the loop (commit 689b58c) and with it (commit e8d1331), ``signoff sim signoff/whittlestep.toml settling --corner C``, extracted array, 1.56 nH
+   :header-rows: 1
+
+   * - Corner
+     - Loop
+     - 1 MHz (ns)
+     - 0.3 MHz (ns)
+     - 0.1 MHz (ns)
+     - Pair-node peak (mV)
+     - Pair-node tau (ns)
+     - Frequency (GHz)
+   * - tt
+     - no
+     - 16
+     - 24
+     - 32
+     - +57
+     - 6.6
+     - 5.7580
+   * - tt
+     - yes
+     - 10
+     - 12
+     - 16
+     - +32
+     - 1.9
+     - 5.7555
+   * - slow_cold
+     - no
+     - 22
+     - 30
+     - 38
+     - +78
+     - 7.4
+     - 5.7926
+   * - slow_cold
+     - yes
+     - 10
+     - 12
+     - 20
+     - +55
+     - 2.1
+     - 5.7900
+   * - fast_hot
+     - no
+     - 10
+     - 16
+     - 22
+     - +32
+     - 5.6
+     - 5.7271
+   * - fast_hot
+     - yes
+     - 10
+     - 12
+     - 12
+     - +14 and +23
+     - 1.3 and 1.6
+     - 5.7247
+
+With the loop the frequency is within 0.3 MHz of its final value 12 ns
+after the kick at every corner. The readings before 10 ns hold the growing
+swing and the decoder's load of the fine word at 8.5 ns, so the bench
+cannot show a shorter time. The pair nodes are within 0.1 mV of their final
+value from 14 ns at every corner. At slow_cold the frequency still moves by
+-0.25 to -0.29 MHz from 14 to 18 ns and reaches 0.1 MHz only at 20 ns.
+None of the saved nodes follows it (``tail`` and the buffer gates are
+within 0.4 mV from 14 ns), so it belongs to a node that the bench does not
+save. At fast_hot the largest deviation of ``pairn`` falls in the first
+window, which holds the kick itself, so the two pair nodes read apart.
+
+The loop lowers the final frequency by 2.4 to 2.6 MHz at every corner. The
+array alone reads 0.44 fF more at code 0 (122.75 against 122.31 fF,
+``signoff sim signoff/fine_array.toml array_step --corner tt``), which is
+the sense resistors' capacitance to the substrate, about 1.1 fF on each
+pair node seen through the coupling MIM. The unit step is unchanged
+(46.85 against 46.87 aF), and so are the start-up margins.
+
+.. list-table:: Operating point before the loop (commit 689b58c) and with it (commit f7ad921), ``signoff sim signoff/whittlestep.toml oppoint --corner C``, core schematic, extracted array
+   :header-rows: 1
+
+   * - Corner
+     - Loop
+     - Start-up margin, coarse 0 / 63
+     - Rp, coarse 0 / 63 (Ohm)
+     - Resonance at the DC point, coarse 0 / 63 (GHz)
+   * - tt
+     - no
+     - 2.414 / 2.114
+     - 355.7 / 311.5
+     - 6.2272 / 5.3579
+   * - tt
+     - yes
+     - 2.414 / 2.114
+     - 355.7 / 311.5
+     - 6.2238 / 5.3557
+   * - slow_cold
+     - no
+     - 2.481 / 2.025
+     - 375.3 / 306.4
+     - 6.2355 / 5.2998
+   * - slow_cold
+     - yes
+     - 2.481 / 2.025
+     - 375.3 / 306.3
+     - 6.2321 / 5.2977

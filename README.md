@@ -74,10 +74,10 @@ that overlap 1.5 times. The Verilog-A model and the logic's OpenROAD flow are
 not built yet.
 
 After a kick, the oscillator's frequency comes within 0.3 MHz of its final
-value in 18, 28 and 12 ns at tt, slow_cold and fast_hot (`make settling`,
-schematic, `doc/settling.rst`). At slow_cold the pair nodes of the fine
-array and their divider tap hold it past the 20 ns of the settling budget,
-so the tuning windows open at 28 ns.
+value in 12 ns at tt, slow_cold and fast_hot (`make settling`, extracted
+array, `doc/settling.rst`), against 24, 30 and 16 ns before a common-mode
+loop held the pair nodes of the fine array. The tuning windows still open
+at 28 ns.
 
 ![Drawn fine array core](doc/img/fine_core.png)
 
