@@ -74,9 +74,18 @@ XMTE otas en vss vss sg13_lv_nmos w=40u l=0.13u ng=8
 * Tail reference, 35 to 64 uA through 15 kOhm from vdd. The array has no
 * nbias, and a diode from vdd keeps the loop inside the block that the
 * array benches drive alone.
-XRR vdd ref vss rppd w=0.5u l=29u b=0
+XMRS rtop enb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XRR rtop ref vss rppd w=0.5u l=29u b=0
 XMR ref ref refs vss sg13_lv_nmos w=4u l=0.5u ng=1
 XMRE refs en vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+
+* Open the reference at its top and hold the tail gate at vss while en is
+* low. With the tail gate left at vdd the open tail switch alone leaked
+* 0.11 uA at fast_hot. A minimum top switch leaks least and drops only a
+* few tens of mV of the reference.
+XMEP enb en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMEN enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMRD ref enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * Lift pbias, and the pair nodes with it, to vdd while en is low, where the
 * open divider used to leave them. No path draws current then.
