@@ -804,4 +804,20 @@ near weak inversion, turn that drain difference into current through their
 drain-induced barrier lowering. Input devices of 0.5 um, or a 1 um mirror,
 cut the offset at slow_cold only to 6.3 and 5.7 mV. NMOS cascodes with their
 gates on the 7/9 tap now hold both input drains at one voltage, and the
-offset reads -0.8, -1.5 and +0.5 mV at tt, slow_cold and fast_hot.
+offset reads -0.7, -1.4 and +0.6 mV at tt, slow_cold and fast_hot
+(``signoff sim signoff/whittlestep.toml pairbias``).
+
+Pair-node loop leakage with en low
+----------------------------------
+
+The first pair-node loop was switched off only at the sources of its tail
+and its reference diode. With ``en`` low its reference resistor then pulled
+the tail gate to ``vdd``, the loop's inner nodes floated up to about 1.2 V,
+and the array alone drew 781 nA at fast_hot against 667 nA without the loop
+(a transient of the array alone with ``en`` low and the extracted core). The
+reference is now opened at its top by a minimum PMOS and the tail gate is
+held at ``vss``, so two off devices stand in series under the inner nodes,
+and the array alone draws 704.6 nA at fast_hot.
+Holding ``pbias`` at ``vss`` instead of ``vdd`` was tried and drew 1.69 uA,
+because the pair nodes then put the full supply across the gate oxide of
+every B device.

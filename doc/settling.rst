@@ -311,10 +311,16 @@ differences:
   that drives the array alone. The tail carries about 0.4 to 0.8 mA over
   the corners.
 
-While ``en`` is low, the divider's foot, the tail and the reference diode
-are open, and a PMOS lifts ``pbias`` and with it the pair nodes to ``vdd``,
-where the open divider used to leave them. No path of the loop then draws
-current.
+While ``en`` is low, the divider's foot and the tail are open, the reference
+is opened at its top and the tail gate is held at ``vss`` (the array makes
+its own inverse of ``en`` for this), and a PMOS lifts ``pbias`` and with it
+the pair nodes to ``vdd``, where the open divider used to leave them. No
+path of the loop then conducts, but its devices still leak. The array alone
+with ``en`` low draws 11.2 and 704.6 nA at tt and fast_hot, against 10.6 and
+667.1 nA without the loop (a 20 ns transient of the array alone with the
+extracted core, fine 0 and the tank held at 0.85 ``vdd``, outside the
+benches). Most of that is the array's own, and the loop adds 38 nA at
+fast_hot (:doc:`failures`).
 
 The sense resistors' thermal noise (5.7 kOhm, about 10 nV/sqrt(Hz)) reaches
 the pair nodes' mean inside the loop's bandwidth. At the tt sensitivity of
@@ -328,7 +334,7 @@ extracted core and fine 64) steps the tank's common mode by 10 mV through
 50 Ohm and reads the loop's step response. The rows ``pair_loop_ring``,
 ``pair_loop_time`` and ``pair_loop_offset`` hold it at every corner.
 
-.. list-table:: Step response of the pair-node loop (``signoff sim signoff/whittlestep.toml pairbias --corner C`` at commit f7ad921, extracted core)
+.. list-table:: Step response of the pair-node loop (``signoff sim signoff/whittlestep.toml pairbias --corner C`` at commit 1b1a7c7, extracted core)
    :header-rows: 1
 
    * - Corner
@@ -339,24 +345,24 @@ extracted core and fine 64) steps the tank's common mode by 10 mV through
      - Mean over ``vdd``
    * - tt
      - 8.32
-     - 2.00
+     - 2.06
      - 0.000
-     - -0.82
-     - 0.5591
+     - -0.71
+     - 0.5592
    * - slow_cold
      - 8.49
-     - 2.52
+     - 2.61
      - 0.000
-     - -1.52
-     - 0.5617
+     - -1.44
+     - 0.5618
    * - fast_hot
      - 8.16
-     - 1.75
-     - 0.003
-     - +0.48
-     - 0.5620
+     - 1.79
+     - 0.002
+     - +0.62
+     - 0.5621
 
-The response overshoots by 0.3% at most, so the loop is well damped. Its
+The response overshoots by 0.2% at most, so the loop is well damped. Its
 dominant pole is the nodes' common-mode capacitance, and the other poles
 (the sense node, the mirror and the cascodes' sources) lie well outside the
 loop's bandwidth.
