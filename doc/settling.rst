@@ -473,3 +473,9 @@ pair node seen through the coupling MIM. The unit step is unchanged
      - 2.481 / 2.025
      - 375.3 / 306.3
      - 6.2321 / 5.2977
+
+The tuning bench at slow_cold on the loop reads ``kick_offset_mhz`` 0.054
+and ``fine_offset_mhz`` 0.002 (``signoff sim signoff/whittlestep.toml
+tuning --corner slow_cold`` at commit f7ad921), against 0.746 MHz for
+``kick_offset_mhz`` in the CI run before the loop. tt and fast_hot were not
+run with the tuning bench.
