@@ -961,3 +961,21 @@ supply current. While ``en`` is low it still flows through the bias diode
 ``MD`` into ``vss`` (99.66 uA, the rest in the bench's 1 MOhm), because
 ``nbias`` stays up. The reference that feeds ``iref`` must therefore be
 switched off with ``en`` outside the block.
+
+offset reads -0.7, -1.4 and +0.6 mV at tt, slow_cold and fast_hot
+(``signoff sim signoff/whittlestep.toml pairbias``).
+
+Pair-node loop leakage with en low
+----------------------------------
+
+The first pair-node loop was switched off only at the sources of its tail
+and its reference diode. With ``en`` low its reference resistor then pulled
+the tail gate to ``vdd``, the loop's inner nodes floated up to about 1.2 V,
+and the array alone drew 781 nA at fast_hot against 667 nA without the loop
+(a transient of the array alone with ``en`` low and the extracted core). The
+reference is now opened at its top by a minimum PMOS and the tail gate is
+held at ``vss``, so two off devices stand in series under the inner nodes,
+and the array alone draws 704.6 nA at fast_hot.
+Holding ``pbias`` at ``vss`` instead of ``vdd`` was tried and drew 1.69 uA,
+because the pair nodes then put the full supply across the gate oxide of
+every B device.
