@@ -2,7 +2,7 @@ Design
 ======
 
 whittlestep is the tuning core of a 5.8 GHz digitally controlled LC oscillator.
-A complementary cross-coupled pair drives a lumped 1.77 nH inductor outside the
+A complementary cross-coupled pair drives a lumped 1.56 nH inductor outside the
 IP. A 6-bit binary bank of MIM capacitors sets the coarse frequency, and 127
 thermometer-coded opposed PMOS varactor pairs set the fine frequency. Both words
 lower the frequency as they rise. This page gives the circuit as built and the
@@ -229,8 +229,11 @@ Departures from the plan
      - As built
      - Reason
    * - Pair nodes biased near ``vdd``
-     - Pair nodes at 7/9 of ``vdd`` from an rppd divider
-     - The step is under 215 kHz at ``vdd`` at every corner
+     - Pair nodes at 5/9 of ``vdd``, held there by a common-mode loop
+       against an rppd divider
+     - The step is under 215 kHz at ``vdd`` at every corner, and the drawn
+       array's step meets its budget at 5/9; the loop brings the pair nodes
+       back within about 2 ns after the tank's common mode moves
    * - Device near 0.15/0.13 um, sigma 4%
      - 0.3/0.13 um, sigma 5.5 to 7.0%
      - The minimum device gives about 100 kHz
@@ -457,7 +460,8 @@ the fine array, which these runs still hold unswitched. The share of bias,
 core and buffers comes from a transient of those cells alone with both
 divider loads. The tank starts to grow about 14 ns after enable at tt and
 27 ns at slow_cold, because the coupling MIMs must recharge through the
-gate resistors (:doc:`failures`), so the bench runs 60 ns. The tt row is
+gate resistors (:doc:`failures`), so the bench ran 60 ns then. It now runs
+45 ns, with its final window from 35 ns. The tt row is
 from the core with the passive gate bias. With the gate amplifier, which
 drives the gates up faster, slow_cold settles after 21.7 ns, and the
 whole oscillator draws 0.00044 uA with ``en`` low, the array's divider now

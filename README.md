@@ -13,12 +13,12 @@ lower the frequency as they rise, and a row-column decoder registers the fine
 word on the reference clock.
 
 ```
- iref ──► bias ──(rppd filter)──► core tail, buffers L = 1.77 nH, Q = 12 (outside)
+ iref ──► bias ──(rppd filter)──► core tail, buffers L = 1.56 nH, Q = 12 (outside)
  en ────► bias, buffers, decoder reset         ┌──────────── inductor ───────────┐
                                                │                                 │
  coarse[5:0] ─► drivers ─► coarse_bank ────────┤ tankp                     tankn ├── core
                                                │ cap_cmim                cap_cmim│
- fine[6:0] ─► decoder (ref_clk) ─► th[126:0] ─► fine_array on pairp / pairn (7/9 vdd)
+ fine[6:0] ─► decoder (ref_clk) ─► th[126:0] ─► fine_array on pairp / pairn (5/9 vdd, CM loop)
                                                └── buffer ─► outp     outn ◄─ buffer
                                                                 divider loads
 ```
