@@ -479,3 +479,10 @@ and ``fine_offset_mhz`` 0.002 (``signoff sim signoff/whittlestep.toml
 tuning --corner slow_cold`` at commit f7ad921), against 0.746 MHz for
 ``kick_offset_mhz`` in the CI run before the loop. tt and fast_hot were not
 run with the tuning bench.
+
+The final loop (commit 1b1a7c7, reference opened at its top) was run again
+at slow_cold only. It reads 10, 18 and 20 ns to 1, 0.3 and 0.1 MHz, with the
+pair nodes kicked by +56 mV and recovering with 2.0 to 2.2 ns. The pair
+nodes behave as at e8d1331, but the unexplained drift at 16 ns reads
+-0.307 MHz against -0.290 MHz, just outside 0.3 MHz, so the 15 ns target is
+missed there by that window alone.
