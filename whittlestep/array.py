@@ -37,6 +37,7 @@ def deck(title, header, netlist, frequency, swing, common, codes, vdd,
     The thermometer lines switch just after a slot starts, outside the
     windows, with edges on the grid.
     """
+    product = array is None
     array = array or ngspice.ROOT / "spice" / "fine_array.spice"
     codes = list(codes)
     period, slot = timing(frequency, slot_periods, step)
@@ -66,6 +67,12 @@ def deck(title, header, netlist, frequency, swing, common, codes, vdd,
     lines.append("rtick tick 0 1k\n")
 
     lines.append("xarray vdd 0 vdd tankp tankn " + " ".join(f"th{unit}" for unit in range(UNITS)) + " fine_array\n")
+
+    # Seed the pair-node loop at its tap. From ngspice's own first guess the
+    # operating point at slow_cold starts from a singular matrix, which the
+    # run refuses, although gmin stepping then finds the same point.
+    if product:
+        lines.append(f".nodeset v(xarray.pbias)={vdd * 5 / 9:.4g} v(xarray.sense)={vdd * 5 / 9:.4g}\n")
     lines.append(f".option reltol={RELTOL:g} trtol={TRTOL:g} chgtol=1e-18\n")
     # Run one step past the last slot, because the run's final step is cut to
     # land on its stop time and would put a short step in the last window
