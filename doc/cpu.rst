@@ -14,15 +14,21 @@ How the benches run
 Every oscillator bench but startup starts with ``en`` high from the operating
 point, kicks the tank with 100 uA for 100 ps, sets its codes from time zero
 and carries no noise source. Oscillator runs use trap integration at reltol
-1e-3 with a 3 ps step cap, which costs 8 to 9 CPU-s per simulated ns alone
-and 10 to 13 with eight runs on eight cores. Trap ran at every corner with no
-stop (:doc:`settling`).
+1e-3 with a 3 ps step cap. With the extracted array the whole oscillator
+costs 17 to 20 CPU-s per simulated ns, about twice the schematic's, and
+nearly all of it is the 1,726 PSP devices of the drawn ``fine_core``
+(1,220 PMOS, dummies included, and 506 NMOS). Runs that need only a swing
+and a drive frequency (the swing runs of finedac and noise) and the pushing
+deck, whose figures are differences of two tanks on one step, use a 5 ps
+step, which costs about a quarter less.
 
-A window is read only where the kicked frequency has settled within 0.3 MHz
-of its final value. The settling bench reads that at 18, 28 and 12 ns at tt,
-slow_cold and fast_hot, so the tuning windows open at 28 ns. The coarse-range
-ends and the swing runs of finedac and noise open earlier, at 14 ns and
-11 ns, and hold their windows' halves to 0.3 MHz and 1 MHz.
+A window is read only where the kicked frequency has settled. With the
+pair-node loop the settling bench reads 0.3 MHz after 12 ns at every corner,
+so the tuning windows open at 16 ns, the kick's three settling windows sit
+at 20, 22 and 24 ns, and the coarse ends are read from 14 to 17 ns. Each
+coarse end is its own kicked oscillator, run side by side with the other.
+The startup bench runs 45 ns with its final window from 35 ns, and its tank
+noise draws a new sample every 30 ps, each a breakpoint.
 
 The decoder is clocked only where it must load a word (three edges at 0.5,
 4.5 and 8.5 ns, then one per fine change), and every clock pulse ends before
@@ -32,104 +38,89 @@ the simulated tank phase by about 10 fs.
 Block runs
 ----------
 
-The array sweep of finedac runs in one process on a fixed 4 ps grid: the
+The array sweep of finedac runs in one process on a fixed 8 ps grid: the
 drive period is a whole number of steps, a tick source puts the same
 breakpoints in every slot, ``trtol=1e6`` keeps error control from cutting the
 grid, and reltol is 1e-3. Each code holds two periods after a run-in of one
 period. The deck prints ngspice's accepted and rejected point counts, and the
 bench fails unless no point was rejected and every slot holds the same grid.
-
-Against a 1 ps control, codes 0 to 32 of the schematic array at tt (1.43 Vpp,
-5.8 GHz, common mode 0.656 V, mismatch off) read every step within 0.0025 LSB
-(worst at code 5), with an LSB of 48.47 aF on the 4 ps grid and 48.39 aF on
-the control. The 4 ps run took 50 CPU-s and the control 215 CPU-s
-(``make array-control ARRAY_CONTROL_COMMON=0.656`` at commit c0e2d1c).
+Against the 4 ps grid, the 128 codes of the extracted array at tt (CI
+record of 87bd10a: 5.7565 GHz, 1.554 Vpp, common mode 0.707 V) read every
+step within 0.021 LSB and the mean step 0.5% higher on the 8 ps grid, and
+the run took 262 CPU-s against 481. A 12 ps grid moved a step by 0.037 LSB
+and saved only 43 CPU-s more, and slots of 1.5 periods read 0.83 LSB at
+code 1, so neither was taken.
 
 The tuning bench reads the coarse bank as seven copies held from time zero
-and the array at codes 0, 64 and 127, one copy each, in one deck on the same
-grid. The swing starts at full amplitude at time zero, so the copies are read
-after a run-in of 4 ns, where the array range agrees with a 24 ns run-in
-within 0.09 fine LSB at every corner and each bank bit within 0.001 LSB
-(``make blocks-run-in``). One block run takes 150 to 210 CPU-s.
+and the array at codes 0, 64 and 127, one copy each, on the 4 ps grid, after
+a run-in of 4 ns (``make blocks-run-in``). The bank and each array code run
+as their own process side by side, because the bench waits for them between
+its oscillator runs: the bank takes about 140 CPU-s and each array code about
+65. Run A is made as two oscillators side by side, the kick at coarse 32
+(26 ns) and the fine range at coarse 31 (32.5 ns), so that the blocks and
+run B (27 ns) follow the first while the second still runs.
 
 One full run
 ------------
 
-One ``bash .ci/run`` on a fresh clone of commit c4e3663, with ``HOME`` empty,
-on 8 cores, took 38 min 20 s of wall time and 256 CPU-minutes (255.0 user and
-0.9 system). The unit tests (83 s) ran beside ``signoff/fine_array.toml`` on
-three cores, then ``signoff run -j 8 signoff/whittlestep.toml`` took 1,817 s
-for its rows and 386 s for its two planted faults, which run after them. The
-table gives each bench's runs in that run: CPU time from the ``took`` lines
-of the command benches, and wall time, which equals the CPU time of one
-ngspice thread, from the run folders of the decks.
+One ``bash .ci/run`` on a fresh clone of commit 1f2e499, with ``HOME`` empty,
+on 8 cores, took 1 h 5 min 10 s of wall time and 423 CPU-minutes (25,292 s
+user and 62 s system). This is over the 45 minutes and 320 CPU-minutes that
+a CI run may take (``ci_time`` in ``signoff/pending``). The unit tests ran
+beside ``signoff/fine_array.toml``, then ``signoff run -j 8
+signoff/whittlestep.toml`` took about 51 minutes for its rows and 510 s for
+its two planted faults, which run after them. The table gives each bench's
+runs in that run: CPU time from the ``took`` lines of the command benches,
+and wall time from the run folders of the decks, with about ten processes on
+eight cores.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Simulated time of one run
-     - CPU time of each run
-     - CPU minutes in all
+     - Time of each run
      - ``minutes``
    * - tuning (3)
-     - run A 46.5 ns, run B 39 ns (twice at slow_cold), two block runs
-     - 1,331 s (fast_hot), 1,439 s (tt), 1,789 s (slow_cold)
-     - 76
+     - run A1 26 ns beside run A2 32.5 ns, run B 27 ns (twice at tt), two
+       block runs of four processes
+     - 2,342 to 2,927 CPU-s, 1,637 to 2,458 s wall
      - 60
    * - finedac (3 corners and 10 samples)
-     - 14 ns of oscillator, then 128 codes of the array on the 4 ps grid
-     - 340 to 507 s (swing run 136 to 196 s, sweep 200 to 317 s)
-     - 90
+     - 14 ns of oscillator at 5 ps, then 128 codes of the array on the 8 ps
+       grid
+     - 509 to 540 CPU-s
      - 20
    * - startup (3)
      - 45 ns at 3 ps, tank noise from enable
-     - 815 to 843 s
-     - 42
-     - 25
+     - 1,438 to 1,497 s wall
+     - 35
    * - coarse (3)
-     - 30 ns at 3 ps
-     - 332 to 359 s
-     - 17
+     - two oscillators of 17 ns side by side
+     - 737 to 740 CPU-s
      - 15
-   * - noise (3)
-     - 14 ns and one .noise point
-     - 129 to 151 s
-     - 7
+   * - pushing (3)
+     - two oscillators of 13.5 ns in one deck at 5 ps
+     - 391 to 433 s wall
+     - 15
+   * - bank (3)
+     - the bank alone, 13.3 ns on a 4 ps grid
+     - 275 to 290 s wall
      - 10
-   * - buffer, coarse_cell, decoder
-     - one block; Verilator and Icarus
-     - 2 to 4 s each
-     - under 1
+   * - noise (3)
+     - 14 ns at 5 ps and one .noise point
+     - 206 to 215 CPU-s
+     - 10
+   * - pairbias, oppoint, buffer, coarse_cell, decoder
+     - one block, or .op and .ac; Verilator and Icarus
+     - 3 to 66 s wall each
      - 5
    * - fault ``unit_on_neighbour_line`` (finedac at 3 corners)
      - as finedac
-     - 375 to 384 s
-     - 19
-     -
-   * - ``signoff/fine_array.toml``, build and unit tests
-     - DRC, LVS, extraction, two codes of the drawn array at three corners
-     -
-     - about 4
+     - about 520 CPU-s
      -
 
-The serial chain of tuning at slow_cold sets the end of the rows: run A
-(569 s), its block run (208 s), run B at the predicted coarse 42 (464 s),
-run B again at coarse 43 (399 s) and the block run at its swing (154 s), in
-all 1,794 s of the 1,817 s. signoff starts the benches in the order of the
-locked rows, so startup and coarse take the first six cores and tuning the
-last two, which is why the oscillator configuration runs on every core and
-the drawn array's configuration before it. Each bench's ``minutes`` is about
-twice its longest run here.
-
-A second ``bash .ci/run`` on a fresh clone of commit e09733c, whose block
-runs share the array sweep's grid checks and whose benches are otherwise
-those of c4e3663, read every figure the same. It took 34 min 38 s of wall
-time and 234 CPU-minutes (232.8 user and 0.8 system), with 1,654 s for the
-rows and 324 s for the faults. The two runs differ by the load of the other
-processes on the machine, not by the work.
-
-The plan's budget was 303 CPU-minutes, and the run of c4e3663 took 256. startup costs
-more than its 27 planned minutes, because the seeded tank noise puts a
-breakpoint every 10 ps, and tuning more than its 55, because its windows
-open at 28 ns rather than 22 ns and slow_cold needs a second run B.
+The drawn array's device count sets this: with the schematic array, the
+benches of commit c4e3663 took 256 CPU-minutes. The runs that remain are those of the locked rows at their
+corners and samples, and finedac alone, with its ten samples and the fault,
+takes 8,300 CPU-s of the 25,300.

@@ -48,15 +48,15 @@ slow_cold, and faster on the higher supply, and the first window read a
 The fine step assumes that the pushing is the same at fine 0 and 127. The
 unit map (:doc:`unit_map`) shows the array's share of the pushing turning
 sign between these codes, so the step carries an error of a few percent.
-On the drawn array the first thermometer change also kicks the pair nodes,
-which recover with 5 to 9 ns, so a step read 2 ns after it is taken early.
+On the drawn array the thermometer change also kicks the pair nodes, which
+the pair-node loop brings back with about 2 ns.
 The figures are printed by the stretch rows ``supply_pushing`` and
 ``supply_pushing_lsb``, whose bounds only catch a broken reading.
 
 Results
 -------
 
-.. list-table:: Whole oscillator, coarse 32 (``signoff sim signoff/whittlestep.toml pushing --corner C``, schematic cells, extracted fine array core, 1.77 nH)
+.. list-table:: Whole oscillator, coarse 32, CI run of 1f2e499 (schematic cells, extracted fine array core, 1.56 nH, 5 ps step)
    :header-rows: 1
 
    * - Corner
@@ -64,33 +64,29 @@ Results
      - Pushing (MHz/V)
      - Fine step (kHz)
      - Pushing (fine LSB per mV)
-     - CPU time (min)
    * - tt
-     - 5.518
-     - -299
-     - 137.2
-     - -2.18
-     - 8.3
+     - 5.764
+     - -88.6
+     - 274.1
+     - -0.32
    * - slow_cold
-     - 5.626
-     - -777
-     - 127.7
-     - -6.08
-     - 7.7
+     - no figure
+     -
+     -
+     -
    * - fast_hot
-     - 5.460
-     - -88
-     - 153.5
-     - -0.57
-     - 8.2
+     - 5.737
+     - -68.3
+     - 310.2
+     - -0.22
 
-The frequency lies below 5.8 GHz because the extracted array adds its
-wiring to the tank, and the inductance is chosen again at integration. The
-fine step is about half that of the schematic array, as the drawn array's
-unit step is (:doc:`layout`). The CPU times were taken with other runs on
-the machine and lie above the 6 minutes a corner that the bench aims at.
-Two oscillators cost 15 to 17 CPU-s per simulated ns together with the
-extracted array, so the aim needs the run to end near 11 ns.
+At slow_cold the bench gives no figure, because A's own frequency moves by
+2.40 MHz across its first window, against the 1 MHz bound of a drive
+reading. The circuit before the present unit, core and pair-node loop read
+-299 MHz/V at tt in the same bench (extracted array, 1.77 nH). Which of
+those changes cut the pushing has not been split, because the share decks
+below are of an earlier circuit still. A run of the bench takes 391 to 433 s
+with other runs on the machine (:doc:`cpu`).
 
 Share of each source
 --------------------
