@@ -26,58 +26,80 @@ word on the reference clock.
 ## Results
 
 The figures below come from one full `bash .ci/run` on a fresh clone of
-commit c4e3663 with an empty `HOME`. A second full run of commit e09733c,
-whose benches differ only in sharing the array sweep's grid checks with the
-block runs, read every figure the same. The oscillator rows are from the
-schematic (leaf cells netlisted from xschem, the levels above as SPICE,
-estimated well and wiring loads, the schematic of the fine array). The row
-`array_unit_step` is from the drawn array, extracted. The fine step, DNL and
-overlaps come from the array and the coarse bank driven alone on a fixed
-4 ps grid at the swing, common mode and frequency that the whole oscillator
-reads at the same corner. The whole oscillator itself reads the coarse
-range, start-up, swing, current, and the fine range and coarse steps, held
-to 0.3 MHz.
+commit 1f2e499 with an empty `HOME`, on 8 cores. Every bench that holds the
+fine array simulates the capacitance-only extraction of the drawn
+`fine_core` (marked extracted array); the other cells are their schematics,
+netlisted from xschem, with estimated well and wiring loads. The fine step,
+DNL and overlaps come from the array and the coarse bank driven alone on a
+fixed grid at the swing, common mode and frequency that the whole oscillator
+reads at the same corner. The whole oscillator reads the coarse range,
+start-up, swing, current, settling, and the fine range and coarse steps,
+held to 0.3 MHz. The table is printed by `python3 scripts/results_table.py`
+from that run's values.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| Settling after enable (`settle_time`) | at most 100 ns | 12.5 ns | 17.8 ns | 11.6 ns | schematic |
-| Divider swing, coarse 32 fine 64 (`swing_mid`) | at least 0.4 Vpp | 1.46 Vpp | 1.22 Vpp | 1.68 Vpp | schematic |
-| Divider swing, lowest and highest codes (`swing_extremes`) | at least 0.4 Vpp | 1.46 Vpp | 1.08 Vpp | 1.67 Vpp | schematic |
-| Supply current (`supply_current`) | at most 10 mA | 1.80 mA | | | schematic |
-| Coarse 0, fine 0 (`coarse_top`) | at least 5.974 GHz | 6.328 GHz | 6.563 GHz | 6.166 GHz | schematic |
-| Coarse 63, fine 127 (`coarse_bottom`) | at most 5.626 GHz | 5.423 GHz | 5.499 GHz | 5.387 GHz | schematic |
-| Coarse code nearest 5.8 GHz at fine 64 | | 33 (5.806 GHz) | 43 (5.796 GHz) | 26 (5.803 GHz) | schematic |
-| Fine range over the larger coarse step next to it (`overlap_mid`) | at least 1.5 | 3.07 | 2.34 | 4.01 | schematic, blocks |
-| Fine range over the MSB step (`overlap_msb`) | at least 1.5 | 3.07 | 2.33 | 4.01 | schematic, blocks |
-| The same from the oscillator's frequencies (check, no row) | | 3.08 | 2.39 | 3.98 | schematic |
-| Mean fine step from the array (`fine_step`) | 100 to 500 kHz | 338.2 kHz | 287.4 kHz | 387.4 kHz | schematic, blocks |
-| Mean fine step of the oscillator (`main_typical`) | 100 to 500 kHz | 330.9 kHz | 283.4 kHz | 378.4 kHz | schematic |
-| Wrong code steps and stopped runs (`main_corners`) | 0 | 0 | 0 | 0 | schematic |
-| Fine DNL, mismatch off (`fine_dnl`) | at most 0.5 LSB | 0.011 LSB | 0.006 LSB | 0.012 LSB | schematic |
-| Fine reversals (`fine_monotonic`) | 0 | 0 | 0 | 0 | schematic |
-| Fine DNL, 10 mismatch samples (`fine_dnl_mismatch`) | at most 0.5 LSB | 0.118 to 0.158 LSB | | | schematic |
-| Fine reversals, 10 samples (`fine_monotonic_mismatch`) | 0 | 0 in every sample | | | schematic |
-| Unit step at the tank (finedac, no row) | | 49.6 aF | 42.1 aF | 56.8 aF | schematic |
-| Unit step of the drawn array (`array_unit_step`, own row) | 32.8 to 65.9 aF | **25.9 aF** | **21.6 aF** | **30.1 aF** | extracted |
-| Buffer self-bias start, loop ring, swing (own rows) | 30 ns, 0.3, 0.4 Vpp | 7.9 ns, 0.11, 1.16 Vpp | 9.7 ns, 0.04, 1.21 Vpp | 6.8 ns, 0.10, 1.28 Vpp | schematic |
-| Coarse cell on and off settling (own rows) | at most 2 ns | 0.34, 0.17 ns | 0.34, 0.17 ns | 0.34, 0.17 ns | schematic |
-| Phase noise at 1 MHz, Leeson from .noise (`phase_noise`, stretch) | at most -100 dBc/Hz | -111.8 | -111.7 | -111.1 | schematic |
-| Fine step, stretch (`step_stretch`) | at most 150 kHz | 338.2 kHz | 287.4 kHz | 387.4 kHz | schematic |
-| Decoder self-check and unknown outputs after reset | 0, 0 | 0, 0 | | | RTL |
+| Settling to 90% of the final swing at the divider after enable (`settle_time`) | at most 100 | 15.24 ns | 21.69 ns | 11.62 ns | extracted array |
+| Differential peak-to-peak swing at the divider input, middle codes (`swing_mid`) | at least 0.4 | 1.249 V | 1.273 V | 1.26 V | extracted array |
+| Differential peak-to-peak swing at the divider input, lowest and highest codes (`swing_extremes`) | at least 0.4 | 1.227 to 1.272 V | 1.25 to 1.302 V | 1.202 to 1.317 V | extracted array |
+| Supply current of core, drivers and buffer (`supply_current`) | at most 10 | 3.409 mA |  |  | extracted array |
+| Highest frequency (coarse 0, fine 0) is 3% above 5.8 GHz or more (`coarse_top`) | at least 5.974 | 6.222 GHz | 6.313 GHz | 6.138 GHz | extracted array |
+| Lowest frequency (coarse 63, fine 127) is 3% below 5.8 GHz or more (`coarse_bottom`) | at most 5.626 | 5.386 GHz | 5.379 GHz | 5.392 GHz | extracted array |
+| Fine range over the larger adjacent coarse step, at the coarse code nearest 5.8 GHz (`overlap_mid`) | at least 1.5 | 2.757 steps | 1.822 steps | 3.601 steps | extracted array |
+| Fine range at coarse 31 over the coarse step from 31 to 32 (`overlap_msb`) | at least 1.5 | 2.762 steps | 1.822 steps | 3.603 steps | extracted array |
+| Mean fine step at the coarse code nearest 5.8 GHz, from the array's large-signal capacitance (`fine_step`) | at least 100 and at most 500 | 284.5 kHz |  |  | extracted array |
+| Mean fine step of the whole oscillator, fine 0 to 127 at the coarse code nearest 5.8 GHz (`main_typical`) | at least 100 and at most 500 | 282 kHz |  |  | extracted array |
+| Code steps of the whole oscillator where frequency did not fall or oscillation stopped (`main_corners`) | at most 0 | 0 steps | 0 steps | 0 steps | extracted array |
+| Mean fine step, stretch (`step_stretch`) | at most 150 (stretch) | 284.5 kHz | 209.5 kHz | 326.6 kHz | extracted array |
+| Largest fine DNL magnitude over all 128 codes (`fine_dnl`) | at most 0.5 | not measured |  |  |  |
+| Fine codes whose step does not add capacitance (`fine_monotonic`) | at most 0 | not measured |  |  |  |
+| Largest fine DNL magnitude, 10 mismatch samples (`fine_dnl_mismatch`) | at most 0.5 | 0.2244 to 0.2991 LSB |  |  | extracted array |
+| Fine codes whose step does not add capacitance, 10 mismatch samples (`fine_monotonic_mismatch`) | at most 0 | 0 codes |  |  | extracted array |
+| Phase noise at 1 MHz offset, Leeson estimate from .noise (`phase_noise`) | at most -100 (stretch) | -111 dBc/Hz | -111.2 dBc/Hz | -110.3 dBc/Hz | extracted array |
+| Model fine step against the transistors at the same corner (`model_agreement`) | at most 10 | not measured |  |  |  |
+| Least fine range over adjacent coarse step in the model, over all 64 coarse codes (`model_overlap`) | at least 1.5 | not measured |  |  |  |
+| Self-checking decoder bench against its reference model (`decoder_bench`) | at most 0 | 0 mismatches |  |  | RTL |
+| Unknown decoder outputs after reset, Icarus (`decoder_reset`) | at most 0 | 0 outputs |  |  | RTL |
+| Worst setup slack, slow and fast corners, 5% derate (`flow_setup`) | at least 0 | not measured |  |  |  |
+| Worst hold slack, slow and fast corners, 5% derate (`flow_hold`) | at least 0 | not measured |  |  |  |
+| Routing violations after detailed routing (`flow_route`) | at most 0 | not measured |  |  |  |
+| Kicked oscillator at coarse 32, fine 0: a 2 ns window from 20 ns after the kick against the settled window from 28 ns (`kick_settling`) | at most 0.3 | 0.00886 MHz | 0.06796 MHz | 0.02299 MHz | extracted array |
+| Coarse 31 after fine 0 to 127: a 2 ns window from 5 ns after the load edge against one from 12 ns (`fine_code_settling`) | at most 0.3 | 0.03995 MHz | 0.009351 MHz | 0.01282 MHz | extracted array |
+| Buffer self-bias reaches 90% of its gate bias after enable, well inside the 100 ns settling row (`buffer_start`) | at most 30 | 4.565 ns | 5.886 ns | 3.602 ns | schematic |
+| Undershoot of the buffer's self-bias loop after a kick, over its peak (0.3 is a damping ratio of about 0.36) (`buffer_loop_ring`) | at most 0.3 | 0.119 ratio | 0.06859 ratio | 0.1464 ratio | schematic |
+| Divider swing of the buffer pair alone, driven at 1.4 Vpp (`buffer_swing`) | at least 0.4 | 1.062 V | 1.208 V | 1.048 V | schematic |
+| First-stage current of each buffer, mirrored from the 100 uA of iref, within 20% (`buffer_current`) | at least 80 and at most 120 | 100.7 uA | 82.91 to 82.92 uA | 116.9 uA | schematic |
+| Core tail Vds less its Vdsat at the DC point, coarse 0 fine 0; no code moves the DC point, so it equals tail_headroom_bottom (`tail_headroom_top`) | at least 0 | 0.1503 V | 0.02617 V | 0.2832 V | extracted array |
+| Core tail Vds less its Vdsat at the DC point, coarse 63 fine 127; no code moves the DC point, so it equals tail_headroom_top (`tail_headroom_bottom`) | at least 0 | 0.1503 V | 0.02617 V | 0.2832 V | extracted array |
+| Start-up margin (k gmn + gmp) Rp / 2 at the DC point, coarse 0 fine 0, with the gate coupling k and the loaded tank's Rp from .ac (`startup_margin_top`) | at least 2 | 2.414 ratio | 2.481 ratio | 2.282 ratio | extracted array |
+| Start-up margin (k gmn + gmp) Rp / 2 at the DC point, coarse 63 fine 127, with the gate coupling k and the loaded tank's Rp from .ac (`startup_margin_bottom`) | at least 2 | 2.114 ratio | 2.025 ratio | 2.136 ratio | extracted array |
+| Supply current of the whole oscillator with en low, from the transient before enable (`idle_current`) | at most 1 | 0.02132 uA | 0.000864 uA | 1.312 uA | extracted array |
+| A coarse cell that turns on reaches its on capacitance, a fifth of a reference period (`coarse_on_settling`) | at most 2 | 0.3448 ns | 0.6897 ns | 0.3448 ns | schematic |
+| A coarse cell that turns off reaches its off capacitance, a fifth of a reference period (`coarse_off_settling`) | at most 2 | 0.8621 ns | 0.1724 ns | 0.5172 ns | schematic |
+| Coarse bank alone at the tank swing, capacitance one reference period after the MSB step (31 to 32 and 32 to 31) against a copy held at the final code; 3 aF is a tenth of a 30 aF fine step, the least unit step of the frequency plan (`bank_settling`) | at most 3 | 0.0003631 to 0.0003973 aF | 0.0089 to 0.01695 aF | 0.007876 to 0.008037 aF | schematic |
+| Coarse LSB, differential, from codes 0 and 63 of the bank at the tank swing (`bank_lsb`) | at least 2.11 | 2.174 fF |  |  | schematic |
+| Capacitance of the coarse bank at code 63 over code 0, at the tank swing (`bank_on_off_ratio`) | at least 3 | 3.354 ratio | 3.531 ratio | 3.144 ratio | schematic |
+| Supply pushing of the whole oscillator at coarse 32, fine 0, printed for the datasheet; the specification sets no limit, and the bounds only catch a broken reading (`supply_pushing`) | at least -2000 and at most 2000 (stretch) | not measured |  |  |  |
+| Supply pushing in fine steps per mV, with the fine step that the same run reads over 127 codes; printed for the datasheet, the bounds only catch a broken reading (`supply_pushing_lsb`) | at least -10 and at most 10 (stretch) | not measured |  |  |  |
+| Overshoot of the pair-node common-mode loop past its rest value after a 10 mV step of the tank's common mode, over the step's peak (as buffer_loop_ring) (`pair_loop_ring`) | at most 0.3 | 8.987e-06 ratio | -7.3e-06 ratio | 0.002453 ratio | schematic |
+| Time for the pair nodes' common-mode error to fall to 1/e of its peak after the same step (`pair_loop_time`) | at most 3 | 2.059 ns | 2.607 ns | 1.787 ns | schematic |
+| Pair nodes' mean less the 5/9 tap at rest, so that the unit step and the frequency plan stay where the tap puts them (`pair_loop_offset`) | at least -3 and at most 3 | -0.71 mV | -1.442 mV | 0.6195 mV | schematic |
+| Unit step of the drawn array at the tank, 5.8 GHz and 1.6 Vpp differential; 215 kHz with 443 fF of tank and 450 kHz with the 425 fF of 1.77 nH (`array_unit_step`) | at least 32.8 and at most 65.9 | 46.85 aF | 34.41 aF | 54.05 aF | extracted array |
 
-Bold figures miss their row and stand in `signoff/pending` with their cause:
-the drawn array's step is half of the schematic's, for the reasons in
-`doc/failures.rst`, and the oscillator benches still simulate the schematic
-of the array. The stretch row of the fine step is missed at every corner,
-because a 150 kHz step cannot be had with 127 units and 63 coarse steps
-that overlap 1.5 times. The Verilog-A model and the logic's OpenROAD flow are
-not built yet.
+Rows that miss and stand in `signoff/pending` with their cause: the supply
+current with `en` low at fast_hot (subthreshold leakage, 0.65 uA of it in the
+drawn array's minimum-length drivers). The stretch row of the fine step is
+missed at every corner, because a 150 kHz step cannot be had with 127 units
+and 63 coarse steps that overlap 1.5 times. The pushing bench gives no figure
+at slow_cold, where its first window still moves (`doc/pushing.rst`). The
+Verilog-A model and the logic's OpenROAD flow are not built yet, so their rows
+are not measured.
 
 After a kick, the oscillator's frequency comes within 0.3 MHz of its final
-value in 12 ns at tt, slow_cold and fast_hot (`make settling`, extracted
-array, `doc/settling.rst`), against 24, 30 and 16 ns before a common-mode
-loop held the pair nodes of the fine array. The tuning windows still open
-at 28 ns.
+value in 12 ns at tt and fast_hot and 18 ns at slow_cold (`make settling`,
+extracted array, `doc/settling.rst`), against 24, 30 and 16 ns before a
+common-mode loop held the pair nodes of the fine array. The tuning windows
+open at 16 ns.
 
 ![Drawn fine array core](doc/img/fine_core.png)
 
@@ -85,9 +107,9 @@ The drawn array core (`layout/fine_core.tcl`, `doc/layout.rst`) passes the
 kit's KLayout DRC with no error and LVS, and its planted fault is caught by
 LVS (`signoff/fine_array.toml`).
 
-The CI run of the table took 38 min 20 s of wall time and 256 CPU-minutes
-on 8 cores, and that of e09733c 34 min 38 s and 234 CPU-minutes
-(`doc/cpu.rst`).
+The CI run of the table took 1 h 5 min 10 s of wall time and 423 CPU-minutes on 8
+cores, over the 45 minutes and 320 CPU-minutes that a run may take
+(`ci_time` in `signoff/pending`, `doc/cpu.rst`).
 
 ## Running it
 
