@@ -569,8 +569,11 @@ below answer it.
        ``coarse_bottom`` and ``swing_extremes`` gave no value
      - fatal
      - The pair-node common-mode loop in ``fine_array`` brings the kicked
-       frequency within 0.3 MHz in 12 ns at every corner (settling bench,
-       extracted array), where the pair nodes' bias took 24 to 30 ns
+       frequency within 0.3 MHz in 12 to 18 ns (settling bench, extracted
+       array), where the pair nodes' bias took 24 to 30 ns. A step of every
+       coarse bit still left the frequency moving by 1.0 MHz across 27 to
+       30 ns at slow_cold with the loop, so each end is now its own kicked
+       oscillator, read from 14 to 17 ns
      - ``coarse_top``, ``coarse_bottom``, ``swing_extremes`` at every
        corner in CI; ``pair_loop_time``, ``pair_loop_ring``
    * - H3

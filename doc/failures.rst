@@ -979,3 +979,32 @@ and the array alone draws 704.6 nA at fast_hot.
 Holding ``pbias`` at ``vss`` instead of ``vdd`` was tried and drew 1.69 uA,
 because the pair nodes then put the full supply across the gate oxide of
 every B device.
+
+Coarse step inside one run
+--------------------------
+
+With the pair-node loop in place, the coarse bench still stepped from
+coarse 0, fine 0 to coarse 63, fine 127 at 20.5 ns and read the bottom end
+from 27 to 30 ns. At slow_cold the frequency there still rose by 1.0 MHz
+across the window (``signoff sim signoff/whittlestep.toml coarse --corner
+slow_cold``), nearly linearly while the tank's swing had settled, and an
+earlier record without the loop rose alike, so the pair nodes do not hold
+it. Which node does was not found. The bench now runs each end as its own
+kicked oscillator with its codes from time zero, side by side, and reads
+both from 14 to 17 ns. At slow_cold they read 6.3133 and 5.3786 GHz with no
+window refused. A PLL that steps every coarse bit should allow for this
+drift; no row reads it.
+
+Singular matrix at the array sweep's operating point
+----------------------------------------------------
+
+In the first CI run with the pair-node loop (1f2e499), finedac gave no
+figure at slow_cold: ngspice began the array sweep's operating point with a
+singular-matrix warning at an internal node of the loop's reference
+divider, then found the point by gmin stepping. The bench refuses any
+singular-matrix line, so ``fine_dnl`` and ``fine_monotonic`` had no value
+there, and the planted fault that ``fine_dnl`` must catch could not be
+judged. The sweep deck now seeds ``pbias`` and the loop's sense node at
+5/9 of ``vdd``, and the same operating point starts with no warning. The
+whole-oscillator decks, where the loop starts from the core's bias, did not
+show the warning.
