@@ -49,7 +49,10 @@ record of 87bd10a: 5.7565 GHz, 1.554 Vpp, common mode 0.707 V) read every
 step within 0.021 LSB and the mean step 0.5% higher on the 8 ps grid, and
 the run took 262 CPU-s against 481. A 12 ps grid moved a step by 0.037 LSB
 and saved only 43 CPU-s more, and slots of 1.5 periods read 0.83 LSB at
-code 1, so neither was taken.
+code 1, so neither was taken. These comparisons were development runs of the
+bench's own sweep code (``whittlestep.array.deck`` with another ``step``) on
+the CI record's netlists, not a committed target; ``make array-control``
+still compares the schematic array on the 4 ps grid only.
 
 The tuning bench reads the coarse bank as seven copies held from time zero
 and the array at codes 0, 64 and 127, one copy each, on the 4 ps grid, after
