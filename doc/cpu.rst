@@ -127,3 +127,8 @@ The drawn array's device count sets this: with the schematic array, the
 benches of commit c4e3663 took 256 CPU-minutes. The runs that remain are those of the locked rows at their
 corners and samples, and finedac alone, with its ten samples and the fault,
 takes 8,300 CPU-s of the 25,300.
+
+A second full run on a fresh clone of b9b0fc5, whose only change to the
+benches seeds the sweep's pair-node loop, ended with exit 0 (SIGNOFF OPEN,
+every open row pending) after 1 h 8 min 11 s and 448 CPU-minutes
+(26,821 s user and 64 s system), with 519 s for the faults.

@@ -26,7 +26,7 @@ word on the reference clock.
 ## Results
 
 The figures below come from one full `bash .ci/run` on a fresh clone of
-commit 1f2e499 with an empty `HOME`, on 8 cores. Every bench that holds the
+commit b9b0fc5 with an empty `HOME`, on 8 cores. Every bench that holds the
 fine array simulates the capacitance-only extraction of the drawn
 `fine_core` (marked extracted array); the other cells are their schematics,
 netlisted from xschem, with estimated well and wiring loads. The fine step,
@@ -51,8 +51,8 @@ from that run's values.
 | Mean fine step of the whole oscillator, fine 0 to 127 at the coarse code nearest 5.8 GHz (`main_typical`) | at least 100 and at most 500 | 282 kHz |  |  | extracted array |
 | Code steps of the whole oscillator where frequency did not fall or oscillation stopped (`main_corners`) | at most 0 | 0 steps | 0 steps | 0 steps | extracted array |
 | Mean fine step, stretch (`step_stretch`) | at most 150 (stretch) | 284.5 kHz | 209.5 kHz | 326.6 kHz | extracted array |
-| Largest fine DNL magnitude over all 128 codes (`fine_dnl`) | at most 0.5 | not measured |  |  |  |
-| Fine codes whose step does not add capacitance (`fine_monotonic`) | at most 0 | not measured |  |  |  |
+| Largest fine DNL magnitude over all 128 codes (`fine_dnl`) | at most 0.5 | 0.2195 LSB | 0.1663 LSB | 0.09018 LSB | extracted array |
+| Fine codes whose step does not add capacitance (`fine_monotonic`) | at most 0 | 0 codes | 0 codes | 0 codes | extracted array |
 | Largest fine DNL magnitude, 10 mismatch samples (`fine_dnl_mismatch`) | at most 0.5 | 0.2244 to 0.2991 LSB |  |  | extracted array |
 | Fine codes whose step does not add capacitance, 10 mismatch samples (`fine_monotonic_mismatch`) | at most 0 | 0 codes |  |  | extracted array |
 | Phase noise at 1 MHz offset, Leeson estimate from .noise (`phase_noise`) | at most -100 (stretch) | -111 dBc/Hz | -111.2 dBc/Hz | -110.3 dBc/Hz | extracted array |
@@ -63,8 +63,8 @@ from that run's values.
 | Worst setup slack, slow and fast corners, 5% derate (`flow_setup`) | at least 0 | not measured |  |  |  |
 | Worst hold slack, slow and fast corners, 5% derate (`flow_hold`) | at least 0 | not measured |  |  |  |
 | Routing violations after detailed routing (`flow_route`) | at most 0 | not measured |  |  |  |
-| Kicked oscillator at coarse 32, fine 0: a 2 ns window from 20 ns after the kick against the settled window from 28 ns (`kick_settling`) | at most 0.3 | 0.00886 MHz | 0.06796 MHz | 0.02299 MHz | extracted array |
-| Coarse 31 after fine 0 to 127: a 2 ns window from 5 ns after the load edge against one from 12 ns (`fine_code_settling`) | at most 0.3 | 0.03995 MHz | 0.009351 MHz | 0.01282 MHz | extracted array |
+| Kicked oscillator at coarse 32, fine 0: offset of the 2 ns window from 20 ns after the kick from its final frequency, extrapolated from windows at 20, 22 and 24 ns (`kick_settling`) | at most 0.3 | 0.00886 MHz | 0.06796 MHz | 0.02299 MHz | extracted array |
+| Coarse 31 after fine 0 to 127: offset of the 2 ns window from 5 ns after the load edge from its final frequency, extrapolated from windows at 5, 8.5 and 12 ns (`fine_code_settling`) | at most 0.3 | 0.03995 MHz | 0.009351 MHz | 0.01282 MHz | extracted array |
 | Buffer self-bias reaches 90% of its gate bias after enable, well inside the 100 ns settling row (`buffer_start`) | at most 30 | 4.565 ns | 5.886 ns | 3.602 ns | schematic |
 | Undershoot of the buffer's self-bias loop after a kick, over its peak (0.3 is a damping ratio of about 0.36) (`buffer_loop_ring`) | at most 0.3 | 0.119 ratio | 0.06859 ratio | 0.1464 ratio | schematic |
 | Divider swing of the buffer pair alone, driven at 1.4 Vpp (`buffer_swing`) | at least 0.4 | 1.062 V | 1.208 V | 1.048 V | schematic |
@@ -107,7 +107,7 @@ The drawn array core (`layout/fine_core.tcl`, `doc/layout.rst`) passes the
 kit's KLayout DRC with no error and LVS, and its planted fault is caught by
 LVS (`signoff/fine_array.toml`).
 
-The CI run of the table took 1 h 5 min 10 s of wall time and 423 CPU-minutes on 8
+The CI run of the table took 1 h 8 min 11 s of wall time and 448 CPU-minutes on 8
 cores, over the 45 minutes and 320 CPU-minutes that a run may take
 (`ci_time` in `signoff/pending`, `doc/cpu.rst`).
 
