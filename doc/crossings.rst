@@ -119,7 +119,7 @@ The settling figures of the coarse cell are at the resolution of the bench,
 which reads the capacitance once per tank period (172 ps), so they say only
 that the cell settles within two periods.
 
-.. list-table:: Whole oscillator at the crossings, ``benches/oppoint.sp`` (schematic, 1.77 nH)
+.. list-table:: Whole oscillator at the crossings, ``benches/oppoint.sp`` (schematic, earlier circuit at 1.77 nH)
    :header-rows: 1
 
    * - Crossing
@@ -156,15 +156,17 @@ that the cell settles within two periods.
 Misses at the crossings
 -----------------------
 
-At ``ss_cold_bcs`` the lowest code runs at 5.712 GHz, above the 5.626 GHz
+The table above is a run of the earlier circuit at 1.77 nH. At
+``ss_cold_bcs`` its lowest code runs at 5.712 GHz, above the 5.626 GHz
 that the coarse range must reach. The bcs MIM corner lowers the tank
 capacitance, and the slow transistors do not make up for it there as they
 do at slow_cold, where the MIM corner is wcs.
-Across all crossings the range spans 6.097 GHz (``ff_hot_wcs``) to 5.712 GHz,
-a ratio of 1.067 against the 1.062 needed, so only an inductance between
-1.825 and 1.843 nH would meet both ends there, with under 0.3% margin. The
-inductance stays at 1.77 nH, which centres the locked corners, and the coarse
-range itself must grow to close this crossing.
+Across all crossings its range spans 6.097 GHz (``ff_hot_wcs``) to
+5.712 GHz, a ratio of 1.067 against the 1.062 needed, so no inductance would
+have met both ends with more than 0.3% margin, and the coarse range itself
+had to grow. The inductance is now 1.56 nH, and the whole oscillator has not
+been run at the crossings since (``coarse_range_crossing`` in
+``signoff/pending``).
 
 The start-up margin is under 2 and the tail runs in triode wherever the
 transistors are slow or the supply is 1.08 V. These are the limits of the

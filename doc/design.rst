@@ -100,15 +100,9 @@ The tank capacitance was measured with a large-signal drive of each block at
 215 fF differential, the coarse bank 62 fF at code 0 and about 1.6 fF per LSB
 with the first 1.8 um plates, the buffers 7 fF. The plates were then grown to
 2 um for a wider coarse range, which gives 2.07 fF per code at tt, and the fine
-array at its biased pair node adds about 55 fF. The inductance of 1.8 nH puts
-coarse 30 at 5.8 GHz at tt (41 at slow_cold, 22 at fast_hot), with the coarse
-range running from 6.27 to 5.37 GHz at tt (first full ``signoff run``,
-schematic). The present buffer loads each tank node with about 10.6 fF, and
-the inductance is now 1.77 nH, which gives 6.328 to 5.424 GHz at tt and keeps
-about 2.8% of margin at both ends of the range at every corner
-(``signoff sim ... coarse``, schematic). The drawn array adds about 158 fF
-of wiring to each pair node, so the plan must be chosen again once the
-benches simulate its extraction (:doc:`layout`).
+array at its biased pair node adds about 55 fF. The inductance of 1.56 nH was
+chosen on the extracted array and gives a coarse range of 6.222 to 5.386 GHz
+at tt (CI run of b9b0fc5, extracted array).
 
 Coarse bank
 -----------
@@ -375,7 +369,7 @@ conductance and the gate resistors. The start-up margin is
 check (``whittlestep/oppoint.py``) fails the run if ngspice found any point
 by its transient fallback or did not converge. A corner takes about 12 s.
 
-.. list-table:: Operating point of the whole oscillator (``signoff sim signoff/whittlestep.toml oppoint``, core schematic, extracted array, 1.77 nH)
+.. list-table:: Operating point of the whole oscillator (``signoff sim signoff/whittlestep.toml oppoint``, core schematic, extracted array, earlier circuit at 1.77 nH)
    :header-rows: 1
 
    * - Corner
@@ -427,7 +421,7 @@ against 80 to 120 uA. The same runs give a divider swing of 1.06, 1.21 and
 Start-up and standby
 ~~~~~~~~~~~~~~~~~~~~
 
-.. list-table:: Start-up bench, coarse 32 fine 64, enable at 5 ns (``signoff sim signoff/whittlestep.toml startup``, core schematic, extracted array, 1.77 nH)
+.. list-table:: Start-up bench, coarse 32 fine 64, enable at 5 ns (``signoff sim signoff/whittlestep.toml startup``, core schematic, extracted array, earlier circuit at 1.77 nH)
    :header-rows: 1
 
    * - Corner

@@ -163,9 +163,8 @@ extraction. Its row ``array_unit_step`` drives the array alone
 (``whittlestep.array_step``) at 5.8 GHz and 1.6 Vpp differential at the tank,
 with one copy of the array held at code 0 and one at code 127 from time zero
 on one 4 ps grid, and reads the unit step at the tank after a run-in of
-12 ns. The lower bound of 32.8 aF is 215 kHz with 443 fF of tank at 5.8 GHz,
-and the upper bound of 65.9 aF is 450 kHz with the 425 fF that 1.77 nH
-resonates at 5.8 GHz.
+12 ns. The bounds of 32.8 and 65.9 aF are 197 and 396 kHz with the 483 fF
+that 1.56 nH resonates at 5.8 GHz.
 
 The full run (``signoff run -j 2 signoff/fine_array.toml``) passes DRC with no
 error, LVS and the row at every corner, and catches the planted fault. It took

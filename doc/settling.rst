@@ -260,7 +260,7 @@ common mode then rises by about 94 mV as the swing builds, and kicks the pair
 nodes by 56, 78 and 31 mV at tt, slow_cold and fast_hot, which recover with
 6.6, 7.4 and 5.6 ns and now set the settling time.
 
-.. list-table:: Settling after a kick with the gate amplifier (``signoff sim signoff/whittlestep.toml settling --corner C`` at commit cffe5a4, extracted array, 1.77 nH)
+.. list-table:: Settling after a kick with the gate amplifier (``signoff sim signoff/whittlestep.toml settling --corner C`` at commit cffe5a4, extracted array, earlier circuit at 1.77 nH)
    :header-rows: 1
 
    * - Corner

@@ -1,12 +1,13 @@
 # Bench figure tests on signals and arrays with known answers
 
+import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from ideal_blocks import empty_corner, ideal_array
-from whittlestep import array, coarse, finedac, measure, ngspice, noise, startup, waves
+from whittlestep import array, coarse, finedac, measure, ngspice, noise, startup, stimulus, waves
 
 CASES = Path(__file__).parent / "cases"
 F0 = 5.8e9
@@ -316,3 +317,11 @@ def test_noise_figures_of_a_hand_worked_case():
     assert figures["pn_dbc_hz"] == pytest.approx(-114.03, abs=0.01)
     with pytest.raises(ValueError):
         noise.figures(5.8e9, 1.6, 0.0, inductance)
+
+
+def test_shipped_inductor_defaults_to_the_benches_inductance():
+    # Check the model that ships with the IP against the value every bench passes
+    text = (stimulus.ROOT / "spice" / "inductor.spice").read_text()
+    match = re.search(r"^\.subckt\s+inductor\s.*\bl=([\d.]+)n\b", text, re.M)
+    assert match, "no 'l=...n' default on the inductor subcircuit"
+    assert float(match[1]) * 1e-9 == pytest.approx(stimulus.tank_inductance(), rel=1e-9)

@@ -84,7 +84,7 @@ from that run's values.
 | Overshoot of the pair-node common-mode loop past its rest value after a 10 mV step of the tank's common mode, over the step's peak (as buffer_loop_ring) (`pair_loop_ring`) | at most 0.3 | 8.987e-06 ratio | -7.3e-06 ratio | 0.002453 ratio | schematic |
 | Time for the pair nodes' common-mode error to fall to 1/e of its peak after the same step (`pair_loop_time`) | at most 3 | 2.059 ns | 2.607 ns | 1.787 ns | schematic |
 | Pair nodes' mean less the 5/9 tap at rest, so that the unit step and the frequency plan stay where the tap puts them (`pair_loop_offset`) | at least -3 and at most 3 | -0.71 mV | -1.442 mV | 0.6195 mV | schematic |
-| Unit step of the drawn array at the tank, 5.8 GHz and 1.6 Vpp differential; 215 kHz with 443 fF of tank and 450 kHz with the 425 fF of 1.77 nH (`array_unit_step`) | at least 32.8 and at most 65.9 | 46.85 aF | 34.41 aF | 54.05 aF | extracted array |
+| Unit step of the drawn array at the tank, 5.8 GHz and 1.6 Vpp differential; 197 to 396 kHz with the 483 fF that 1.56 nH resonates at 5.8 GHz (`array_unit_step`) | at least 32.8 and at most 65.9 | 46.85 aF | 34.41 aF | 54.05 aF | extracted array |
 
 Rows that miss and stand in `signoff/pending` with their cause: the supply
 current with `en` low at fast_hot (subthreshold leakage, 0.65 uA of it in the
