@@ -156,11 +156,10 @@ that the cell settles within two periods.
 Misses at the crossings
 -----------------------
 
-The table above is a run of the earlier circuit at 1.77 nH. At
-``ss_cold_bcs`` its lowest code runs at 5.712 GHz, above the 5.626 GHz
-that the coarse range must reach. The bcs MIM corner lowers the tank
-capacitance, and the slow transistors do not make up for it there as they
-do at slow_cold, where the MIM corner is wcs.
+At ``ss_cold_bcs`` the earlier circuit's lowest code runs at 5.712 GHz,
+above the 5.626 GHz that the coarse range must reach. The bcs MIM corner
+lowers the tank capacitance, and the slow transistors do not make up for it
+there as they do at slow_cold, where the MIM corner is wcs.
 Across all crossings its range spans 6.097 GHz (``ff_hot_wcs``) to
 5.712 GHz, a ratio of 1.067 against the 1.062 needed, so no inductance would
 have met both ends with more than 0.3% margin, and the coarse range itself
