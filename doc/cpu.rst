@@ -131,4 +131,7 @@ takes 8,300 CPU-s of the 25,300.
 A second full run on a fresh clone of b9b0fc5, whose only change to the
 benches seeds the sweep's pair-node loop, ended with exit 0 (SIGNOFF OPEN,
 every open row pending) after 1 h 8 min 11 s and 448 CPU-minutes
-(26,821 s user and 64 s system), with 519 s for the faults.
+(26,821 s user and 64 s system), with 519 s for the faults. A run on a
+fresh clone of 4371af7, with the same benches, beside the locked limits,
+ended with exit 0 after 50 min 34 s and 331 CPU-minutes (19,858 s user and
+30 s system), with 370 s for the faults.

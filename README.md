@@ -109,7 +109,8 @@ LVS (`signoff/fine_array.toml`).
 
 The CI run of the table took 1 h 8 min 11 s of wall time and 448 CPU-minutes on 8
 cores, over the 45 minutes and 320 CPU-minutes that a run may take
-(`ci_time` in `signoff/pending`, `doc/cpu.rst`).
+(`ci_time` in `signoff/pending`, `doc/cpu.rst`). A later run of commit
+4371af7, with the same benches, took 50 min 34 s and 331 CPU-minutes.
 
 ## Running it
 
